@@ -1,0 +1,48 @@
+* V_RES block wake-up, final value, supply current and power-down level
+
+.include "$ROOT/spice/vres_divider.spice"
+.include "$ROOT/spice/vres_bias.spice"
+.include "$ROOT/spice/vres_amp.spice"
+.include "$ROOT/spice/vres_block.spice"
+.include "$ROOT/spice/mmd_core.spice"
+
+* supplies, the block on its own so its current can be read
+Vdd vdd 0 {vdd}
+Vddv vddv 0 {vdd}
+Vref vref_src 0 {vref}
+Rref vref_src vref 100
+
+* bias_en from a logic gate, asleep for the first 20 ns
+Ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
+Ren en_src bias_en 1k
+
+Xvres vref bias_en vres nbias vddv 0 vres_block
+
+* detector core idle, lines in reset
+Vrst rst_src 0 {vdd}
+Rrst rst_src race_rst 1k
+Vlow low 0 0
+Xcore low low low low low low low low low low low low low low low low low race_rst bias_en vres mm_b rm_b vdd 0 mmd_core
+
+.save v(vres) i(Vddv) i(Vref)
+.tran 0.2n 500n
+
+.control
+run
+meas tran vpd find v(vres) at=19n
+meas tran vfin avg v(vres) from=480n to=500n
+let dev = abs(v(vres) - vfin)
+meas tran tset when dev=0.01 cross=last
+meas tran iavg avg i(Vddv) from=450n to=500n
+meas tran iref avg i(Vref) from=450n to=500n
+let settle_ns = (tset - 20e-9) * 1e9
+let vres_ua = -iavg * 1e6
+let vref_ua = -iref * 1e6
+let vres_pd_mv = vpd * 1e3
+echo "vres_v = $&vfin"
+echo "settle_ns = $&settle_ns"
+echo "vres_ua = $&vres_ua"
+echo "vref_ua = $&vref_ua"
+echo "vres_pd_mv = $&vres_pd_mv"
+.endc
+.end

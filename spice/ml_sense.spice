@@ -1,0 +1,17 @@
+* ML precharge, sense and match gating, one word
+.subckt ml_sense ml pre_n en_b match vdd vss
+
+* precharge
+XPP ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sense inverter, skewed high so a falling ML trips it early
+XPS miss ml vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XNS miss ml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* gating
+XG miss en_b match vdd vss match_gate
+
+* estimated wires, 40 um of ML and 60 um of match at 0.2 fF/um
+CML ml vss 8f
+CMATCH match vss 12f
+.ends

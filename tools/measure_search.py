@@ -1,0 +1,135 @@
+"""Figures of the search bench from its waveform table.
+
+python3 tools/measure_search.py [--table T] [--pattern P] [--vdd V]
+
+Reads $SIGNOFF_DIR/search.txt by default. Every pattern search is judged at the next
+rising clk edge, so a result that is late for its cycle counts as an error.
+"""
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import keys as pattern  # noqa: E402
+import stimulus  # noqa: E402
+import waves  # noqa: E402
+
+OUTPUTS = ["addr0", "addr1", "addr2", "addr3", "hit", "multi"]
+
+
+def outputs_at(table, when, half):
+    t = table["time"]
+    bits = [waves.at(t, table[name], when) > half for name in OUTPUTS]
+    addr = sum(int(b) << i for i, b in enumerate(bits[:4]))
+    return addr, int(bits[4]), int(bits[5])
+
+
+def clock_edges(table, half):
+    t = table["time"]
+    release = waves.first(t, table["pd"], half, False, 0.0)
+    if release is None:
+        raise ValueError("pd never falls")
+    edges = waves.crossings(t, table["clk"], half, True, release)
+    return release, edges
+
+
+def search_figures(table, words, wake, keys, vdd):
+    half = vdd / 2
+    t = table["time"]
+    release, edges = clock_edges(table, half)
+    first_key = stimulus.FIRST_KEY_EDGE
+    if len(edges) < first_key + len(keys):
+        raise ValueError(f"{len(edges)} clock edges after release, {first_key + len(keys)} needed")
+    fig = {}
+
+    # wake-up: first time the outputs hold the wake key's result
+    expected = tuple(wake[1:])
+    wake_time = None
+    for n in range(len(edges) - 1):
+        if outputs_at(table, edges[n + 1] - 10e-12, half) == expected:
+            start, stop = edges[n], edges[n + 1]
+            moved = [waves.last_edge(t, table[name], half, start, stop) for name in OUTPUTS]
+            moved = [m for m in moved if m is not None]
+            wake_time = max(moved) if moved else stop
+            break
+    if wake_time is None:
+        raise ValueError("the outputs never show the wake key's result")
+    fig["wake_ns"] = (wake_time - release) * 1e9
+    final = t >= t[-1] - 20e-9
+    vres_final = float(np.mean(table["vres"][final]))
+    fig["vres_error_mv"] = abs(waves.at(t, table["vres"], wake_time) - vres_final) * 1e3
+
+    # outputs stay 0 from reset to the first accepted search, and no cycle runs before ready
+    ready_at = waves.first(t, table["ready"], half, True, release)
+    if ready_at is None:
+        raise ValueError("ready never rises")
+    reset_end = waves.first(t, table["rst_n"], half, True, 0.0) or 0.0
+    first_search = edges[edges > ready_at][0]
+    fig["reset_output_errors"] = sum(
+        waves.at(t, table[name], first_search) > half or
+        len(waves.crossings(t, table[name], half, True, reset_end, first_search)) > 0
+        for name in OUTPUTS)
+    fig["early_searches"] = len(waves.crossings(t, table["pre_n"], half, True, 0.0, ready_at))
+
+    # the pattern
+    errors = 0
+    latency, segments = [], {}
+    for n, (key, addr, hit, multi) in enumerate(keys):
+        edge = first_key + n - 1
+        start, stop = edges[edge], edges[edge + 1]
+        ready = waves.at(t, table["ready"], start) > half
+        got = outputs_at(table, stop - 10e-12, half)
+        if not ready or got != (addr, hit, multi):
+            errors += 1
+        sclk = waves.first(t, table["sclk"], half, True, start, stop)
+        if sclk is None:
+            latency.append(stop - start)
+            continue
+        moved = [waves.last_edge(t, table[name], half, sclk, stop) for name in OUTPUTS]
+        moved = [m for m in moved if m is not None]
+        latency.append((max(moved) if moved else sclk) - start)
+        steps = {"sl_en": ("clk", "sl_en"), "ml_done": ("sl_en", "ml_done"),
+                 "match_en": ("ml_done", "match_en"), "race_done": ("match_en", "race_done"),
+                 "pe_done": ("match_en", "pe_done"), "sclk": (None, "sclk")}
+        times = {"clk": start}
+        for name in ("sl_en", "ml_done", "match_en", "race_done", "pe_done", "sclk"):
+            times[name] = waves.first(t, table[name], half, True, start, stop)
+        for name, (before, after) in steps.items():
+            if before is None:
+                before = "race_done" if (times["race_done"] or 0) > (times["pe_done"] or 0) else "pe_done"
+            if times.get(before) is not None and times.get(after) is not None:
+                segments.setdefault(name, []).append(times[after] - times[before])
+        if moved:
+            segments.setdefault("outputs", []).append(max(moved) - sclk)
+    fig["errors"] = errors
+    fig["latency_ns"] = max(latency) * 1e9
+    for name, values in segments.items():
+        fig[f"seg_{name}_ns"] = max(values) * 1e9
+    return fig
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--table", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "search.txt"))
+    ap.add_argument("--pattern", default=str(pathlib.Path(__file__).resolve().parent.parent
+                                             / "tests" / "cases" / "pattern.txt"))
+    ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = ap.parse_args(argv)
+    if math.isnan(args.vdd):
+        sys.exit("no supply given: set --vdd or SIGNOFF_VDD")
+    words, wake, keys = pattern.read(args.pattern)
+    table = waves.read_table(args.table)
+    missing = [n for n in ["clk", "pd", "rst_n", "ready", "vres", "pre_n", "sclk"] + OUTPUTS if n not in table]
+    if missing:
+        sys.exit(f"{args.table}: missing {', '.join(missing)}")
+    fig = search_figures(table, words, wake, keys, args.vdd)
+    for name, value in fig.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

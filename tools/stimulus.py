@@ -1,0 +1,142 @@
+"""Source lines of the whole-macro benches, from the pattern in tests/cases.
+
+python3 tools/stimulus.py build/cases
+
+Every input is a PWL source behind 100 ohm with 50 ps edges. Times are written as
+expressions of the deck's parameter per (the clock period in s), so one file serves
+both 200 and 250 MHz. The clock is high for 40% of the period, the shortest high time
+the datasheet allows, and each key changes 0.5 ns after the rising edge that started
+the search before it.
+"""
+import pathlib
+import random
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import keys as pattern  # noqa: E402
+
+EDGE = 50e-12
+RESET_END = 2e-9
+WRITE_START = 5e-9
+WRITE_STEP = 2.5e-9
+RELEASE = WRITE_START + 16 * WRITE_STEP + 5e-9
+FIRST_KEY_EDGE = 54
+HIGH_SHARE = 0.4
+KEY_DELAY = 0.5e-9
+POWER_KEYS = 64
+POWER_SEED = 64
+
+
+def pwl(name, node, points):
+    """points: (time expression, level 0 or 1); levels step with 50 ps edges."""
+    text = [f"V{name} {node}_src 0 pwl("]
+    level = points[0][1]
+    text.append(f"+ 0 {{{level}*vdd}}")
+    for time, new in points[1:]:
+        if new == level:
+            continue
+        text.append(f"+ {{{time}}} {{{level}*vdd}} {{{time}+{EDGE}}} {{{new}*vdd}}")
+        level = new
+    text.append("+ )")
+    text.append(f"R{name} {node}_src {node} 100")
+    return "\n".join(text)
+
+
+def cell_bits(char):
+    """(x, y) of one stored ternary bit."""
+    return {"1": (1, 0), "0": (0, 1), "X": (0, 0)}[char]
+
+
+def write_sources(words):
+    """Word i is written between WRITE_START + i * WRITE_STEP and the next step."""
+    lines = []
+    for word in range(16):
+        t = WRITE_START + word * WRITE_STEP
+        lines.append(pwl(f"wl{word}", f"wl{word}", [(0, 0), (t + 0.5e-9, 1), (t + 1.5e-9, 0)]))
+    for bit in range(8):
+        series = {"blx": [(0, 0)], "blx_b": [(0, 1)], "bly": [(0, 0)], "bly_b": [(0, 1)]}
+        for word, stored in enumerate(words):
+            t = WRITE_START + word * WRITE_STEP
+            x, y = cell_bits(stored[7 - bit])
+            series["blx"].append((t, x))
+            series["blx_b"].append((t, 1 - x))
+            series["bly"].append((t, y))
+            series["bly_b"].append((t, 1 - y))
+        for line, points in series.items():
+            lines.append(pwl(f"{line}{bit}", f"{line}{bit}", points))
+    return lines
+
+
+def clock(release_edges):
+    """Clock from one period after the release of pd, for a given number of edges."""
+    start = f"{RELEASE}+per"
+    return (f"Vclk clk_src 0 pulse(0 {{vdd}} {{{start}-{EDGE / 2}}} {EDGE} {EDGE} "
+            f"{{{HIGH_SHARE}*per-{EDGE}}} {{per}} {release_edges})\nRclk clk_src clk 100")
+
+
+def key_sources(schedule):
+    """schedule: (edge number, key); edge n rises at RELEASE + n * per."""
+    lines = []
+    for bit in range(8):
+        points = [(0, schedule[0][1] >> bit & 1)]
+        for edge, key in schedule[1:]:
+            points.append((f"{RELEASE}+{edge - 1}*per+{KEY_DELAY}", key >> bit & 1))
+        lines.append(pwl(f"key{bit}", f"key{bit}", points))
+    return lines
+
+
+def search_schedule(wake, keys):
+    schedule = [(1, wake[0])]
+    schedule += [(FIRST_KEY_EDGE + n, key[0]) for n, key in enumerate(keys)]
+    return schedule
+
+
+def power_keys():
+    rng = random.Random(POWER_SEED)
+    return [rng.randrange(256) for _ in range(POWER_KEYS)]
+
+
+def search_deck(words, wake, keys):
+    schedule = search_schedule(wake, keys)
+    edges = FIRST_KEY_EDGE + len(keys) + 1
+    lines = ["* Stimulus of the search bench, written by tools/stimulus.py from tests/cases/pattern.txt",
+             f".param t_release={RELEASE} t_stop={{{RELEASE}+{edges}*per}}",
+             pwl("rst", "rst_n", [(0, 0), (RESET_END, 1)]),
+             pwl("pd", "pd", [(0, 1), (RELEASE, 0)]),
+             pwl("search", "search", [(0, 0), (RELEASE, 1)]),
+             clock(edges)]
+    lines += write_sources(words)
+    lines += key_sources(schedule)
+    return "\n".join(lines) + "\n"
+
+
+def power_deck(words, wake):
+    schedule = [(1, wake[0])] + [(FIRST_KEY_EDGE + n, k) for n, k in enumerate(power_keys())]
+    edges = FIRST_KEY_EDGE + POWER_KEYS + 1
+    lines = ["* Stimulus of the power bench, written by tools/stimulus.py with seed "
+             f"{POWER_SEED} for the keys",
+             f".param t_release={RELEASE} t_stop={{{RELEASE}+{edges}*per}}",
+             f".param t_keys={{{RELEASE}+{FIRST_KEY_EDGE}*per}}",
+             pwl("rst", "rst_n", [(0, 0), (RESET_END, 1)]),
+             pwl("pd", "pd", [(0, 1), (RELEASE, 0)]),
+             pwl("search", "search", [(0, 0), (RELEASE, 1)]),
+             clock(edges)]
+    lines += write_sources(words)
+    lines += key_sources(schedule)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit(__doc__)
+    out = pathlib.Path(argv[1])
+    out.mkdir(parents=True, exist_ok=True)
+    root = pathlib.Path(__file__).resolve().parent.parent
+    words, wake, keys = pattern.read(root / "tests" / "cases" / "pattern.txt")
+    (out / "search.spice").write_text(search_deck(words, wake, keys))
+    (out / "power.spice").write_text(power_deck(words, wake))
+    print(f"stimulus in {out}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
