@@ -25,6 +25,10 @@ HIGH_SHARE = 0.4
 KEY_DELAY = 0.5e-9
 POWER_KEYS = 64
 POWER_SEED = 64
+SLEEP_EDGE = 54
+PD_DELAY = 1.0e-9
+SLEEP_TIME = 200e-9
+SLEEP_SETTLE = 120e-9
 
 
 def pwl(name, node, points):
@@ -67,27 +71,38 @@ def write_sources(words):
     return lines
 
 
-def clock(release_edges):
-    """Clock from one period after the release of pd, for a given number of edges."""
-    start = f"{RELEASE}+per"
-    return (f"Vclk clk_src 0 pulse(0 {{vdd}} {{{start}-{EDGE / 2}}} {EDGE} {EDGE} "
-            f"{{{HIGH_SHARE}*per-{EDGE}}} {{per}} {release_edges})\nRclk clk_src clk 100")
+def edges(origin, count):
+    """Rising clk edges origin + n * per for n = 1 .. count, as expressions."""
+    return [f"{origin}+{n}*per" for n in range(1, count + 1)]
+
+
+def clock(rising):
+    points = [(0, 0)]
+    for edge in rising:
+        points.append((f"{edge}-{EDGE / 2}", 1))
+        points.append((f"{edge}+{HIGH_SHARE}*per-{EDGE / 2}", 0))
+    return pwl("clk", "clk", points)
 
 
 def key_sources(schedule):
-    """schedule: (edge number, key); edge n rises at RELEASE + n * per."""
+    """schedule: (time expression of the edge before, key), the first from time 0."""
     lines = []
     for bit in range(8):
         points = [(0, schedule[0][1] >> bit & 1)]
-        for edge, key in schedule[1:]:
-            points.append((f"{RELEASE}+{edge - 1}*per+{KEY_DELAY}", key >> bit & 1))
+        for before, key in schedule[1:]:
+            points.append((f"{before}+{KEY_DELAY}", key >> bit & 1))
         lines.append(pwl(f"key{bit}", f"key{bit}", points))
     return lines
 
 
+def after(origin, edge):
+    """The edge before edge number `edge` of a clock that starts at origin."""
+    return f"{origin}+{edge - 1}*per"
+
+
 def search_schedule(wake, keys):
-    schedule = [(1, wake[0])]
-    schedule += [(FIRST_KEY_EDGE + n, key[0]) for n, key in enumerate(keys)]
+    schedule = [(0, wake[0])]
+    schedule += [(after(RELEASE, FIRST_KEY_EDGE + n), key[0]) for n, key in enumerate(keys)]
     return schedule
 
 
@@ -98,29 +113,66 @@ def power_keys():
 
 def search_deck(words, wake, keys):
     schedule = search_schedule(wake, keys)
-    edges = FIRST_KEY_EDGE + len(keys) + 1
+    count = FIRST_KEY_EDGE + len(keys) + 1
     lines = ["* Stimulus of the search bench, written by tools/stimulus.py from tests/cases/pattern.txt",
-             f".param t_release={RELEASE} t_stop={{{RELEASE}+{edges}*per}}",
+             f".param t_release={RELEASE} t_stop={{{RELEASE}+{count}*per}}",
              pwl("rst", "rst_n", [(0, 0), (RESET_END, 1)]),
              pwl("pd", "pd", [(0, 1), (RELEASE, 0)]),
              pwl("search", "search", [(0, 0), (RELEASE, 1)]),
-             clock(edges)]
+             clock(edges(RELEASE, count))]
     lines += write_sources(words)
     lines += key_sources(schedule)
     return "\n".join(lines) + "\n"
 
 
 def power_deck(words, wake):
-    schedule = [(1, wake[0])] + [(FIRST_KEY_EDGE + n, k) for n, k in enumerate(power_keys())]
-    edges = FIRST_KEY_EDGE + POWER_KEYS + 1
+    schedule = [(0, wake[0])]
+    schedule += [(after(RELEASE, FIRST_KEY_EDGE + n), k) for n, k in enumerate(power_keys())]
+    count = FIRST_KEY_EDGE + POWER_KEYS + 1
     lines = ["* Stimulus of the power bench, written by tools/stimulus.py with seed "
              f"{POWER_SEED} for the keys",
-             f".param t_release={RELEASE} t_stop={{{RELEASE}+{edges}*per}}",
-             f".param t_keys={{{RELEASE}+{FIRST_KEY_EDGE}*per}}",
+             f".param t_release={RELEASE} t_stop={{{RELEASE}+{count}*per}}",
+             f".param t_keys={{{RELEASE}+{FIRST_KEY_EDGE - 1}*per}}",
+             f".param t_keys_end={{{RELEASE}+{FIRST_KEY_EDGE - 1 + POWER_KEYS}*per}}",
              pwl("rst", "rst_n", [(0, 0), (RESET_END, 1)]),
              pwl("pd", "pd", [(0, 1), (RELEASE, 0)]),
              pwl("search", "search", [(0, 0), (RELEASE, 1)]),
-             clock(edges)]
+             clock(edges(RELEASE, count))]
+    lines += write_sources(words)
+    lines += key_sources(schedule)
+    return "\n".join(lines) + "\n"
+
+
+def readback_keys(words):
+    """One key a word, each the key that finds that word as the lowest match."""
+    found = []
+    for word in range(16):
+        for key in range(256):
+            if pattern.result(words, key)[3][:1] == [word]:
+                found.append(key)
+                break
+        else:
+            raise ValueError(f"no key finds word {word} as the lowest match")
+    return found
+
+
+def sleep_deck(words, wake):
+    """Wake, search, pd in the middle of the search at edge SLEEP_EDGE, sleep with clk low,
+    wake again and search every word."""
+    pd_at = f"{RELEASE}+{SLEEP_EDGE}*per+{PD_DELAY}"
+    woken = f"{pd_at}+{SLEEP_TIME}"
+    readback = readback_keys(words)
+    count = FIRST_KEY_EDGE + len(readback) + 1
+    schedule = [(0, wake[0])]
+    schedule += [(after(woken, FIRST_KEY_EDGE + n), k) for n, k in enumerate(readback)]
+    lines = ["* Stimulus of the sleep bench, written by tools/stimulus.py from tests/cases/pattern.txt",
+             f".param t_release={RELEASE} t_pd={{{pd_at}}} t_woken={{{woken}}}",
+             f".param t_idd_from={{{pd_at}+{SLEEP_SETTLE}}} t_idd_to={{{woken}-1e-9}}",
+             f".param t_stop={{{woken}+{count}*per}}",
+             pwl("rst", "rst_n", [(0, 0), (RESET_END, 1)]),
+             pwl("pd", "pd", [(0, 1), (RELEASE, 0), (pd_at, 1), (woken, 0)]),
+             pwl("search", "search", [(0, 0), (RELEASE, 1)]),
+             clock(edges(RELEASE, SLEEP_EDGE) + edges(woken, count))]
     lines += write_sources(words)
     lines += key_sources(schedule)
     return "\n".join(lines) + "\n"
@@ -135,6 +187,7 @@ def main(argv):
     words, wake, keys = pattern.read(root / "tests" / "cases" / "pattern.txt")
     (out / "search.spice").write_text(search_deck(words, wake, keys))
     (out / "power.spice").write_text(power_deck(words, wake))
+    (out / "sleep.spice").write_text(sleep_deck(words, wake))
     print(f"stimulus in {out}")
 
 

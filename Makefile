@@ -1,0 +1,44 @@
+# tcam16x8 build and checks
+PYTHON ?= python3
+CORNERS := tt slow fast sf fs
+CONFIG := signoff/tcam16x8.toml
+
+.PHONY: all sizing logic cases search test signoff power-long clean
+
+all: logic cases
+
+sizing:
+	$(PYTHON) tools/devtables.py $(CORNERS)
+	$(PYTHON) tools/size_array.py
+	$(PYTHON) tools/size_mmd.py
+	$(PYTHON) tools/size_vres.py
+	$(PYTHON) tools/size_pe.py
+
+build/logic/tcam_seq.json: rtl/tcam_seq.sv rtl/synth.tcl rtl/latch_map.v
+	mkdir -p build/logic
+	yosys -q -c rtl/synth.tcl -l build/logic/synth.log
+
+build/logic/tcam_seq.spice: build/logic/tcam_seq.json tools/seq_netlist.py
+	$(PYTHON) tools/seq_netlist.py $< $@
+
+logic: build/logic/tcam_seq.spice
+
+tests/cases/pattern.txt: tools/keys.py
+	$(PYTHON) tools/keys.py --out $@
+
+build/cases/search.spice: tests/cases/pattern.txt tools/stimulus.py
+	$(PYTHON) tools/stimulus.py build/cases
+
+cases: build/cases/search.spice
+
+search: logic cases
+	signoff sim $(CONFIG) search --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic cases
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
