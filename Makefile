@@ -42,3 +42,9 @@ signoff: logic cases
 
 clean:
 	rm -rf build
+
+# 200 random keys at the typical corner; the result is kept under runs/
+power-long: logic
+	$(PYTHON) tools/stimulus.py build/cases --power-keys 200
+	signoff sim $(CONFIG) power --corner tt | tee runs/power-long.txt
+	$(PYTHON) tools/stimulus.py build/cases

@@ -8,13 +8,18 @@ Vdda vdda 0 {vdd}
 Vdd vdd 0 {vdd}
 
 * array
-.include ../spice/tcam_cell.spice
-.include ../spice/sl_driver.spice
-.include ../spice/match_gate.spice
-.include ../spice/ml_sense.spice
-.include ../spice/ml_replica.spice
-.include ../spice/tcam_array.spice
-XARR wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blx0 blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx_b0 blx_b1 blx_b2 blx_b3 blx_b4 blx_b5 blx_b6 blx_b7 bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly_b0 bly_b1 bly_b2 bly_b3 bly_b4 bly_b5 bly_b6 bly_b7 key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 sl_en pre_n match_en match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 ml_done vdda 0 tcam_array
+.include "$ROOT/spice/tcam_cell.spice"
+.include "$ROOT/spice/sl_driver.spice"
+.include "$ROOT/spice/match_gate.spice"
+.include "$ROOT/spice/ml_sense.spice"
+.include "$ROOT/spice/ml_replica.spice"
+.include "$ROOT/spice/tcam_array.spice"
+XARR wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blx0 blx1 blx2 blx3
++ blx4 blx5 blx6 blx7 blx_b0 blx_b1 blx_b2 blx_b3 blx_b4 blx_b5 blx_b6 blx_b7 bly0 bly1 bly2
++ bly3 bly4 bly5 bly6 bly7 bly_b0 bly_b1 bly_b2 bly_b3 bly_b4 bly_b5 bly_b6 bly_b7 key_q0 key_q1
++ key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 sl_en pre_n match_en match0 match1 match2 match3
++ match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15
++ ml_done vdda 0 tcam_array
 
 * write path, 200 ohm word line and 200 ohm bit line drivers
 VWL0 wl0_s 0 pwl({0} {0*vdd} {0.8e-9} {0*vdd} {0.9e-9} {1*vdd} {2.2e-9} {1*vdd} {2.3e-9} {0*vdd} {32.8e-9} {0*vdd} {32.9e-9} {1*vdd} {34.2e-9} {1*vdd} {34.3e-9} {0*vdd})
@@ -138,6 +143,8 @@ RPRE phase pre_n 300
 RSLEN phase sl_en 300
 
 * match_en as the sequencer makes it: ml_done through two gates, cut at step 5
+* ml_done carries the top level's 20 fF route to the sequencer
+CDONE ml_done 0 20f
 VSTOP stop_s 0 pwl({0} {0*vdd} {33.9e-9+1*tp} {0*vdd} {34e-9+1*tp} {1*vdd} {35.5e-9+1*tp} {1*vdd} {35.6e-9+1*tp} {0*vdd} {33.9e-9+2*tp} {0*vdd} {34e-9+2*tp} {1*vdd} {35.5e-9+2*tp} {1*vdd} {35.6e-9+2*tp} {0*vdd} {33.9e-9+3*tp} {0*vdd} {34e-9+3*tp} {1*vdd} {35.5e-9+3*tp} {1*vdd} {35.6e-9+3*tp} {0*vdd} {33.9e-9+4*tp} {0*vdd} {34e-9+4*tp} {1*vdd} {35.5e-9+4*tp} {1*vdd} {35.6e-9+4*tp} {0*vdd})
 RSTOP stop_s stop 1000
 XPI1 done_b ml_done vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -237,7 +244,7 @@ let miss_ns = 0
 let ml_done_ns = 0
 let miss_margin_ns = 1
 let precharge_ns = 0
-let ml_min_v_at_pre = vsup
+let ml_min_v_at_pre = 2*vsup
 
 * key 1: 10110010, matches 0 1 4 10, one-bit misses 3(bit 7) 6(bit 0) 7(bit 4) 12(bit 6) 14(bit 2) 15(bit 4)
 meas tran ph1 when v(phase)=$&half rise=1

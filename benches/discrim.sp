@@ -19,13 +19,13 @@ Rbias bias_en_src bias_en 1k
 
 * one race a cycle from 2 ns: none, word 15, words 0 and 15, all 16
 * misses rise at the cycle start, match_en at +0.5 ns, mmrst falls at +0.6 ns
-* and the race ends at +2.4 ns, when mmrst rises again
-Vmiss0 miss0_src 0 pwl(0 0 2n 0 2.05n {vdd} 5n {vdd} 5.05n 0 7n 0 7.05n {vdd} 10n {vdd} 10.05n 0)
-Vmiss1 miss1_src 0 pwl(0 0 2n 0 2.05n {vdd} 5n {vdd} 5.05n 0 7n 0 7.05n {vdd} 10n {vdd} 10.05n 0 12n 0 12.05n {vdd} 15n {vdd} 15.05n 0)
-Vmiss15 miss15_src 0 pwl(0 0 2n 0 2.05n {vdd} 5n {vdd} 5.05n 0)
-Ven match_en_src 0 pwl(0 0 2.5n 0 2.55n {vdd} 4.3n {vdd} 4.35n 0 7.5n 0 7.55n {vdd} 9.3n {vdd} 9.35n 0 12.5n 0 12.55n {vdd} 14.3n {vdd} 14.35n 0 17.5n 0 17.55n {vdd} 19.3n {vdd} 19.35n 0)
-Vrst mmrst_src 0 pwl(0 {vdd} 2.6n {vdd} 2.65n 0 4.4n 0 4.45n {vdd} 7.6n {vdd} 7.65n 0 9.4n 0 9.45n {vdd} 12.6n {vdd} 12.65n 0 14.4n 0 14.45n {vdd} 17.6n {vdd} 17.65n 0 19.4n 0 19.45n {vdd})
-Vpe pe_done_src 0 pwl(0 0 2.9n 0 2.95n {vdd} 4.4n {vdd} 4.45n 0 7.9n 0 7.95n {vdd} 9.4n {vdd} 9.45n 0 12.9n 0 12.95n {vdd} 14.4n {vdd} 14.45n 0 17.9n 0 17.95n {vdd} 19.4n {vdd} 19.45n 0)
+* and the race ends at +3.0 ns, when mmrst rises again; misses fall at +3.4 ns
+Vmiss0 miss0_src 0 pwl(0 0 2n 0 2.05n {vdd} 5.4n {vdd} 5.45n 0 7n 0 7.05n {vdd} 10.4n {vdd} 10.45n 0)
+Vmiss1 miss1_src 0 pwl(0 0 2n 0 2.05n {vdd} 5.4n {vdd} 5.45n 0 7n 0 7.05n {vdd} 10.4n {vdd} 10.45n 0 12n 0 12.05n {vdd} 15.4n {vdd} 15.45n 0)
+Vmiss15 miss15_src 0 pwl(0 0 2n 0 2.05n {vdd} 5.4n {vdd} 5.45n 0)
+Ven match_en_src 0 pwl(0 0 2.5n 0 2.55n {vdd} 4.9n {vdd} 4.95n 0 7.5n 0 7.55n {vdd} 9.9n {vdd} 9.95n 0 12.5n 0 12.55n {vdd} 14.9n {vdd} 14.95n 0 17.5n 0 17.55n {vdd} 19.9n {vdd} 19.95n 0)
+Vrst mmrst_src 0 pwl(0 {vdd} 2.6n {vdd} 2.65n 0 5n 0 5.05n {vdd} 7.6n {vdd} 7.65n 0 10n 0 10.05n {vdd} 12.6n {vdd} 12.65n 0 15n 0 15.05n {vdd} 17.6n {vdd} 17.65n 0 20n 0 20.05n {vdd})
+Vpe pe_done_src 0 pwl(0 0 2.9n 0 2.95n {vdd} 5n {vdd} 5.05n 0 7.9n 0 7.95n {vdd} 10n {vdd} 10.05n 0 12.9n 0 12.95n {vdd} 15n {vdd} 15.05n 0 17.9n 0 17.95n {vdd} 20n {vdd} 20.05n 0)
 Vrstn rst_n_src 0 pwl(0 0 1n 0 1.05n {vdd})
 
 * sequencer outputs through the drive of a small logic gate
@@ -106,7 +106,7 @@ XNS3 sclk sclk_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 Cmulti multi 0 10f
 
 .save v(vdd) v(mmrst) v(race_done) v(multi) v(vres) v(xmmd.xcore.mmsp) v(xmmd.xcore.rmmsp)
-.tran 2p 22n
+.tran 2p 22.5n
 
 .control
 run
@@ -132,8 +132,8 @@ let expect[3] = 1
 let k = 0
 while k < 4
   let start = 2.6e-9 + 5e-9 * k
-  let read = 4.35e-9 + 5e-9 * k
-  let stop = 4.4e-9 + 5e-9 * k
+  let read = 4.95e-9 + 5e-9 * k
+  let stop = 5e-9 + 5e-9 * k
   meas tran tfall when v(mmrst) = half fall = 1 from = $&start
   let from = tfall + 10e-12
   meas tran tdone when done = half rise = 1 from = $&from

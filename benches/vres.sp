@@ -35,14 +35,20 @@ let dev = abs(v(vres) - vfin)
 meas tran tset when dev=0.01 cross=last
 meas tran iavg avg i(Vddv) from=450n to=500n
 meas tran iref avg i(Vref) from=450n to=500n
+meas tran ipd avg i(Vddv) from=10n to=19n
+meas tran irefpd avg i(Vref) from=10n to=19n
 let settle_ns = (tset - 20e-9) * 1e9
 let vres_ua = -iavg * 1e6
 let vref_ua = -iref * 1e6
 let vres_pd_mv = vpd * 1e3
+let pd_ua = -ipd * 1e6
+let vref_pd_ua = -irefpd * 1e6
 echo "vres_v = $&vfin"
 echo "settle_ns = $&settle_ns"
 echo "vres_ua = $&vres_ua"
 echo "vref_ua = $&vref_ua"
 echo "vres_pd_mv = $&vres_pd_mv"
+echo "pd_ua = $&pd_ua"
+echo "vref_pd_ua = $&vref_pd_ua"
 .endc
 .end

@@ -2,11 +2,13 @@
 .subckt ml_sense ml pre_n en_b match vdd vss
 
 * precharge
+* An ML with every bit missing fights it until the SLs fall, and is back at 90 % in about 0.6 ns at ss.
 XPP ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sense inverter, skewed high so a falling ML trips it early
-XPS miss ml vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XNS miss ml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The pfet is held off by a high ML through power-down, so it is l=0.18.
+XPS miss ml vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XNS miss ml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * gating
 XG miss en_b match vdd vss match_gate

@@ -2,8 +2,8 @@
 .subckt mmd_core match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 ref_en race_rst bias_en vres mm_b rm_b vdd vss
 
 * replica of a line at the cut, sets pbias
-* the same pass device at V_RES over 3.5 fingers (seven series pairs), so the source
-* current tracks cut-off voltage over finger resistance at every corner
+* the same pass device at V_RES over 3.5 fingers (seven series pairs), so the race
+* current follows cut-off voltage over finger resistance at every corner (size_mmd.py)
 XPB rc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XPCB pbias vss rc vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNPB pbias vres repl vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -39,10 +39,9 @@ XRP6b fP6b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.063 as=0.122 pd
 XPBU pbias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * current sources, a matched pair
-* W x L over 8 um2 for 30 untrimmed samples; 4% wider than the replica diode
-* centres the race between the 3-finger and 4-finger cut-off currents (size_mmd.py)
-* always on while awake; between races the sensing-point resets sink them,
-* because a source switch kicks pbias and stalls the race
+* 1.2 times the replica, 25% over the 3-finger cut at the worst corner (size_mmd.py)
+* They stay on while awake and the sensing-point resets sink them between races,
+* because a source switch kicked pbias and stalled the race.
 XPSM csm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 ad=5.57 as=5.57 pd=39 ps=39
 XPSR csr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 ad=5.57 as=5.57 pd=39 ps=39
 * cascodes with grounded gates keep the sources' drain capacitance off the sensing points
@@ -50,7 +49,7 @@ XPCM mmsp vss csm vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.
 XPCR rmmsp vss csr vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pass transistors at V_RES, a matched pair
-* 4 um2, above the 2 um2 minimum, keeps them in weak inversion at the cut
+* W x L of 2 um2, the mismatch minimum
 XNPM mmsp vres mml vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNPR rmmsp vres rmml vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -60,14 +59,14 @@ XNLR rmml race_rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 XNSM mmsp race_rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNSR rmmsp race_rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* sensing inverters, nfet-heavy for an early trip
+* sensing inverters, nfet-heavy to trip near 0.73 V
 XPIM mm_b mmsp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNIM mm_b mmsp vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XPIR rm_b rmmsp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNIR rm_b rmmsp vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * match line, two fingers a word
-* each finger is a minimum switch over a 0.42/0.8 nfet, 12 kohm near the cut (size_mmd.py)
+* each finger is a minimum switch over a 0.42/0.8 nfet, 11 kohm at the cut (size_mmd.py)
 XSM0a mml match0 fM0a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XRM0a fM0a vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.063 as=0.122 pd=0.71 ps=1.42
 XSM0b mml match0 fM0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
@@ -203,6 +202,6 @@ XRR31 fR31 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.063 as=0.122 pd
 CWM mml vss 8f
 CWR rmml vss 8f
 
-* V_RES decoupling, 1 pF holds the 10 fC of a race to about 10 mV
+* V_RES decoupling, 1 pF
 XCV vres vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .ends

@@ -8,7 +8,7 @@ XNE ref_en_b match_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 * race reset, high while mmrst is high or bias_en is low
 XPR1 mmrst_b mmrst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNR1 mmrst_b mmrst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* NAND2 into 12 fF of switch and reset gates
+* NAND2 into the four reset gates of the core and their wire
 XPR2 race_rst mmrst_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XPR3 race_rst bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XNR2 race_rst mmrst_b nr vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.252 pd=3.94 ps=1.97
@@ -29,12 +29,15 @@ XNB2 win_r win_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XPM multi_d win_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNM multi_d win_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* race_done, either side crossed and mmrst low, one AOI21 straight from the sense outputs
-* so the flag never waits on the arbiter; multi_d settles two gates after a crossing
-XPD1 wd mm_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XPD2 wd rm_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XPD3 race_done mmrst wd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XND1 race_done mm_b nd vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.252 pd=3.94 ps=1.97
-XND2 nd rm_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.487 pd=1.97 ps=3.94
-XND3 race_done mmrst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* race_done, either side won and mmrst low
+* taken after the arbiter so multi_d is always settled two gates ahead of it
+XPD1 wd1 win_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.252 pd=3.94 ps=1.97
+XPD2 none win_r wd1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.252 as=0.487 pd=1.97 ps=3.94
+XND1 none win_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XND2 none win_r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* output NOR2 at twice the width for the sequencer's AND gate and its wire
+XPD3 wd2 none vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.504 pd=7.3 ps=3.65
+XPD4 race_done mmrst wd2 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.504 as=0.974 pd=3.65 ps=7.3
+XND3 race_done none vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XND4 race_done mmrst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends

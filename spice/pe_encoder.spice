@@ -4,12 +4,13 @@
 
 * Sizes from tools/size_pe.py. Word i pulls down the line of every bit that is 1 in i,
 * so word 0 has no device and draws nothing. A line low means its bit is 1.
-* XU: ratioed pull-up, on while pe_strobe is high. 0.42/1.0 gives 7 uA at fs, a fifth of
-* the replica pull-down at 0.1 vdd.
-* XC: clamp, holds the line high whenever no word is found (precharge and power-down) and
-* restores it in 0.4 ns at slow.
-* XD: 0.84 pulls the 20 fF line to half swing in 60 ps at slow.
-* XOP, XON: output inverter skewed high so it flips early on the falling line.
+* XU: ratioed pull-up, on while pe_strobe is high. 0.42/1.0 gives 7 uA at fs, where the
+* ratio is worst, 8 times less than the replica pull-down at 0.1 vdd.
+* XC: clamp, holds the line high whenever nothing is found (precharge and power-down) and
+* restores it in 0.5 ns at slow.
+* XD: 1.68 pulls the 27 fF line to half swing in 40 ps at slow.
+* XOP, XON: output inverter skewed high so it flips early on the falling line. The pfet is
+* off in power-down, hence l=0.18.
 
 * bit 0
 XU0 line0 strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -24,7 +25,7 @@ XD0_13 line0 r13 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487
 XD0_15 line0 r15 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * estimated wire load, 64 um along the column
 Cline0 line0 vss 12.8f
-XOP0 code0 line0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XOP0 code0 line0 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XON0 code0 line0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bit 1
@@ -40,7 +41,7 @@ XD1_14 line1 r14 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487
 XD1_15 line1 r15 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * estimated wire load
 Cline1 line1 vss 12.8f
-XOP1 code1 line1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XOP1 code1 line1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XON1 code1 line1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bit 2
@@ -56,7 +57,7 @@ XD2_14 line2 r14 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487
 XD2_15 line2 r15 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * estimated wire load
 Cline2 line2 vss 12.8f
-XOP2 code2 line2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XOP2 code2 line2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XON2 code2 line2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bit 3
@@ -72,6 +73,6 @@ XD3_14 line3 r14 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487
 XD3_15 line3 r15 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * estimated wire load
 Cline3 line3 vss 12.8f
-XOP3 code3 line3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XOP3 code3 line3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XON3 code3 line3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

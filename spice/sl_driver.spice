@@ -6,6 +6,7 @@ XPK key_b key vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd
 XNK key_b key vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * true side, nand with enable
+* The pfets pull the nand up when sl_en falls, which ends the ML fight at precharge.
 XPT1 nt sl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XPT2 nt key vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XNT1 nt sl_en st vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -18,7 +19,8 @@ XNC1 nc sl_en sc vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=
 XNC2 sc key_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * output stages
-* l=0.18 pfets, since a low SL holds them off through power-down
+* 16 stack gates and 70 um of wire, about 30 fF
+* pfets at l=0.18, because a low SL holds them off through power-down
 XPO1 sl nt vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XNO1 sl nt vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 XPO2 sl_b nc vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3

@@ -40,6 +40,5 @@ Cw5 pe_strobe vss 20f
 Cw6 sclk vss 20f
 Cw7 ml_done vss 20f
 Cw8 race_done vss 20f
-Cw9 pe_done vss 20f
-Cw10 bias_en vss 20f
+Cw9 bias_en vss 20f
 .ends

@@ -1,23 +1,24 @@
 * V_RES buffer, two-stage Miller op-amp
 .subckt vres_amp inp inn out nbias bias_en bias_en_b vdd vss
 
-* input pair, gm/ID near 10 (size_vres.py)
-XN1 d1 inn tail vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XN2 out1 inp tail vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-* tail, 12 uA for 24 V/us of slew on the Miller capacitor
-XNT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
+* input pair, gm/ID 10 (size_vres.py)
+XN1 d1 inn tail vss sky130_fd_pr__nfet_01v8 w=1.63 l=1 ad=0.473 as=0.473 pd=3.84 ps=3.84
+XN2 out1 inp tail vss sky130_fd_pr__nfet_01v8 w=1.63 l=1 ad=0.473 as=0.473 pd=3.84 ps=3.84
+* tail, 14.4 uA for 29 V/us on the Miller capacitor
+XNT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=1 ad=3.65 as=3.65 pd=25.8 ps=25.8
 
 * mirror load
-XP1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 ad=0.783 as=0.783 pd=5.98 ps=5.98
-XP2 out1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 ad=0.783 as=0.783 pd=5.98 ps=5.98
+XP1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.38 l=0.5 ad=0.98 as=0.98 pd=7.34 ps=7.34
+XP2 out1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.38 l=0.5 ad=0.98 as=0.98 pd=7.34 ps=7.34
 
-* output stage, 45 uA for 0.45 mS, at the load's current density so out1 sits at d1
-XP3 out out1 vdd vdd sky130_fd_pr__pfet_01v8 w=20.4 l=0.5 ad=5.92 as=5.92 pd=41.4 ps=41.4
-XN3 out nbias vss vss sky130_fd_pr__nfet_01v8 w=15.75 l=1 ad=4.57 as=4.57 pd=32.1 ps=32.1
+* output stage, 54 uA for 0.53 mS, so the output pole sits at 3.5 times the UGF
+* P3 runs at the load's current density, so out1 rests at d1 and the offset is small
+XP3 out out1 vdd vdd sky130_fd_pr__pfet_01v8 w=25.4 l=0.5 ad=7.37 as=7.37 pd=51.4 ps=51.4
+XN3 out nbias vss vss sky130_fd_pr__nfet_01v8 w=47.2 l=1 ad=13.7 as=13.7 pd=95 ps=95
 
-* Miller compensation with nulling resistor, 0.5 pF and 6.9 kohm (size_vres.py)
+* Miller compensation, 0.5 pF with a 5.9 kohm nulling resistor on the output pole
 XCC out1 cz sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XRZ cz out vss sky130_fd_pr__res_high_po w=0.35 l=5.95
+XRZ cz out vss sky130_fd_pr__res_high_po w=0.35 l=4.91
 
 * estimated wire load, 100 um to the detector core at 0.2 fF/um
 CW out vss 20f

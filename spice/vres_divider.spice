@@ -2,7 +2,7 @@
 .subckt vres_divider vref bias_en tap vss
 
 * six equal units, one above the tap and five below
-* 33 kohm each (size_vres.py), 6 uA from vref
+* 33.3 kohm each, 6 uA from vref (size_vres.py)
 XR1 vref tap vss sky130_fd_pr__res_high_po w=0.35 l=32.5
 XR2 tap n2 vss sky130_fd_pr__res_high_po w=0.35 l=32.5
 XR3 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=32.5

@@ -57,6 +57,8 @@ STEP5_LEAD_NS = 0.4     # match_en falls this long before pre_n
 KEY_LEAD_NS = 0.6       # keys change in precharge, before the next search
 TAIL_NS = 16.0
 
+ML_DONE_WIRE_FF = 20
+
 R_BITLINE = 200
 R_WORDLINE = 200
 R_PHASE = 300
@@ -69,29 +71,32 @@ def halves(c):
     return {"1": (1, 0), "0": (0, 1), "X": (0, 0), "E": (1, 1)}[c]
 
 
-def matches(word, key):
-    """True where the word matches the key: no bit pulls its ML down."""
-    for c, k in zip(word, key):
-        x, y = halves(c)
-        if (k == "1" and y) or (k == "0" and x):
-            return False
-    return True
-
-
 def missing_bits(word, key):
+    """Bits whose compare stack pulls the ML down: key 1 through y, key 0 through x."""
     return [i for i, (c, k) in enumerate(zip(word, key))
             if (k == "1" and halves(c)[1]) or (k == "0" and halves(c)[0])]
+
+
+def matches(word, key):
+    return not missing_bits(word, key)
 
 
 def expected():
     """Per key, the list of matching words, and the words that miss in exactly one bit."""
     table = []
     for key in KEYS:
-        hits = [w for w in range(WORDS) if matches(STORED[w], key)]
-        single = {w: missing_bits(STORED[w], key)[0] for w in range(WORDS)
-                  if len(missing_bits(STORED[w], key)) == 1}
+        missing = [missing_bits(word, key) for word in STORED]
+        hits = [w for w in range(WORDS) if not missing[w]]
+        single = {w: bits[0] for w, bits in enumerate(missing) if len(bits) == 1}
         table.append((hits, single))
     return table
+
+
+PORTS = ([f"wl{i}" for i in range(WORDS)] + [f"blx{j}" for j in range(BITS)]
+         + [f"blx_b{j}" for j in range(BITS)] + [f"bly{j}" for j in range(BITS)]
+         + [f"bly_b{j}" for j in range(BITS)] + [f"key_q{j}" for j in range(BITS)]
+         + ["sl_en", "pre_n", "match_en"] + [f"match{i}" for i in range(WORDS)]
+         + ["ml_done", "vdd", "vss"])
 
 
 def fmt(value):
@@ -100,19 +105,24 @@ def fmt(value):
 
 # the array level
 
+def wrap(head, words, width=96):
+    """A netlist line with + continuations."""
+    lines, line = [], head
+    for word in words:
+        if len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return lines + [line]
+
+
 def array_netlist():
-    ports = ([f"wl{i}" for i in range(WORDS)] + [f"blx{j}" for j in range(BITS)]
-             + [f"blx_b{j}" for j in range(BITS)] + [f"bly{j}" for j in range(BITS)]
-             + [f"bly_b{j}" for j in range(BITS)] + [f"key_q{j}" for j in range(BITS)]
-             + ["sl_en", "pre_n", "match_en"] + [f"match{i}" for i in range(WORDS)]
-             + ["ml_done", "vdd", "vss"])
-    bitline_ff = WIRE_FF_PER_UM * WORDS * CELL_H_UM
-    wordline_ff = WIRE_FF_PER_UM * BITS * CELL_W_UM
     column_ff = WIRE_FF_PER_UM * WORDS * CELL_H_UM
+    wordline_ff = WIRE_FF_PER_UM * BITS * CELL_W_UM
     sl_ff = WIRE_FF_PER_UM * SL_UM
     lines = ["* TCAM array, 16 words of 8 ternary bits, with SL drivers, ML sense and replica word",
              "* Written by tools/array_decks.py", "",
-             ".subckt tcam_array " + " ".join(ports), ""]
+             *wrap(".subckt tcam_array", PORTS), ""]
 
     lines.append("* search line drivers")
     for j in range(BITS):
@@ -136,8 +146,8 @@ def array_netlist():
     lines.append("")
 
     lines.append("* replica word")
-    lines.append("* The replica SL driver sees key 1, so rsl rises with every sl_en, and its gate is never")
-    lines.append("* enabled by match_en, so rmatch falls as soon as the replica ML is sensed low.")
+    lines.append("* The replica SL driver sees key 1, so rsl rises with every sl_en. Its match gate has en_b")
+    lines.append("* at vss, so rmatch falls as soon as the replica ML is sensed low.")
     lines.append("XRSLD vdd sl_en rsl rsl_b vdd vss sl_driver")
     lines.append("XRSENSE rml pre_n vss rmatch vdd vss ml_sense")
     lines.append("XREP rsl rml rmatch ml_done vdd vss ml_replica")
@@ -151,7 +161,7 @@ def array_netlist():
     lines.append(f"CRSL rsl vss {fmt(sl_ff)}f")
     for j in range(BITS):
         for name in ("blx", "blx_b", "bly", "bly_b"):
-            lines.append(f"C{name.upper()}{j} {name}{j} vss {fmt(bitline_ff)}f")
+            lines.append(f"C{name.upper()}{j} {name}{j} vss {fmt(column_ff)}f")
     for i in range(WORDS):
         lines.append(f"CWL{i} wl{i} vss {fmt(wordline_ff)}f")
     lines.append(f"CPRE pre_n vss {fmt(column_ff)}f")
@@ -198,18 +208,10 @@ def bench():
     lines.append("")
 
     lines.append("* array")
-    ports = ([f"wl{i}" for i in range(WORDS)] + [f"blx{j}" for j in range(BITS)]
-             + [f"blx_b{j}" for j in range(BITS)] + [f"bly{j}" for j in range(BITS)]
-             + [f"bly_b{j}" for j in range(BITS)] + [f"key_q{j}" for j in range(BITS)]
-             + ["sl_en", "pre_n", "match_en"] + [f"match{i}" for i in range(WORDS)]
-             + ["ml_done", "vdda", "0"])
-    lines.append(".include ../spice/tcam_cell.spice")
-    lines.append(".include ../spice/sl_driver.spice")
-    lines.append(".include ../spice/match_gate.spice")
-    lines.append(".include ../spice/ml_sense.spice")
-    lines.append(".include ../spice/ml_replica.spice")
-    lines.append(".include ../spice/tcam_array.spice")
-    lines.append("XARR " + " ".join(ports) + " tcam_array")
+    ports = PORTS[:-2] + ["vdda", "0"]
+    for name in ("tcam_cell", "sl_driver", "match_gate", "ml_sense", "ml_replica", "tcam_array"):
+        lines.append(f'.include "$ROOT/spice/{name}.spice"')
+    lines += wrap("XARR", ports + ["tcam_array"])
     lines.append("")
 
     lines.append(f"* write path, {R_WORDLINE} ohm word line and {R_BITLINE} ohm bit line drivers")
@@ -252,6 +254,8 @@ def bench():
     lines.append("")
 
     lines.append("* match_en as the sequencer makes it: ml_done through two gates, cut at step 5")
+    lines.append(f"* ml_done carries the top level's {fmt(ML_DONE_WIRE_FF)} fF route to the sequencer")
+    lines.append(f"CDONE ml_done 0 {fmt(ML_DONE_WIRE_FF)}f")
     pts = [("0", 0)]
     for k in range(nkeys):
         lead = PRECHARGE_NS + STEP5_LEAD_NS
@@ -288,7 +292,7 @@ def bench():
          "let half = vsup/2", "let high = 0.9*vsup", "let low = 0.1*vsup", ""]
 
     c.append("* write of word 0 over its complement")
-    c.append(f"meas tran twl when v(wl0)=$&half rise=2")
+    c.append("meas tran twl when v(wl0)=$&half rise=2")
     c.append("let write_end = twl")
     first = [halves(ch) for ch in FIRST_WRITE]
     final = [halves(ch) for ch in STORED[0]]
@@ -304,7 +308,7 @@ def bench():
 
     c.append("* searches")
     c += ["let errors = 0", "let sl_ns = 0", "let miss_ns = 0", "let ml_done_ns = 0",
-          "let miss_margin_ns = 1", "let precharge_ns = 0", "let ml_min_v_at_pre = vsup", ""]
+          "let miss_margin_ns = 1", "let precharge_ns = 0", "let ml_min_v_at_pre = 2*vsup", ""]
     for k, ((hits, single), key) in enumerate(zip(table, KEYS)):
         n = k + 1
         c.append(f"* key {n}: {key}, matches {' '.join(map(str, hits)) or 'none'}, "
@@ -316,7 +320,7 @@ def bench():
         c.append(f"meas tran done{n} when v(ml_done)=$&half rise=1 td=$&ph{n}")
         c.append(f"let sample = st{n} - 20e-12")
         c.append(f"let window = st{n} + 1.3e-9")
-        c.append(f"let slowest = 0")
+        c.append("let slowest = 0")
         for w, bit in single.items():
             line = f"sl{bit}" if key[bit] == "1" else f"sl_b{bit}"
             c.append(f"meas tran sl{n}_{w} when v(xarr.{line})=$&half rise=1 td=$&ph{n}")

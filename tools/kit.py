@@ -77,6 +77,6 @@ def run(deck, folder):
                           capture_output=True, text=True, timeout=1800)
     log = proc.stdout + proc.stderr
     (folder / "run.log").write_text(log)
-    if proc.returncode != 0 or re.search(r"^Error|simulation interrupted", log, re.M | re.I):
+    if proc.returncode != 0 or re.search(r"^Error:|[Ss]imulation interrupted", log, re.M):
         raise RuntimeError(f"ngspice failed in {folder}; see run.log")
     return log

@@ -13,10 +13,12 @@ WIRE_FF_PER_UM = 0.2
 PITCH_UM = 4.0                 # one word a row
 JUNCTION_FF_PER_UM = 0.6       # drain junction and overlap, estimate for ad = 0.29 w
 WIDTHS = [0.42, 0.84, 1.68, 3.36]
-STAGE_PS = 60                  # per gate at slow, so the chain fits 0.8 ns with margin
-REPLICA_SCALE = 0.7            # replica pull-down against a real one
+LINE_PS = 50                   # address line to half swing at slow
+CLAMP_PS = 600                 # line restore, inside the 0.8 ns precharge window
+REPLICA_SCALE = 0.5            # replica pull-down against a real one
 VOL_FRACTION = 0.1             # low level of a pulled address line at fs
 PULLUP = (0.42, 1.0)           # w, l of the ratioed pull-up
+OUT_PFET = (4.2, 0.18)         # result and address inverters, off in sleep
 
 slow, fs, tt, fast = (Tables(c) for c in ("slow", "fs", "tt", "fast"))
 
@@ -30,63 +32,61 @@ def on_current(t, dev, w, length=0.15):
     return w * t.at_vgs(dev, length, t.vdd)["id_a_per_um"]
 
 
-def driver(load_ff, label):
-    """Smallest inverter-equivalent nfet width that meets the stage target at slow."""
-    for wn in WIDTHS:
-        ps = slow.delay(wn, load_ff) * 1e12
-        if ps <= STAGE_PS:
-            break
-    print(f"{label:34s} load {load_ff:5.1f} fF  wn {wn:4.2f}  {ps:4.0f} ps at slow")
-    return wn
+def show(label, size, note):
+    print(f"{label:30s} {size:12s} {note}")
 
 
 # address line: wire along 16 rows, eight pull-down drains, clamp, pull-up, output inverter
 line_wire = 16 * PITCH_UM * WIRE_FF_PER_UM
-print(f"address line wire {line_wire:.1f} fF")
 for w_down in WIDTHS:
-    line_ff = (line_wire + JUNCTION_FF_PER_UM * (8 * w_down + 0.84 + PULLUP[0])
-               + gate_ff(slow, 0.42, 1.68))
+    line_ff = (line_wire + JUNCTION_FF_PER_UM * (8 * w_down + 1.68 + PULLUP[0])
+               + gate_ff(slow, 0.42, OUT_PFET[0]))
     fall_ps = line_ff * 1e-15 * slow.vdd / 2 / on_current(slow, "nfet", w_down) * 1e12
-    if fall_ps <= STAGE_PS:
+    if fall_ps <= LINE_PS:
         break
-print(f"{'pull-down':34s} load {line_ff:5.1f} fF  w {w_down:4.2f}  {fall_ps:4.0f} ps to half swing at slow")
+show("encoder pull-down", f"{w_down}", f"line {line_ff:.1f} fF, {fall_ps:.0f} ps to half swing at slow")
 
-# ratio at fs: the replica pull-down against the pull-up at the low level
-w_replica = round(REPLICA_SCALE * w_down, 2)
-i_up_fs = on_current(fs, "pfet", PULLUP[0], PULLUP[1])
-i_down_fs = on_current(fs, "nfet", w_replica) * VOL_FRACTION / 0.5
-i_leak = 8 * w_down * fast.at_vgs("nfet", 0.15, 0.0)["id_a_per_um"]
-print(f"{'pull-up w/l':34s} {PULLUP[0]}/{PULLUP[1]}  {i_up_fs * 1e6:.1f} uA at fs, "
-      f"ratio {i_down_fs / i_up_fs:.1f} to the replica at VOL {VOL_FRACTION:.1f} vdd, "
-      f"{i_up_fs / i_leak:.0f} x the off leakage at fast")
-print(f"{'replica pull-down':34s} w {w_replica:4.2f}, "
-      f"{fall_ps * (1 / REPLICA_SCALE - 1):.0f} ps later than a real line at slow")
-
-# clamp restores a line in half the 0.8 ns precharge window at slow
 for w_clamp in WIDTHS:
     rise_ps = line_ff * 1e-15 * 0.9 * slow.vdd / (0.5 * on_current(slow, "pfet", w_clamp)) * 1e12
-    if rise_ps <= 400:
+    if rise_ps <= CLAMP_PS:
         break
-print(f"{'clamp':34s} w {w_clamp:4.2f}  {rise_ps:4.0f} ps to 90% at slow")
+show("encoder clamp", f"{w_clamp}", f"{rise_ps:.0f} ps to 90% at slow")
 
-# token chain: three links, Elmore delay from the head
-w_pass = 0.84
-nor3_tin = gate_ff(slow, 0.42, 1.68)
-for name, wire in (("level one", PITCH_UM), ("level two", 4 * PITCH_UM)):
-    node_ff = wire * WIRE_FF_PER_UM + JUNCTION_FF_PER_UM * (2 * w_pass + 0.42) + nor3_tin
+# ratio at fs, where the nfet is slow and the pfet fast
+w_replica = round(REPLICA_SCALE * w_down, 2)
+i_up = on_current(fs, "pfet", *PULLUP)
+i_down = on_current(fs, "nfet", w_replica) * VOL_FRACTION / 0.5
+i_leak = 8 * w_down * fast.at_vgs("nfet", 0.15, 0.0)["id_a_per_um"]
+show("encoder pull-up", f"{PULLUP[0]}/{PULLUP[1]}",
+     f"{i_up * 1e6:.1f} uA at fs, {i_down / i_up:.1f} x less than the replica pull-down at "
+     f"{VOL_FRACTION} vdd, {i_up / i_leak:.0f} x the off leakage at fast")
+show("replica pull-down", f"{w_replica}",
+     f"{fall_ps * (1 / REPLICA_SCALE - 1):.0f} ps behind a real line at slow")
+
+# token chains: three links each, Elmore delay from the head
+for name, wire, w_pass, tin_load in (("level one link", PITCH_UM, 1.26, gate_ff(slow, 0.42, 2.52)),
+                                     ("level two link", 4 * PITCH_UM, 2.52, 0.0)):
+    node_ff = wire * WIRE_FF_PER_UM + JUNCTION_FF_PER_UM * (2 * w_pass + 0.42) + tin_load
     r_link = slow.vdd / 2 / on_current(slow, "nfet", w_pass)
     chain_ps = 0.69 * r_link * node_ff * 1e-15 * (3 + 2 + 1) * 1e12
-    print(f"{name + ' links':34s} node {node_ff:5.1f} fF  w {w_pass:4.2f}  {chain_ps:4.0f} ps for three at slow")
+    show(name, f"{w_pass}", f"node {node_ff:.1f} fF, three links in {chain_ps:.0f} ps at slow")
 
-# gates on the path
+# result inverter into four pull-down gates
 r_load = 4 * gate_ff(slow, w_down, 0) + 2 * PITCH_UM * WIRE_FF_PER_UM
-print(f"{'result NOR3, per input':34s} load {r_load:5.1f} fF  wn 0.42  wp 3 x "
-      f"{2 * 0.42 * 2:.2f} (series, like an inverter of wp 0.56)")
-driver(4 * gate_ff(slow, 0.42, 1.68) + 4 * PITCH_UM * WIRE_FF_PER_UM, "block enable inverter")
-la_load = gate_ff(slow, 0.84, 0.84) + gate_ff(slow, 0.42, 1.68) + gate_ff(slow, 0.42, 0.84) \
-    + w_pass * gate_ff(slow, 1, 0) + 8 * PITCH_UM * WIRE_FF_PER_UM
-driver(la_load, "lookahead NOR4 (la_b)")
-head_load = 3 * (JUNCTION_FF_PER_UM * (2 * w_pass + 0.42) + nor3_tin) + 4 * PITCH_UM * WIRE_FF_PER_UM
-wn_head = driver(head_load, "chain head NAND2, per series nfet")
-driver(gate_ff(slow, 0.42, 1.68) + 2.0, "address output inverter")
-driver(5 * gate_ff(slow, 0.42, 0.42) + 16 * PITCH_UM * WIRE_FF_PER_UM, "pull-up enable inverter")
+r_ps = r_load * 1e-15 * slow.vdd / 2 / on_current(slow, "pfet", *OUT_PFET) * 1e12
+show("result inverter pfet", f"{OUT_PFET[0]}/{OUT_PFET[1]}", f"{r_load:.1f} fF, {r_ps:.0f} ps rising at slow")
+
+# sleep leakage of pfets that are off in power-down (gate high, drain low)
+for length in (0.15, 0.18):
+    leak = fast.at_vgs("pfet", length, 0.0)["id_a_per_um"]
+    show("off pfet leakage at fast", f"l={length}", f"{leak * 1e9:.3f} nA/um at half supply")
+drive = on_current(slow, "pfet", 1, 0.18) / on_current(slow, "pfet", 1)
+show("l=0.18 drive at slow", f"{drive:.2f}", "of l=0.15, so those pfets are 25% wider")
+
+# gates on the path, from the inverter table at slow
+for label, wn, load_ff in (("lookahead NOR4 nfet", 1.68, 17.0),
+                           ("chain head NAND2, level two", 3.36, 4 * 6.5),
+                           ("chain head NAND2, level one", 1.68, 4 * 4.0)):
+    show(label, f"{wn}", f"{load_ff:.0f} fF, {slow.delay(min(wn, 3.36), load_ff) * 1e12:.0f} ps at slow "
+         "(series pair counted as one inverter)" if "NAND" in label else
+         f"{load_ff:.0f} fF, {slow.delay(wn, load_ff) * 1e12:.0f} ps at slow")

@@ -1,6 +1,6 @@
 """Source lines of the whole-macro benches, from the pattern in tests/cases.
 
-python3 tools/stimulus.py build/cases
+python3 tools/stimulus.py build/cases [--power-keys N]
 
 Every input is a PWL source behind 100 ohm with 50 ps edges. Times are written as
 expressions of the deck's parameter per (the clock period in s), so one file serves
@@ -106,9 +106,9 @@ def search_schedule(wake, keys):
     return schedule
 
 
-def power_keys():
+def power_keys(count=POWER_KEYS):
     rng = random.Random(POWER_SEED)
-    return [rng.randrange(256) for _ in range(POWER_KEYS)]
+    return [rng.randrange(256) for _ in range(count)]
 
 
 def search_deck(words, wake, keys):
@@ -125,15 +125,15 @@ def search_deck(words, wake, keys):
     return "\n".join(lines) + "\n"
 
 
-def power_deck(words, wake):
+def power_deck(words, wake, keys=POWER_KEYS):
     schedule = [(0, wake[0])]
-    schedule += [(after(RELEASE, FIRST_KEY_EDGE + n), k) for n, k in enumerate(power_keys())]
-    count = FIRST_KEY_EDGE + POWER_KEYS + 1
+    schedule += [(after(RELEASE, FIRST_KEY_EDGE + n), k) for n, k in enumerate(power_keys(keys))]
+    count = FIRST_KEY_EDGE + keys + 1
     lines = ["* Stimulus of the power bench, written by tools/stimulus.py with seed "
              f"{POWER_SEED} for the keys",
              f".param t_release={RELEASE} t_stop={{{RELEASE}+{count}*per}}",
              f".param t_keys={{{RELEASE}+{FIRST_KEY_EDGE - 1}*per}}",
-             f".param t_keys_end={{{RELEASE}+{FIRST_KEY_EDGE - 1 + POWER_KEYS}*per}}",
+             f".param t_keys_end={{{RELEASE}+{FIRST_KEY_EDGE - 1 + keys}*per}}",
              pwl("rst", "rst_n", [(0, 0), (RESET_END, 1)]),
              pwl("pd", "pd", [(0, 1), (RELEASE, 0)]),
              pwl("search", "search", [(0, 0), (RELEASE, 1)]),
@@ -179,14 +179,15 @@ def sleep_deck(words, wake):
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 4) or (len(argv) == 4 and argv[2] != "--power-keys"):
         sys.exit(__doc__)
+    power = int(argv[3]) if len(argv) == 4 else POWER_KEYS
     out = pathlib.Path(argv[1])
     out.mkdir(parents=True, exist_ok=True)
     root = pathlib.Path(__file__).resolve().parent.parent
     words, wake, keys = pattern.read(root / "tests" / "cases" / "pattern.txt")
     (out / "search.spice").write_text(search_deck(words, wake, keys))
-    (out / "power.spice").write_text(power_deck(words, wake))
+    (out / "power.spice").write_text(power_deck(words, wake, power))
     (out / "sleep.spice").write_text(sleep_deck(words, wake))
     print(f"stimulus in {out}")
 
