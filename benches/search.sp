@@ -30,9 +30,21 @@ Chit hit 0 5f
 Cmulti multi 0 5f
 Cready ready 0 5f
 
+* probes, with the matchlines, sense outputs and encoder lines for the margins
 .save v(clk) v(pd) v(rst_n) v(ready) v(addr0) v(addr1) v(addr2) v(addr3) v(hit) v(multi)
 + v(xdut.vres) v(xdut.sl_en) v(xdut.pre_n) v(xdut.match_en) v(xdut.ml_done)
 + v(xdut.race_done) v(xdut.pe_done) v(xdut.sclk)
++ v(xdut.xarray.ml0) v(xdut.xarray.ml1) v(xdut.xarray.ml2) v(xdut.xarray.ml3)
++ v(xdut.xarray.ml4) v(xdut.xarray.ml5) v(xdut.xarray.ml6) v(xdut.xarray.ml7)
++ v(xdut.xarray.ml8) v(xdut.xarray.ml9) v(xdut.xarray.ml10) v(xdut.xarray.ml11)
++ v(xdut.xarray.ml12) v(xdut.xarray.ml13) v(xdut.xarray.ml14) v(xdut.xarray.ml15)
++ v(xdut.xarray.xsense0.miss) v(xdut.xarray.xsense1.miss) v(xdut.xarray.xsense2.miss)
++ v(xdut.xarray.xsense3.miss) v(xdut.xarray.xsense4.miss) v(xdut.xarray.xsense5.miss)
++ v(xdut.xarray.xsense6.miss) v(xdut.xarray.xsense7.miss) v(xdut.xarray.xsense8.miss)
++ v(xdut.xarray.xsense9.miss) v(xdut.xarray.xsense10.miss) v(xdut.xarray.xsense11.miss)
++ v(xdut.xarray.xsense12.miss) v(xdut.xarray.xsense13.miss) v(xdut.xarray.xsense14.miss)
++ v(xdut.xarray.xsense15.miss) v(xdut.xpe.code0) v(xdut.xpe.code1) v(xdut.xpe.code2)
++ v(xdut.xpe.code3)
 .tran 0.1n {t_stop}
 
 .control
@@ -57,6 +69,42 @@ let addr2 = v(addr2)
 let addr3 = v(addr3)
 let hit = v(hit)
 let multi = v(multi)
-wrdata search.txt clk pd rst_n ready addr0 addr1 addr2 addr3 hit multi vres sl_en pre_n match_en ml_done race_done pe_done sclk
+let ml0 = v(xdut.xarray.ml0)
+let ml1 = v(xdut.xarray.ml1)
+let ml2 = v(xdut.xarray.ml2)
+let ml3 = v(xdut.xarray.ml3)
+let ml4 = v(xdut.xarray.ml4)
+let ml5 = v(xdut.xarray.ml5)
+let ml6 = v(xdut.xarray.ml6)
+let ml7 = v(xdut.xarray.ml7)
+let ml8 = v(xdut.xarray.ml8)
+let ml9 = v(xdut.xarray.ml9)
+let ml10 = v(xdut.xarray.ml10)
+let ml11 = v(xdut.xarray.ml11)
+let ml12 = v(xdut.xarray.ml12)
+let ml13 = v(xdut.xarray.ml13)
+let ml14 = v(xdut.xarray.ml14)
+let ml15 = v(xdut.xarray.ml15)
+let miss0 = v(xdut.xarray.xsense0.miss)
+let miss1 = v(xdut.xarray.xsense1.miss)
+let miss2 = v(xdut.xarray.xsense2.miss)
+let miss3 = v(xdut.xarray.xsense3.miss)
+let miss4 = v(xdut.xarray.xsense4.miss)
+let miss5 = v(xdut.xarray.xsense5.miss)
+let miss6 = v(xdut.xarray.xsense6.miss)
+let miss7 = v(xdut.xarray.xsense7.miss)
+let miss8 = v(xdut.xarray.xsense8.miss)
+let miss9 = v(xdut.xarray.xsense9.miss)
+let miss10 = v(xdut.xarray.xsense10.miss)
+let miss11 = v(xdut.xarray.xsense11.miss)
+let miss12 = v(xdut.xarray.xsense12.miss)
+let miss13 = v(xdut.xarray.xsense13.miss)
+let miss14 = v(xdut.xarray.xsense14.miss)
+let miss15 = v(xdut.xarray.xsense15.miss)
+let code0 = v(xdut.xpe.code0)
+let code1 = v(xdut.xpe.code1)
+let code2 = v(xdut.xpe.code2)
+let code3 = v(xdut.xpe.code3)
+wrdata search.txt clk pd rst_n ready addr0 addr1 addr2 addr3 hit multi vres sl_en pre_n match_en ml_done race_done pe_done sclk ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15 miss0 miss1 miss2 miss3 miss4 miss5 miss6 miss7 miss8 miss9 miss10 miss11 miss12 miss13 miss14 miss15 code0 code1 code2 code3
 .endc
 .end

@@ -112,6 +112,56 @@ def search_figures(table, words, wake, keys, vdd):
     return fig
 
 
+def sense_figures(table, words, keys, vdd, edges, first_key):
+    """Precharge, miss and address margins over the pattern searches (design review R2, R6, R7).
+
+    Uses the columns ml0..ml15, miss0..miss15 and code0..code3 where the table has them."""
+    half = vdd / 2
+    t = table["time"]
+    fig = {}
+    mls = [f"ml{i}" for i in range(16)]
+    misses = [f"miss{i}" for i in range(16)]
+    codes = [f"code{i}" for i in range(4)]
+    precharge, ml_at_pre, miss_margin, addr_margin = [], [], [], []
+    for n, (key, _, hit, _) in enumerate(keys):
+        edge = first_key + n - 1
+        start, stop = edges[edge], edges[edge + 1]
+        opened = waves.first(t, table["pre_n"], half, True, start, stop)
+        match_en = waves.first(t, table["match_en"], half, True, start, stop)
+        sclk = waves.first(t, table["sclk"], half, True, start, stop)
+        if all(w in table for w in mls):
+            if opened is not None:
+                ml_at_pre.append(min(waves.at(t, table[w], opened) for w in mls))
+            end = waves.first(t, table["pre_n"], half, False, start, stop)
+            if end is not None:
+                back = [waves.first(t, table[w], 0.9 * vdd, True, end) for w in mls
+                        if waves.at(t, table[w], end) < 0.9 * vdd]
+                precharge.append(max([b if b is not None else math.inf for b in back], default=end) - end)
+        if all(m in table for m in misses) and match_en is not None:
+            expected = set(pattern.result(words, key)[3])
+            late = []
+            for i, name in enumerate(misses):
+                if i not in expected:
+                    rise = waves.first(t, table[name], half, True, start, stop)
+                    late.append(rise if rise is not None else math.inf)
+            if late:
+                miss_margin.append(match_en - max(late))
+        if all(c in table for c in codes) and sclk is not None and hit:
+            moved = [waves.last_edge(t, table[c], half, start, sclk + 1e-9) for c in codes]
+            moved = [m for m in moved if m is not None]
+            if moved:
+                addr_margin.append(sclk - max(moved))
+    if precharge:
+        fig["precharge_ns"] = max(precharge) * 1e9
+    if ml_at_pre:
+        fig["ml_min_at_pre_v"] = min(ml_at_pre)
+    if miss_margin:
+        fig["miss_margin_ns"] = min(miss_margin) * 1e9
+    if addr_margin:
+        fig["addr_margin_ns"] = min(addr_margin) * 1e9
+    return fig
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--table", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "search.txt"))
@@ -123,10 +173,13 @@ def main(argv=None):
         sys.exit("no supply given: set --vdd or SIGNOFF_VDD")
     words, wake, keys = pattern.read(args.pattern)
     table = waves.read_table(args.table)
-    missing = [n for n in ["clk", "pd", "rst_n", "ready", "vres", "pre_n", "sclk"] + OUTPUTS if n not in table]
+    missing = [n for n in ["clk", "pd", "rst_n", "ready", "vres", "pre_n", "sclk", "sl_en", "ml_done",
+                           "match_en", "race_done", "pe_done"] + OUTPUTS if n not in table]
     if missing:
         sys.exit(f"{args.table}: missing {', '.join(missing)}")
     fig = search_figures(table, words, wake, keys, args.vdd)
+    release, edges = clock_edges(table, args.vdd / 2)
+    fig.update(sense_figures(table, words, keys, args.vdd, edges, stimulus.FIRST_KEY_EDGE))
     for name, value in fig.items():
         print(f"{name} = {value:.6g}")
 
