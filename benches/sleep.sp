@@ -54,5 +54,17 @@ let hit = v(hit)
 let multi = v(multi)
 let sclk = v(xdut.sclk)
 wrdata sleep.txt clk pd rst_n ready addr0 addr1 addr2 addr3 hit multi sclk
+
+* stored halves at the end, for the read-back script
+let last = length(time) - 1
+foreach w 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach b 0 1 2 3 4 5 6 7
+    set half_x = "xdut.xarray.xc{$w}_{$b}.x"
+    set half_y = "xdut.xarray.xc{$w}_{$b}.y"
+    let stored_x = v($half_x)[last]
+    let stored_y = v($half_y)[last]
+    echo "stored $w $b $&stored_x $&stored_y"
+  end
+end
 .endc
 .end

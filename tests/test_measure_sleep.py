@@ -35,48 +35,65 @@ def synthetic(wrong_word=None, flip_bit=None, ready=True):
         for name, bit in zip(measure_search.OUTPUTS, [addr >> i & 1 for i in range(4)] + [hit, multi]):
             outputs[name][time >= when] = bit * VDD
     table.update(outputs)
+    stored = {}
     for w, word in enumerate(words):
         for b in range(8):
             x, y = stimulus.cell_bits(word[7 - b])
             if (w, b) == flip_bit:
                 x = 1 - x
-            table[f"x_{w}_{b}"] = np.full_like(time, x * VDD)
-            table[f"y_{w}_{b}"] = np.full_like(time, y * VDD)
-    return words, table
+            stored[w, b] = (x * VDD, y * VDD)
+    return words, table, stored
+
+
+def log_text(stored):
+    return "\n".join(f"stored {w} {b} {x} {y}" for (w, b), (x, y) in stored.items()) + "\n"
 
 
 def test_clean_readback():
-    words, table = synthetic()
-    assert measure_sleep.readback_errors(table, words, VDD) == (0, 256)
+    words, table, stored = synthetic()
+    assert measure_sleep.readback_errors(table, words, VDD, stored) == 0
 
 
 def test_wrong_word_counts():
-    words, table = synthetic(wrong_word=9)
-    assert measure_sleep.readback_errors(table, words, VDD)[0] == 1
+    words, table, stored = synthetic(wrong_word=9)
+    assert measure_sleep.readback_errors(table, words, VDD, stored) == 1
 
 
 def test_flipped_bit_counts():
-    words, table = synthetic(flip_bit=(3, 5))
-    assert measure_sleep.readback_errors(table, words, VDD)[0] == 1
+    words, table, stored = synthetic(flip_bit=(3, 5))
+    assert measure_sleep.readback_errors(table, words, VDD, stored) == 1
 
 
 def test_not_ready_counts_every_search():
-    words, table = synthetic(ready=False)
-    assert measure_sleep.readback_errors(table, words, VDD)[0] == 16
+    words, table, stored = synthetic(ready=False)
+    assert measure_sleep.readback_errors(table, words, VDD, stored) == 16
 
 
 def test_cli_and_missing_input(tmp_path, capsys):
-    words, table = synthetic()
+    words, table, stored = synthetic()
     path = tmp_path / "sleep.txt"
     write(table, path)
-    measure_sleep.main(["--table", str(path), "--vdd", str(VDD)])
+    (tmp_path / "run.log").write_text(log_text(stored))
+    measure_sleep.main(["--table", str(path), "--log", str(tmp_path / "run.log"), "--vdd", str(VDD)])
     assert "readback_errors = 0" in capsys.readouterr().out
     with pytest.raises(FileNotFoundError):
-        measure_sleep.main(["--table", str(tmp_path / "none.txt"), "--vdd", str(VDD)])
+        measure_sleep.main(["--table", str(tmp_path / "none.txt"), "--log", str(tmp_path / "run.log"),
+                            "--vdd", str(VDD)])
+
+
+def test_short_or_garbled_log_fails(tmp_path):
+    words, table, stored = synthetic()
+    text = log_text(stored).splitlines()
+    (tmp_path / "short.log").write_text("\n".join(text[:-1]))
+    with pytest.raises(ValueError):
+        measure_sleep.read_stored(tmp_path / "short.log")
+    (tmp_path / "bad.log").write_text("\n".join(text[:-1] + ["stored 15 7 1.8 oops"]))
+    with pytest.raises(ValueError):
+        measure_sleep.read_stored(tmp_path / "bad.log")
 
 
 def test_one_release_fails():
-    words, table = synthetic()
+    words, table, stored = synthetic()
     table["pd"] = square(table["time"], [0], [50e-9])
     with pytest.raises(ValueError):
-        measure_sleep.readback_errors(table, words, VDD)
+        measure_sleep.readback_errors(table, words, VDD, stored)

@@ -3,8 +3,8 @@
 python3 tools/measure_sleep.py [--table T] [--pattern P] [--vdd V]
 
 After the second release of pd, every word is searched with the key that finds it as
-the lowest match. Columns named x_W_B and y_W_B, where present, are the stored halves of
-bit B of word W, read directly at the end of the run.
+the lowest match, and every stored half is read from the lines "stored W B X Y" that the
+bench prints at the end of its run (bit B of word W, voltages of its x and y halves).
 """
 import argparse
 import math
@@ -19,7 +19,23 @@ import stimulus  # noqa: E402
 import waves  # noqa: E402
 
 
-def readback_errors(table, words, vdd):
+def read_stored(log):
+    """(word, bit) -> (x, y) voltages from the bench's log."""
+    stored = {}
+    for line in pathlib.Path(log).read_text().splitlines():
+        if line.startswith("stored "):
+            fields = line.split()
+            try:
+                w, b, x, y = int(fields[1]), int(fields[2]), float(fields[3]), float(fields[4])
+            except (ValueError, IndexError):
+                raise ValueError(f"{log}: cannot read {line!r}") from None
+            stored[w, b] = (x, y)
+    if len(stored) != 128:
+        raise ValueError(f"{log}: {len(stored)} stored bits, 128 expected")
+    return stored
+
+
+def readback_errors(table, words, vdd, stored):
     half = vdd / 2
     t = table["time"]
     releases = waves.crossings(t, table["pd"], half, False, 0.0)
@@ -36,22 +52,19 @@ def readback_errors(table, words, vdd):
         ready = waves.at(t, table["ready"], start) > half
         if not ready or measure_search.outputs_at(table, stop - 10e-12, half) != pattern.result(words, key)[:3]:
             errors += 1
-    bits = 0
     for w, word in enumerate(words):
         for b in range(8):
-            x, y = stimulus.cell_bits(word[7 - b])
-            for half_name, want in (("x", x), ("y", y)):
-                name = f"{half_name}_{w}_{b}"
-                if name in table:
-                    bits += 1
-                    if (table[name][-1] > half) != bool(want):
-                        errors += 1
-    return errors, bits
+            want = stimulus.cell_bits(word[7 - b])
+            got = tuple(int(v > half) for v in stored[w, b])
+            if got != want:
+                errors += 1
+    return errors
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--table", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sleep.txt"))
+    ap.add_argument("--log", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log"))
     ap.add_argument("--pattern", default=str(pathlib.Path(__file__).resolve().parent.parent
                                              / "tests" / "cases" / "pattern.txt"))
     ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -63,9 +76,8 @@ def main(argv=None):
     missing = [n for n in ["clk", "pd", "ready"] + measure_search.OUTPUTS if n not in table]
     if missing:
         sys.exit(f"{args.table}: missing {', '.join(missing)}")
-    errors, bits = readback_errors(table, words, args.vdd)
+    errors = readback_errors(table, words, args.vdd, read_stored(args.log))
     print(f"readback_errors = {errors}")
-    print(f"stored_halves_read = {bits}")
 
 
 if __name__ == "__main__":

@@ -175,6 +175,9 @@ def sleep_deck(words, wake):
              clock(edges(RELEASE, SLEEP_EDGE) + edges(woken, count))]
     lines += write_sources(words)
     lines += key_sources(schedule)
+    halves = [f"v(xdut.xarray.xc{w}_{b}.{h})" for w in range(16) for b in range(8) for h in "xy"]
+    lines.append("* stored halves, read at the end of the run")
+    lines += [".save " + " ".join(halves[i:i + 8]) for i in range(0, len(halves), 8)]
     return "\n".join(lines) + "\n"
 
 
