@@ -19,3 +19,61 @@ A 20 ps step limit
    A ``.tran 10p`` line also sets the largest step to 10 ps. A 20 ns slice of the
    16 x 8 array took 58 s of analysis with it and 16.5 s with a 0.1 ns limit. Benches
    use ``.tran 0.1n`` and leave the step to the truncation error.
+
+Race sources switched in series
+   A pfet switch in series with the detector's race sources kicked their bias from
+   0.67 V to 0.85 V when it opened and stalled both lines for about 1 ns. The sources now
+   stay on while the macro is awake, and the sensing-point reset devices sink their
+   current between races.
+
+A minimum finger needed too much current
+   One minimum nfet finger is about 1.2 kohm, so a race would have needed about 400 uA a
+   line. Each finger is now a minimum switch over a 0.42/0.8 nfet held on, so the match
+   wire still sees one small gate.
+
+The reference never crossed at tt
+   With the race current mirrored from the bias block, the window between three and four
+   fingers was 7%, while V_RES minus Vt moves by tens of percent over the corners. A
+   replica line in the core (the pass device at V_RES over 3.5 fingers) now sets the
+   source bias, and the sources run at 1.2 times the replica, so the window follows the
+   cut-off voltage at every corner. The bias block's nbias is no longer used by the
+   detector.
+
+Sensing points rose slowly
+   The source pfets' 20 fF of drain sat on MMSP and RMMSP while only 10% excess current
+   charged them. Grounded-gate pfet cascodes now keep that capacitance off the sensing
+   points.
+
+Wrong multi for zero and one match at the slow corner
+   With race_done taken straight from the sensing inverters, sclk came while the
+   arbiter output was still moving. race_done now comes after the arbiter, two gates
+   behind its output.
+
+V_RES settled slowly after power-down
+   The first stage output is clamped to vdd asleep, so the Miller capacitor had to slew
+   2.1 V on a 6 uA tail (212 ns at tt). The tail is now 14.4 uA (111 ns at tt). At the
+   slow corner the bias switch above the diode had too little drive (310 ns); it is now
+   w=8, L=0.5 with the diode at gm/ID 16 (145 ns).
+
+Encoder level-two race
+   Match inputs and pe_strobe rise one gate after match_en together, so a level-two token
+   launched by pe_strobe alone could pass a matching block's link before its lookahead
+   fell. The chain head now also waits for the OR of the lookaheads. Found by analysis
+   before simulation.
+
+Encoder too slow in its first cut
+   pe_done came 0.86 ns after pe_strobe at tt through NOR3 gates with series pfets. The
+   block enable is now taken from the chain node through a select nfet gated by the
+   lookahead, as in the reference paper's cell.
+
+Off pfets leaking in power-down
+   At ff, 85 C the kit's pfet leaks about 40 nA/um at L = 0.15 and under 1 nA/um at 0.18.
+   The encoder drew 5 uA asleep and the match gates about 2.2 uA. Every pfet that is off
+   through power-down is now L = 0.18 (the encoder's 25% wider), which brings the encoder
+   to 0.42 uA in an operating-point check at fast.
+
+Encoder slow to recover after step 5
+   The lookahead NOR4 with 0.84 series pfets held the clamps for about 2 ns after
+   pe_strobe fell. The clamps are now gated by pe_strobe AND found, with a stronger
+   pull-up, and the replica pull-down went from 0.6 to 0.5 of a real one to keep pe_done
+   behind the address lines.

@@ -103,7 +103,9 @@ module tcam_seq (
     else if (sclk)                         fin <= ~clear;
   end
 
-  assign sl_en = run;
-  assign pre_n = run;
+  // go opens the search lines at once, and run holds them after clk falls, so the latch's
+  // own delay stays off the path from clk.
+  assign sl_en = go | run;
+  assign pre_n = go | run;
 
 endmodule
