@@ -38,7 +38,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: logic cases
-	signoff run $(CONFIG)
+	signoff run -j 6 $(CONFIG)
 
 clean:
 	rm -rf build

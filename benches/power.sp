@@ -32,13 +32,15 @@ Cready ready 0 5f
 
 .save v(xdut.sclk) i(Vdd) i(Vref) v(vdd) v(vref_src)
 .tran 0.1n {t_stop}
-.meas tran idd_avg avg i(Vdd) from={t_keys} to={t_keys_end}
-.meas tran iref_avg avg i(Vref) from={t_keys} to={t_keys_end}
-.meas tran vdd_v avg v(vdd) from={t_keys} to={t_keys_end}
-.meas tran vref_v avg v(vref_src) from={t_keys} to={t_keys_end}
+.csparam t_keys={t_keys}
+.csparam t_keys_end={t_keys_end}
 
 .control
 run
+meas tran idd_avg avg i(Vdd) from=$&t_keys to=$&t_keys_end
+meas tran iref_avg avg i(Vref) from=$&t_keys to=$&t_keys_end
+meas tran vdd_v avg v(vdd) from=$&t_keys to=$&t_keys_end
+meas tran vref_v avg v(vref_src) from=$&t_keys to=$&t_keys_end
 let avg_mw = -(idd_avg*vdd_v + iref_avg*vref_v)*1e3
 let idd_ma = -idd_avg*1e3
 echo "avg_mw = $&avg_mw"

@@ -33,11 +33,12 @@ Cready ready 0 5f
 .save v(clk) v(pd) v(rst_n) v(ready) v(addr0) v(addr1) v(addr2) v(addr3) v(hit) v(multi)
 + v(xdut.sclk) i(Vdd)
 .tran 0.1n {t_stop}
-.meas tran idd_sleep avg i(Vdd) from={t_idd_from} to={t_idd_to}
-.meas tran idd_peak max i(Vdd) from={t_idd_from} to={t_idd_to}
+.csparam t_idd_from={t_idd_from}
+.csparam t_idd_to={t_idd_to}
 
 .control
 run
+meas tran idd_sleep avg i(Vdd) from=$&t_idd_from to=$&t_idd_to
 let idd_ua = -idd_sleep*1e6
 echo "idd_ua = $&idd_ua"
 set wr_singlescale

@@ -97,8 +97,11 @@ is below with its fix and the run that covers it. Runs named here are benches of
    * - R13
      - The CI budget assumed 6 CPU minutes for a whole-macro run.
      - minor
-     - A slice of the netlist was timed first, and benches use a 0.1 ns step limit.
-     - CPU times of the runs are kept under ``runs/``.
+     - A 20 ns slice was timed at the slow corner first. Benches use a 0.1 ns step limit
+       and the KLU solver. A whole-macro run still takes about 29 CPU minutes at tt,
+       against the plan's 10, so CI takes longer than its 30-minute aim.
+     - ``runs/slice_slow.txt``, ``runs/search_tt_first.txt`` and the CI records under
+       ``runs/``.
    * - R14
      - At 250 MHz the slow corner leaves no precharge window.
      - minor
@@ -127,6 +130,9 @@ is below with its fix and the run that covers it. Runs named here are benches of
      - In power-down, sensing points and address lines float and can settle mid-rail,
        and a short transient cannot show the current this draws.
      - serious
-     - Every such node is clamped to a rail while ``bias_en`` or ``pe_strobe`` is low.
-     - ``sleep`` at fast reads the current after 120 ns of settling. The operating-point
-       check with the stored data is pending.
+     - MMSP and RMMSP are clamped while ``bias_en`` is low, and the encoder's address
+       lines, its replica's and the level-two nodes are held high while nothing is found.
+       Pfets that are off through power-down are L = 0.18.
+     - ``sleep`` at fast reads the current after 120 ns of settling. An operating-point
+       check of the encoder alone at fast gave 0.42 uA with no gate node off a rail; the
+       whole-macro operating-point check with the stored data is pending.

@@ -77,3 +77,20 @@ Encoder slow to recover after step 5
    pe_strobe fell. The clamps are now gated by pe_strobe AND found, with a stronger
    pull-up, and the replica pull-down went from 0.6 to 0.5 of a real one to keep pe_done
    behind the address lines.
+
+Search lines behind the run latch
+   In the first whole-macro run at tt the search lines rose 0.86 ns after clk, because
+   sl_en came from the run latch, whose gate-to-output delay followed the enable gate.
+   Latency was 3.62 ns against 3.5. sl_en and pre_n are now go OR run, so the latch holds
+   the lines after clk falls but is no longer on the path from clk.
+
+Whole-macro runs out of memory
+   Each whole-macro run holds about 2.8 GB in ngspice, and the first full sign-off run
+   started eight of them beside two more, so the kernel killed four. CI now runs
+   ``signoff run -j 6``.
+
+Measures of the netlist not seen in the control block
+   The sleep and power decks first averaged the supply current with ``.meas`` cards in
+   the circuit part. Their values were printed, but the control block found no vector of
+   that name, so the figures were lost. The windows are now passed with ``.csparam`` and
+   measured with ``meas`` after ``run``.

@@ -199,7 +199,7 @@ def bench():
     def search(k, offset_ns=0.0):
         return f"{t0 + offset_ns:.4g}e-9+{k}*tp"
 
-    lines = ["* Cell array, writes then searches at period_ns", "",
+    lines = ["* Cell array, writes then searches at period_ns", "* Written by tools/array_decks.py", "",
              ".param period_ns=5",
              ".param tp={period_ns*1e-9}", ""]
     lines.append("* supplies, the array's own so its current is read alone")
