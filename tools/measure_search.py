@@ -162,15 +162,24 @@ def sense_figures(table, words, keys, vdd, edges, first_key):
     return fig
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--table", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "search.txt"))
+def arguments(doc, table, argv, extra=()):
+    """Options shared by the measurement scripts; files default to the run's folder."""
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0])
+    ap.add_argument("--table", default=os.path.join(run, table))
+    for name, default in extra:
+        ap.add_argument(name, default=os.path.join(run, default))
     ap.add_argument("--pattern", default=str(pathlib.Path(__file__).resolve().parent.parent
                                              / "tests" / "cases" / "pattern.txt"))
     ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = ap.parse_args(argv)
     if math.isnan(args.vdd):
         sys.exit("no supply given: set --vdd or SIGNOFF_VDD")
+    return args
+
+
+def main(argv=None):
+    args = arguments(__doc__, "search.txt", argv)
     words, wake, keys = pattern.read(args.pattern)
     table = waves.read_table(args.table)
     missing = [n for n in ["clk", "pd", "rst_n", "ready", "vres", "pre_n", "sclk", "sl_en", "ml_done",

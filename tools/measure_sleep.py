@@ -6,9 +6,6 @@ After the second release of pd, every word is searched with the key that finds i
 the lowest match, and every stored half is read from the lines "stored W B X Y" that the
 bench prints at the end of its run (bit B of word W, voltages of its x and y halves).
 """
-import argparse
-import math
-import os
 import pathlib
 import sys
 
@@ -62,15 +59,7 @@ def readback_errors(table, words, vdd, stored):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--table", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sleep.txt"))
-    ap.add_argument("--log", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log"))
-    ap.add_argument("--pattern", default=str(pathlib.Path(__file__).resolve().parent.parent
-                                             / "tests" / "cases" / "pattern.txt"))
-    ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    args = ap.parse_args(argv)
-    if math.isnan(args.vdd):
-        sys.exit("no supply given: set --vdd or SIGNOFF_VDD")
+    args = measure_search.arguments(__doc__, "sleep.txt", argv, [("--log", "run.log")])
     words, _, _ = pattern.read(args.pattern)
     table = waves.read_table(args.table)
     missing = [n for n in ["clk", "pd", "ready"] + measure_search.OUTPUTS if n not in table]

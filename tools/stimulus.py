@@ -111,17 +111,22 @@ def power_keys(count=POWER_KEYS):
     return [rng.randrange(256) for _ in range(count)]
 
 
-def search_deck(words, wake, keys):
-    schedule = search_schedule(wake, keys)
-    count = FIRST_KEY_EDGE + len(keys) + 1
-    lines = ["* Stimulus of the search bench, written by tools/stimulus.py from tests/cases/pattern.txt",
-             f".param t_release={RELEASE} t_stop={{{RELEASE}+{count}*per}}",
-             pwl("rst", "rst_n", [(0, 0), (RESET_END, 1)]),
-             pwl("pd", "pd", [(0, 1), (RELEASE, 0)]),
+def inputs(words, schedule, rising, pd_points):
+    """Reset, power-down, search, clock, write port and key sources of one run."""
+    lines = [pwl("rst", "rst_n", [(0, 0), (RESET_END, 1)]),
+             pwl("pd", "pd", pd_points),
              pwl("search", "search", [(0, 0), (RELEASE, 1)]),
-             clock(edges(RELEASE, count))]
+             clock(rising)]
     lines += write_sources(words)
     lines += key_sources(schedule)
+    return lines
+
+
+def search_deck(words, wake, keys):
+    count = FIRST_KEY_EDGE + len(keys) + 1
+    lines = ["* Stimulus of the search bench, written by tools/stimulus.py from tests/cases/pattern.txt",
+             f".param t_release={RELEASE} t_stop={{{RELEASE}+{count}*per}}"]
+    lines += inputs(words, search_schedule(wake, keys), edges(RELEASE, count), [(0, 1), (RELEASE, 0)])
     return "\n".join(lines) + "\n"
 
 
@@ -133,13 +138,8 @@ def power_deck(words, wake, keys=POWER_KEYS):
              f"{POWER_SEED} for the keys",
              f".param t_release={RELEASE} t_stop={{{RELEASE}+{count}*per}}",
              f".param t_keys={{{RELEASE}+{FIRST_KEY_EDGE - 1}*per}}",
-             f".param t_keys_end={{{RELEASE}+{FIRST_KEY_EDGE - 1 + keys}*per}}",
-             pwl("rst", "rst_n", [(0, 0), (RESET_END, 1)]),
-             pwl("pd", "pd", [(0, 1), (RELEASE, 0)]),
-             pwl("search", "search", [(0, 0), (RELEASE, 1)]),
-             clock(edges(RELEASE, count))]
-    lines += write_sources(words)
-    lines += key_sources(schedule)
+             f".param t_keys_end={{{RELEASE}+{FIRST_KEY_EDGE - 1 + keys}*per}}"]
+    lines += inputs(words, schedule, edges(RELEASE, count), [(0, 1), (RELEASE, 0)])
     return "\n".join(lines) + "\n"
 
 
@@ -168,13 +168,9 @@ def sleep_deck(words, wake):
     lines = ["* Stimulus of the sleep bench, written by tools/stimulus.py from tests/cases/pattern.txt",
              f".param t_release={RELEASE} t_pd={{{pd_at}}} t_woken={{{woken}}}",
              f".param t_idd_from={{{pd_at}+{SLEEP_SETTLE}}} t_idd_to={{{woken}-1e-9}}",
-             f".param t_stop={{{woken}+{count}*per}}",
-             pwl("rst", "rst_n", [(0, 0), (RESET_END, 1)]),
-             pwl("pd", "pd", [(0, 1), (RELEASE, 0), (pd_at, 1), (woken, 0)]),
-             pwl("search", "search", [(0, 0), (RELEASE, 1)]),
-             clock(edges(RELEASE, SLEEP_EDGE) + edges(woken, count))]
-    lines += write_sources(words)
-    lines += key_sources(schedule)
+             f".param t_stop={{{woken}+{count}*per}}"]
+    lines += inputs(words, schedule, edges(RELEASE, SLEEP_EDGE) + edges(woken, count),
+                    [(0, 1), (RELEASE, 0), (pd_at, 1), (woken, 0)])
     halves = [f"v(xdut.xarray.xc{w}_{b}.{h})" for w in range(16) for b in range(8) for h in "xy"]
     lines.append("* stored halves, read at the end of the run")
     lines += [".save " + " ".join(halves[i:i + 8]) for i in range(0, len(halves), 8)]
