@@ -19,8 +19,9 @@ def ramp(time, points):
     return np.interp(time, t, v)
 
 
-def table(miss_rise=(1.0e-9, 1.4e-9), ml_back=(0.4e-9, 0.2e-9), ml_low=(1.8, 1.5), code_at=(2.0e-9, 2.1e-9)):
-    """Two searches at edges 0 and PER, each with given sense timing."""
+def table(miss_rise=(1.0e-9, 1.4e-9), ml_back=(0.4e-9, 0.2e-9), ml_low=(1.8, 1.5), code_at=(2.0e-9, 3.5e-9)):
+    """Two searches at edges 0 and PER, each with given sense timing. In the first, the
+    address line of bit 0 falls at code_at[0] and is reset high at code_at[1]."""
     time = np.arange(0, 3 * PER, 5e-12)
     edges = np.array([0.0, PER, 2 * PER])
     tab = {"time": time}
@@ -47,8 +48,9 @@ def table(miss_rise=(1.0e-9, 1.4e-9), ml_back=(0.4e-9, 0.2e-9), ml_low=(1.8, 1.5
         tab[f"ml{i}"] = ramp(time, points + [(3 * PER, VDD)])
         tab[f"miss{i}"] = ramp(time, [(0, 0)] + misses + [(3 * PER, 0)])
     for c in range(4):
-        tab[f"code{c}"] = ramp(time, [(0, VDD), (code_at[0] - 1e-12, VDD), (code_at[0], 0 if c == 0 else VDD),
-                                      (3 * PER, 0 if c == 0 else VDD)])
+        low = 0 if c == 0 else VDD
+        tab[f"code{c}"] = ramp(time, [(0, VDD), (code_at[0] - 1e-12, VDD), (code_at[0], low),
+                                      (code_at[1] - 1e-12, low), (code_at[1], VDD), (3 * PER, VDD)])
     return tab, edges
 
 
@@ -74,7 +76,14 @@ def test_ml_level_when_the_next_search_opens():
 
 def test_address_margin():
     assert figures()["addr_margin_ns"] == pytest.approx(0.2, abs=0.01)
-    assert figures(code_at=(2.3e-9, 2.3e-9))["addr_margin_ns"] == pytest.approx(-0.1, abs=0.01)
+    assert figures(code_at=(2.25e-9, 3.5e-9))["addr_margin_ns"] == pytest.approx(-0.05, abs=0.01)
+
+
+def test_encoder_reset_after_capture_is_not_a_margin():
+    # a line reset 0.5 ns after sclk is the end of the cycle, one reset within the
+    # capture window is not
+    assert figures(code_at=(2.0e-9, 2.7e-9))["addr_margin_ns"] == pytest.approx(0.2, abs=0.01)
+    assert figures(code_at=(2.0e-9, 2.25e-9))["addr_margin_ns"] == pytest.approx(-0.05, abs=0.01)
 
 
 def test_no_sense_columns_no_figures():

@@ -19,6 +19,7 @@ import stimulus  # noqa: E402
 import waves  # noqa: E402
 
 OUTPUTS = ["addr0", "addr1", "addr2", "addr3", "hit", "multi"]
+CAPTURE = 0.1e-9
 
 
 def outputs_at(table, when, half):
@@ -115,7 +116,9 @@ def search_figures(table, words, wake, keys, vdd):
 def sense_figures(table, words, keys, vdd, edges, first_key):
     """Precharge, miss and address margins over the pattern searches (design review R2, R6, R7).
 
-    Uses the columns ml0..ml15, miss0..miss15 and code0..code3 where the table has them."""
+    Uses the columns ml0..ml15, miss0..miss15 and code0..code3 where the table has them.
+    An address line that moves within CAPTURE after sclk counts against the margin; later
+    moves are the encoder's own reset at the end of the cycle."""
     half = vdd / 2
     t = table["time"]
     fig = {}
@@ -147,7 +150,7 @@ def sense_figures(table, words, keys, vdd, edges, first_key):
             if late:
                 miss_margin.append(match_en - max(late))
         if all(c in table for c in codes) and sclk is not None and hit:
-            moved = [waves.last_edge(t, table[c], half, start, sclk + 1e-9) for c in codes]
+            moved = [waves.last_edge(t, table[c], half, start, sclk + CAPTURE) for c in codes]
             moved = [m for m in moved if m is not None]
             if moved:
                 addr_margin.append(sclk - max(moved))
