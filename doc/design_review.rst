@@ -98,8 +98,9 @@ is below with its fix and the run that covers it. Runs named here are benches of
      - The CI budget assumed 6 CPU minutes for a whole-macro run.
      - minor
      - A 20 ns slice was timed at the slow corner first. Benches use a 0.1 ns step limit
-       and the KLU solver. A whole-macro run still takes about 29 CPU minutes at tt,
-       against the plan's 10, so CI takes longer than its 30-minute aim.
+       and the KLU solver. A whole-macro run still takes about 25 to 30 CPU minutes,
+       against the plan's 10, and holds 2.8 GB, so CI runs six at a time and takes about
+       68 minutes against its 30-minute aim.
      - ``runs/slice_slow.txt``, ``runs/search_tt_first.txt`` and the CI records under
        ``runs/``.
    * - R14

@@ -32,9 +32,66 @@ subcircuits in every whole-macro bench.
            +-----------------+             +-------------------------------------+
 ```
 
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | in | Search clock, 200 MHz. A search starts on its rising edge. The high time must be at least 40% of the period. It must be held low while `pd` is high. |
+| `search`, `key[7:0]` | in | Search request and key, taken by latches that are open while `clk` is low and no search is running, so both must be set up before the rising edge. A key may change as soon as 0.5 ns after the edge that started the search before it. |
+| `pd` | in | Power-down, active high, asynchronous. The array keeps its data; everything else is switched off and the search steps return to idle at once. |
+| `rst_n` | in | Asynchronous reset of the sequencer, the key latches and the output latches. |
+| `wl[15:0]`, `blx[7:0]`, `blx_b[7:0]`, `bly[7:0]`, `bly_b[7:0]` | in | Write port of the array. A stored 1 is `x=1 y=0`, a 0 is `x=0 y=1` and a don't care is `x=0 y=0`. |
+| `vref` | in | 1.2 V reference from the bank, the top of the V_RES divider. |
+| `addr[3:0]`, `hit`, `multi` | out | Lowest matching address and the flags, latched. No match is `hit=0`, one is `hit=1 multi=0`, several is `multi=1`. |
+| `ready` | out | High 50 clock cycles after `pd` falls; searches before it are ignored. |
+
+## How it works
+
+A search is self-timed from the rising edge of `clk`. The sequencer releases the
+matchline precharge and drives the search lines. A replica word, which misses by one
+bit through a pull-down 0.7 times a real one, tells it when the slowest real miss has
+been sensed, and `match_en` then gates the sensed matchlines onto `match[15:0]`. The
+detector races a line with one two-finger pull-down per matching word against a
+reference line with three fingers, and the encoder passes a token down its two levels to
+the first match. Their replicas raise `race_done` and `pe_done`, whose AND is `sclk`,
+and the output latches capture on its rising edge. `sclk` also ends the cycle and starts
+the precharge for the next one. A race that never resolves is closed at the next rising
+`clk` with `multi` latched as 1.
+
+The detector's race current is set by a replica of a line at its cut-off (the pass
+transistor at V_RES over 3.5 fingers) rather than mirrored from the bias block, because
+the cut-off voltage moves by tens of percent over the corners while the window between
+three and four fingers is only a few percent.
+
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor netlists with junction areas and
+estimated wire loads, the sequencer as the kit's standard-cell subcircuits). No block is
+drawn or extracted yet, and the real-number model is not built, so no figure comes from
+either. Each was made by `signoff run -j 6 signoff/tcam16x8.toml` in a CI run on a
+clean clone, recorded in `runs/ci.txt`. That run took 67.5 minutes on 8 cores.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| search_tt | 0 errors at tt | 0 | tt | met |
+| search | 0 errors at every corner | 0 at tt and fast, 44 at slow, 27 at sf and fs | every corner | open |
+| latency | at most 3.5 ns, extracted detector core | 3.34 ns at tt, 2.59 ns at fast; at slow, sf and fs a cycle is dropped and the figure reads 5.0 ns | every corner, schematic only | open |
+| discrimination | 0 wrong decisions in 30 mismatch samples | 0 at slow, 0 at fast | slow, fast | met |
+| wakeup | at most 300 ns | 257.4 to 259.7 ns | every corner | met |
+| wakeup_vres | at most 10 mV | 3.0 to 5.7 mV | every corner | met |
+| sleep_current | at most 10 uA | 1.18 uA | fast | met |
+| sleep_retention | 0 words or bits wrong | 0 | fast | met |
+| stability | at least 60 degrees | 82.5 to 86.6 degrees (lowest at fast) | every corner | met |
+| power | at most 4 mW | 2.46 mW | tt | met |
+| model_results, model_latency | model against transistors | not built | | open |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | open |
+| flow_setup, flow_hold, flow_routing | no negative slack, no violation | not built | | open |
+| search_250 (stretch) | 0 errors at 250 MHz | 0 at fast, 27 at tt, 44 at sf, 51 at fs, 55 at slow | every corner | missed except at fast |
+| decision_1ns (stretch) | at most 1.0 ns, extracted core | 0.86 ns at fast, 1.05 at tt, 1.44 at slow, 1.08 at sf, 1.50 at fs (schematic) | every corner | missed except at fast |
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 85 C), sf
+(1.62 V, 0 C) and fs (1.62 V, 85 C). Open rows, with their reasons, are in
+`signoff/pending`.
 
 ## Set-up
 
