@@ -61,7 +61,7 @@ the precharge for the next one. A race that never resolves is closed at the next
 The detector's race current is set by a replica of a line at its cut-off (the pass
 transistor at V_RES over 3.5 fingers) rather than mirrored from the bias block, because
 the cut-off voltage moves by tens of percent over the corners while the window between
-three and four fingers is only a few percent.
+three and four fingers is about 7%.
 
 ## Results
 
