@@ -129,7 +129,7 @@ Ca2 addr2 0 20f
 Ca3 addr3 0 20f
 Chit hit 0 20f
 
-.save v(pe_strobe) v(pe_done) v(addr0) v(addr1) v(addr2) v(addr3) v(hit)
+.save v(pe_strobe) v(pe_done) v(sclk) v(addr0) v(addr1) v(addr2) v(addr3) v(hit)
 .save v(xpe.code0) v(xpe.code1) v(xpe.code2) v(xpe.code3) i(vpe)
 .tran 10p {15*tp}
 
@@ -150,11 +150,22 @@ let settled = max(max(t_code0, t_code1), max(t_code2, t_code3))
 let pe_done_ns = (t_done - t_strobe)*1e9
 let addr_margin_ns = (t_done - settled)*1e9
 
+* sclk to the latched outputs, every one rising from reset
+meas tran t_sclk when v(sclk)=$&half rise=1 td=$&t0
+meas tran t_q0 when v(addr0)=$&half rise=1 td=$&t0
+meas tran t_q1 when v(addr1)=$&half rise=1 td=$&t0
+meas tran t_q2 when v(addr2)=$&half rise=1 td=$&t0
+meas tran t_q3 when v(addr3)=$&half rise=1 td=$&t0
+meas tran t_qh when v(hit)=$&half rise=1 td=$&t0
+let latched = max(max(max(t_q0, t_q1), max(t_q2, t_q3)), t_qh)
+let out_ns = (latched - t_sclk)*1e9
+
 let t1 = 15*period
 meas tran i_avg avg i(vpe) from=$&t0 to=$&t1
 let pe_avg_ua = -i_avg*1e6
 echo "pe_done_ns = $&pe_done_ns"
 echo "addr_margin_ns = $&addr_margin_ns"
+echo "out_ns = $&out_ns"
 echo "pe_avg_ua = $&pe_avg_ua"
 
 * latched outputs, read late in each cycle
