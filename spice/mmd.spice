@@ -5,7 +5,13 @@
 Xcore match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 ref_en race_rst bias_en vres mm_b rm_b vdd vss mmd_core
 
 * reference fingers switch on through a copy of the match gate
+* ref_en carries a match line's load (60 um of wire and the encoder's gates), so the
+* reference fingers turn on at the same rate as a word's; a faster ref_en let two
+* matches win the start of a race at slow
 Xref vss ref_en_b ref_en vdd vss match_gate
+CWE ref_en vss 12f
+XDN vss ref_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDP vdd ref_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 Xctl mm_b rm_b match_en mmrst bias_en ref_en_b race_rst race_done multi_d vdd vss mmd_latch
 
