@@ -32,12 +32,16 @@ run
 meas tran vpd find v(vres) at=19n
 meas tran vfin avg v(vres) from=480n to=500n
 let dev = abs(v(vres) - vfin)
-meas tran tset when dev=0.01 cross=last
+meas tran t10 when dev=0.01 cross=last
+meas tran t5 when dev=0.005 cross=last
+meas tran t2 when dev=0.002 cross=last
 meas tran iavg avg i(Vddv) from=450n to=500n
 meas tran iref avg i(Vref) from=450n to=500n
 meas tran ipd avg i(Vddv) from=10n to=19n
 meas tran irefpd avg i(Vref) from=10n to=19n
-let settle_ns = (tset - 20e-9) * 1e9
+let settle_ns = (t10 - 20e-9) * 1e9
+let settle_5mv_ns = (t5 - 20e-9) * 1e9
+let settle_2mv_ns = (t2 - 20e-9) * 1e9
 let vres_ua = -iavg * 1e6
 let vref_ua = -iref * 1e6
 let vres_pd_mv = vpd * 1e3
@@ -45,6 +49,8 @@ let pd_ua = -ipd * 1e6
 let vref_pd_ua = -irefpd * 1e6
 echo "vres_v = $&vfin"
 echo "settle_ns = $&settle_ns"
+echo "settle_5mv_ns = $&settle_5mv_ns"
+echo "settle_2mv_ns = $&settle_2mv_ns"
 echo "vres_ua = $&vres_ua"
 echo "vref_ua = $&vref_ua"
 echo "vres_pd_mv = $&vres_pd_mv"
