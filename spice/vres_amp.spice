@@ -22,7 +22,7 @@ XN3 out nbias vss vss sky130_fd_pr__nfet_01v8 w=47.2 l=1 ad=13.7 as=13.7 pd=95 p
 
 * Miller compensation, 0.5 pF with a 9.6 kohm nulling resistor on the output pole of 2 pF
 XCC out1 cz sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XRZ cz out vss sky130_fd_pr__res_high_po w=0.35 l=8.67
+XRZ cz out vss sky130_fd_pr__res_high_po w=0.35 l=8.66
 
 * estimated wire load, 100 um to the detector core at 0.2 fF/um
 CW out vss 20f

@@ -86,7 +86,7 @@ def replica_current(corner, length):
     log = run(corner, replica(length), ["op", 'echo "replica 0 i=$&i(Vm) repl=$&v(repl)"'],
               f"replica_{corner}_{length}")
     (_, v), = values(log, "replica")
-    return -float(v["i"]), float(v["repl"])
+    return float(v["i"]), float(v["repl"])
 
 
 def mim_side(farads):
