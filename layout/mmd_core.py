@@ -1,0 +1,328 @@
+"""Layout of the detector core mmd_core, written as GDS with gdstk.
+
+python3 layout/mmd_core.py build/layout/mmd_core.gds
+"""
+import sys
+
+import gdstk
+
+# layers (GDS layer, datatype)
+NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
+LICON, NPC, LI, MCON = (66, 44), (95, 20), (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+CAPM, NSDM, PSDM = (89, 44), (93, 44), (94, 20)
+
+# finger
+W_FINGER = 0.42
+L_SWITCH = 0.15
+L_RES = 0.4
+GAP_INT = 0.30          # internal node, room for a contact on the dummies and a gate pad beside it
+END = 0.285             # contact end of a strip: 0.06 + licon + 0.055
+MID = 0.28              # shared contact between two gates
+ROW_PITCH = 1.7        # gate pads above and below a strip
+COL_PITCH = 3.5         # a p-tap strip between columns
+
+
+class Cell:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, text, layer, x, y):
+        for purpose in (5, 16):
+            self.cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=purpose))
+
+    # contacts with their landing pads
+    def licon_diff(self, x, y):
+        self.square(LICON, x, y, 0.17)
+        self.rect(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+
+    def licon_poly(self, x, y, upright=False):
+        self.square(LICON, x, y, 0.17)
+        if upright:
+            self.rect(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+        else:
+            self.rect(POLY, x - 0.165, y - 0.135, x + 0.165, y + 0.135)
+        self.rect(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.rect(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+
+    def mcon(self, x, y):
+        self.square(MCON, x, y, 0.17)
+        self.rect(MET1, x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.15)
+        self.rect(MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        self.rect(MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.2)
+        self.rect(MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+        self.rect(MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def pair_geometry():
+    """x of each feature of a mirrored finger pair, from the strip's left end."""
+    g = {}
+    x = 0.0
+    g["outer_l"] = x + 0.145
+    x += END
+    g["res_l"] = (x, x + L_RES)
+    x += L_RES + GAP_INT
+    g["sw_l"] = (x, x + L_SWITCH)
+    x += L_SWITCH
+    g["mid"] = x + MID / 2
+    x += MID
+    g["sw_r"] = (x, x + L_SWITCH)
+    x += L_SWITCH + GAP_INT
+    g["res_r"] = (x, x + L_RES)
+    x += L_RES
+    g["outer_r"] = x + END - 0.145
+    g["length"] = x + END
+    return g
+
+
+PAIR = pair_geometry()
+
+Y_MID = W_FINGER / 2            # contact row of a strip
+Y_PAD_UP = W_FINGER + 0.295     # gate pad above a strip
+Y_PAD_DOWN = -0.295             # gate pad below a strip
+X_TRACK_L, X_TRACK_R = 0.6, 1.95
+
+
+def pair(c, x0, y0, gates, dummy=False):
+    """One strip of two fingers mirrored about a shared contact.
+
+    gates: "u" joins both switch gates to one pad above, "split" takes the left gate to
+    a pad above and the right one to a pad below, "vdd" ties them to the resistor gates.
+    The resistor gates are the column's vertical poly lines, drawn by column().
+    Returns the centres of the contacts and pads."""
+    g = PAIR
+    c.rect(DIFF, x0, y0, x0 + g["length"], y0 + W_FINGER)
+    for name in ("sw_l", "sw_r"):
+        a, b = g[name]
+        top = y0 + W_FINGER + 0.13
+        bottom = y0 - 0.13
+        if gates in ("u", "vdd"):
+            top = y0 + W_FINGER + 0.28
+        if gates == "split":
+            if name == "sw_l":
+                top = y0 + Y_PAD_UP
+            else:
+                bottom = y0 + Y_PAD_DOWN
+        c.rect(POLY, x0 + a, bottom, x0 + b, top)
+    found = {"outer_l": (x0 + g["outer_l"], y0 + Y_MID), "mid": (x0 + g["mid"], y0 + Y_MID),
+             "outer_r": (x0 + g["outer_r"], y0 + Y_MID)}
+    bar = (y0 + W_FINGER + 0.13, y0 + W_FINGER + 0.28)
+    if gates == "u":
+        c.rect(POLY, x0 + g["sw_l"][0], bar[0], x0 + g["sw_r"][1], bar[1])
+        found["pad"] = (x0 + g["mid"], y0 + Y_PAD_UP)
+        c.licon_poly(*found["pad"])
+    elif gates == "vdd":
+        c.rect(POLY, x0 + g["res_l"][0], bar[0], x0 + g["res_r"][1], bar[1])
+    else:
+        # Each pad sits 0.21 from the nearest foreign gate, so the two are off centre.
+        found["pad"] = (x0 + g["res_l"][1] + 0.21 + 0.135, y0 + Y_PAD_UP)
+        found["pad_down"] = (x0 + g["res_r"][0] - 0.21 - 0.135, y0 + Y_PAD_DOWN)
+        c.licon_poly(*found["pad"], upright=True)
+        c.licon_poly(*found["pad_down"], upright=True)
+    for name in ("outer_l", "mid", "outer_r"):
+        c.licon_diff(*found[name])
+    if dummy:
+        for name, (a, b) in (("int_l", (g["res_l"][1], g["sw_l"][0])), ("int_r", (g["sw_r"][1], g["res_r"][0]))):
+            found[name] = (x0 + (a + b) / 2, y0 + Y_MID)
+            c.licon_diff(*found[name])
+    return found
+
+
+def half(c, x0, y0):
+    """The left finger of a pair alone, gates tied to the resistor gate (replica branch 7)."""
+    g = PAIR
+    end = g["mid"] + 0.145
+    c.rect(DIFF, x0, y0, x0 + end, y0 + W_FINGER)
+    a, b = g["sw_l"]
+    c.rect(POLY, x0 + a, y0 - 0.13, x0 + b, y0 + W_FINGER + 0.28)
+    c.rect(POLY, x0 + g["res_l"][0], y0 + W_FINGER + 0.13, x0 + b, y0 + W_FINGER + 0.28)
+    found = {"outer_l": (x0 + g["outer_l"], y0 + Y_MID), "mid": (x0 + g["mid"], y0 + Y_MID)}
+    for name in ("outer_l", "mid"):
+        c.licon_diff(*found[name])
+    return found
+
+
+def column(c, x0, y0, rows, tracks):
+    """A column of finger strips, row 0 at the bottom.
+
+    rows: dicts with gates, mid (net of the shared contact), outer ("vss", or a pair of
+    replica nodes), pad and pad_down (gate nets), dummy, half. tracks: the nets of the left
+    and right vertical met2 tracks. Returns the gate pads that need a wire, by net."""
+    g = PAIR
+    top = y0 + (len(rows) - 1) * ROW_PITCH
+    wires = []
+
+    # resistor gates, vdd, contacted below the column
+    for a, b in (g["res_l"], g["res_r"]):
+        c.rect(POLY, x0 + a, y0 - 0.9, x0 + b, top + W_FINGER + 0.5)
+        c.licon_poly(x0 + (a + b) / 2, y0 - 0.75)
+        c.mcon(x0 + (a + b) / 2, y0 - 0.75)
+        c.via1(x0 + (a + b) / 2, y0 - 0.75)
+    c.rect(NSDM, x0 - 0.125, y0 - 0.125, x0 + g["length"] + 0.125, top + W_FINGER + 0.125)
+
+    # vertical met2 tracks
+    for x in (X_TRACK_L, X_TRACK_R):
+        c.rect(MET2, x0 + x - 0.13, y0 - 0.3, x0 + x + 0.13, top + W_FINGER + 1.2)
+
+    rails = tracks[1] != "vss"
+    if rails:
+        c.rect(MET1, x0, y0 - 0.3, x0 + 0.29, top + W_FINGER + 0.3)
+        c.rect(MET1, x0 + g["length"] - 0.29, y0 - 0.3, x0 + g["length"], top + W_FINGER + 0.3)
+
+    for k, row in enumerate(rows):
+        y = y0 + k * ROW_PITCH
+        if row.get("half"):
+            found = half(c, x0, y)
+        else:
+            found = pair(c, x0, y, row["gates"], dummy=row.get("dummy", False))
+        ym = y + Y_MID
+
+        if row.get("dummy"):
+            # every contact on vss, and the bar reaches the taps beside a column with no rails
+            reach = 0 if rails else 0.3
+            c.rect(MET1, x0 - reach, ym - 0.115, x0 + g["length"] + reach, ym + 0.115)
+            for name in ("outer_l", "int_l", "mid", "int_r", "outer_r"):
+                c.square(MCON, *found[name], 0.17)
+            if not rails:
+                c.via1(x0 + X_TRACK_R, ym)
+        else:
+            # shared contact to its track
+            xm = found["mid"][0]
+            xt = x0 + (X_TRACK_L if row["mid"] == tracks[0] else X_TRACK_R)
+            c.mcon(xm, ym)
+            c.rect(MET1, min(xm, xt), ym - 0.115, max(xm, xt), ym + 0.115)
+            c.via1(xt, ym)
+            # outer contacts on the rails, or replica nodes joined on li to the row above
+            if row["outer"] == "vss":
+                for name in ("outer_l", "outer_r"):
+                    c.mcon(*found[name])
+            elif row.get("join_up"):
+                for name in ("outer_l", "outer_r"):
+                    if name in found:
+                        x, _ = found[name]
+                        c.rect(LI, x - 0.085, ym, x + 0.085, ym + ROW_PITCH)
+
+        # gate pads
+        for name in ("pad", "pad_down"):
+            if name not in found:
+                continue
+            net = row[name]
+            x, yp = found[name]
+            c.mcon(x, yp)
+            if net == "vss" and rails:
+                edge = x0 + (0.145 if name == "pad" else g["length"] - 0.145)
+                c.rect(MET1, min(x, edge), yp - 0.115, max(x, edge), yp + 0.115)
+            elif net == "vss":
+                c.rect(MET1, x, yp - 0.115, x0 + X_TRACK_R, yp + 0.115)
+                c.via1(x0 + X_TRACK_R, yp)
+            else:
+                xv = x0 + g["mid"]
+                c.rect(MET1, min(x, xv), yp - 0.115, max(x, xv), yp + 0.115)
+                c.via1(xv, yp)
+                c.via2(xv, yp)
+                wires.append((net, xv, yp))
+    return wires
+
+
+def finger_rows():
+    """Rows of the three columns: match and reference pairs in a checkerboard on both
+    sides of the replica, a dummy at each end of every column."""
+    dummy = {"gates": "u", "pad": "vss", "dummy": True}
+    outer = []
+    for side in (0, 1):
+        rows = [dummy]
+        word = side
+        for k in range(1, 17):
+            if k % 2 != side:
+                rows.append({"gates": "u", "mid": "mml", "outer": "vss", "pad": f"match{word}"})
+                word += 2
+            elif side == 1 and k == 7:
+                rows.append({"gates": "u", "mid": "rmml", "outer": "vss", "pad": "ref_en"})
+            elif side == 1 and k == 9:
+                rows.append({"gates": "split", "mid": "rmml", "outer": "vss", "pad": "ref_en", "pad_down": "vss"})
+            else:
+                rows.append({"gates": "u", "mid": "rmml", "outer": "vss", "pad": "vss"})
+        rows.append(dummy)
+        outer.append(rows)
+    replica = [dummy]
+    for k in range(3):
+        replica.append({"gates": "vdd", "mid": "vss", "outer": "rp", "join_up": True})
+        replica.append({"gates": "vdd", "mid": "repl", "outer": "rp"})
+    replica.append({"half": True, "mid": "vss", "outer": "rp", "join_up": True})
+    replica.append({"half": True, "mid": "repl", "outer": "rp"})
+    replica.append(dummy)
+    replica = [dummy] * 4 + replica + [dummy] * 4
+    return outer[0], replica, outer[1]
+
+
+def tap_strip(c, x, y0, y1):
+    """Vertical p-tap strip, 0.41 wide from x, on vss met1."""
+    c.rect(TAP, x, y0, x + 0.41, y1)
+    c.rect(PSDM, x - 0.125, y0 - 0.125, x + 0.535, y1 + 0.125)
+    c.rect(LI, x + 0.12, y0, x + 0.29, y1)
+    y = y0 + 0.25
+    while y < y1 - 0.25:
+        c.square(LICON, x + 0.205, y, 0.17)
+        c.square(MCON, x + 0.205, y, 0.17)
+        y += 0.51
+    c.rect(MET1, x + 0.025, y0, x + 0.385, y1)
+
+
+def array(c):
+    """The finger array, its taps and its supply straps; returns the gate wires."""
+    left, replica, right = finger_rows()
+    top = (len(left) - 1) * ROW_PITCH + W_FINGER
+    wires = column(c, 0, 0, left, ("mml", "rmml"))
+    wires += column(c, COL_PITCH, 0, replica, ("repl", "vss"))
+    wires += column(c, 2 * COL_PITCH, 0, right, ("mml", "rmml"))
+    length = PAIR["length"]
+    taps = [-0.68] + [k * COL_PITCH + length + 0.27 for k in range(3)]
+    for x in taps:
+        tap_strip(c, x, -0.3, top + 0.3)
+    # rails joined to the taps beside them
+    c.rect(MET1, taps[0] + 0.025, -0.3, 0.29, top + 0.3)
+    c.rect(MET1, length - 0.29, -0.3, taps[1] + 0.385, top + 0.3)
+    c.rect(MET1, taps[2] + 0.025, -0.3, 2 * COL_PITCH + 0.29, top + 0.3)
+    c.rect(MET1, 2 * COL_PITCH + length - 0.29, -0.3, taps[3] + 0.385, top + 0.3)
+    # vdd on met2 along the resistor gate contacts, vss on met1 below it
+    c.rect(MET2, taps[0], -0.91, taps[3] + 0.41, -0.59)
+    c.rect(MET1, taps[0], -1.6, taps[3] + 0.41, -1.2)
+    for x in taps:
+        c.rect(MET1, x + 0.025, -1.6, x + 0.385, -0.3)
+    return wires
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit(__doc__)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    c = Cell("mmd_core")
+    wires = array(c)
+    c.label("vdd", MET2, -0.4, -0.75)
+    c.label("vss", MET1, -0.4, -1.4)
+    for net, x, y in wires:
+        if net == "ref_en":
+            c.rect(MET3, x, y - 0.15, 3 * COL_PITCH, y + 0.15)
+            c.label(net, MET3, 3 * COL_PITCH - 0.2, y)
+        else:
+            c.rect(MET3, -1.0, y - 0.15, x, y + 0.15)
+            c.label(net, MET3, -0.8, y)
+    lib.add(c.cell)
+    lib.write_gds(argv[1])
+
+
+if __name__ == "__main__":
+    main(sys.argv)
