@@ -305,24 +305,158 @@ def array(c):
     return wires
 
 
-def main(argv):
-    if len(argv) != 2:
-        sys.exit(__doc__)
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    c = Cell("mmd_core")
-    wires = array(c)
-    c.label("vdd", MET2, -0.4, -0.75)
-    c.label("vss", MET1, -0.4, -1.4)
-    for net, x, y in wires:
-        if net == "ref_en":
-            c.rect(MET3, x, y - 0.15, 3 * COL_PITCH, y + 0.15)
-            c.label(net, MET3, 3 * COL_PITCH - 0.2, y)
+
+
+def contact_column(c, x, y, w):
+    """Licons, li, mcons and a met1 strip down a diffusion edge at x, over height w."""
+    n = max(1, int((w - 0.12 - 0.17) / 0.34) + 1)
+    first = y + (w - 0.17 - 0.34 * (n - 1)) / 2 + 0.085
+    last = first + 0.34 * (n - 1)
+    for k in range(n):
+        c.square(LICON, x, first + 0.34 * k, 0.17)
+    c.rect(LI, x - 0.085, first - 0.165, x + 0.085, last + 0.165)
+    m = max(1, int((last - first) / 0.36) + 1)
+    for k in range(m):
+        c.square(MCON, x, first + 0.36 * k, 0.17)
+    c.rect(MET1, x - 0.145, first - 0.145, x + 0.145, max(last, first + 0.36 * (m - 1)) + 0.145)
+    return first, last
+
+
+def mos(c, x, y, w, parts, mid=MID):
+    """Horizontal strip with vertical gates: parts alternate contacted nodes and gate
+    lengths (node, l, node, l, node). Returns the x of each node and each gate's span."""
+    nodes, gates = [], []
+    pos = x
+    for k, part in enumerate(parts):
+        if k % 2 == 0:
+            end = k in (0, len(parts) - 1)
+            width = END if end else mid
+            centre = pos + (0.145 if k == 0 else width - 0.145 if end else width / 2)
+            nodes.append(centre)
+            contact_column(c, centre, y, w)
+            pos += width
         else:
-            c.rect(MET3, -1.0, y - 0.15, x, y + 0.15)
-            c.label(net, MET3, -0.8, y)
-    lib.add(c.cell)
-    lib.write_gds(argv[1])
+            gates.append((pos, pos + part))
+            c.rect(POLY, pos, y - 0.13, pos + part, y + w + 0.13)
+            pos += part
+    c.rect(DIFF, x, y, pos, y + w)
+    return nodes, gates, pos
 
 
-if __name__ == "__main__":
-    main(sys.argv)
+def via_stack(c, x, y, top=3):
+    """met1 up to met3 (or met4) at one point."""
+    c.via1(x, y)
+    c.via2(x, y)
+    if top == 4:
+        c.square(VIA3, x, y, 0.2)
+        c.rect(MET3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        c.rect(MET4, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
+def drop(c, x, y_from, y_to, top=3):
+    """A met1 strip from a contact to a met3 bus, with the vias at the bus."""
+    c.rect(MET1, x - 0.145, min(y_from, y_to) - 0.13, x + 0.145, max(y_from, y_to) + 0.13)
+    via_stack(c, x, y_to, top)
+
+
+def bus(c, y, x0, x1):
+    c.rect(MET3, min(x0, x1) - 0.165, y - 0.15, max(x0, x1) + 0.165, y + 0.15)
+
+
+# analog rows above the array
+Y_BUS_A = {"repl": 30.8, "mml": 31.5, "rmml": 32.2}
+Y_PASS = 33.0
+W_PASS, L_PASS = 2.0, 0.5
+PASS_X, PASS_PITCH = 0.8, 1.4
+PASS_ORDER = ["dummy", "pbias", "rmmsp", "mmsp", "mmsp", "rmmsp", "pbias", "dummy"]
+PASS_SOURCE = {"pbias": "repl", "mmsp": "mml", "rmmsp": "rmml"}
+W_RESET = 0.84
+Y_BUS_B = {"pbias": 36.0, "rmmsp": 36.6, "mmsp": 37.2, "vss": 37.8, "race_rst": 38.4}
+Y_PAD_VRES = 35.36
+
+
+def pass_row(c):
+    """Pass transistors at V_RES in one common-centroid row with a dummy at each end, and
+    the four resets beside them. Returns the x of the V_RES pad and the row's ends."""
+    tracks = {"mml": [X_TRACK_L, 2 * COL_PITCH + X_TRACK_L], "rmml": [X_TRACK_R, 2 * COL_PITCH + X_TRACK_R],
+              "repl": [COL_PITCH + X_TRACK_L]}
+    reach = {name: [] for name in Y_BUS_A}
+    for net, xs in tracks.items():
+        for x in xs:
+            c.rect(MET2, x - 0.13, 30.0, x + 0.13, Y_BUS_A[net] + 0.16)
+            c.via2(x, Y_BUS_A[net])
+            reach[net].append(x)
+    up = {name: [] for name in Y_BUS_B}
+    gates = []
+    c.rect(NSDM, PASS_X - 0.125, Y_PASS - 0.125, PASS_X + 7 * PASS_PITCH + 1.07 + 0.125, Y_PASS + W_PASS + 0.125)
+    for k, drain in enumerate(PASS_ORDER):
+        x = PASS_X + k * PASS_PITCH
+        (xd, xs), (gate,), _ = mos(c, x, Y_PASS, W_PASS, [drain, L_PASS, drain])
+        if drain == "dummy":
+            # gate pad below, every terminal on vss, joined to the array's top dummy row
+            c.rect(POLY, gate[0], Y_PASS - 0.3, gate[1], Y_PASS)
+            c.licon_poly((gate[0] + gate[1]) / 2, Y_PASS - 0.4)
+            c.mcon((gate[0] + gate[1]) / 2, Y_PASS - 0.4)
+            c.rect(MET1, xd - 0.145, Y_PASS - 0.55, xs + 0.145, Y_PASS + 0.3)
+            continue
+        gates.append(gate)
+        source = PASS_SOURCE[drain]
+        near = [t for t in tracks[source] if abs(t - xs) < 0.7]
+        if near:
+            # land on the track's own via instead of beside it
+            yb = Y_BUS_A[source]
+            c.rect(MET1, xs - 0.145, yb - 0.13, xs + 0.145, Y_PASS + 0.43)
+            c.rect(MET1, min(xs, near[0]) - 0.145, yb - 0.13, max(xs, near[0]) + 0.145, yb + 0.13)
+            c.via1(near[0], yb)
+        else:
+            drop(c, xs, Y_PASS + 0.3, Y_BUS_A[source])
+            reach[source].append(xs)
+        drop(c, xd, Y_PASS + W_PASS - 0.3, Y_BUS_B[drain])
+        up[drain].append(xd)
+    # V_RES on every pass gate, through a bar above the row
+    left, right = gates[0][0], gates[-1][1] + 0.6
+    c.rect(POLY, left, Y_PASS + W_PASS + 0.13, right, Y_PASS + W_PASS + 0.43)
+    x_vres = right - 0.165
+    c.licon_poly(x_vres, Y_PAD_VRES)
+    c.mcon(x_vres, Y_PAD_VRES)
+    via_stack(c, x_vres, Y_PAD_VRES, top=4)
+
+    # dummies to vss: the left one onto the first column's top dummy, the right one onto
+    # the tap beside the third column
+    x_first = PASS_X
+    c.rect(MET1, x_first + 0.2, 28.99, x_first + 0.5, Y_PASS - 0.4)
+    x_last = PASS_X + 7 * PASS_PITCH
+    tap_right = 2 * COL_PITCH + PAIR["length"] + 0.27
+    c.rect(MET1, tap_right + 0.025, 29.3, x_last + 0.5, 29.6)
+    c.rect(MET1, x_last + 0.2, 29.3, x_last + 0.5, Y_PASS - 0.4)
+    c.rect(MET1, x_first + 0.145 - 0.145, Y_PASS, x_first + 0.145 + 0.145, Y_BUS_B["vss"])
+    via_stack(c, x_first + 0.145, Y_BUS_B["vss"])
+    up["vss"].append(x_first + 0.145)
+
+    # resets, line on one side and sensing point on the other of a shared vss contact
+    for side, x in (("m", PASS_X - 0.4 - 1.15), ("r", x_last + 1.07 + 0.4)):
+        line, point = ("mml", "mmsp") if side == "m" else ("rmml", "rmmsp")
+        parts = [line, L_SWITCH, "vss", L_SWITCH, point] if side == "m" else [point, L_SWITCH, "vss", L_SWITCH, line]
+        # a wider shared contact keeps the three vertical straps apart
+        nodes, gates2, end = mos(c, x, Y_PASS, W_RESET, parts, mid=0.36)
+        c.rect(NSDM, min(x, x_last) - 0.125, Y_PASS - 0.125, max(end, PASS_X) + 0.125, Y_PASS + W_RESET + 0.125)
+        x_line, x_vss, x_point = (nodes[0], nodes[1], nodes[2]) if side == "m" else (nodes[2], nodes[1], nodes[0])
+        drop(c, x_line, Y_PASS + 0.3, Y_BUS_A[line])
+        reach[line].append(x_line)
+        drop(c, x_point, Y_PASS + 0.5, Y_BUS_B[point])
+        up[point].append(x_point)
+        c.rect(POLY, gates2[0][0], Y_PASS + W_RESET + 0.13, gates2[1][1], Y_PASS + W_RESET + 0.43)
+        c.licon_poly(x_vss, Y_PASS + W_RESET + 0.46)
+        c.mcon(x_vss, Y_PASS + W_RESET + 0.46)
+        drop(c, x_vss, Y_PASS + W_RESET + 0.46, Y_BUS_B["race_rst"])
+        up["race_rst"].append(x_vss)
+        if side == "m":
+            c.rect(MET1, x_vss - 0.145, 29.3, x_vss + 0.145, Y_PASS + 0.5)
+            c.rect(MET1, x_vss - 0.145, 29.3, 0.29, 29.62)
+        else:
+            c.rect(MET1, x_last + 0.2, Y_PASS - 0.55, x_vss + 0.145, Y_PASS - 0.25)
+            c.rect(MET1, x_vss - 0.145, Y_PASS - 0.55, x_vss + 0.145, Y_PASS + 0.5)
+
+    for net, xs in reach.items():
+        bus(c, Y_BUS_A[net], min(xs), max(xs))
+    return x_vres, up
