@@ -452,7 +452,7 @@ def pass_row(c):
         up["race_rst"].append(x_vss)
         if side == "m":
             c.rect(MET1, x_vss - 0.145, 29.3, x_vss + 0.145, Y_PASS + 0.5)
-            c.rect(MET1, x_vss - 0.145, 29.3, 0.3, 29.75)
+            c.rect(MET1, x_vss - 0.145, 29.3, 0.29, 29.75)
         else:
             c.rect(MET1, x_last + 0.2, Y_PASS - 0.55, x_vss + 0.145, Y_PASS - 0.25)
             c.rect(MET1, x_vss - 0.145, Y_PASS - 0.55, x_vss + 0.145, Y_PASS + 0.5)
