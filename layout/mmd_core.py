@@ -349,8 +349,8 @@ def via_stack(c, x, y, top=3):
     c.via2(x, y)
     if top == 4:
         c.square(VIA3, x, y, 0.2)
-        c.rect(MET3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-        c.rect(MET4, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        c.rect(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        c.rect(MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
 def drop(c, x, y_from, y_to, top=3):
@@ -371,8 +371,8 @@ PASS_X, PASS_PITCH = 0.8, 1.4
 PASS_ORDER = ["dummy", "pbias", "rmmsp", "mmsp", "mmsp", "rmmsp", "pbias", "dummy"]
 PASS_SOURCE = {"pbias": "repl", "mmsp": "mml", "rmmsp": "rmml"}
 W_RESET = 0.84
-Y_BUS_B = {"pbias": 36.0, "rmmsp": 36.6, "mmsp": 37.2, "vss": 37.8, "race_rst": 38.4}
-Y_PAD_VRES = 35.36
+Y_BUS_B = {"pbias": 36.0, "rmmsp": 36.65, "mmsp": 37.3, "vss": 37.95, "race_rst": 38.6}
+Y_PAD_VRES = 35.3
 
 
 def pass_row(c):
@@ -460,3 +460,285 @@ def pass_row(c):
     for net, xs in reach.items():
         bus(c, Y_BUS_A[net], min(xs), max(xs))
     return x_vres, up
+
+
+X_AXIS = PASS_X + (7 * PASS_PITCH + 1.07) / 2
+Y_INV = 39.3
+W_INV_N, W_INV_P = 1.68, 0.42
+Y_PFET = 41.5
+Y_OUT = 41.2
+W_CASCODE = 2.0
+Y_VDD_C = 44.0
+Y_BUS_C = {"csm": 44.5, "csr": 45.15, "rc": 45.8}
+Y_SRC = 46.6
+W_SRC, L_SRC = 6.4, 1.0
+SRC_PITCH = 1.84
+SRC_ROWS = (["dummy", "csm", "csr", "rc", "csr", "rc", "csm", "rc", "csm", "csr", "dummy"],
+            ["dummy", "rc", "csm", "rc", "csr", "csr", "csm", "csr", "csm", "dummy"])
+Y_BUS_D = {"csm": 61.6, "csr": 62.25, "rc": 62.9}
+X_LEFT, Y_BOTTOM = -6.0, -2.0
+X_PBIAS, X_VDD = -5.5, -4.8
+
+
+def n_tap(c, x0, y0, x1, y1):
+    """n-tap in the n-well, licons along its length, on met1."""
+    c.rect(TAP, x0, y0, x1, y1)
+    c.rect(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    vertical = y1 - y0 > x1 - x0
+    xm, ym = (x0 + x1) / 2, (y0 + y1) / 2
+    if vertical:
+        c.rect(LI, xm - 0.085, y0, xm + 0.085, y1)
+        y = y0 + 0.25
+        while y < y1 - 0.25:
+            c.square(LICON, xm, y, 0.17)
+            c.square(MCON, xm, y, 0.17)
+            y += 0.51
+        c.rect(MET1, xm - 0.145, y0, xm + 0.145, y1)
+    else:
+        c.rect(LI, x0, ym - 0.085, x1, ym + 0.085)
+        x = x0 + 0.25
+        while x < x1 - 0.25:
+            c.square(LICON, x, ym, 0.17)
+            c.square(MCON, x, ym, 0.17)
+            x += 0.51
+        c.rect(MET1, x0, ym - 0.145, x1, ym + 0.145)
+
+
+def sensing(c, up):
+    """Sensing inverters, mirrored about the axis, with their gate pads below."""
+    ends = {}
+    for side in ("m", "r"):
+        point, out = ("mmsp", "mm_b") if side == "m" else ("rmmsp", "rm_b")
+        x = X_AXIS - 3.0 - 0.72 if side == "m" else X_AXIS + 3.0
+        parts = ["vss", L_SWITCH, out] if side == "m" else [out, L_SWITCH, "vss"]
+        n_nodes, (gate,), end = mos(c, x, Y_INV, W_INV_N, parts)
+        c.rect(NSDM, x - 0.125, Y_INV - 0.125, end + 0.125, Y_INV + W_INV_N + 0.125)
+        p_parts = ["vdd", L_SWITCH, out] if side == "m" else [out, L_SWITCH, "vdd"]
+        p_nodes, _, _ = mos(c, x, Y_PFET, W_INV_P, p_parts)
+        c.rect(POLY, gate[0], Y_INV + W_INV_N, gate[1], Y_PFET)
+        x_vss, x_out = (n_nodes[0], n_nodes[1]) if side == "m" else (n_nodes[1], n_nodes[0])
+        x_vdd = p_nodes[0] if side == "m" else p_nodes[1]
+
+        # gate pad below, down to the sensing point's bus
+        xg = (gate[0] + gate[1]) / 2
+        c.rect(POLY, gate[0], Y_INV - 0.55, gate[1], Y_INV)
+        c.licon_poly(xg, Y_INV - 0.55)
+        c.mcon(xg, Y_INV - 0.55)
+        drop(c, xg, Y_INV - 0.55, Y_BUS_B[point])
+        up[point].append(xg)
+
+        # source out and away from the gate pad, then down to vss
+        away = -0.46 if side == "m" else 0.46
+        c.rect(MET1, min(x_vss, x_vss + away) - 0.145, Y_INV + 0.05, max(x_vss, x_vss + away) + 0.145, Y_INV + 0.5)
+        drop(c, x_vss + away, Y_INV + 0.3, Y_BUS_B["vss"])
+        up["vss"].append(x_vss + away)
+
+        # output joined up to the pfet, and out on met3 to the edge
+        c.rect(MET1, x_out - 0.145, Y_INV + 1.0, x_out + 0.145, Y_PFET + 0.3)
+        via_stack(c, x_out, Y_OUT)
+        ends[out] = x_out
+        # pfet source up to the vdd rail
+        c.rect(MET1, x_vdd - 0.145, Y_PFET + 0.2, x_vdd + 0.145, Y_VDD_C)
+        c.via1(x_vdd, Y_VDD_C)
+    return ends
+
+
+def cascodes(c, up):
+    """The three grounded-gate cascodes about the axis and the pbias pull-up; returns the
+    points each source net leaves upwards, and the bias_en pad."""
+    rise = {name: [] for name in Y_BUS_C}
+    placed = [("m", X_AXIS - 1.8 - 0.72, ["mmsp", L_SWITCH, "csm"]),
+              ("b", X_AXIS - 0.36, ["pbias", L_SWITCH, "rc"]),
+              ("r", X_AXIS + 1.8, ["csr", L_SWITCH, "rmmsp"])]
+    gates = []
+    for _, x, parts in placed:
+        nodes, (gate,), end = mos(c, x, Y_PFET, W_CASCODE, parts)
+        gates.append(gate)
+        for net, xn in zip(parts[::2], nodes):
+            if net in Y_BUS_C:
+                drop(c, xn, Y_PFET + W_CASCODE - 0.3, Y_BUS_C[net])
+                rise[net].append(xn)
+            else:
+                drop(c, xn, Y_PFET + 0.3, Y_BUS_B[net])
+                up[net].append(xn)
+
+    # gates to vss through one bar above and a pad between the left and middle cascodes
+    top = Y_PFET + W_CASCODE + 0.13
+    x_pad = (placed[0][1] + 0.72 + placed[1][1]) / 2
+    c.rect(POLY, gates[0][0], top, gates[-1][1], top + 0.3)
+    c.licon_poly(x_pad, top + 0.15, upright=True)
+    c.mcon(x_pad, top + 0.15)
+    drop(c, x_pad, top + 0.15, Y_BUS_B["vss"])
+    up["vss"].append(x_pad)
+
+    # pbias pull-up, off while awake
+    x = X_AXIS + 4.77
+    nodes, (gate,), end = mos(c, x, Y_PFET, W_INV_P, ["pbias", L_SWITCH, "vdd"])
+    c.rect(PSDM, X_AXIS - 3.72 - 0.125, Y_PFET - 0.125, end + 0.125, Y_PFET + W_CASCODE + 0.125)
+    drop(c, nodes[0], Y_PFET + 0.2, Y_BUS_B["pbias"])
+    up["pbias"].append(nodes[0])
+    # source out to the right first, clear of the gate pad above
+    x_up = nodes[1] + 0.52
+    c.rect(MET1, nodes[1] - 0.145, Y_PFET + 0.065, x_up + 0.145, Y_PFET + 0.355)
+    c.rect(MET1, x_up - 0.145, Y_PFET + 0.065, x_up + 0.145, Y_VDD_C)
+    c.via1(x_up, Y_VDD_C)
+    xg = (gate[0] + gate[1]) / 2
+    c.rect(POLY, gate[0], Y_PFET + W_INV_P, gate[1], Y_PFET + W_INV_P + 0.5)
+    c.licon_poly(xg, Y_PFET + W_INV_P + 0.55)
+    c.mcon(xg, Y_PFET + W_INV_P + 0.55)
+    via_stack(c, xg, Y_PFET + W_INV_P + 0.55)
+    return rise, (xg, Y_PFET + W_INV_P + 0.55), end
+
+
+def sources(c, rise):
+    """Diode and race sources as unit pfets in two rows about the axis, D facing out and
+    the gates and sources meeting between the rows."""
+    reach = {"C": {n: list(v) for n, v in rise.items()}, "D": {n: [] for n in Y_BUS_D}}
+    y_rows = (Y_SRC, Y_SRC + W_SRC + 1.5)
+    rail = Y_SRC + W_SRC + 0.75
+    dummy_gates, real_gates, x_ends = [], [], []
+    for row, y in zip(SRC_ROWS, y_rows):
+        start = X_AXIS - len(row) * SRC_PITCH / 2 + 0.135
+        flipped = y != Y_SRC
+        for k, net in enumerate(row):
+            x = start + k * SRC_PITCH
+            nodes, (gate,), end = mos(c, x, y, W_SRC, [net, L_SRC, "vdd"])
+            xd, xs = nodes
+            if net == "dummy":
+                # gate, drain and source on vdd
+                dummy_gates.append(gate)
+                gy = y - 0.55 if not flipped else y + W_SRC + 0.55
+                c.rect(POLY, gate[0], min(y, gy), gate[1], max(y + W_SRC, gy))
+                c.licon_poly((gate[0] + gate[1]) / 2, gy, upright=True)
+                c.mcon((gate[0] + gate[1]) / 2, gy)
+                c.rect(MET1, xd - 0.145, gy - 0.145, xs + 0.145, gy + 0.145)
+                for xc in (xd, xs):
+                    c.rect(MET1, xc - 0.145, min(gy, y + W_SRC / 2), xc + 0.145, max(gy, y + W_SRC / 2))
+            else:
+                real_gates.append(gate)
+                if not flipped:
+                    drop(c, xd, y + 0.3, Y_BUS_C[net])
+                    reach["C"][net].append(xd)
+                else:
+                    drop(c, xd, y + W_SRC - 0.3, Y_BUS_D[net])
+                    reach["D"][net].append(xd)
+            # source to the vdd rail between the rows
+            c.rect(MET1, xs - 0.145, min(rail, y + W_SRC / 2), xs + 0.145, max(rail, y + W_SRC / 2))
+        x_ends.append((start, start + len(row) * SRC_PITCH - 0.27))
+        c.rect(PSDM, start - 0.125, y - 0.125, x_ends[-1][1] + 0.125, y + W_SRC + 0.125)
+
+    # pbias on every real gate through a plate between the rows, clear of the dummies,
+    # and a neck out to the left past them
+    left = max(g[1] for g in dummy_gates if g[1] < X_AXIS) + 0.21
+    right = min(g[0] for g in dummy_gates if g[0] > X_AXIS) - 0.21
+    c.rect(POLY, left, Y_SRC + W_SRC + 0.13, right, y_rows[1] - 0.13)
+    c.rect(POLY, X_PBIAS - 0.2, rail - 0.2, left + 0.1, rail + 0.2)
+    c.licon_poly(X_PBIAS, rail, upright=True)
+    c.mcon(X_PBIAS, rail)
+    c.via1(X_PBIAS, rail)
+
+    # vdd rail between the rows, n-taps at both ends of each row
+    x0 = min(a for a, _ in x_ends)
+    x1 = max(b for _, b in x_ends)
+    c.rect(MET1, x0 - 0.8, rail - 0.15, x1 + 0.8, rail + 0.15)
+    for y in y_rows:
+        for xt in (x0 - 0.8, x1 + 0.39):
+            n_tap(c, xt, y, xt + 0.41, y + W_SRC)
+            c.rect(MET1, xt + 0.06, min(y, rail), xt + 0.35, max(y + W_SRC, rail))
+    for xt in (x0 - 0.8, x1 + 0.39):
+        c.rect(MET1, xt + 0.06, Y_VDD_C - 0.145, xt + 0.35, Y_SRC + 0.5)
+        c.via1(xt + 0.205, Y_VDD_C)
+    c.rect(NWELL, x0 - 1.0, Y_PFET - 0.18, x1 + 1.0, y_rows[1] + W_SRC + 0.3)
+    return reach, (x0 - 0.8, x1 + 0.8)
+
+
+def capacitor(c, x0, y0, side):
+    """V_RES decoupling: met3 bottom plate on vss, capm top plate up to met4."""
+    c.rect(MET3, x0 - 0.14, y0 - 0.14, x0 + side + 0.14, y0 + side + 0.14)
+    c.rect(CAPM, x0, y0, x0 + side, y0 + side)
+    c.rect(MET4, x0, y0, x0 + side, y0 + side)
+    step = 2.0
+    y = y0 + 1.0
+    while y < y0 + side - 0.9:
+        x = x0 + 1.0
+        while x < x0 + side - 0.9:
+            c.square(VIA3, x, y, 0.2)
+            x += step
+        y += step
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit(__doc__)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    c = Cell("mmd_core")
+    wires = array(c)
+    x_vres, up = pass_row(c)
+    outputs = sensing(c, up)
+    rise, bias_en, x_right = cascodes(c, up)
+    reach, (x_src0, x_src1) = sources(c, rise)
+
+    # buses above the pass row, pbias also up to the plate of the sources
+    up["pbias"].append(X_PBIAS)
+    c.rect(MET2, X_PBIAS - 0.13, Y_BUS_B["pbias"], X_PBIAS + 0.13, Y_SRC + W_SRC + 0.75)
+    c.via2(X_PBIAS, Y_BUS_B["pbias"])
+    up["race_rst"].append(X_LEFT)
+    for net, xs in up.items():
+        bus(c, Y_BUS_B[net], min(xs), max(xs))
+    # source nets on both sides of the rows, joined at the right
+    x_join = x_src1 + 0.9
+    for k, net in enumerate(Y_BUS_C):
+        xj = x_join + 0.6 * k
+        for buses in (Y_BUS_C, Y_BUS_D):
+            reach["C" if buses is Y_BUS_C else "D"][net].append(xj)
+            c.via2(xj, buses[net])
+        c.rect(MET2, xj - 0.13, Y_BUS_C[net], xj + 0.13, Y_BUS_D[net])
+    for level, buses in (("C", Y_BUS_C), ("D", Y_BUS_D)):
+        for net, xs in reach[level].items():
+            bus(c, buses[net], min(xs), max(xs))
+
+    # vdd: the rail over the cascodes, down the left side to the strap under the array
+    c.rect(MET2, X_VDD - 0.15, Y_VDD_C - 0.15, x_src1, Y_VDD_C + 0.15)
+    c.rect(MET2, X_VDD - 0.15, -0.91, X_VDD + 0.15, Y_VDD_C + 0.15)
+    c.rect(MET2, X_LEFT, -0.91, -0.59, -0.59)
+    c.rect(MET1, X_LEFT, -1.6, -0.59, -1.2)
+
+    # decoupling capacitor beside the array, vss from the tap of the third column
+    side = 31.5
+    x_cap = x_right + 6.0
+    capacitor(c, x_cap, 0.3, side)
+    tap = 2 * COL_PITCH + PAIR["length"] + 0.27 + 0.205
+    via_stack(c, tap, 25.0)
+    c.rect(MET3, tap, 24.85, x_cap, 25.15)
+    c.rect(MET4, x_vres - 0.3, Y_PAD_VRES - 0.3, x_cap + 2.0, Y_PAD_VRES + 0.3)
+    c.rect(MET4, x_cap + 1.0, 0.3 + side - 1.0, x_cap + 2.0, Y_PAD_VRES + 0.3)
+
+    # ports at the edges
+    x_edge = x_cap + side + 0.14
+    for net, x, y in wires:
+        if net == "ref_en":
+            c.rect(MET3, x, y - 0.15, 3 * COL_PITCH + 0.2, y + 0.15)
+        else:
+            c.rect(MET3, X_LEFT, y - 0.15, x, y + 0.15)
+            c.label(net, MET3, X_LEFT + 0.2, y)
+    ref = [y for net, _, y in wires if net == "ref_en"]
+    c.rect(MET3, 3 * COL_PITCH - 0.1, Y_BOTTOM, 3 * COL_PITCH + 0.2, max(ref) + 0.15)
+    c.label("ref_en", MET3, 3 * COL_PITCH + 0.05, Y_BOTTOM + 0.2)
+    bus(c, Y_BUS_B["race_rst"], X_LEFT, X_LEFT)
+    c.label("race_rst", MET3, X_LEFT + 0.2, Y_BUS_B["race_rst"])
+    c.rect(MET3, X_LEFT, Y_OUT - 0.15, outputs["mm_b"], Y_OUT + 0.15)
+    c.label("mm_b", MET3, X_LEFT + 0.2, Y_OUT)
+    c.rect(MET3, outputs["rm_b"], Y_OUT - 0.15, x_edge, Y_OUT + 0.15)
+    c.label("rm_b", MET3, x_edge - 0.2, Y_OUT)
+    c.rect(MET3, bias_en[0], bias_en[1] - 0.15, x_edge, bias_en[1] + 0.15)
+    c.label("bias_en", MET3, x_edge - 0.2, bias_en[1])
+    c.label("vres", MET4, x_edge - 1.0, 15.0)
+    c.label("vdd", MET2, X_LEFT + 0.2, -0.75)
+    c.label("vss", MET1, X_LEFT + 0.2, -1.4)
+
+    lib.add(c.cell)
+    lib.write_gds(argv[1])
+
+
+if __name__ == "__main__":
+    main(sys.argv)
