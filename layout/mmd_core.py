@@ -56,14 +56,23 @@ class Cell:
         self.square(MCON, x, y, 0.17)
         self.rect(MET1, x - 0.145, y - 0.115, x + 0.145, y + 0.115)
 
-    def via1(self, x, y):
+    def via1(self, x, y, lean=0):
+        """lean = +1 or -1 keeps the wider landing on that side only, beside a neighbour."""
         self.square(VIA1, x, y, 0.15)
-        self.rect(MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-        self.rect(MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        if lean:
+            left, right = (0.13, 0.16) if lean > 0 else (0.16, 0.13)
+            self.rect(MET1, x - left, y - 0.13, x + right, y + 0.16)
+            self.rect(MET2, x - left, y - 0.13, x + right, y + 0.16)
+        else:
+            self.rect(MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+            self.rect(MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
-    def via2(self, x, y):
+    def via2(self, x, y, upright=False):
         self.square(VIA2, x, y, 0.2)
-        self.rect(MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+        if upright:
+            self.rect(MET2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+        else:
+            self.rect(MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
         self.rect(MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
 
@@ -318,7 +327,7 @@ def contact_column(c, x, y, w):
     m = max(1, int((last - first) / 0.36) + 1)
     for k in range(m):
         c.square(MCON, x, first + 0.36 * k, 0.17)
-    c.rect(MET1, x - 0.145, first - 0.145, x + 0.145, max(last, first + 0.36 * (m - 1)) + 0.145)
+    c.rect(MET1, x - 0.145, first - 0.145, x + 0.145, first + 0.36 * (m - 1) + 0.145)
     return first, last
 
 
@@ -364,120 +373,205 @@ def bus(c, y, x0, x1):
 
 
 # analog rows above the array
-Y_BUS_A = {"repl": 30.8, "mml": 31.5, "rmml": 32.2}
-Y_PASS = 33.0
+X_AXIS = COL_PITCH + PAIR["mid"]
+Y_BUS_A = {"repl": 30.6, "mml": 31.25, "rmml": 31.9}
+Y_QUAD = (33.0, 36.2)
 W_PASS, L_PASS = 2.0, 0.5
-PASS_X, PASS_PITCH = 0.8, 1.4
-PASS_ORDER = ["dummy", "pbias", "rmmsp", "mmsp", "mmsp", "rmmsp", "pbias", "dummy"]
-PASS_SOURCE = {"pbias": "repl", "mmsp": "mml", "rmmsp": "rmml"}
-W_RESET = 0.84
-Y_BUS_B = {"pbias": 36.0, "rmmsp": 36.65, "mmsp": 37.3, "vss": 37.95, "race_rst": 38.6}
-Y_PAD_VRES = 35.3
-
-
-def pass_row(c):
-    """Pass transistors at V_RES in one common-centroid row with a dummy at each end, and
-    the four resets beside them. Returns the x of the V_RES pad and the row's ends."""
-    tracks = {"mml": [X_TRACK_L, 2 * COL_PITCH + X_TRACK_L], "rmml": [X_TRACK_R, 2 * COL_PITCH + X_TRACK_R],
-              "repl": [COL_PITCH + X_TRACK_L]}
-    reach = {name: [] for name in Y_BUS_A}
-    for net, xs in tracks.items():
-        for x in xs:
-            c.rect(MET2, x - 0.13, 30.0, x + 0.13, Y_BUS_A[net] + 0.16)
-            c.via2(x, Y_BUS_A[net])
-            reach[net].append(x)
-    up = {name: [] for name in Y_BUS_B}
-    gates = []
-    c.rect(NSDM, PASS_X - 0.125, Y_PASS - 0.125, PASS_X + 7 * PASS_PITCH + 1.07 + 0.125, Y_PASS + W_PASS + 0.125)
-    for k, drain in enumerate(PASS_ORDER):
-        x = PASS_X + k * PASS_PITCH
-        (xd, xs), (gate,), _ = mos(c, x, Y_PASS, W_PASS, [drain, L_PASS, drain])
-        if drain == "dummy":
-            # gate pad below, every terminal on vss, joined to the array's top dummy row
-            c.rect(POLY, gate[0], Y_PASS - 0.3, gate[1], Y_PASS)
-            c.licon_poly((gate[0] + gate[1]) / 2, Y_PASS - 0.4)
-            c.mcon((gate[0] + gate[1]) / 2, Y_PASS - 0.4)
-            c.rect(MET1, xd - 0.145, Y_PASS - 0.55, xs + 0.145, Y_PASS + 0.3)
-            continue
-        gates.append(gate)
-        source = PASS_SOURCE[drain]
-        near = [t for t in tracks[source] if abs(t - xs) < 0.7]
-        if near:
-            # land on the track's own via instead of beside it
-            yb = Y_BUS_A[source]
-            c.rect(MET1, xs - 0.145, yb - 0.13, xs + 0.145, Y_PASS + 0.43)
-            c.rect(MET1, min(xs, near[0]) - 0.145, yb - 0.13, max(xs, near[0]) + 0.145, yb + 0.13)
-            c.via1(near[0], yb)
-        else:
-            drop(c, xs, Y_PASS + 0.3, Y_BUS_A[source])
-            reach[source].append(xs)
-        drop(c, xd, Y_PASS + W_PASS - 0.3, Y_BUS_B[drain])
-        up[drain].append(xd)
-    # V_RES on every pass gate, through a bar above the row
-    left, right = gates[0][0], gates[-1][1] + 0.6
-    c.rect(POLY, left, Y_PASS + W_PASS + 0.13, right, Y_PASS + W_PASS + 0.43)
-    x_vres = right - 0.165
-    c.licon_poly(x_vres, Y_PAD_VRES)
-    c.mcon(x_vres, Y_PAD_VRES)
-    via_stack(c, x_vres, Y_PAD_VRES, top=4)
-
-    # dummies to vss: the left one onto the first column's top dummy, the right one onto
-    # the tap beside the third column
-    x_first = PASS_X
-    c.rect(MET1, x_first + 0.2, 28.99, x_first + 0.5, Y_PASS - 0.4)
-    x_last = PASS_X + 7 * PASS_PITCH
-    tap_right = 2 * COL_PITCH + PAIR["length"] + 0.27
-    c.rect(MET1, tap_right + 0.025, 29.3, x_last + 0.5, 29.6)
-    c.rect(MET1, x_last + 0.2, 29.3, x_last + 0.5, Y_PASS - 0.4)
-    c.rect(MET1, x_first + 0.145 - 0.145, Y_PASS, x_first + 0.145 + 0.145, Y_BUS_B["vss"])
-    via_stack(c, x_first + 0.145, Y_BUS_B["vss"])
-    up["vss"].append(x_first + 0.145)
-
-    # resets, line on one side and sensing point on the other of a shared vss contact
-    for side, x in (("m", PASS_X - 0.4 - 1.15), ("r", x_last + 1.07 + 0.4)):
-        line, point = ("mml", "mmsp") if side == "m" else ("rmml", "rmmsp")
-        parts = [line, L_SWITCH, "vss", L_SWITCH, point] if side == "m" else [point, L_SWITCH, "vss", L_SWITCH, line]
-        # a wider shared contact keeps the three vertical straps apart
-        nodes, gates2, end = mos(c, x, Y_PASS, W_RESET, parts, mid=0.36)
-        c.rect(NSDM, min(x, x_last) - 0.125, Y_PASS - 0.125, max(end, PASS_X) + 0.125, Y_PASS + W_RESET + 0.125)
-        x_line, x_vss, x_point = (nodes[0], nodes[1], nodes[2]) if side == "m" else (nodes[2], nodes[1], nodes[0])
-        drop(c, x_line, Y_PASS + 0.3, Y_BUS_A[line])
-        reach[line].append(x_line)
-        drop(c, x_point, Y_PASS + 0.5, Y_BUS_B[point])
-        up[point].append(x_point)
-        c.rect(POLY, gates2[0][0], Y_PASS + W_RESET + 0.13, gates2[1][1], Y_PASS + W_RESET + 0.43)
-        c.licon_poly(x_vss, Y_PASS + W_RESET + 0.46)
-        c.mcon(x_vss, Y_PASS + W_RESET + 0.46)
-        drop(c, x_vss, Y_PASS + W_RESET + 0.46, Y_BUS_B["race_rst"])
-        up["race_rst"].append(x_vss)
-        if side == "m":
-            c.rect(MET1, x_vss - 0.145, 29.3, x_vss + 0.145, Y_PASS + 0.5)
-            c.rect(MET1, x_vss - 0.145, 29.3, 0.29, 29.75)
-        else:
-            c.rect(MET1, x_last + 0.2, Y_PASS - 0.55, x_vss + 0.145, Y_PASS - 0.25)
-            c.rect(MET1, x_vss - 0.145, Y_PASS - 0.55, x_vss + 0.145, Y_PASS + 0.5)
-
-    for net, xs in reach.items():
-        bus(c, Y_BUS_A[net], min(xs), max(xs))
-    return x_vres, up
-
-
-X_AXIS = PASS_X + (7 * PASS_PITCH + 1.07) / 2
-Y_INV = 39.3
-W_INV_N, W_INV_P = 1.68, 0.42
-Y_PFET = 41.5
-Y_OUT = 41.2
-W_CASCODE = 2.0
-Y_VDD_C = 44.0
-Y_BUS_C = {"csm": 44.5, "csr": 45.15, "rc": 45.8}
-Y_SRC = 46.6
+Y_EXIT = {"mmsp": 35.6, "rmmsp": 35.175}
+Y_RESET, W_RESET = 33.75, 0.84
+Y_INV, W_INV_N, W_INV_P = 36.4, 1.68, 0.42
+Y_PFET, W_CASCODE = 39.0, 2.0
+Y_PBIAS = 37.2
+Y_OUT = 38.54
+Y_VDD_C = 42.2
+Y_BUS_C = {"csm": 42.75, "csr": 43.4, "rc": 44.05}
+Y_SRC = 44.9
 W_SRC, L_SRC = 6.4, 1.0
 SRC_PITCH = 1.84
 SRC_ROWS = (["dummy", "csm", "csr", "rc", "csr", "rc", "csm", "rc", "csm", "csr", "dummy"],
             ["dummy", "rc", "csm", "rc", "csr", "csr", "csm", "csr", "csm", "dummy"])
-Y_BUS_D = {"csm": 61.6, "csr": 62.25, "rc": 62.9}
-X_LEFT, Y_BOTTOM = -6.0, -2.0
-X_PBIAS, X_VDD = -5.5, -4.8
+Y_BUS_D = {"csm": 59.9, "csr": 60.55, "rc": 61.2}
+X_LEFT, Y_BOTTOM = -7.0, -2.0
+X_PBIAS, X_VDD = -6.5, -5.8
+
+
+def jog_up(c, x, dx, y_bus):
+    """From the top of a cascode's source contact, sideways clear of its gate pad, then up
+    to a bus."""
+    y = Y_PFET + W_CASCODE + 0.05
+    c.rect(MET1, x - 0.145, Y_PFET + W_CASCODE - 0.3, x + 0.145, y + 0.15)
+    c.rect(MET1, min(x, x + dx) - 0.145, y - 0.15, max(x, x + dx) + 0.145, y + 0.15)
+    drop(c, x + dx, y, y_bus)
+
+
+def mirror(x, side):
+    return x if side == "m" else 2 * X_AXIS - x
+
+
+def quad(c):
+    """Pass transistors at V_RES as a cross-coupled quad: the match side's two units on one
+    diagonal, the reference side's on the other, the replica's pair outside them, every
+    drain facing the centre. Returns the points where each net leaves."""
+    xc = X_AXIS
+    ya, yb = Y_QUAD
+    units = [(ya, xc - 2.59, ["pbias", L_PASS, "repl"]), (ya, xc - 1.22, ["mml", L_PASS, "mmsp"]),
+             (ya, xc + 0.15, ["rmmsp", L_PASS, "rmml"]),
+             (yb, xc - 1.22, ["rmml", L_PASS, "rmmsp"]), (yb, xc + 0.15, ["mmsp", L_PASS, "mml"]),
+             (yb, xc + 1.52, ["pbias", L_PASS, "repl"])]
+    at = {}
+    gates = {ya: [], yb: []}
+    for y, x, parts in units:
+        nodes, (gate,), _ = mos(c, x, y, W_PASS, parts)
+        gates[y].append(gate)
+        for net, xn in zip(parts[::2], nodes):
+            at.setdefault(net, []).append((xn, y))
+    for y in (ya, yb):
+        c.rect(NSDM, xc - 2.59 - 0.125, y - 0.125, xc + 2.59 + 0.125, y + W_PASS + 0.125)
+        # dummy gates one pitch beyond each end of the row
+        first, last = gates[y][0], gates[y][-1]
+        for a in (first[0] - 1.37, last[0] + 1.37):
+            c.rect(POLY, a, y - 0.13, a + L_PASS, y + W_PASS + 0.13)
+
+    # V_RES: a bar under row a and one over row b, each with its pad on the axis
+    c.rect(POLY, gates[ya][0][0], ya - 0.5, gates[ya][-1][1], ya - 0.2)
+    for g in gates[ya]:
+        c.rect(POLY, g[0], ya - 0.5, g[1], ya)
+    c.rect(POLY, gates[yb][0][0], yb + W_PASS + 0.13, gates[yb][-1][1], yb + W_PASS + 0.43)
+    vres = [(xc, ya - 0.35), (xc, yb + W_PASS + 0.35)]
+    for x, y in vres:
+        c.licon_poly(x, y)
+        c.mcon(x, y)
+        via_stack(c, x, y, top=4)
+
+    # match side: met1 across the centre; reference side: met2 across the centre
+    c.rect(MET1, xc - 0.44, Y_EXIT["mmsp"] - 0.15, xc + 0.44, Y_EXIT["mmsp"] + 0.15)
+    c.rect(MET1, xc - 0.44, ya + 1.0, xc - 0.15, Y_EXIT["mmsp"] + 0.15)
+    c.rect(MET1, xc + 0.15, Y_EXIT["mmsp"] - 0.15, xc + 0.44, yb + 1.0)
+    c.via1(xc + 0.295, ya + W_PASS - 0.3)
+    c.via1(xc - 0.295, yb + 0.3)
+    c.rect(MET2, xc + 0.165, ya + W_PASS - 0.46, xc + 0.425, 36.0)
+    c.rect(MET2, xc - 0.425, 35.87, xc + 0.425, 36.13)
+    c.rect(MET2, xc - 0.425, 35.87, xc - 0.165, yb + 0.46)
+    c.rect(MET1, xc + 0.15, ya + 1.0, xc + 0.44, Y_EXIT["rmmsp"] + 0.125)
+
+    # sources down to the line buses: row a on met1, row b on met2
+    drops = []
+    for net in ("repl", "mml", "rmml"):
+        for x, y in at[net]:
+            if y == ya:
+                drop(c, x, ya + 0.3, Y_BUS_A[net])
+                drops.append((net, x))
+    for net, x, xd in (("rmml", xc - 1.075, xc - 1.075), ("mml", xc + 1.075, xc + 1.55), ("repl", xc + 2.445, xc + 2.1)):
+        c.via1(x, yb + 0.3)
+        y_jog = 36.0 if net != "repl" else 32.3
+        c.rect(MET2, x - 0.13, y_jog - 0.13, x + 0.13, yb + 0.46)
+        c.rect(MET2, min(x, xd) - 0.13, y_jog - 0.13, max(x, xd) + 0.13, y_jog + 0.13)
+        c.rect(MET2, xd - 0.13, Y_BUS_A[net] - 0.16, xd + 0.13, y_jog + 0.13)
+        c.via2(xd, Y_BUS_A[net])
+        drops.append((net, xd))
+
+    # replica pass drains up to the pbias line
+    x, y = [p for p in at["pbias"] if p[1] == ya][0]
+    c.via1(x, ya + W_PASS - 0.3)
+    c.rect(MET2, x - 0.13, ya + W_PASS - 0.46, x + 0.13, Y_PBIAS + 0.16)
+    c.via2(x, Y_PBIAS, upright=True)
+    x, y = [p for p in at["pbias"] if p[1] == yb][0]
+    via_stack(c, x, Y_PBIAS)
+    return drops, vres, [at["pbias"][0][0], at["pbias"][1][0]]
+
+
+def cluster(c, side):
+    """Reset, sensing inverter and cascode of one sensing point, mirrored about the axis.
+    Returns the points other nets leave from."""
+    xc = X_AXIS
+    point, line, out, source = (("mmsp", "mml", "mm_b", "csm") if side == "m" else ("rmmsp", "rmml", "rm_b", "csr"))
+    flip = side == "r"
+    y_exit = Y_EXIT[point]
+    found = {}
+
+    def place(x_left, y, w, parts, mid=MID):
+        length = sum(p if k % 2 else (END if k in (0, len(parts) - 1) else mid) for k, p in enumerate(parts))
+        if flip:
+            x_left = 2 * xc - x_left - length
+            parts = parts[::-1]
+        nodes, gates, end = mos(c, x_left, y, w, parts, mid)
+        named = {}
+        for net, xn in zip(parts[::2], nodes):
+            named.setdefault(net, []).append(xn)
+        return named, gates, x_left, end
+
+    # local p-tap, tied down to the array's outer rail
+    xt = mirror(xc - 5.96, side) - (0.41 if flip else 0)
+    tap_strip(c, xt, Y_RESET - 0.3, Y_INV + W_INV_N)
+    c.rect(MET1, xt + 0.025, 29.3, xt + 0.385, Y_RESET)
+    rail = -0.6 if not flip else 2 * COL_PITCH + PAIR["length"] + 0.3
+    c.rect(MET1, min(xt + 0.025, rail), 29.3, max(xt + 0.385, rail), 29.6)
+    x_tap = xt + 0.205
+
+    # line and sensing point resets on one strip with a shared vss contact
+    named, gates, x0, x1 = place(xc - 5.28, Y_RESET, W_RESET, [line, L_SWITCH, "vss", L_SWITCH, point], mid=0.36)
+    c.rect(NSDM, x0 - 0.125, Y_RESET - 0.125, x1 + 0.125, Y_RESET + W_RESET + 0.125)
+    drop(c, named[line][0], Y_RESET + 0.3, Y_BUS_A[line])
+    found["line"] = named[line][0]
+    xp = named[point][0]
+    c.rect(MET1, xp - 0.145, Y_RESET + 0.3, xp + 0.145, y_exit + 0.15)
+    xv = named["vss"][0]
+    yv = Y_RESET + W_RESET / 2
+    c.via1(xv, yv)
+    c.rect(MET2, min(xv, x_tap) - 0.13, yv - 0.13, max(xv, x_tap) + 0.13, yv + 0.13)
+    c.via1(x_tap, yv)
+    for g in gates:
+        c.rect(POLY, g[0], Y_RESET - 0.45, g[1], Y_RESET)
+    c.rect(POLY, gates[0][0], Y_RESET - 0.45, gates[1][1], Y_RESET - 0.15)
+    c.licon_poly(xv, Y_RESET - 0.35)
+    c.mcon(xv, Y_RESET - 0.35)
+    via_stack(c, xv, Y_RESET - 0.35)
+    found["race_rst"] = (xv, Y_RESET - 0.35)
+
+    # sensing inverter, gate pad on the exit
+    named, (gate,), x0, x1 = place(xc - 4.6, Y_INV, W_INV_N, ["vss", L_SWITCH, out])
+    c.rect(NSDM, x0 - 0.125, Y_INV - 0.125, x1 + 0.125, Y_INV + W_INV_N + 0.125)
+    p_named, _, px0, px1 = place(xc - 4.6, Y_PFET, W_INV_P, ["vdd", L_SWITCH, out])
+    c.rect(POLY, gate[0], y_exit, gate[1], Y_PFET)
+    xg = (gate[0] + gate[1]) / 2
+    c.licon_poly(xg, y_exit, upright=True)
+    c.mcon(xg, y_exit)
+    found["gate"] = xg
+    xv = named["vss"][0]
+    c.rect(MET1, min(xv, x_tap) - 0.145, Y_INV + 0.15, max(xv, x_tap) + 0.145, Y_INV + 0.45)
+    xo = named[out][0]
+    c.rect(MET1, xo - 0.145, Y_INV + 1.0, xo + 0.145, Y_PFET + 0.3)
+    via_stack(c, xo, Y_OUT)
+    found["out"] = xo
+    xd = p_named["vdd"][0]
+    c.rect(MET1, xd - 0.145, Y_PFET + 0.2, xd + 0.145, Y_VDD_C)
+    c.via1(xd, Y_VDD_C)
+
+    # cascode, drain down onto the exit on met2
+    named, (gate,), x0, x1 = place(xc - 3.47, Y_PFET, W_CASCODE, [source, L_SWITCH, point])
+    c.rect(PSDM, min(x0, px0) - 0.125, Y_PFET - 0.125, max(x1, px1) + 0.125, Y_PFET + W_CASCODE + 0.125)
+    jog_up(c, named[source][0], 0.5 if flip else -0.5, Y_BUS_C[source])
+    xp = named[point][0]
+    c.via1(xp, Y_PFET + 0.3, lean=-1 if flip else 1)
+    c.rect(MET2, xp - 0.13, y_exit - 0.16, xp + 0.13, Y_PFET + 0.46)
+    c.via1(xp, y_exit)
+    found["source"] = named[source][0] + (0.5 if flip else -0.5)
+    xg = (gate[0] + gate[1]) / 2
+    top = Y_PFET + W_CASCODE
+    c.rect(POLY, gate[0], top, gate[1], top + 0.45)
+    c.licon_poly(xg, top + 0.55)
+    c.mcon(xg, top + 0.55)
+    c.via1(xg, top + 0.55)
+    c.rect(MET2, min(xg, x_tap) - 0.13, top + 0.42, max(xg, x_tap) + 0.13, top + 0.68)
+    c.rect(MET2, x_tap - 0.13, Y_INV + W_INV_N - 0.3, x_tap + 0.13, top + 0.68)
+    c.via1(x_tap, Y_INV + W_INV_N - 0.15)
+    found["vss_m2"] = (x_tap, top + 0.55)
+
+    # n-tap beside the pfets
+    n_tap(c, xt, Y_PFET, xt + 0.41, Y_PFET + 2.0)
+    c.rect(MET1, xt + 0.06, Y_PFET, xt + 0.35, Y_VDD_C + 0.13)
+    c.via1(x_tap, Y_VDD_C)
+    return found
 
 
 def n_tap(c, x0, y0, x1, y1):
@@ -502,92 +596,6 @@ def n_tap(c, x0, y0, x1, y1):
             c.square(MCON, x, ym, 0.17)
             x += 0.51
         c.rect(MET1, x0, ym - 0.145, x1, ym + 0.145)
-
-
-def sensing(c, up):
-    """Sensing inverters, mirrored about the axis, with their gate pads below."""
-    ends = {}
-    for side in ("m", "r"):
-        point, out = ("mmsp", "mm_b") if side == "m" else ("rmmsp", "rm_b")
-        x = X_AXIS - 3.0 - 0.72 if side == "m" else X_AXIS + 3.0
-        parts = ["vss", L_SWITCH, out] if side == "m" else [out, L_SWITCH, "vss"]
-        n_nodes, (gate,), end = mos(c, x, Y_INV, W_INV_N, parts)
-        c.rect(NSDM, x - 0.125, Y_INV - 0.125, end + 0.125, Y_INV + W_INV_N + 0.125)
-        p_parts = ["vdd", L_SWITCH, out] if side == "m" else [out, L_SWITCH, "vdd"]
-        p_nodes, _, _ = mos(c, x, Y_PFET, W_INV_P, p_parts)
-        c.rect(POLY, gate[0], Y_INV + W_INV_N, gate[1], Y_PFET)
-        x_vss, x_out = (n_nodes[0], n_nodes[1]) if side == "m" else (n_nodes[1], n_nodes[0])
-        x_vdd = p_nodes[0] if side == "m" else p_nodes[1]
-
-        # gate pad below, down to the sensing point's bus
-        xg = (gate[0] + gate[1]) / 2
-        c.rect(POLY, gate[0], Y_INV - 0.55, gate[1], Y_INV)
-        c.licon_poly(xg, Y_INV - 0.55)
-        c.mcon(xg, Y_INV - 0.55)
-        drop(c, xg, Y_INV - 0.55, Y_BUS_B[point])
-        up[point].append(xg)
-
-        # source out and away from the gate pad, then down to vss
-        away = -0.46 if side == "m" else 0.46
-        c.rect(MET1, min(x_vss, x_vss + away) - 0.145, Y_INV + 0.05, max(x_vss, x_vss + away) + 0.145, Y_INV + 0.5)
-        drop(c, x_vss + away, Y_INV + 0.3, Y_BUS_B["vss"])
-        up["vss"].append(x_vss + away)
-
-        # output joined up to the pfet, and out on met3 to the edge
-        c.rect(MET1, x_out - 0.145, Y_INV + 1.0, x_out + 0.145, Y_PFET + 0.3)
-        via_stack(c, x_out, Y_OUT)
-        ends[out] = x_out
-        # pfet source up to the vdd rail
-        c.rect(MET1, x_vdd - 0.145, Y_PFET + 0.2, x_vdd + 0.145, Y_VDD_C)
-        c.via1(x_vdd, Y_VDD_C)
-    return ends
-
-
-def cascodes(c, up):
-    """The three grounded-gate cascodes about the axis and the pbias pull-up; returns the
-    points each source net leaves upwards, and the bias_en pad."""
-    rise = {name: [] for name in Y_BUS_C}
-    placed = [("m", X_AXIS - 1.8 - 0.72, ["mmsp", L_SWITCH, "csm"]),
-              ("b", X_AXIS - 0.36, ["pbias", L_SWITCH, "rc"]),
-              ("r", X_AXIS + 1.8, ["csr", L_SWITCH, "rmmsp"])]
-    gates = []
-    for _, x, parts in placed:
-        nodes, (gate,), end = mos(c, x, Y_PFET, W_CASCODE, parts)
-        gates.append(gate)
-        for net, xn in zip(parts[::2], nodes):
-            if net in Y_BUS_C:
-                drop(c, xn, Y_PFET + W_CASCODE - 0.3, Y_BUS_C[net])
-                rise[net].append(xn)
-            else:
-                drop(c, xn, Y_PFET + 0.3, Y_BUS_B[net])
-                up[net].append(xn)
-
-    # gates to vss through one bar above and a pad between the left and middle cascodes
-    top = Y_PFET + W_CASCODE + 0.13
-    x_pad = (placed[0][1] + 0.72 + placed[1][1]) / 2
-    c.rect(POLY, gates[0][0], top, gates[-1][1], top + 0.3)
-    c.licon_poly(x_pad, top + 0.15, upright=True)
-    c.mcon(x_pad, top + 0.15)
-    drop(c, x_pad, top + 0.15, Y_BUS_B["vss"])
-    up["vss"].append(x_pad)
-
-    # pbias pull-up, off while awake
-    x = X_AXIS + 4.77
-    nodes, (gate,), end = mos(c, x, Y_PFET, W_INV_P, ["pbias", L_SWITCH, "vdd"])
-    c.rect(PSDM, X_AXIS - 3.72 - 0.125, Y_PFET - 0.125, end + 0.125, Y_PFET + W_CASCODE + 0.125)
-    drop(c, nodes[0], Y_PFET + 0.2, Y_BUS_B["pbias"])
-    up["pbias"].append(nodes[0])
-    # source out to the right first, clear of the gate pad above
-    x_up = nodes[1] + 0.52
-    c.rect(MET1, nodes[1] - 0.145, Y_PFET + 0.065, x_up + 0.145, Y_PFET + 0.355)
-    c.rect(MET1, x_up - 0.145, Y_PFET + 0.065, x_up + 0.145, Y_VDD_C)
-    c.via1(x_up, Y_VDD_C)
-    xg = (gate[0] + gate[1]) / 2
-    c.rect(POLY, gate[0], Y_PFET + W_INV_P, gate[1], Y_PFET + W_INV_P + 0.5)
-    c.licon_poly(xg, Y_PFET + W_INV_P + 0.55)
-    c.mcon(xg, Y_PFET + W_INV_P + 0.55)
-    via_stack(c, xg, Y_PFET + W_INV_P + 0.55)
-    return rise, (xg, Y_PFET + W_INV_P + 0.55), end
 
 
 def sources(c, rise):
@@ -667,51 +675,111 @@ def capacitor(c, x0, y0, side):
         y += step
 
 
+def replica_bias(c):
+    """The replica diode's cascode and the pbias pull-up, right of the reference side."""
+    xc = X_AXIS
+    x = xc + 6.4
+    nodes, (gate,), end = mos(c, x, Y_PFET, W_CASCODE, ["rc", L_SWITCH, "pbias"])
+    rise = nodes[0] + 0.75
+    jog_up(c, nodes[0], 0.75, Y_BUS_C["rc"])
+    drop(c, nodes[1], Y_PFET + 0.3, Y_PBIAS)
+    top = Y_PFET + W_CASCODE
+    xg = (gate[0] + gate[1]) / 2
+    c.rect(POLY, gate[0], top, gate[1], top + 0.45)
+    c.licon_poly(xg, top + 0.55)
+    c.mcon(xg, top + 0.55)
+    c.via1(xg, top + 0.55)
+    vss_to = xg
+
+    x2 = end + 0.4
+    nodes, (gate,), end2 = mos(c, x2, Y_PFET, W_INV_P, ["pbias", L_SWITCH, "vdd"])
+    c.rect(PSDM, x - 0.125, Y_PFET - 0.125, end2 + 0.125, Y_PFET + W_CASCODE + 0.125)
+    drop(c, nodes[0], Y_PFET + 0.2, Y_PBIAS)
+    # source out to the right first, clear of the gate pad above
+    x_up = nodes[1] + 0.52
+    c.rect(MET1, nodes[1] - 0.145, Y_PFET + 0.065, x_up + 0.145, Y_PFET + 0.355)
+    c.rect(MET1, x_up - 0.145, Y_PFET + 0.065, x_up + 0.145, Y_VDD_C)
+    c.via1(x_up, Y_VDD_C)
+    xg2 = (gate[0] + gate[1]) / 2
+    c.rect(POLY, gate[0], Y_PFET + W_INV_P, gate[1], Y_PFET + W_INV_P + 0.5)
+    c.licon_poly(xg2, Y_PFET + W_INV_P + 0.55)
+    c.mcon(xg2, Y_PFET + W_INV_P + 0.55)
+    via_stack(c, xg2, Y_PFET + W_INV_P + 0.55)
+    return rise, vss_to, (xg2, Y_PFET + W_INV_P + 0.55), max(x_up, end2), [nodes[0], end - 0.145]
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit(__doc__)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     c = Cell("mmd_core")
+    xc = X_AXIS
     wires = array(c)
-    x_vres, up = pass_row(c)
-    outputs = sensing(c, up)
-    rise, bias_en, x_right = cascodes(c, up)
-    reach, (x_src0, x_src1) = sources(c, rise)
+    drops, vres, pbias_at = quad(c)
+    sides = {side: cluster(c, side) for side in ("m", "r")}
+    rc_at, vss_to, bias_en, x_right, pbias_more = replica_bias(c)
 
-    # buses above the pass row, pbias also up to the plate of the sources
-    up["pbias"].append(X_PBIAS)
-    c.rect(MET2, X_PBIAS - 0.13, Y_BUS_B["pbias"], X_PBIAS + 0.13, Y_SRC + W_SRC + 0.75)
-    c.via2(X_PBIAS, Y_BUS_B["pbias"])
-    up["race_rst"].append(X_LEFT)
-    for net, xs in up.items():
-        bus(c, Y_BUS_B[net], min(xs), max(xs))
-    # source nets on both sides of the rows, joined at the right
+    # line buses under the quad, reached by the array's tracks
+    reach = {net: [] for net in Y_BUS_A}
+    tracks = {"mml": [X_TRACK_L, 2 * COL_PITCH + X_TRACK_L], "rmml": [X_TRACK_R, 2 * COL_PITCH + X_TRACK_R],
+              "repl": [COL_PITCH + X_TRACK_L]}
+    for net, xs in tracks.items():
+        for x in xs:
+            c.rect(MET2, x - 0.13, 30.0, x + 0.13, Y_BUS_A[net] + 0.16)
+            c.via2(x, Y_BUS_A[net])
+            reach[net].append(x)
+    for net, x in drops:
+        reach[net].append(x)
+    reach["mml"].append(sides["m"]["line"])
+    reach["rmml"].append(sides["r"]["line"])
+    for net, xs in reach.items():
+        bus(c, Y_BUS_A[net], min(xs), max(xs))
+
+    # sensing point exits: match side above the reference side's
+    c.rect(MET1, sides["m"]["gate"] - 0.145, Y_EXIT["mmsp"] - 0.15, xc + 0.44, Y_EXIT["mmsp"] + 0.15)
+    c.rect(MET1, xc + 0.15, Y_EXIT["rmmsp"] - 0.125, sides["r"]["gate"] + 0.145, Y_EXIT["rmmsp"] + 0.125)
+
+    # race_rst on met3 across both resets, pbias on met3 over the quad
+    y_rst = sides["m"]["race_rst"][1]
+    bus(c, y_rst, X_LEFT, sides["r"]["race_rst"][0])
+    c.label("race_rst", MET3, X_LEFT + 0.2, y_rst)
+    c.rect(MET2, sides["r"]["vss_m2"][0] - 0.13, sides["r"]["vss_m2"][1] - 0.13, vss_to + 0.13, sides["r"]["vss_m2"][1] + 0.13)
+
+    # sources in two rows above, their gates on pbias
+    rise = {"csm": [sides["m"]["source"]], "csr": [sides["r"]["source"]], "rc": [rc_at]}
+    src_reach, (x_src0, x_src1) = sources(c, rise)
+    c.rect(MET2, X_PBIAS - 0.13, Y_PBIAS - 0.16, X_PBIAS + 0.13, Y_SRC + W_SRC + 0.75)
+    c.via2(X_PBIAS, Y_PBIAS)
+    bus(c, Y_PBIAS, X_PBIAS, max(pbias_more))
     x_join = x_src1 + 0.9
     for k, net in enumerate(Y_BUS_C):
-        xj = x_join + 0.6 * k
-        for buses in (Y_BUS_C, Y_BUS_D):
-            reach["C" if buses is Y_BUS_C else "D"][net].append(xj)
+        xj = x_join + 0.65 * k
+        for level, buses in (("C", Y_BUS_C), ("D", Y_BUS_D)):
+            src_reach[level][net].append(xj)
             c.via2(xj, buses[net])
         c.rect(MET2, xj - 0.13, Y_BUS_C[net], xj + 0.13, Y_BUS_D[net])
     for level, buses in (("C", Y_BUS_C), ("D", Y_BUS_D)):
-        for net, xs in reach[level].items():
+        for net, xs in src_reach[level].items():
             bus(c, buses[net], min(xs), max(xs))
 
-    # vdd: the rail over the cascodes, down the left side to the strap under the array
+    # vdd: the rail over the pfets, down the left side to the strap under the array
     c.rect(MET2, X_VDD - 0.15, Y_VDD_C - 0.15, x_src1, Y_VDD_C + 0.15)
     c.rect(MET2, X_VDD - 0.15, -0.91, X_VDD + 0.15, Y_VDD_C + 0.15)
     c.rect(MET2, X_LEFT, -0.91, -0.59, -0.59)
     c.rect(MET1, X_LEFT, -1.6, -0.59, -1.2)
 
-    # decoupling capacitor beside the array, vss from the tap of the third column
+    # decoupling capacitor beside the array, vss from the tap of the third column, vres
+    # from the quad's two gate pads on met4
     side = 31.5
-    x_cap = x_right + 6.0
+    x_cap = x_src1 + 3.5
     capacitor(c, x_cap, 0.3, side)
     tap = 2 * COL_PITCH + PAIR["length"] + 0.27 + 0.205
     via_stack(c, tap, 25.0)
     c.rect(MET3, tap, 24.85, x_cap, 25.15)
-    c.rect(MET4, x_vres - 0.3, Y_PAD_VRES - 0.3, x_cap + 2.0, Y_PAD_VRES + 0.3)
-    c.rect(MET4, x_cap + 1.0, 0.3 + side - 1.0, x_cap + 2.0, Y_PAD_VRES + 0.3)
+    (xa, ya), (xb, yb) = vres
+    c.rect(MET4, xa - 0.25, ya - 0.25, xb + 0.25, yb + 0.25)
+    c.rect(MET4, xa - 0.25, ya - 0.25, x_cap + 2.0, ya + 0.25)
+    c.rect(MET4, x_cap + 1.0, 0.3 + side - 1.0, x_cap + 2.0, ya + 0.25)
 
     # ports at the edges
     x_edge = x_cap + side + 0.14
@@ -724,11 +792,9 @@ def main(argv):
     ref = [y for net, _, y in wires if net == "ref_en"]
     c.rect(MET3, 3 * COL_PITCH - 0.1, Y_BOTTOM, 3 * COL_PITCH + 0.2, max(ref) + 0.15)
     c.label("ref_en", MET3, 3 * COL_PITCH + 0.05, Y_BOTTOM + 0.2)
-    bus(c, Y_BUS_B["race_rst"], X_LEFT, X_LEFT)
-    c.label("race_rst", MET3, X_LEFT + 0.2, Y_BUS_B["race_rst"])
-    c.rect(MET3, X_LEFT, Y_OUT - 0.15, outputs["mm_b"], Y_OUT + 0.15)
+    c.rect(MET3, X_LEFT, Y_OUT - 0.15, sides["m"]["out"], Y_OUT + 0.15)
     c.label("mm_b", MET3, X_LEFT + 0.2, Y_OUT)
-    c.rect(MET3, outputs["rm_b"], Y_OUT - 0.15, x_edge, Y_OUT + 0.15)
+    c.rect(MET3, sides["r"]["out"], Y_OUT - 0.15, x_edge, Y_OUT + 0.15)
     c.label("rm_b", MET3, x_edge - 0.2, Y_OUT)
     c.rect(MET3, bias_en[0], bias_en[1] - 0.15, x_edge, bias_en[1] + 0.15)
     c.label("bias_en", MET3, x_edge - 0.2, bias_en[1])
