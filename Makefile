@@ -3,9 +3,9 @@ PYTHON ?= python3
 CORNERS := tt slow fast sf fs
 CONFIG := signoff/tcam16x8.toml
 
-.PHONY: all sizing logic cases search test signoff power-long clean
+.PHONY: all sizing logic cases layout layout-png search test signoff power-long crossings clean
 
-all: logic cases
+all: logic cases layout
 
 sizing:
 	$(PYTHON) tools/devtables.py $(CORNERS)
@@ -31,13 +31,23 @@ build/cases/search.spice: tests/cases/pattern.txt tools/stimulus.py
 
 cases: build/cases/search.spice
 
+build/layout/mmd_core.gds: layout/mmd_core.py
+	mkdir -p build/layout
+	$(PYTHON) layout/mmd_core.py $@
+
+layout: build/layout/mmd_core.gds
+
+# the picture in doc/ is committed; remake it after the drawing changes
+layout-png: layout
+	$(PYTHON) layout/plot.py build/layout/mmd_core.gds doc/mmd_core.png
+
 search: logic cases
 	signoff sim $(CONFIG) search --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic cases
+signoff: logic cases layout
 	signoff run -j 6 $(CONFIG)
 
 clean:

@@ -8,34 +8,36 @@
 XPB rc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.6 ps=64.6
 XPCB pbias vss rc vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNPB pbias vres repl vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* In each pair the second half is drawn with its resistor next to rp and its switch next to
+* vss, mirrored in the strip; both gates are at vdd, so the order changes nothing.
 XSP0a repl vdd fP0a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XRP0a fP0a vdd rp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
-XSP0b rp0 vdd fP0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
-XRP0b fP0b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
+XSP0b fP0b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.71 ps=1.42
+XRP0b rp0 vdd fP0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XSP1a repl vdd fP1a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XRP1a fP1a vdd rp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
-XSP1b rp1 vdd fP1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
-XRP1b fP1b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
+XSP1b fP1b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.71 ps=1.42
+XRP1b rp1 vdd fP1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XSP2a repl vdd fP2a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XRP2a fP2a vdd rp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
-XSP2b rp2 vdd fP2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
-XRP2b fP2b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
+XSP2b fP2b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.71 ps=1.42
+XRP2b rp2 vdd fP2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XSP3a repl vdd fP3a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XRP3a fP3a vdd rp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
-XSP3b rp3 vdd fP3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
-XRP3b fP3b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
+XSP3b fP3b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.71 ps=1.42
+XRP3b rp3 vdd fP3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XSP4a repl vdd fP4a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XRP4a fP4a vdd rp4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
-XSP4b rp4 vdd fP4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
-XRP4b fP4b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
+XSP4b fP4b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.71 ps=1.42
+XRP4b rp4 vdd fP4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XSP5a repl vdd fP5a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XRP5a fP5a vdd rp5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
-XSP5b rp5 vdd fP5b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
-XRP5b fP5b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
+XSP5b fP5b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.71 ps=1.42
+XRP5b rp5 vdd fP5b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XSP6a repl vdd fP6a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XRP6a fP6a vdd rp6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
-XSP6b rp6 vdd fP6b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
-XRP6b fP6b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
+XSP6b fP6b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.71 ps=1.42
+XRP6b rp6 vdd fP6b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.063 pd=1.42 ps=0.71
 * pbias held at vdd while asleep, so every source is off
 XPBU pbias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -200,9 +202,9 @@ XRR30 fR30 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd
 XSR31 rmml vss fR31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.71
 XRR31 fR31 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.063 as=0.122 pd=0.71 ps=1.42
 
-* estimated wire loads, 40 um of line at 0.2 fF/um
-CWM mml vss 8f
-CWR rmml vss 8f
+* dummy fingers at the ends of the drawn array's columns: switch, drain and source on vss,
+* the resistor gate on the column's vdd line
+XDR vss vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=28
 
 * V_RES decoupling, 2 pF
 * holds the dip of a race with 16 matches near 5 mV at fast (size_mmd.py)
