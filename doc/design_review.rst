@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn up, by working concrete cases through
-it at the worst corner. A second review of the plan added S1 to S3. Each finding that held
-is below with its fix and the run that covers it. Runs named here are benches of
+it at the worst corner. A second review of the plan added S1 to S3, and a review of the
+first cut, held once the whole macro had run at every corner, added R16 to R26. Each
+finding that held is below with its fix and the run that covers it. Runs named here are benches of
 ``signoff/tcam16x8.toml``; a row that is not yet met or not yet built is on
 ``signoff/pending``.
 
@@ -113,6 +114,78 @@ is below with its fix and the run that covers it. Runs named here are benches of
      - minor
      - pd clears the run and fin latches and gates sclk at once.
      - ``sleep`` asserts pd 1 ns into a search and reads every word back.
+   * - R16
+     - At 1.62 V a search took about 4.6 ns (race 1.68 ns, clk to sl_en 1.03 ns at slow), so
+       every second search was dropped at slow, sf and fs.
+     - serious
+     - Timing budget rebuilt at 3.05 ns on the schematic. V_RES raised to 1.10 V with 2 pF,
+       shorter resistor fingers and larger sources in the detector, sl_en one inverting gate
+       from clk, replica margins trimmed, output latches opened one inverter after sclk.
+     - ``search`` prints every segment (``seg_*_ns``) and ``latency_ns`` at every corner.
+       ``discrim`` prints ``decision_ns``.
+   * - R17
+     - The closure after sclk (about 2.7 ns at slow) dropped the next search even with the
+       latency budget met.
+     - serious
+     - Closure budgeted at 1.4 ns in three parts, with an inverting driver on the precharge
+       and a short fin path.
+     - ``search`` prints ``seg_close_pre_ns``, ``seg_close_ml_ns``, ``seg_close_fin_ns`` and
+       ``closure_ns`` at every corner.
+   * - R18
+     - ``wakeup_vres`` holds the first race's own dip as well as the settling, and V_RES
+       slewed too slowly for a short count.
+     - serious
+     - The buffer's tail current doubled with source resistors, so V_RES slews twice as
+       fast at the same bandwidth. The count was chosen from the ``vres`` bench at every
+       corner.
+     - ``wakeup`` and ``wakeup_vres`` at every corner; ``vres`` prints the settling to 10, 5
+       and 2 mV; ``stability`` rerun after the buffer changed.
+   * - R19
+     - A whole-macro run took 25 to 30 CPU minutes and CI 60 minutes on 8 cores.
+     - serious
+     - Writes moved into power-down, the wake-up shortened, idle phases cut to what their
+       figures need. A simulator option changes only with a run before and after.
+     - The per-phase cost records and each CI run's wall and CPU time under ``runs/``.
+   * - R20
+     - A planted fault that moves a model figure would rerun five whole-macro runs.
+     - serious
+     - A short ``model`` record bench carries the project's own row for that fault.
+     - Not built yet; listed under ``model`` and ``faults`` on the pending list.
+   * - R21
+     - A higher V_RES swings the pass transistors further and dips V_RES more in each race.
+     - minor
+     - The decoupling capacitor scaled to 2 pF with V_RES at 1.10 V.
+     - ``discrim`` prints ``vres_disturb_mv``; ``wakeup_vres`` at every corner.
+   * - R22
+     - ``pre_n`` and ``sl_en`` were one net, so the precharge fought the compare stacks
+       until the search lines fell.
+     - minor
+     - The search lines fall ahead of the precharge.
+     - ``search`` prints ``precharge_ns`` at every corner.
+   * - R23
+     - Both replicas were safer than needed (0.82 ns and 0.68 ns of margin at slow).
+     - minor
+     - Each trimmed to keep at least 0.2 ns at every corner and crossing.
+     - ``search`` prints ``miss_margin_ns`` and ``addr_margin_ns``; the crossing runs under
+       ``runs/``.
+   * - R24
+     - The stimulus writer refused a valid table in which a lower word shadows another.
+     - minor
+     - The sleep read-back reads such words by their stored halves only and names the
+       words the search cannot reach.
+     - The pytest case of a shadowed word.
+   * - R25
+     - ``make test`` failed on a fresh clone, because one test reads the sequencer netlist.
+     - minor
+     - The test target builds what its tests read.
+     - ``make test`` alone on a fresh clone.
+   * - R26
+     - Thirty passing samples left the worst race's margin only 3.4 standard deviations
+       above zero at slow.
+     - serious
+     - The margin must sit 4.5 standard deviations above zero at slow and fast.
+     - The project's row ``discrim_margin`` (standard deviation over mean at most 0.22 in 30
+       samples at slow and fast); the records under ``runs/``.
    * - S1
      - With a short clk high time, the key latches reopened at the falling clk edge while
        the search was still running, and a key changed early reached the search lines.
