@@ -26,15 +26,17 @@ logic: build/logic/tcam_seq.spice
 tests/cases/pattern.txt: tools/keys.py
 	$(PYTHON) tools/keys.py --out $@
 
-build/cases/search.spice: tests/cases/pattern.txt tools/stimulus.py
+# the wake-up count is read from the sequencer's source
+build/cases/search.spice: tests/cases/pattern.txt tools/stimulus.py tools/keys.py rtl/tcam_seq.sv
 	$(PYTHON) tools/stimulus.py build/cases
 
 cases: build/cases/search.spice
 
 search: logic cases
-	signoff sim $(CONFIG) search --corner tt
+	signoff sim $(CONFIG) search --corner tt --at period_ns=5
 
-test:
+# the configuration test reads the sequencer's cell list
+test: logic
 	$(PYTHON) -m pytest -q tests
 
 signoff: logic cases
