@@ -30,7 +30,7 @@ Chit hit 0 5f
 Cmulti multi 0 5f
 Cready ready 0 5f
 
-.save v(xdut.sclk) i(Vdd) i(Vref) v(vdd) v(vref_src)
+.save i(Vdd) i(Vref) v(vdd) v(vref_src)
 .tran 0.1n {t_stop}
 .csparam t_keys={t_keys}
 .csparam t_keys_end={t_keys_end}

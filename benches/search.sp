@@ -30,10 +30,11 @@ Chit hit 0 5f
 Cmulti multi 0 5f
 Cready ready 0 5f
 
-* probes, with the matchlines, sense outputs and encoder lines for the margins
+* probes, with the matchlines, sense outputs and encoder lines for the margins and fin
+* for the closure
 .save v(clk) v(pd) v(rst_n) v(ready) v(addr0) v(addr1) v(addr2) v(addr3) v(hit) v(multi)
 + v(xdut.vres) v(xdut.sl_en) v(xdut.pre_n) v(xdut.match_en) v(xdut.ml_done)
-+ v(xdut.race_done) v(xdut.pe_done) v(xdut.sclk)
++ v(xdut.race_done) v(xdut.pe_done) v(xdut.sclk) v(xdut.xseq.fin)
 + v(xdut.xarray.ml0) v(xdut.xarray.ml1) v(xdut.xarray.ml2) v(xdut.xarray.ml3)
 + v(xdut.xarray.ml4) v(xdut.xarray.ml5) v(xdut.xarray.ml6) v(xdut.xarray.ml7)
 + v(xdut.xarray.ml8) v(xdut.xarray.ml9) v(xdut.xarray.ml10) v(xdut.xarray.ml11)
@@ -59,6 +60,7 @@ let ml_done = v(xdut.ml_done)
 let race_done = v(xdut.race_done)
 let pe_done = v(xdut.pe_done)
 let sclk = v(xdut.sclk)
+let fin = v(xdut.xseq.fin)
 let clk = v(clk)
 let pd = v(pd)
 let rst_n = v(rst_n)
@@ -105,6 +107,6 @@ let code0 = v(xdut.xpe.code0)
 let code1 = v(xdut.xpe.code1)
 let code2 = v(xdut.xpe.code2)
 let code3 = v(xdut.xpe.code3)
-wrdata search.txt clk pd rst_n ready addr0 addr1 addr2 addr3 hit multi vres sl_en pre_n match_en ml_done race_done pe_done sclk ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15 miss0 miss1 miss2 miss3 miss4 miss5 miss6 miss7 miss8 miss9 miss10 miss11 miss12 miss13 miss14 miss15 code0 code1 code2 code3
+wrdata search.txt clk pd rst_n ready addr0 addr1 addr2 addr3 hit multi vres sl_en pre_n match_en ml_done race_done pe_done sclk fin ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15 miss0 miss1 miss2 miss3 miss4 miss5 miss6 miss7 miss8 miss9 miss10 miss11 miss12 miss13 miss14 miss15 code0 code1 code2 code3
 .endc
 .end

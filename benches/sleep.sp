@@ -30,8 +30,7 @@ Chit hit 0 5f
 Cmulti multi 0 5f
 Cready ready 0 5f
 
-.save v(clk) v(pd) v(rst_n) v(ready) v(addr0) v(addr1) v(addr2) v(addr3) v(hit) v(multi)
-+ v(xdut.sclk) i(Vdd)
+.save v(clk) v(pd) v(ready) v(addr0) v(addr1) v(addr2) v(addr3) v(hit) v(multi) i(Vdd)
 .tran 0.1n {t_stop}
 .csparam t_idd_from={t_idd_from}
 .csparam t_idd_to={t_idd_to}
@@ -45,7 +44,6 @@ set wr_singlescale
 set wr_vecnames
 let clk = v(clk)
 let pd = v(pd)
-let rst_n = v(rst_n)
 let ready = v(ready)
 let addr0 = v(addr0)
 let addr1 = v(addr1)
@@ -53,8 +51,7 @@ let addr2 = v(addr2)
 let addr3 = v(addr3)
 let hit = v(hit)
 let multi = v(multi)
-let sclk = v(xdut.sclk)
-wrdata sleep.txt clk pd rst_n ready addr0 addr1 addr2 addr3 hit multi sclk
+wrdata sleep.txt clk pd ready addr0 addr1 addr2 addr3 hit multi
 
 * stored halves at the end, for the read-back script
 let last = length(time) - 1

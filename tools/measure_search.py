@@ -19,6 +19,12 @@ import stimulus  # noqa: E402
 import waves  # noqa: E402
 
 OUTPUTS = ["addr0", "addr1", "addr2", "addr3", "hit", "multi"]
+COLUMNS = (["clk", "pd", "rst_n", "ready", "vres", "sl_en", "pre_n", "match_en", "ml_done",
+            "race_done", "pe_done", "sclk", "fin"] + OUTPUTS
+           + [f"ml{i}" for i in range(16)] + [f"miss{i}" for i in range(16)]
+           + [f"code{i}" for i in range(4)])
+REQUIRED = ["precharge_ns", "ml_min_at_pre_v", "miss_margin_ns", "addr_margin_ns",
+            "seg_close_pre_n_ns", "seg_close_ml_done_ns", "seg_close_fin_ns", "closure_ns"]
 CAPTURE = 0.1e-9
 
 
@@ -38,11 +44,12 @@ def clock_edges(table, half):
     return release, edges
 
 
-def search_figures(table, words, wake, keys, vdd):
+def search_figures(table, words, wake, keys, vdd, first_key):
+    """Every figure of the bench. first_key is the clock edge, counted from the release of
+    pd, of the first pattern search."""
     half = vdd / 2
     t = table["time"]
     release, edges = clock_edges(table, half)
-    first_key = stimulus.FIRST_KEY_EDGE
     if len(edges) < first_key + len(keys):
         raise ValueError(f"{len(edges)} clock edges after release, {first_key + len(keys)} needed")
     fig = {}
@@ -110,6 +117,38 @@ def search_figures(table, words, wake, keys, vdd):
     fig["latency_ns"] = max(latency) * 1e9
     for name, values in segments.items():
         fig[f"seg_{name}_ns"] = max(values) * 1e9
+    fig.update(sense_figures(table, words, keys, vdd, edges, first_key))
+    fig.update(closure_figures(table, keys, vdd, edges, first_key))
+    return fig
+
+
+def closure_figures(table, keys, vdd, edges, first_key):
+    """Worst closure over the pattern searches (design review R17): sclk rising to pre_n
+    low, pre_n low to ml_done low (the replica precharged), ml_done low to fin low (the
+    key latches open again), and the whole closure of the worst search."""
+    half = vdd / 2
+    t = table["time"]
+    parts = {"close_pre_n": [], "close_ml_done": [], "close_fin": []}
+    whole = []
+    for n in range(len(keys)):
+        start, stop = edges[first_key + n - 1], edges[first_key + n]
+        opened = waves.first(t, table["pre_n"], half, True, start, stop)
+        if opened is None:
+            continue
+        sclk = waves.first(t, table["sclk"], half, True, opened)
+        pre_low = waves.first(t, table["pre_n"], half, False, sclk) if sclk is not None else None
+        ml_low = waves.first(t, table["ml_done"], half, False, pre_low) if pre_low is not None else None
+        fin_low = waves.first(t, table["fin"], half, False, ml_low) if ml_low is not None else None
+        if fin_low is None:
+            raise ValueError(f"pattern search {n} does not close by the end of the run")
+        parts["close_pre_n"].append(pre_low - sclk)
+        parts["close_ml_done"].append(ml_low - pre_low)
+        parts["close_fin"].append(fin_low - ml_low)
+        whole.append(fin_low - sclk)
+    if not whole:
+        return {}
+    fig = {f"seg_{name}_ns": max(values) * 1e9 for name, values in parts.items()}
+    fig["closure_ns"] = max(whole) * 1e9
     return fig
 
 
@@ -132,10 +171,10 @@ def sense_figures(table, words, keys, vdd, edges, first_key):
         opened = waves.first(t, table["pre_n"], half, True, start, stop)
         match_en = waves.first(t, table["match_en"], half, True, start, stop)
         sclk = waves.first(t, table["sclk"], half, True, start, stop)
-        if all(w in table for w in mls):
-            if opened is not None:
-                ml_at_pre.append(min(waves.at(t, table[w], opened) for w in mls))
-            end = waves.first(t, table["pre_n"], half, False, start, stop)
+        if all(w in table for w in mls) and opened is not None:
+            ml_at_pre.append(min(waves.at(t, table[w], opened) for w in mls))
+            # The precharge of a search that closes after the next edge still counts.
+            end = waves.first(t, table["pre_n"], half, False, opened)
             if end is not None:
                 back = [waves.first(t, table[w], 0.9 * vdd, True, end) for w in mls
                         if waves.at(t, table[w], end) < 0.9 * vdd]
@@ -185,13 +224,14 @@ def main(argv=None):
     args = arguments(__doc__, "search.txt", argv)
     words, wake, keys = pattern.read(args.pattern)
     table = waves.read_table(args.table)
-    missing = [n for n in ["clk", "pd", "rst_n", "ready", "vres", "pre_n", "sclk", "sl_en", "ml_done",
-                           "match_en", "race_done", "pe_done"] + OUTPUTS if n not in table]
+    missing = [n for n in COLUMNS if n not in table]
     if missing:
         sys.exit(f"{args.table}: missing {', '.join(missing)}")
-    fig = search_figures(table, words, wake, keys, args.vdd)
-    release, edges = clock_edges(table, args.vdd / 2)
-    fig.update(sense_figures(table, words, keys, args.vdd, edges, stimulus.FIRST_KEY_EDGE))
+    first_key = stimulus.first_key_edge(stimulus.wake_cycles())
+    fig = search_figures(table, words, wake, keys, args.vdd, first_key)
+    absent = [name for name in REQUIRED if name not in fig]
+    if absent:
+        sys.exit(f"{args.table}: no pattern search gave {', '.join(absent)}")
     for name, value in fig.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,10 +1,13 @@
 """Read-back figure of the sleep bench from its waveform table.
 
-python3 tools/measure_sleep.py [--table T] [--pattern P] [--vdd V]
+python3 tools/measure_sleep.py [--table T] [--log L] [--pattern P] [--vdd V]
+python3 tools/measure_sleep.py --op [--table LOG] [--pattern P] [--vdd V]
 
-After the second release of pd, every word is searched with the key that finds it as
-the lowest match, and every stored half is read from the lines "stored W B X Y" that the
+After the second release of pd, every word that some key finds as the lowest match is
+searched with that key, and every stored half is read from the lines "stored W B X Y" that the
 bench prints at the end of its run (bit B of word W, voltages of its x and y halves).
+With --op it reads the log of the sleep_op bench instead: the supply current at the DC
+operating point, and the count of halves (x, xb, y, yb of every cell) that lost the pattern.
 """
 import pathlib
 import sys
@@ -32,15 +35,16 @@ def read_stored(log):
     return stored
 
 
-def readback_errors(table, words, vdd, stored):
+def readback_errors(table, words, vdd, stored, first):
+    """Wrong searches and wrong halves after the second wake-up. A word that no key finds
+    as the lowest match is judged by its stored halves alone."""
     half = vdd / 2
     t = table["time"]
     releases = waves.crossings(t, table["pd"], half, False, 0.0)
     if len(releases) < 2:
         raise ValueError(f"pd is released {len(releases)} times, two needed")
     edges = waves.crossings(t, table["clk"], half, True, releases[-1])
-    readback = stimulus.readback_keys(words)
-    first = stimulus.FIRST_KEY_EDGE
+    readback, _ = stimulus.readback_keys(words)
     if len(edges) < first + len(readback):
         raise ValueError(f"{len(edges)} clock edges after waking, {first + len(readback)} needed")
     errors = 0
@@ -58,14 +62,63 @@ def readback_errors(table, words, vdd, stored):
     return errors
 
 
+def operating_point(log, words, vdd):
+    """(supply current in A, halves that do not hold the stored pattern) of the sleep_op
+    bench, from its log. An operating point that ngspice found by a transient is refused."""
+    text = pathlib.Path(log).read_text()
+    if "Transient op started" in text:
+        raise ValueError(f"{log}: the operating point came from a transient, not a DC solution")
+    current = None
+    halves = {}
+    for line in text.splitlines():
+        fields = line.split()
+        try:
+            if line.startswith("supply current "):
+                current = float(fields[2])
+            elif line.startswith("halves "):
+                if len(fields) != 7:
+                    raise IndexError
+                halves[int(fields[1]), int(fields[2])] = tuple(float(v) for v in fields[3:])
+        except (ValueError, IndexError):
+            raise ValueError(f"{log}: cannot read {line!r}") from None
+    if current is None:
+        raise ValueError(f"{log}: no supply current")
+    if len(halves) != len(words) * 8:
+        raise ValueError(f"{log}: {len(halves)} cells, {len(words) * 8} expected")
+    lost = 0
+    for w, word in enumerate(words):
+        for b in range(8):
+            x, y = stimulus.cell_bits(word[7 - b])
+            want = (x, 1 - x, y, 1 - y)
+            lost += sum(int(v > vdd / 2) != bit for v, bit in zip(halves[w, b], want))
+    return current, lost
+
+
+def main_op(argv):
+    args = measure_search.arguments(__doc__, "run.log", argv)
+    words, _, _ = pattern.read(args.pattern)
+    current, lost = operating_point(args.table, words, args.vdd)
+    print(f"lost_halves = {lost}")
+    if lost:
+        sys.exit(f"{lost} cell halves lost the stored pattern, so the current is not a standby current")
+    print(f"idd_ua = {current * 1e6:.6g}")
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--op"]:
+        return main_op(argv[1:])
     args = measure_search.arguments(__doc__, "sleep.txt", argv, [("--log", "run.log")])
     words, _, _ = pattern.read(args.pattern)
     table = waves.read_table(args.table)
     missing = [n for n in ["clk", "pd", "ready"] + measure_search.OUTPUTS if n not in table]
     if missing:
         sys.exit(f"{args.table}: missing {', '.join(missing)}")
-    errors = readback_errors(table, words, args.vdd, read_stored(args.log))
+    _, unreachable = stimulus.readback_keys(words)
+    print("words no search reaches, read by their halves only: "
+          + (", ".join(map(str, unreachable)) or "none"))
+    first = stimulus.first_key_edge(stimulus.wake_cycles())
+    errors = readback_errors(table, words, args.vdd, read_stored(args.log), first)
     print(f"readback_errors = {errors}")
 
 

@@ -6,29 +6,59 @@ Every input is a PWL source behind 100 ohm with 50 ps edges. Times are written a
 expressions of the deck's parameter per (the clock period in s), so one file serves
 both 200 and 250 MHz. The clock is high for 40% of the period, the shortest high time
 the datasheet allows, and each key changes 0.5 ns after the rising edge that started
-the search before it.
+the search before it. The wake-up count is read from the sequencer's source.
 """
 import pathlib
 import random
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import keys as pattern  # noqa: E402
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SEQUENCER = ROOT / "rtl" / "tcam_seq.sv"
+WAKE_COUNT = re.compile(r"^\s*localparam\s+int\s+WakeCycles\s*=\s*(\d+)\s*;", re.M)
+
 EDGE = 50e-12
 RESET_END = 2e-9
-WRITE_START = 5e-9
-WRITE_STEP = 2.5e-9
-RELEASE = WRITE_START + 16 * WRITE_STEP + 5e-9
-FIRST_KEY_EDGE = 54
+WRITE_START = 0.5e-9
+WRITE_STEP = 1.5e-9
+WORD_LINE_ON = 0.25e-9
+WORD_LINE_OFF = 1.25e-9
+RELEASE = WRITE_START + 16 * WRITE_STEP + 1.5e-9
 HIGH_SHARE = 0.4
 KEY_DELAY = 0.5e-9
 POWER_KEYS = 64
 POWER_SEED = 64
-SLEEP_EDGE = 54
 PD_DELAY = 1.0e-9
-SLEEP_TIME = 200e-9
-SLEEP_SETTLE = 120e-9
+SLEEP_SETTLE = 60e-9
+SLEEP_WINDOW = 40e-9
+
+# Two synchroniser edges and the count raise ready at edge WakeCycles + 2. The wake key
+# is searched on the next two edges, so the first wake-up search has one retry before
+# the pattern starts.
+SYNC_EDGES = 2
+WAKE_SEARCHES = 2
+
+
+def wake_cycles(source=SEQUENCER):
+    """The sequencer's wake-up count, from its one WakeCycles localparam."""
+    text = pathlib.Path(source).read_text()
+    found = WAKE_COUNT.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"{source}: expected one 'localparam int WakeCycles = N;', "
+                         f"found {len(found)}")
+    return int(found[0])
+
+
+def ready_edge(cycles):
+    return cycles + SYNC_EDGES
+
+
+def first_key_edge(cycles):
+    """Clock edge, counted from the release of pd, of the first pattern search."""
+    return ready_edge(cycles) + WAKE_SEARCHES + 1
 
 
 def pwl(name, node, points):
@@ -52,11 +82,11 @@ def cell_bits(char):
 
 
 def write_sources(words):
-    """Word i is written between WRITE_START + i * WRITE_STEP and the next step."""
+    """Word i is written in the step from WRITE_START + i * WRITE_STEP, all during pd."""
     lines = []
     for word in range(16):
         t = WRITE_START + word * WRITE_STEP
-        lines.append(pwl(f"wl{word}", f"wl{word}", [(0, 0), (t + 0.5e-9, 1), (t + 1.5e-9, 0)]))
+        lines.append(pwl(f"wl{word}", f"wl{word}", [(0, 0), (t + WORD_LINE_ON, 1), (t + WORD_LINE_OFF, 0)]))
     for bit in range(8):
         series = {"blx": [(0, 0)], "blx_b": [(0, 1)], "bly": [(0, 0)], "bly_b": [(0, 1)]}
         for word, stored in enumerate(words):
@@ -100,10 +130,9 @@ def after(origin, edge):
     return f"{origin}+{edge - 1}*per"
 
 
-def search_schedule(wake, keys):
-    schedule = [(0, wake[0])]
-    schedule += [(after(RELEASE, FIRST_KEY_EDGE + n), key[0]) for n, key in enumerate(keys)]
-    return schedule
+def keyed(origin, first, wake, keys):
+    """The wake key from time 0, then keys searched from edge `first` after origin."""
+    return [(0, wake)] + [(after(origin, first + n), k) for n, k in enumerate(keys)]
 
 
 def power_keys(count=POWER_KEYS):
@@ -122,58 +151,103 @@ def inputs(words, schedule, rising, pd_points):
     return lines
 
 
-def search_deck(words, wake, keys):
-    count = FIRST_KEY_EDGE + len(keys) + 1
+def search_deck(words, wake, keys, cycles):
+    first = first_key_edge(cycles)
+    count = first + len(keys) + 1
     lines = ["* Stimulus of the search bench, written by tools/stimulus.py from tests/cases/pattern.txt",
+             f"* wake-up count {cycles}, first pattern search at clock edge {first}",
              f".param t_release={RELEASE} t_stop={{{RELEASE}+{count}*per}}"]
-    lines += inputs(words, search_schedule(wake, keys), edges(RELEASE, count), [(0, 1), (RELEASE, 0)])
+    lines += inputs(words, keyed(RELEASE, first, wake[0], [k[0] for k in keys]),
+                    edges(RELEASE, count), [(0, 1), (RELEASE, 0)])
     return "\n".join(lines) + "\n"
 
 
-def power_deck(words, wake, keys=POWER_KEYS):
-    schedule = [(0, wake[0])]
-    schedule += [(after(RELEASE, FIRST_KEY_EDGE + n), k) for n, k in enumerate(power_keys(keys))]
-    count = FIRST_KEY_EDGE + keys + 1
+def power_deck(words, wake, cycles, keys=POWER_KEYS):
+    first = first_key_edge(cycles)
+    count = first + keys + 1
     lines = ["* Stimulus of the power bench, written by tools/stimulus.py with seed "
              f"{POWER_SEED} for the keys",
+             f"* wake-up count {cycles}, first random key at clock edge {first}",
              f".param t_release={RELEASE} t_stop={{{RELEASE}+{count}*per}}",
-             f".param t_keys={{{RELEASE}+{FIRST_KEY_EDGE - 1}*per}}",
-             f".param t_keys_end={{{RELEASE}+{FIRST_KEY_EDGE - 1 + keys}*per}}"]
-    lines += inputs(words, schedule, edges(RELEASE, count), [(0, 1), (RELEASE, 0)])
+             f".param t_keys={{{RELEASE}+{first - 1}*per}}",
+             f".param t_keys_end={{{RELEASE}+{first - 1 + keys}*per}}"]
+    lines += inputs(words, keyed(RELEASE, first, wake[0], power_keys(keys)),
+                    edges(RELEASE, count), [(0, 1), (RELEASE, 0)])
     return "\n".join(lines) + "\n"
 
 
 def readback_keys(words):
-    """One key a word, each the key that finds that word as the lowest match."""
-    found = []
-    for word in range(16):
+    """One key for each word that some key finds as the lowest match, and the words that
+    no key reaches because a lower word matches every key that they match."""
+    found, unreachable = [], []
+    for word in range(len(words)):
         for key in range(256):
             if pattern.result(words, key)[3][:1] == [word]:
                 found.append(key)
                 break
         else:
-            raise ValueError(f"no key finds word {word} as the lowest match")
-    return found
+            unreachable.append(word)
+    return found, unreachable
 
 
-def sleep_deck(words, wake):
-    """Wake, search, pd in the middle of the search at edge SLEEP_EDGE, sleep with clk low,
-    wake again and search every word."""
-    pd_at = f"{RELEASE}+{SLEEP_EDGE}*per+{PD_DELAY}"
-    woken = f"{pd_at}+{SLEEP_TIME}"
-    readback = readback_keys(words)
-    count = FIRST_KEY_EDGE + len(readback) + 1
-    schedule = [(0, wake[0])]
-    schedule += [(after(woken, FIRST_KEY_EDGE + n), k) for n, k in enumerate(readback)]
+def cell_halves(words):
+    """{node: level 0 or 1} of every stored half, x, xb, y and yb of each cell."""
+    levels = {}
+    for w, word in enumerate(words):
+        for b in range(8):
+            x, y = cell_bits(word[7 - b])
+            cell = f"xdut.xarray.xc{w}_{b}"
+            levels.update({f"{cell}.x": x, f"{cell}.xb": 1 - x, f"{cell}.y": y, f"{cell}.yb": 1 - y})
+    return levels
+
+
+def sleep_deck(words, wake, cycles):
+    """Wake, search, pd in the middle of a search, sleep with clk low, wake again and
+    search every word that a search can reach."""
+    first = first_key_edge(cycles)
+    pd_at = f"{RELEASE}+{first}*per+{PD_DELAY}"
+    woken = f"{pd_at}+{SLEEP_SETTLE + SLEEP_WINDOW + 1e-9}"
+    readback, unreachable = readback_keys(words)
+    count = first + len(readback) + 1
     lines = ["* Stimulus of the sleep bench, written by tools/stimulus.py from tests/cases/pattern.txt",
+             f"* wake-up count {cycles}; words no search reaches: "
+             f"{', '.join(map(str, unreachable)) or 'none'}",
              f".param t_release={RELEASE} t_pd={{{pd_at}}} t_woken={{{woken}}}",
              f".param t_idd_from={{{pd_at}+{SLEEP_SETTLE}}} t_idd_to={{{woken}-1e-9}}",
              f".param t_stop={{{woken}+{count}*per}}"]
-    lines += inputs(words, schedule, edges(RELEASE, SLEEP_EDGE) + edges(woken, count),
+    lines += inputs(words, keyed(woken, first, wake[0], readback),
+                    edges(RELEASE, first) + edges(woken, count),
                     [(0, 1), (RELEASE, 0), (pd_at, 1), (woken, 0)])
     halves = [f"v(xdut.xarray.xc{w}_{b}.{h})" for w in range(16) for b in range(8) for h in "xy"]
     lines.append("* stored halves, read at the end of the run")
     lines += [".save " + " ".join(halves[i:i + 8]) for i in range(0, len(halves), 8)]
+    return "\n".join(lines) + "\n"
+
+
+def static(name, node, level):
+    return f"V{name} {node}_src 0 {{{level}*vdd}}\nR{name} {node}_src {node} 100"
+
+
+def sleep_op_deck(words, wake):
+    """Every input static in power-down: pd high, clk low, the write port idle on the last
+    written word's bit lines, and the stored pattern as node sets on every half."""
+    last = words[-1]
+    lines = ["* Stimulus of the sleep_op bench, written by tools/stimulus.py from tests/cases/pattern.txt",
+             static("rst", "rst_n", 1), static("pd", "pd", 1), static("search", "search", 1),
+             static("clk", "clk", 0)]
+    lines += [static(f"wl{w}", f"wl{w}", 0) for w in range(16)]
+    for bit in range(8):
+        x, y = cell_bits(last[7 - bit])
+        lines += [static(f"blx{bit}", f"blx{bit}", x), static(f"blx_b{bit}", f"blx_b{bit}", 1 - x),
+                  static(f"bly{bit}", f"bly{bit}", y), static(f"bly_b{bit}", f"bly_b{bit}", 1 - y)]
+    lines += [static(f"key{bit}", f"key{bit}", wake[0] >> bit & 1) for bit in range(8)]
+    halves = cell_halves(words)
+    lines.append("* stored data")
+    names = sorted(halves)
+    for i in range(0, len(names), 4):
+        lines.append(".nodeset " + " ".join(f"v({n})={{{halves[n]}*vdd}}" for n in names[i:i + 4]))
+    for i in range(0, len(names), 8):
+        lines.append(".save " + " ".join(f"v({n})" for n in names[i:i + 8]))
     return "\n".join(lines) + "\n"
 
 
@@ -183,12 +257,13 @@ def main(argv):
     power = int(argv[3]) if len(argv) == 4 else POWER_KEYS
     out = pathlib.Path(argv[1])
     out.mkdir(parents=True, exist_ok=True)
-    root = pathlib.Path(__file__).resolve().parent.parent
-    words, wake, keys = pattern.read(root / "tests" / "cases" / "pattern.txt")
-    (out / "search.spice").write_text(search_deck(words, wake, keys))
-    (out / "power.spice").write_text(power_deck(words, wake, power))
-    (out / "sleep.spice").write_text(sleep_deck(words, wake))
-    print(f"stimulus in {out}")
+    cycles = wake_cycles()
+    words, wake, keys = pattern.read(ROOT / "tests" / "cases" / "pattern.txt")
+    (out / "search.spice").write_text(search_deck(words, wake, keys, cycles))
+    (out / "power.spice").write_text(power_deck(words, wake, cycles, power))
+    (out / "sleep.spice").write_text(sleep_deck(words, wake, cycles))
+    (out / "sleep_op.spice").write_text(sleep_op_deck(words, wake))
+    print(f"stimulus in {out}, wake-up count {cycles}")
 
 
 if __name__ == "__main__":
