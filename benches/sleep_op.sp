@@ -22,9 +22,11 @@ Xdut clk search key0 key1 key2 key3 key4 key5 key6 key7 pd rst_n
 
 .save i(Vdd) i(Vref)
 
-* The measurement script rejects the run if ngspice fell back to a transient operating
-* point, which would leave the latches wherever they settled.
+* A failed operating point must not fall back to a transient one, which would leave the
+* latches wherever they settled: optran is switched off (a step of 0), and the script
+* also refuses a log that shows a transient operating point.
 .control
+optran 1 1 1 0 1u 0
 op
 let idd = -i(Vdd)
 let iref = -i(Vref)

@@ -131,7 +131,7 @@ def test_shadowed_word_is_named(tmp_path, capsys):
     assert "readback_errors = 0" in out
 
 
-def op_log(words, current=1.5e-6, flip=None, note=""):
+def op_log(words, current=1.5e-6, flip=None, note="", level=None):
     lines = [note, f"supply current {current}", "reference current 2e-12"]
     for w, word in enumerate(words):
         for b in range(8):
@@ -139,6 +139,8 @@ def op_log(words, current=1.5e-6, flip=None, note=""):
             levels = [x, 1 - x, y, 1 - y]
             if (w, b) == flip:
                 levels[1] = 1 - levels[1]
+            if level is not None:
+                levels = [level] * 4
             lines.append(f"halves {w} {b} " + " ".join(f"{v * VDD:g}" for v in levels))
     return "\n".join(lines) + "\n"
 
@@ -177,3 +179,11 @@ def test_short_or_garbled_op_log_fails(tmp_path):
         (tmp_path / name).write_text("\n".join(lines) + "\n")
         with pytest.raises(ValueError):
             measure_sleep.operating_point(tmp_path / name, words, VDD)
+
+
+def test_trip_point_is_lost(tmp_path):
+    # gmin stepping can land every half at the trip point, a true but metastable solution
+    words, _, _ = pattern.read(ROOT / "tests" / "cases" / "pattern.txt")
+    for level, lost in [(0.42, 512), (0.55, 512), (0.02, 256)]:
+        (tmp_path / "run.log").write_text(op_log(words, level=level))
+        assert measure_sleep.operating_point(tmp_path / "run.log", words, VDD)[1] == lost

@@ -18,6 +18,8 @@ import measure_search  # noqa: E402
 import stimulus  # noqa: E402
 import waves  # noqa: E402
 
+HELD = 0.1
+
 
 def read_stored(log):
     """(word, bit) -> (x, y) voltages from the bench's log."""
@@ -85,12 +87,14 @@ def operating_point(log, words, vdd):
         raise ValueError(f"{log}: no supply current")
     if len(halves) != len(words) * 8:
         raise ValueError(f"{log}: {len(halves)} cells, {len(words) * 8} expected")
+    # A half at the trip point solves the DC equations too (gmin stepping finds it), so a
+    # half holds only within HELD of its rail.
     lost = 0
     for w, word in enumerate(words):
         for b in range(8):
             x, y = stimulus.cell_bits(word[7 - b])
             want = (x, 1 - x, y, 1 - y)
-            lost += sum(int(v > vdd / 2) != bit for v, bit in zip(halves[w, b], want))
+            lost += sum(abs(v - bit * vdd) > HELD * vdd for v, bit in zip(halves[w, b], want))
     return current, lost
 
 
