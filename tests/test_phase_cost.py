@@ -56,3 +56,17 @@ def test_missing_counter_fails():
         phase_cost.read_counters(log)
     with pytest.raises(ValueError):
         phase_cost.read_counters("no marks here\n")
+
+
+def test_prepare_copies_the_run_settings(tmp_path):
+    run = tmp_path / "sim" / "spec" / "search" / "slow"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text(DECK)
+    (run / "cells.spice").write_text("* cells\n")
+    with pytest.raises(FileNotFoundError):
+        phase_cost.prepare(run / "run.sp", tmp_path / "out", [("a", 1e-9)])
+    (tmp_path / "sim" / "spice").mkdir()
+    (tmp_path / "sim" / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    phase_cost.prepare(run / "run.sp", tmp_path / "out", [("a", 1e-9)])
+    assert (tmp_path / "out" / ".spiceinit").read_text() == "set ngbehavior=hsa\n"
+    assert "stop when time > 1e-09" in (tmp_path / "out" / "run.sp").read_text()

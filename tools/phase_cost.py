@@ -3,8 +3,9 @@
 python3 tools/phase_cost.py prepare RUN_SP OUT_DIR NAME=TIME ...
 python3 tools/phase_cost.py summary LOG
 
-prepare copies a deck that signoff wrote (with its cells.spice) into OUT_DIR and makes
-its transient stop at each named time, printing ngspice's resource counters there.
+prepare copies a deck that signoff wrote (with its cells.spice and .spiceinit) into
+OUT_DIR and makes its transient stop at each named time, printing ngspice's resource
+counters there. Run ngspice -b run.sp in OUT_DIR.
 summary turns those counters into a table of the cost of each phase.
 """
 import pathlib
@@ -55,10 +56,22 @@ def profiled(deck, stops):
     return "\n".join(lines[:run] + block + lines[run + 1:]) + "\n"
 
 
+def spice_init(run_sp):
+    """The .spiceinit that signoff wrote for the run. It sets the compatibility mode and
+    skips the model checks, so a copy run without it simulates another circuit, slowly."""
+    for folder in run_sp.resolve().parents:
+        init = folder / "spice" / ".spiceinit"
+        if init.exists():
+            return init
+    raise FileNotFoundError(f"no spice/.spiceinit above {run_sp}")
+
+
 def prepare(run_sp, out, stops):
     run_sp, out = pathlib.Path(run_sp), pathlib.Path(out)
+    init = spice_init(run_sp)
     out.mkdir(parents=True, exist_ok=True)
     shutil.copy(run_sp.parent / "cells.spice", out / "cells.spice")
+    shutil.copy(init, out / ".spiceinit")
     (out / "run.sp").write_text(profiled(run_sp.read_text(), stops))
 
 
