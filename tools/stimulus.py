@@ -32,6 +32,9 @@ KEY_DELAY = 0.5e-9
 POWER_KEYS = 64
 POWER_SEED = 64
 PD_DELAY = 1.0e-9
+
+# The supply current still falls slowly 60 ns after pd, and reads about 4% above the DC
+# value of the sleep_op bench there, so the window errs on the safe side.
 SLEEP_SETTLE = 60e-9
 SLEEP_WINDOW = 40e-9
 
