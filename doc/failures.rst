@@ -94,3 +94,52 @@ Measures of the netlist not seen in the control block
    the circuit part. Their values were printed, but the control block found no vector of
    that name, so the figures were lost. The windows are now passed with ``.csparam`` and
    measured with ``meas`` after ``run``.
+
+Output latches two inverters behind sclk
+   The slave transfer gates opened on the second local clock phase, so a rising output
+   followed sclk through two inverters, a transfer gate and the output NOR (0.54 ns into
+   20 fF at slow). The transfer gates and keepers now take sclk itself on the side that
+   opens the slave, and the clock inverter is the only stage before it (0.36 ns).
+
+Replica pass transistor in triode
+   The replica line's pass transistor has its drain at pbias, 0.3 to 0.4 V at slow and
+   sf, so it sits in triode while the race lines' pass transistors are saturated at
+   cut-off. The sources then land anywhere between about 3.2 and 4.5 fingers over the
+   corners, and at sf the reference's excess current nearly vanishes, which makes the race
+   slowest there. A source-follower replica held the sources near 3.5 fingers but cut the
+   excess current and slowed the race, so it was not kept.
+
+Races started before the match inputs were on
+   After the race was made faster, two matches beat the reference at slow. The match
+   inputs take about 0.3 ns to rise through their wires while the unloaded ref_en took
+   0.1 ns, so the match fingers were only half on when the lines were released. ref_en
+   now carries a match line's load.
+
+V_RES slewing from power-down
+   With V_RES at 1.10 V and 2 pF, the buffer's Miller capacitor slewed about 2 V on a
+   small tail current and V_RES was within 10 mV only 143 ns after pd fell at slow.
+   Doubling the tail current with source resistors keeps the bandwidth and gives 116 ns.
+
+Sensing points on long buses in the first drawing
+   The first drawing of the detector core collected each sensing point on a met3 bus
+   over the pass row, with drops from five devices. The extraction put about 6 fF of
+   wiring on each, and the core's race at slow took 1.27 ns against 0.79 ns on the
+   schematic. The pass transistors are now a cross-coupled quad with every drain facing
+   the centre, and each sensing point's reset, inverter and cascode sit beside it, which
+   brings the wiring to about 4 fF.
+
+Dummy resistor fingers kept by LVS
+   The array's dummy fingers have their drains, sources and switch gates on vss, but
+   their resistor gates lie on the column's vdd line, so netgen did not drop them as
+   shorted devices. The schematic carries them as one line of 28 fingers (XDR).
+
+Direct ngspice runs without the configuration's start-up file
+   Runs of a copy of a signoff deck with only the thread setting read the kit in another
+   compatibility mode and took 477 s to set up instead of 26 s. The phase-cost script now
+   copies signoff's .spiceinit beside the deck and fails without one.
+
+Sleep operating point at slow
+   From the node sets, Newton iteration did not converge at slow, and gmin stepping,
+   which does not start from the node sets, found every cell half at mid-rail with
+   202 uA. A half now counts as held only within 10% of the supply of its rail, and the
+   row is taken at fast, where the operating point converges directly.
