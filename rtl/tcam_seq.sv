@@ -1,9 +1,11 @@
 // Search and power-up sequencer of the tcam16x8 macro.
-// A search is self-timed from the rising edge of clk: the run latch opens the cycle, the
-// array's replica (ml_done), the detector (race_done) and the encoder replica (pe_done) each
-// release the next step through one or two gates, and sclk closes the cycle through the
-// fin latch. pd idles every step at once; its release starts a synchronised 48-cycle count
-// after which ready rises and searches are accepted.
+// A search opens on the rising edge of clk through one complex gate whose other inputs were
+// settled while clk was low, and the array's replica (ml_done), the detector (race_done) and
+// the encoder replica (pe_done) each release the next step through one or two gates. The fin
+// latch, two cross-coupled gates, closes the cycle as soon as race_done and pe_done are both
+// high, and reopens the key latches once clk is low and the replica word has precharged.
+// pd idles every step at once; its release starts a synchronised count of WakeCycles, after
+// which ready rises and searches are accepted.
 `timescale 1ns / 1ps
 
 module tcam_seq (
@@ -26,13 +28,14 @@ module tcam_seq (
     output logic       ready
 );
 
-  localparam int WakeCycles = 48;
+  localparam int WakeCycles = 28;
+  localparam int CountBits = $clog2(WakeCycles);
 
   logic clear;
-  logic search_q, ready_q;
-  logic run, fin, stall, go;
+  logic search_q, ready_q, arm, latch_open;
+  logic go_n, go_late, go_late_n, run, close_n, reopen, fin, stall, sclk_n, enable_n, strobe_n;
   logic [1:0] sync;
-  logic [5:0] count;
+  logic [CountBits-1:0] count;
 
   assign clear   = pd | ~rst_n;
   assign bias_en = ~pd;
@@ -48,18 +51,22 @@ module tcam_seq (
       count <= '0;
       ready <= 1'b0;
     end else if (sync[1] && !ready) begin
-      if (count == 6'(WakeCycles - 1)) ready <= 1'b1;
-      else                             count <= count + 6'd1;
+      if (count == CountBits'(WakeCycles - 1)) ready <= 1'b1;
+      else                                      count <= count + 1'b1;
     end
   end
 
-  // Input latches are open only while clk is low and no cycle is running, so a key that
-  // changes after the rising edge can never reach the search lines of the current search.
+  // Input latches are open only while clk is low and no search runs, so a key that changes
+  // after the rising edge can never reach the search lines of the current search. They open
+  // as soon as sl_en is low, which holds every search line low whatever the key, so a new
+  // key has the whole closure to pass its latch.
+  sky130_fd_sc_hd__nor2_2 u_open (.A(clk), .B(run), .Y(latch_open));
+
   always_latch begin
     if (!rst_n) begin
       key_q    <= '0;
       search_q <= 1'b0;
-    end else if (!clk && !run) begin
+    end else if (latch_open) begin
       key_q    <= key;
       search_q <= search;
     end
@@ -70,42 +77,52 @@ module tcam_seq (
     else if (!clk) ready_q <= ready;
   end
 
-  // step 1: open the cycle
-  assign go = clk & search_q & ready_q & ~fin;
+  // The gates from here on are placed by hand, because abc neither keeps a latch made of
+  // two gates nor puts clk at the output of one gate.
 
-  // The run and fin latches take ~clear as data, which is high whenever they can open,
-  // so the data never falls with the gate and each closes on a clean 1.
-  always_latch begin
-    if (clear | fin) run <= 1'b0;
-    else if (go)     run <= ~clear;
-  end
+  // step 1, the only gate between clk and the search lines
+  // arm settles while clk is low. run holds the cycle once clk falls, and close_n ends it
+  // and keeps it closed while fin is high.
+  // pd and rst_n enter arm directly rather than through clear, to idle the cycle sooner.
+  assign arm = search_q & ready_q & ~pd & rst_n;
+
+  sky130_fd_sc_hd__o211ai_4 u_go (.A1(clk), .A2(run), .B1(arm), .C1(close_n), .Y(go_n));
+  sky130_fd_sc_hd__inv_12 u_sl_en (.A(go_n), .Y(run));
+  assign sl_en = run;
+
+  // pre_n rises with sl_en and falls two light gates later than it, about when the SL
+  // drivers have pulled the search lines down, so the precharge never fights a stack.
+  // The delay is taken from go_n rather than from sl_en, whose slow edge would add 0.1 ns.
+  sky130_fd_sc_hd__inv_2 u_late_n (.A(go_n), .Y(go_late_n));
+  sky130_fd_sc_hd__inv_4 u_late (.A(go_late_n), .Y(go_late));
+  sky130_fd_sc_hd__nand2_8 u_pre (.A(go_late), .B(go_n), .Y(pre_n));
 
   // steps 2 and 3
-  assign match_en  = ml_done & run & ~fin;
-  assign mmrst     = ~match_en;
-  assign pe_strobe = match_en;
+  sky130_fd_sc_hd__nand2_4 u_enable (.A(ml_done), .B(run), .Y(enable_n));
+  sky130_fd_sc_hd__inv_8 u_match_en (.A(enable_n), .Y(match_en));
+  sky130_fd_sc_hd__nand2_4 u_strobe_n (.A(ml_done), .B(run), .Y(strobe_n));
+  sky130_fd_sc_hd__inv_8 u_strobe (.A(strobe_n), .Y(pe_strobe));
+  sky130_fd_sc_hd__inv_4 u_mmrst (.A(match_en), .Y(mmrst));
 
   // A cycle still open at the next rising edge is a race that never resolved: it is closed
   // there, and the detector's first-arrival latch, which rests at two or more matches, is
-  // captured as multi = 1.
+  // captured as multi = 1. run is also the data, so the edge that opens a cycle samples 0
+  // even if the reset is released within the flop's removal time.
   always_ff @(posedge clk or negedge run) begin
     if (!run) stall <= 1'b0;
-    else      stall <= 1'b1;
+    else      stall <= run;
   end
 
   // step 4
-  assign sclk = ~clear & ((race_done & pe_done) | stall);
+  sky130_fd_sc_hd__a21oi_2 u_sclk_n (.A1(race_done), .A2(pe_done), .B1(stall), .Y(sclk_n));
+  sky130_fd_sc_hd__nor2_4 u_sclk (.A(clear), .B(sclk_n), .Y(sclk));
 
-  // step 5: fin ends the cycle and holds it closed until clk is low and the replica has
-  // precharged, so the same edge can never start a second search.
-  always_latch begin
-    if (clear | (~clk & ~ml_done & ~sclk)) fin <= 1'b0;
-    else if (sclk)                         fin <= ~clear;
-  end
-
-  // go opens the search lines at once, and run holds them after clk falls, so the latch's
-  // own delay stays off the path from clk.
-  assign sl_en = go | run;
-  assign pre_n = go | run;
+  // step 5: close_n and fin form a latch set by the same term as sclk. fin holds the cycle
+  // closed until clk is low and the replica has precharged, so the edge that started a
+  // search can never start a second one, and its fall lets close_n re-arm step 1. sclk
+  // needs no term in reopen, because close_n stays low for as long as sclk is high.
+  sky130_fd_sc_hd__a211oi_2 u_close (.A1(race_done), .A2(pe_done), .B1(stall), .C1(fin), .Y(close_n));
+  sky130_fd_sc_hd__nor2_2 u_reopen (.A(clk), .B(ml_done), .Y(reopen));
+  sky130_fd_sc_hd__nor3_2 u_fin (.A(clear), .B(reopen), .C(close_n), .Y(fin));
 
 endmodule

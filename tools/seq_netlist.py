@@ -2,8 +2,8 @@
 
 Yosys's own write_spice orders pins as the Verilog module and knows no supplies, so this
 takes each cell's pin order from the kit's SPICE and ties VPWR and VPB to vdd and VGND
-and VNB to vss. Cells that drive the analog blocks are raised to a stronger drive of the
-same function, because their loads are the array and detector inputs, not one gate.
+and VNB to vss. The gates that drive the array, the detector and the encoder are placed in
+the RTL at their final drive, so every cell is written as Yosys left it.
 
 python3 tools/seq_netlist.py build/logic/tcam_seq.json build/logic/tcam_seq.spice
 """
@@ -14,17 +14,6 @@ import re
 import sys
 
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
-
-# output port: drive suffix of the cell that drives it
-DRIVE = {
-    "sl_en": "4",
-    "pre_n": "4",
-    "match_en": "4",
-    "pe_strobe": "4",
-    "mmrst": "4",
-    "sclk": "4",
-}
-
 
 def kit_spice():
     root = os.environ.get("PDK_ROOT")
@@ -72,21 +61,10 @@ def convert(module, pins):
         width = len(port["bits"])
         ports += [node_name(name, i, width) for i in range(width)]
 
-    drivers = {}
-    for name, port in module["ports"].items():
-        if port["direction"] == "output" and name in DRIVE:
-            for bit in port["bits"]:
-                drivers[bit] = DRIVE[name]
-
     lines, used = [], set()
     for cname, cell in sorted(module["cells"].items()):
         kind = cell["type"]
         conn = cell["connections"]
-        for pin, bits in conn.items():
-            if cell["port_directions"].get(pin) == "output" and bits[0] in drivers:
-                stronger = re.sub(r"_\d+$", "_" + drivers[bits[0]], kind)
-                if stronger in pins:
-                    kind = stronger
         if kind not in pins:
             raise KeyError(f"cell {kind} has no subcircuit in the kit's SPICE")
         nodes = []
