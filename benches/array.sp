@@ -138,10 +138,11 @@ RKEY6 key_q6_s key_q6 1000
 VKEY7 key_q7_s 0 pwl({0} {0*vdd} {34.9e-9+2*tp} {0*vdd} {34.9e-9+2*tp+0.1e-9} {1*vdd})
 RKEY7 key_q7_s key_q7 1000
 
-* step 1 and step 5 edge, one source for pre_n and sl_en
-VPH phase 0 pwl({0} {0*vdd} {35.5e-9+0*tp} {0*vdd} {35.6e-9+0*tp} {1*vdd} {34.3e-9+1*tp} {1*vdd} {34.4e-9+1*tp} {0*vdd} {35.5e-9+1*tp} {0*vdd} {35.6e-9+1*tp} {1*vdd} {34.3e-9+2*tp} {1*vdd} {34.4e-9+2*tp} {0*vdd} {35.5e-9+2*tp} {0*vdd} {35.6e-9+2*tp} {1*vdd} {34.3e-9+3*tp} {1*vdd} {34.4e-9+3*tp} {0*vdd} {35.5e-9+3*tp} {0*vdd} {35.6e-9+3*tp} {1*vdd} {34.3e-9+4*tp} {1*vdd} {34.4e-9+4*tp} {0*vdd})
-RPRE phase pre_n 300
+* step 1 and step 5 edges; pre_n falls 0.2 ns after sl_en, as the sequencer drives it
+VPHASE phase 0 pwl({0} {0*vdd} {35.5e-9+0*tp} {0*vdd} {35.6e-9+0*tp} {1*vdd} {34.3e-9+1*tp} {1*vdd} {34.4e-9+1*tp} {0*vdd} {35.5e-9+1*tp} {0*vdd} {35.6e-9+1*tp} {1*vdd} {34.3e-9+2*tp} {1*vdd} {34.4e-9+2*tp} {0*vdd} {35.5e-9+2*tp} {0*vdd} {35.6e-9+2*tp} {1*vdd} {34.3e-9+3*tp} {1*vdd} {34.4e-9+3*tp} {0*vdd} {35.5e-9+3*tp} {0*vdd} {35.6e-9+3*tp} {1*vdd} {34.3e-9+4*tp} {1*vdd} {34.4e-9+4*tp} {0*vdd})
+VPRE pre 0 pwl({0} {0*vdd} {35.5e-9+0*tp} {0*vdd} {35.6e-9+0*tp} {1*vdd} {34.5e-9+1*tp} {1*vdd} {34.6e-9+1*tp} {0*vdd} {35.5e-9+1*tp} {0*vdd} {35.6e-9+1*tp} {1*vdd} {34.5e-9+2*tp} {1*vdd} {34.6e-9+2*tp} {0*vdd} {35.5e-9+2*tp} {0*vdd} {35.6e-9+2*tp} {1*vdd} {34.5e-9+3*tp} {1*vdd} {34.6e-9+3*tp} {0*vdd} {35.5e-9+3*tp} {0*vdd} {35.6e-9+3*tp} {1*vdd} {34.5e-9+4*tp} {1*vdd} {34.6e-9+4*tp} {0*vdd})
 RSLEN phase sl_en 300
+RPRE pre pre_n 300
 
 * match_en as the sequencer makes it: ml_done through two gates, cut at step 5
 * ml_done carries the top level's 20 fF route to the sequencer
@@ -190,7 +191,7 @@ XPL15 load15 match15 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0
 XNL15 load15 match15 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 .tran 100p {35.5e-9+4*tp+16e-9}
-.save v(vdda) i(vdda) v(phase) v(stop) v(sl_en) v(pre_n) v(match_en) v(ml_done) v(wl0) v(xarr.rml) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xarr.ml0) v(xarr.ml1) v(xarr.ml2) v(xarr.ml3) v(xarr.ml4) v(xarr.ml5) v(xarr.ml6) v(xarr.ml7) v(xarr.ml8) v(xarr.ml9) v(xarr.ml10) v(xarr.ml11) v(xarr.ml12) v(xarr.ml13) v(xarr.ml14) v(xarr.ml15) v(xarr.xsense0.miss) v(xarr.xsense1.miss) v(xarr.xsense2.miss) v(xarr.xsense3.miss) v(xarr.xsense4.miss) v(xarr.xsense5.miss) v(xarr.xsense6.miss) v(xarr.xsense7.miss) v(xarr.xsense8.miss) v(xarr.xsense9.miss) v(xarr.xsense10.miss) v(xarr.xsense11.miss) v(xarr.xsense12.miss) v(xarr.xsense13.miss) v(xarr.xsense14.miss) v(xarr.xsense15.miss) v(xarr.sl0) v(xarr.sl_b0) v(xarr.sl1) v(xarr.sl_b1) v(xarr.sl2) v(xarr.sl_b2) v(xarr.sl3) v(xarr.sl_b3) v(xarr.sl4) v(xarr.sl_b4) v(xarr.sl5) v(xarr.sl_b5) v(xarr.sl6) v(xarr.sl_b6) v(xarr.sl7) v(xarr.sl_b7) v(xarr.xc0_0.x) v(xarr.xc0_0.y) v(xarr.xc0_1.x) v(xarr.xc0_1.y) v(xarr.xc0_2.x) v(xarr.xc0_2.y) v(xarr.xc0_3.x) v(xarr.xc0_3.y) v(xarr.xc0_4.x) v(xarr.xc0_4.y) v(xarr.xc0_5.x) v(xarr.xc0_5.y) v(xarr.xc0_6.x) v(xarr.xc0_6.y) v(xarr.xc0_7.x) v(xarr.xc0_7.y)
+.save v(vdda) i(vdda) v(phase) v(stop) v(sl_en) v(pre_n) v(match_en) v(ml_done) v(wl0) v(xarr.rml) v(xarr.rsl) v(xarr.xrep.miss) v(xarr.xrep.rmatch) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xarr.ml0) v(xarr.ml1) v(xarr.ml2) v(xarr.ml3) v(xarr.ml4) v(xarr.ml5) v(xarr.ml6) v(xarr.ml7) v(xarr.ml8) v(xarr.ml9) v(xarr.ml10) v(xarr.ml11) v(xarr.ml12) v(xarr.ml13) v(xarr.ml14) v(xarr.ml15) v(xarr.xsense0.miss) v(xarr.xsense1.miss) v(xarr.xsense2.miss) v(xarr.xsense3.miss) v(xarr.xsense4.miss) v(xarr.xsense5.miss) v(xarr.xsense6.miss) v(xarr.xsense7.miss) v(xarr.xsense8.miss) v(xarr.xsense9.miss) v(xarr.xsense10.miss) v(xarr.xsense11.miss) v(xarr.xsense12.miss) v(xarr.xsense13.miss) v(xarr.xsense14.miss) v(xarr.xsense15.miss) v(xarr.sl0) v(xarr.sl_b0) v(xarr.sl1) v(xarr.sl_b1) v(xarr.sl2) v(xarr.sl_b2) v(xarr.sl3) v(xarr.sl_b3) v(xarr.sl4) v(xarr.sl_b4) v(xarr.sl5) v(xarr.sl_b5) v(xarr.sl6) v(xarr.sl_b6) v(xarr.sl7) v(xarr.sl_b7) v(xarr.xc0_0.x) v(xarr.xc0_0.y) v(xarr.xc0_1.x) v(xarr.xc0_1.y) v(xarr.xc0_2.x) v(xarr.xc0_2.y) v(xarr.xc0_3.x) v(xarr.xc0_3.y) v(xarr.xc0_4.x) v(xarr.xc0_4.y) v(xarr.xc0_5.x) v(xarr.xc0_5.y) v(xarr.xc0_6.x) v(xarr.xc0_6.y) v(xarr.xc0_7.x) v(xarr.xc0_7.y)
 
 .control
 run
@@ -244,7 +245,10 @@ let sl_ns = 0
 let miss_ns = 0
 let ml_done_ns = 0
 let miss_margin_ns = 1
+let match_en_margin_ns = 1
 let precharge_ns = 0
+let replica_precharge_ns = 0
+let replica_miss_ns = 0
 let ml_min_v_at_pre = 2*vsup
 
 * key 1: 10110010, matches 0 1 4 10, one-bit misses 3(bit 7) 6(bit 0) 7(bit 4) 12(bit 6) 14(bit 2) 15(bit 4)
@@ -253,6 +257,11 @@ meas tran en1 when v(sl_en)=$&half rise=1
 meas tran st1 when v(stop)=$&half rise=1
 meas tran pre1 when v(pre_n)=$&half fall=1
 meas tran done1 when v(ml_done)=$&half rise=1 td=$&ph1
+meas tran men1 when v(match_en)=$&half rise=1 td=$&ph1
+meas tran rmiss1 when v(xarr.xrep.miss)=$&half rise=1 td=$&ph1
+meas tran undone1 when v(ml_done)=$&half fall=1 td=$&pre1
+let replica_miss_ns = max(replica_miss_ns, (rmiss1 - en1)*1e9)
+let replica_precharge_ns = max(replica_precharge_ns, (undone1 - pre1)*1e9)
 let sample = st1 - 20e-12
 let window = st1 + 1.3e-9
 let slowest = 0
@@ -282,6 +291,7 @@ let sl_ns = max(sl_ns, (sl1_15 - en1)*1e9)
 let slowest = max(slowest, miss1_15)
 let miss_ns = max(miss_ns, (slowest - en1)*1e9)
 let miss_margin_ns = min(miss_margin_ns, (done1 - slowest)*1e9)
+let match_en_margin_ns = min(match_en_margin_ns, (men1 - slowest)*1e9)
 let ml_done_ns = max(ml_done_ns, (done1 - en1)*1e9)
 meas tran m1_0 find v(match0) at=$&sample
 let errors = errors + (m1_0 lt half)
@@ -348,6 +358,11 @@ meas tran en2 when v(sl_en)=$&half rise=2
 meas tran st2 when v(stop)=$&half rise=2
 meas tran pre2 when v(pre_n)=$&half fall=2
 meas tran done2 when v(ml_done)=$&half rise=1 td=$&ph2
+meas tran men2 when v(match_en)=$&half rise=1 td=$&ph2
+meas tran rmiss2 when v(xarr.xrep.miss)=$&half rise=1 td=$&ph2
+meas tran undone2 when v(ml_done)=$&half fall=1 td=$&pre2
+let replica_miss_ns = max(replica_miss_ns, (rmiss2 - en2)*1e9)
+let replica_precharge_ns = max(replica_precharge_ns, (undone2 - pre2)*1e9)
 let sample = st2 - 20e-12
 let window = st2 + 1.3e-9
 let slowest = 0
@@ -365,6 +380,7 @@ let sl_ns = max(sl_ns, (sl2_10 - en2)*1e9)
 let slowest = max(slowest, miss2_10)
 let miss_ns = max(miss_ns, (slowest - en2)*1e9)
 let miss_margin_ns = min(miss_margin_ns, (done2 - slowest)*1e9)
+let match_en_margin_ns = min(match_en_margin_ns, (men2 - slowest)*1e9)
 let ml_done_ns = max(ml_done_ns, (done2 - en2)*1e9)
 meas tran m2_0 max v(match0) from=$&ph2 to=$&window
 let errors = errors + (m2_0 gt half)
@@ -468,6 +484,11 @@ meas tran en3 when v(sl_en)=$&half rise=3
 meas tran st3 when v(stop)=$&half rise=3
 meas tran pre3 when v(pre_n)=$&half fall=3
 meas tran done3 when v(ml_done)=$&half rise=1 td=$&ph3
+meas tran men3 when v(match_en)=$&half rise=1 td=$&ph3
+meas tran rmiss3 when v(xarr.xrep.miss)=$&half rise=1 td=$&ph3
+meas tran undone3 when v(ml_done)=$&half fall=1 td=$&pre3
+let replica_miss_ns = max(replica_miss_ns, (rmiss3 - en3)*1e9)
+let replica_precharge_ns = max(replica_precharge_ns, (undone3 - pre3)*1e9)
 let sample = st3 - 20e-12
 let window = st3 + 1.3e-9
 let slowest = 0
@@ -477,6 +498,7 @@ let sl_ns = max(sl_ns, (sl3_11 - en3)*1e9)
 let slowest = max(slowest, miss3_11)
 let miss_ns = max(miss_ns, (slowest - en3)*1e9)
 let miss_margin_ns = min(miss_margin_ns, (done3 - slowest)*1e9)
+let match_en_margin_ns = min(match_en_margin_ns, (men3 - slowest)*1e9)
 let ml_done_ns = max(ml_done_ns, (done3 - en3)*1e9)
 meas tran m3_0 max v(match0) from=$&ph3 to=$&window
 let errors = errors + (m3_0 gt half)
@@ -582,6 +604,11 @@ meas tran en4 when v(sl_en)=$&half rise=4
 meas tran st4 when v(stop)=$&half rise=4
 meas tran pre4 when v(pre_n)=$&half fall=4
 meas tran done4 when v(ml_done)=$&half rise=1 td=$&ph4
+meas tran men4 when v(match_en)=$&half rise=1 td=$&ph4
+meas tran rmiss4 when v(xarr.xrep.miss)=$&half rise=1 td=$&ph4
+meas tran undone4 when v(ml_done)=$&half fall=1 td=$&pre4
+let replica_miss_ns = max(replica_miss_ns, (rmiss4 - en4)*1e9)
+let replica_precharge_ns = max(replica_precharge_ns, (undone4 - pre4)*1e9)
 let sample = st4 - 20e-12
 let window = st4 + 1.3e-9
 let slowest = 0
@@ -695,8 +722,11 @@ echo "errors = $&errors"
 echo "sl_ns = $&sl_ns"
 echo "miss_ns = $&miss_ns"
 echo "ml_done_ns = $&ml_done_ns"
+echo "replica_miss_ns = $&replica_miss_ns"
 echo "miss_margin_ns = $&miss_margin_ns"
+echo "match_en_margin_ns = $&match_en_margin_ns"
 echo "precharge_ns = $&precharge_ns"
+echo "replica_precharge_ns = $&replica_precharge_ns"
 echo "ml_min_v_at_pre = $&ml_min_v_at_pre"
 echo "write_ns = $&write_ns"
 echo "array_avg_ua = $&array_avg_ua"

@@ -1,9 +1,11 @@
-* Replica word, search line load, weak miss stack and ml_done buffer
-.subckt ml_replica rsl rml rmatch ml_done vdd vss
+* Replica word: miss stack, ML load, sense chain and ml_done gate
+.subckt ml_replica rsl rml pre_n ml_done vdd vss
 
-* miss stack, 0.7 of a real stack's width
-XMT rml vdd rm vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMB rm rsl vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* miss stack, 1.6 of a real stack's width
+* A real one-bit miss is sensed about 0.1 ns before this one at ss, and ml_done and match_en
+* add two gates each, which leaves 0.2 ns or more from the slowest miss to match_en.
+XMT rml vdd rm vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMB rm rsl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * ML load of the seven matching bits of the slowest word
 * Each holds one stored 1 on top with its SL low, so its middle node rides on the ML.
@@ -16,13 +18,34 @@ XOT rml vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58
 * SL gate load of the other 15 words
 XSL vss rsl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
 
+* precharge, sense inverter and match gate, copies of every word's
+XPP rml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPS miss rml vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XNS miss rml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XG1 gm miss vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XG2 rmatch vss gm vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XG3 rmatch miss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG4 rmatch vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
 * stand-in for one match line's loads: a detector unit of two fingers and an encoder inverter
 XFD vss rmatch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
 XPD dl rmatch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XND dl rmatch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ml_done buffer
-* drives the 20 fF route to the sequencer in about 0.15 ns at ss
-XPB ml_done rmatch vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XNB ml_done rmatch vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* estimated wires, 40 um of ML and 60 um of match at 0.2 fF/um
+CML rml vss 8f
+CMATCH rmatch vss 12f
+
+* ml_done = miss AND NOT rmatch
+* It rises with rmatch as the search path needs, and falls once the sense inverter sees the
+* ML precharged, without waiting for the match gate's series pfets to lift rmatch.
+XPH high miss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNH high miss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* series pfets for 35 fF of route and sequencer gates in about 0.15 ns at ss; l=0.15, since
+* the two are never on together in power-down and their stack leaks little
+XPB1 dp high vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
+XPB2 ml_done rmatch dp vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
+XNB1 ml_done rmatch vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* wide, to end the search's ml_done quickly while the series pfets are still turning off
+XNB2 ml_done high vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
 .ends

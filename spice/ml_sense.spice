@@ -2,8 +2,9 @@
 .subckt ml_sense ml pre_n en_b match vdd vss
 
 * precharge
-* An ML with every bit missing fights it until the SLs fall, and is back at 90 % in about 0.6 ns at ss.
-XPP ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The SLs are down before pre_n falls, so nothing fights it. 3 um takes the ML back to 90 % in
+* about 0.4 ns at ss, and the replica word's sense chain has seen it within 0.65 ns.
+XPP ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * sense inverter, skewed high so a falling ML trips it early
 * The pfet is held off by a high ML through power-down, so it is l=0.18.

@@ -171,11 +171,9 @@ XPEN en_b match_en vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95
 XNEN en_b match_en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * replica word
-* The replica SL driver sees key 1, so rsl rises with every sl_en. Its match gate has en_b
-* at vss, so rmatch falls as soon as the replica ML is sensed low.
+* The replica SL driver sees key 1, so rsl rises with every sl_en.
 XRSLD vdd sl_en rsl rsl_b vdd vss sl_driver
-XRSENSE rml pre_n vss rmatch vdd vss ml_sense
-XREP rsl rml rmatch ml_done vdd vss ml_replica
+XREP rsl rml pre_n ml_done vdd vss ml_replica
 
 * estimated wires: SLs 70 um, bit lines and column lines 64 um, word lines 40 um
 CSL0 sl0 vss 14f

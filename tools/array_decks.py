@@ -54,6 +54,7 @@ WRITE_START_NS = 0.5
 EDGE_NS = 0.1
 PRECHARGE_NS = 1.1      # shortest precharge window at 200 MHz
 STEP5_LEAD_NS = 0.4     # match_en falls this long before pre_n
+PRE_LAG_NS = 0.2        # pre_n falls this long after sl_en
 KEY_LEAD_NS = 0.6       # keys change in precharge, before the next search
 TAIL_NS = 16.0
 
@@ -146,11 +147,9 @@ def array_netlist():
     lines.append("")
 
     lines.append("* replica word")
-    lines.append("* The replica SL driver sees key 1, so rsl rises with every sl_en. Its match gate has en_b")
-    lines.append("* at vss, so rmatch falls as soon as the replica ML is sensed low.")
+    lines.append("* The replica SL driver sees key 1, so rsl rises with every sl_en.")
     lines.append("XRSLD vdd sl_en rsl rsl_b vdd vss sl_driver")
-    lines.append("XRSENSE rml pre_n vss rmatch vdd vss ml_sense")
-    lines.append("XREP rsl rml rmatch ml_done vdd vss ml_replica")
+    lines.append("XREP rsl rml pre_n ml_done vdd vss ml_replica")
     lines.append("")
 
     lines.append(f"* estimated wires: SLs {fmt(SL_UM)} um, bit lines and column lines "
@@ -243,14 +242,15 @@ def bench():
         lines.append(f"RKEY{j} key_q{j}_s key_q{j} {R_KEY}")
     lines.append("")
 
-    lines.append("* step 1 and step 5 edge, one source for pre_n and sl_en")
-    pts = [("0", 0)]
-    for k in range(nkeys):
-        pts += [(search(k), 0), (search(k, EDGE_NS), 1),
-                (f"{search(k + 1, -PRECHARGE_NS - EDGE_NS)}", 1), (f"{search(k + 1, -PRECHARGE_NS)}", 0)]
-    lines.append(f"VPH phase 0 {pwl(pts)}")
-    lines.append(f"RPRE phase pre_n {R_PHASE}")
+    lines.append(f"* step 1 and step 5 edges; pre_n falls {PRE_LAG_NS:g} ns after sl_en, as the sequencer drives it")
+    for name, lag in (("phase", 0.0), ("pre", PRE_LAG_NS)):
+        pts = [("0", 0)]
+        for k in range(nkeys):
+            pts += [(search(k), 0), (search(k, EDGE_NS), 1),
+                    (search(k + 1, -PRECHARGE_NS - EDGE_NS + lag), 1), (search(k + 1, -PRECHARGE_NS + lag), 0)]
+        lines.append(f"V{name.upper()} {name} 0 {pwl(pts)}")
     lines.append(f"RSLEN phase sl_en {R_PHASE}")
+    lines.append(f"RPRE pre pre_n {R_PHASE}")
     lines.append("")
 
     lines.append("* match_en as the sequencer makes it: ml_done through two gates, cut at step 5")
@@ -279,7 +279,7 @@ def bench():
 
     lines.append(f".tran 100p {{{t0:.4g}e-9+{nkeys}*tp+{TAIL_NS:g}e-9}}")
     saves = ["v(vdda)", "i(vdda)", "v(phase)", "v(stop)", "v(sl_en)", "v(pre_n)", "v(match_en)", "v(ml_done)",
-             "v(wl0)", "v(xarr.rml)"]
+             "v(wl0)", "v(xarr.rml)", "v(xarr.rsl)", "v(xarr.xrep.miss)", "v(xarr.xrep.rmatch)"]
     saves += [f"v(match{i})" for i in range(WORDS)]
     saves += [f"v(xarr.ml{i})" for i in range(WORDS)]
     saves += [f"v(xarr.xsense{i}.miss)" for i in range(WORDS)]
@@ -308,7 +308,8 @@ def bench():
 
     c.append("* searches")
     c += ["let errors = 0", "let sl_ns = 0", "let miss_ns = 0", "let ml_done_ns = 0",
-          "let miss_margin_ns = 1", "let precharge_ns = 0", "let ml_min_v_at_pre = 2*vsup", ""]
+          "let miss_margin_ns = 1", "let match_en_margin_ns = 1", "let precharge_ns = 0",
+          "let replica_precharge_ns = 0", "let replica_miss_ns = 0", "let ml_min_v_at_pre = 2*vsup", ""]
     for k, ((hits, single), key) in enumerate(zip(table, KEYS)):
         n = k + 1
         c.append(f"* key {n}: {key}, matches {' '.join(map(str, hits)) or 'none'}, "
@@ -318,6 +319,11 @@ def bench():
         c.append(f"meas tran st{n} when v(stop)=$&half rise={n}")
         c.append(f"meas tran pre{n} when v(pre_n)=$&half fall={n}")
         c.append(f"meas tran done{n} when v(ml_done)=$&half rise=1 td=$&ph{n}")
+        c.append(f"meas tran men{n} when v(match_en)=$&half rise=1 td=$&ph{n}")
+        c.append(f"meas tran rmiss{n} when v(xarr.xrep.miss)=$&half rise=1 td=$&ph{n}")
+        c.append(f"meas tran undone{n} when v(ml_done)=$&half fall=1 td=$&pre{n}")
+        c.append(f"let replica_miss_ns = max(replica_miss_ns, (rmiss{n} - en{n})*1e9)")
+        c.append(f"let replica_precharge_ns = max(replica_precharge_ns, (undone{n} - pre{n})*1e9)")
         c.append(f"let sample = st{n} - 20e-12")
         c.append(f"let window = st{n} + 1.3e-9")
         c.append("let slowest = 0")
@@ -330,6 +336,7 @@ def bench():
         if single:
             c.append(f"let miss_ns = max(miss_ns, (slowest - en{n})*1e9)")
             c.append(f"let miss_margin_ns = min(miss_margin_ns, (done{n} - slowest)*1e9)")
+            c.append(f"let match_en_margin_ns = min(match_en_margin_ns, (men{n} - slowest)*1e9)")
         c.append(f"let ml_done_ns = max(ml_done_ns, (done{n} - en{n})*1e9)")
         for w in range(WORDS):
             if w in hits:
@@ -359,8 +366,8 @@ def bench():
     c.append("let array_avg_ua = -iavg*1e6")
     c.append("let array_idle_ua = -iidle*1e6")
     c.append("")
-    for name in ("errors", "sl_ns", "miss_ns", "ml_done_ns", "miss_margin_ns", "precharge_ns",
-                 "ml_min_v_at_pre", "write_ns", "array_avg_ua", "array_idle_ua"):
+    for name in ("errors", "sl_ns", "miss_ns", "ml_done_ns", "replica_miss_ns", "miss_margin_ns",
+                 "match_en_margin_ns", "precharge_ns", "replica_precharge_ns", "ml_min_v_at_pre", "write_ns", "array_avg_ua", "array_idle_ua"):
         c.append(f'echo "{name} = $&{name}"')
     c += [".endc", ".end"]
     lines += c
