@@ -27,8 +27,8 @@ Ron clk_on_src clk_on 100
 Xclk clk_src clk_on vss vss vdd vdd clk sky130_fd_sc_hd__and2_4
 Cclk clk 0 10f
 
-* pd and rst_n, then pd once more in the middle of a search
-Vpd pd_src 0 pwl(0 {vdd} 12n {vdd} 12.05n 0 {t1+(pd_edge-1)*tp+1.3n} 0 {t1+(pd_edge-1)*tp+1.35n} {vdd})
+* pd and rst_n, then pd once more in the middle of a search, after match_en
+Vpd pd_src 0 pwl(0 {vdd} 12n {vdd} 12.05n 0 {t1+(pd_edge-1)*tp+1.8n} 0 {t1+(pd_edge-1)*tp+1.85n} {vdd})
 Rpd pd_src pd 100
 Vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd})
 Rrst rst_src rst_n 100
@@ -55,7 +55,7 @@ Cslb0 slb0 0 45f
 Csl7 sl7 0 45f
 Cslb7 slb7 0 45f
 Crsl rsl 0 45f
-XPRE vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=17
+XPRE vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 m=17
 * wire in the array and to it
 Csl_en sl_en 0 29f
 Cpre_n pre_n 0 33f
@@ -198,9 +198,10 @@ let stall_restarts = (s3 lt ts + 2*per)
 
 * pd in the middle of a search returns every step to idle
 meas tran p1 when v(pd)=$&half rise=1 td=$&first
-meas tran p2 when v(sl_en)=$&half fall=1 td=$&p1
-meas tran p3 when v(match_en)=$&half fall=1 td=$&p1
-let pd_to_idle_ns = (max(p2, p3) - p1)*1e9
+meas tran p2 when v(match_en)=$&half fall=1 td=$&p1
+meas tran p3 when v(pre_n)=$&half fall=1 td=$&p1
+let pd_to_idle_ns = (p3 - p1)*1e9
+let pd_to_match_en_low_ns = (p2 - p1)*1e9
 meas tran p4 max v(sclk) from=$&p1 to=$&t_end
 let pd_sclk = p4 gt half
 meas tran p5 find v(sl_en) at=$&t_end
@@ -223,6 +224,7 @@ echo "clk_to_fin_low_ns = $&clk_to_fin_low_ns"
 echo "key_errors = $&key_errors"
 echo "stall_closed = $&stall_closed"
 echo "stall_restarts = $&stall_restarts"
+echo "pd_to_match_en_low_ns = $&pd_to_match_en_low_ns"
 echo "pd_to_idle_ns = $&pd_to_idle_ns"
 echo "pd_sclk = $&pd_sclk"
 echo "pd_idle = $&pd_idle"

@@ -24,20 +24,24 @@ DRAIN_FF_PER_UM = 0.45
 
 # targets at the slow corner, in ps
 SL_PS = 120          # SL driver output stage into its line
-ML_PS = 270          # one-bit miss, SL at 50 % to the ML at the sense trip
-PRECHARGE_PS = 450   # SL down to the ML at 90 %
+ML_PS = 290          # one-bit miss, SL at 50 % to the ML at the sense trip
+PRECHARGE_PS = 350   # pre_n at 50 % to the ML at 90 %
 MISS_PS = 120        # sense output into the match gate
 EN_PS = 100          # en_b into 16 match gates
 DONE_PS = 120        # ml_done buffer into its route
 
 # Share of the table current that the hand model may count on. A one-bit miss starts while
 # its SL is still rising, and the upper device's source rides up with the ML, so the stack
-# gives about 0.55 of two devices in series (array bench at slow). The precharge pfet of a
-# word with every bit missing fights eight stacks until the SLs fall, which costs it half.
+# gives about 0.55 of two devices in series (array bench at slow). The SLs are down before
+# pre_n falls, so the precharge pfet fights nothing, but its current drops as the ML nears
+# vdd and it averages about 0.45 of the table's value over the swing (array bench at slow).
 STACK_DERATE = 0.55
-PRECHARGE_DERATE = 0.5
+PRECHARGE_DERATE = 0.45
 
-REPLICA_FACTOR = 0.7
+# The replica is sensed ahead of the slowest real miss, and ml_done and match_en add four
+# gates after it. At 1.6 the fastest corner (ff, 1.98 V, 0 C) keeps 0.2 ns from the slowest
+# miss to match_en on the array bench, and slow comes to about 0.4 ns.
+REPLICA_FACTOR = 1.6
 CELL_LEAK_UA = 1.5   # 256 halves and stacks at the fast corner
 CELL_PFET_SHARE = 0.3
 
@@ -123,14 +127,14 @@ def size(slow, fast):
     sizes["precharge pfet"] = (precharge, 0.15, f"ML back to 90 % in {PRECHARGE_PS} ps")
     sizes["sense pfet"] = (sense_p, 0.18, f"trip {trip / vdd:.2f} vdd at slow, {trip_fast / fast.vdd:.2f} at fast")
     sizes["sense nfet"] = (sense_n, 0.35, "weak, holds the trip up")
-    sizes["replica stack"] = (snap(REPLICA_FACTOR * stack), 0.15, f"{REPLICA_FACTOR} of a real stack")
+    sizes["replica stack"] = (round(REPLICA_FACTOR * stack, 2), 0.15, f"{REPLICA_FACTOR} of a real stack")
 
     # SL driver: output stage from the inverter table at its 2:1 ratio. Its pfet is l=0.18, so
     # the rising SL is slower than the table by the pfet current ratio, which the target allows.
     c_sl = WORDS * gate_ff(slow, "nfet", 0.15, stack) + SL_WIRE_FF
     wn = next((w for w in (0.42, 0.84, 1.68, 3.36) if slow.delay(w, c_sl) <= SL_PS * 1e-12), 3.36)
     sizes["SL driver pfet"] = (2 * wn, 0.18, f"SL {c_sl:.0f} fF in {slow.delay(wn, c_sl) * 1e12:.0f} ps")
-    sizes["SL driver nfet"] = (snap(1.5 * wn), 0.15, "fast fall ends the precharge fight")
+    sizes["SL driver nfet"] = (snap(1.5 * wn), 0.15, "fast fall, so the SLs are down before pre_n")
 
     # en_b inverter into 16 match gates and the column wire
     c_en = WORDS * sum(gate_ff(slow, dev, 0.15, w) for dev, w in zip(("pfet", "nfet"), MATCH_GATE_EN_UM))
@@ -139,11 +143,13 @@ def size(slow, fast):
     sizes["en_b nfet"] = (wn, 0.15, f"en_b {c_en:.0f} fF in {slow.delay(wn, c_en) * 1e12:.0f} ps")
     sizes["en_b pfet"] = (2 * wn, 0.15, "on through power-down, so l=0.15")
 
-    # ml_done buffer
-    c_done = DONE_WIRE_FF + 4.0
+    # ml_done gate, NOR of rmatch and the inverted sense output
+    c_done = DONE_WIRE_FF + 15.0
     wn = next((w for w in (0.42, 0.84, 1.68, 3.36) if slow.delay(w, c_done) <= DONE_PS * 1e-12), 3.36)
-    sizes["ml_done pfet"] = (2 * wn, 0.18, f"{c_done:.0f} fF in {slow.delay(wn, c_done) * 1e12:.0f} ps")
-    sizes["ml_done nfet"] = (snap(0.75 * wn), 0.15, "falls in precharge, off the search path")
+    sizes["ml_done pfets"] = (6 * wn, 0.15, f"two in series, {c_done:.0f} fF in about "
+                              f"{slow.delay(wn, c_done) * 1e12:.0f} ps")
+    sizes["ml_done nfet A"] = (snap(0.75 * wn), 0.15, "on rmatch, falls in precharge")
+    sizes["ml_done nfet B"] = (snap(2.5 * wn), 0.15, "on the inverted sense output, ends ml_done early")
     return sizes
 
 
