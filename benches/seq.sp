@@ -20,7 +20,7 @@ Vt1 t1_ns 0 {t1*1e9}
 Vstall stall_at 0 {stall_edge}
 Vpdat pd_at 0 {pd_edge}
 
-* clk from a gate of the bank's clock tree; it stops low once pd is high
+* clk from a gate of the bank's clock tree, stopped low once pd is high
 Vclk clk_src 0 pulse(0 {vdd} {t1} 50p 50p {tp/2-50p} {tp})
 Von clk_on_src 0 pwl(0 {vdd} {t1+(pd_edge-1)*tp+0.7*tp} {vdd} {t1+(pd_edge-1)*tp+0.7*tp+50p} 0)
 Ron clk_on_src clk_on 100
@@ -77,8 +77,8 @@ Cmp mlp 0 100f
 Xml mld mlp vss vss vdd vdd ml_done sky130_fd_sc_hd__and2_2
 Cml_done ml_done 0 20f
 
-* race stand-in: race_done rises about 0.5 ns after mmrst falls and drops with mmrst;
-* blk holds it low for the search at stall_edge, a race that never resolves
+* race stand-in: race_done rises about 0.5 ns after mmrst falls and drops with mmrst.
+* blk holds it low for the search at stall_edge, a race that never resolves.
 Vblk blk_src 0 pwl(0 0 {t1+(stall_edge-1)*tp} 0 {t1+(stall_edge-1)*tp+50p} {vdd} {t1+stall_edge*tp+2n} {vdd} {t1+stall_edge*tp+2.05n} 0)
 Rblk blk_src blk 100
 Rrace mmrst mmrst_rc 500
@@ -118,7 +118,6 @@ XSEQ clk search key vss vss vss vss vss vss vss pd rst_n ml_done race_done pe_do
 
 .control
 run
-wrdata seqwave.txt v(clk) v(sl_en) v(pre_n) v(ml_done) v(match_en) v(race_done) v(pe_done) v(sclk) v(xseq.fin) v(pd) v(ready) v(key_q0)
 let half = 0.5*v(vdd)[0]
 let per = v(per_ns)[0]*1e-9
 let first = v(t1_ns)[0]*1e-9
@@ -187,7 +186,7 @@ while n lt n_pd
   let n = n + 1
 end
 
-* the search at n_stall never sees race_done; the next edge closes it and starts nothing
+* the search at n_stall never sees race_done, so the next edge closes it and starts nothing
 let tg = first + (n_stall - 1.1)*per
 meas tran ts when v(clk)=$&half rise=1 td=$&tg
 meas tran s1 when v(sclk)=$&half rise=1 td=$&ts

@@ -4,7 +4,7 @@
 // the encoder replica (pe_done) each release the next step through one or two gates. The fin
 // latch, two cross-coupled gates, closes the cycle as soon as race_done and pe_done are both
 // high, and reopens the key latches once clk is low and the replica word has precharged.
-// pd idles every step at once; its release starts a synchronised count of WakeCycles, after
+// pd idles every step at once. Its release starts a synchronised count of WakeCycles, after
 // which ready rises and searches are accepted.
 `timescale 1ns / 1ps
 
@@ -116,8 +116,8 @@ module tcam_seq (
   end
 
   // step 4
-  sky130_fd_sc_hd__a21oi_2 u_sclk_n (.A1(race_done), .A2(pe_done), .B1(stall), .Y(sclk_n));
-  sky130_fd_sc_hd__nor2_4 u_sclk (.A(clear), .B(sclk_n), .Y(sclk));
+  sky130_fd_sc_hd__a21oi_4 u_sclk_n (.A1(race_done), .A2(pe_done), .B1(stall), .Y(sclk_n));
+  sky130_fd_sc_hd__nor2_8 u_sclk (.A(clear), .B(sclk_n), .Y(sclk));
 
   // step 5: close_n and fin form a latch set by the same term as sclk. fin holds the cycle
   // closed until clk is low and the replica has precharged, so the edge that started a

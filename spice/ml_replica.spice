@@ -41,8 +41,8 @@ CMATCH rmatch vss 12f
 * ML precharged, without waiting for the match gate's series pfets to lift rmatch.
 XPH high miss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNH high miss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* series pfets for 35 fF of route and sequencer gates in about 0.15 ns at ss; l=0.15, since
-* the two are never on together in power-down and their stack leaks little
+* series pfets for 35 fF of route and sequencer gates in about 0.15 ns at ss
+* l=0.15, because in power-down both are off and their stack leaks little
 XPB1 dp high vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
 XPB2 ml_done rmatch dp vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
 XNB1 ml_done rmatch vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1

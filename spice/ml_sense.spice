@@ -2,8 +2,8 @@
 .subckt ml_sense ml pre_n en_b match vdd vss
 
 * precharge
-* The SLs are down before pre_n falls, so nothing fights it, and it takes the ML back to 90 % in
-* about 0.4 ns at ss, and the replica word's sense chain has seen it within 0.65 ns.
+* The SLs are down before pre_n falls, so nothing fights it. The ML is back at 90 % in about
+* 0.3 ns at ss.
 XPP ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * sense inverter, skewed high so a falling ML trips it early
