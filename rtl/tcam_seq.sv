@@ -1,9 +1,9 @@
 // Search and power-up sequencer of the tcam16x8 macro.
 // A search opens on the rising edge of clk through one complex gate whose other inputs were
 // settled while clk was low, and the array's replica (ml_done), the detector (race_done) and
-// the encoder replica (pe_done) each release the next step through one or two gates. The fin
-// latch, two cross-coupled gates, closes the cycle as soon as race_done and pe_done are both
-// high, and reopens the key latches once clk is low and the replica word has precharged.
+// the encoder replica (pe_done) each release the next step through one or two gates. The
+// cycle closes as soon as race_done and pe_done are both high, and the fin latch, two
+// cross-coupled gates, holds it closed until clk is low and the replica word has precharged.
 // pd idles every step at once. Its release starts a synchronised count of WakeCycles, after
 // which ready rises and searches are accepted.
 `timescale 1ns / 1ps
@@ -33,7 +33,7 @@ module tcam_seq (
 
   logic clear;
   logic search_q, ready_q, arm, latch_open;
-  logic go_n, go_late, go_late_n, run, close_n, reopen, fin, stall, sclk_n, enable_n, strobe_n;
+  logic go_n, go_mid, go_n_late, run, close_n, reopen, fin, stall, sclk_n, enable_n, strobe_n;
   logic [1:0] sync;
   logic [CountBits-1:0] count;
 
@@ -77,13 +77,13 @@ module tcam_seq (
     else if (!clk) ready_q <= ready;
   end
 
-  // The gates from here on are placed by hand, because abc neither keeps a latch made of
-  // two gates nor puts clk at the output of one gate.
+  // The gates from here on are placed by hand at their final drive, because abc would
+  // neither keep a latch made of two gates nor leave clk a single gate before sl_en.
 
   // step 1, the only gate between clk and the search lines
   // arm settles while clk is low. run holds the cycle once clk falls, and close_n ends it
-  // and keeps it closed while fin is high.
-  // pd and rst_n enter arm directly rather than through clear, to idle the cycle sooner.
+  // and keeps it closed while fin is high. pd and rst_n enter arm directly rather than
+  // through clear, to idle the cycle sooner.
   assign arm = search_q & ready_q & ~pd & rst_n;
 
   sky130_fd_sc_hd__o211ai_4 u_go (.A1(clk), .A2(run), .B1(arm), .C1(close_n), .Y(go_n));
@@ -93,9 +93,9 @@ module tcam_seq (
   // pre_n rises with sl_en and falls two light gates later than it, about when the SL
   // drivers have pulled the search lines down, so the precharge never fights a stack.
   // The delay is taken from go_n rather than from sl_en, whose slow edge would add 0.1 ns.
-  sky130_fd_sc_hd__inv_2 u_late_n (.A(go_n), .Y(go_late_n));
-  sky130_fd_sc_hd__inv_4 u_late (.A(go_late_n), .Y(go_late));
-  sky130_fd_sc_hd__nand2_8 u_pre (.A(go_late), .B(go_n), .Y(pre_n));
+  sky130_fd_sc_hd__inv_2 u_mid (.A(go_n), .Y(go_mid));
+  sky130_fd_sc_hd__inv_4 u_late (.A(go_mid), .Y(go_n_late));
+  sky130_fd_sc_hd__nand2_8 u_pre (.A(go_n_late), .B(go_n), .Y(pre_n));
 
   // steps 2 and 3
   sky130_fd_sc_hd__nand2_4 u_enable (.A(ml_done), .B(run), .Y(enable_n));

@@ -1,5 +1,8 @@
 import pathlib
+import re
 import sys
+
+import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
@@ -35,3 +38,29 @@ def test_pattern_covers_the_cases():
 def test_written_files_are_current():
     assert (ROOT / "spice" / "tcam_array.spice").read_text() == array_decks.array_netlist()
     assert (ROOT / "benches" / "array.sp").read_text() == array_decks.bench()
+
+
+def edges(line, tp=5e-9):
+    """(time, level) corners of one PWL source of the bench, with tp and vdd filled in."""
+    values = [eval(v, {"tp": tp, "vdd": 1.0}) for v in re.findall(r"\{([^}]*)\}", line)]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def falls(points):
+    return [t for (t, v), (_, w) in zip(points, points[1:]) if v > 0.5 and w < 0.5]
+
+
+def test_precharge_falls_after_the_search_lines():
+    bench = array_decks.bench()
+    sl_en = edges(next(l for l in bench.splitlines() if l.startswith("VPHASE ")))
+    pre_n = edges(next(l for l in bench.splitlines() if l.startswith("VPRE ")))
+    assert len(falls(sl_en)) == len(array_decks.KEYS)
+    for a, b in zip(falls(sl_en), falls(pre_n)):
+        assert b > a
+        assert b - a == pytest.approx(array_decks.PRE_LAG_NS * 1e-9, abs=1e-12)
+
+
+def test_replica_figures_are_printed():
+    bench = array_decks.bench()
+    for name in ("match_en_margin_ns", "replica_precharge_ns", "replica_miss_ns"):
+        assert f'echo "{name} = $&{name}"' in bench
