@@ -27,8 +27,8 @@ Ron clk_on_src clk_on 100
 Xclk clk_src clk_on vss vss vdd vdd clk sky130_fd_sc_hd__and2_4
 Cclk clk 0 10f
 
-* pd and rst_n, then pd once more in the middle of a search, after match_en
-Vpd pd_src 0 pwl(0 {vdd} 12n {vdd} 12.05n 0 {t1+(pd_edge-1)*tp+1.8n} 0 {t1+(pd_edge-1)*tp+1.85n} {vdd})
+* pd and rst_n, then pd once more in the middle of a search
+Vpd pd_src 0 pwl(0 {vdd} 12n {vdd} 12.05n 0 {t1+(pd_edge-1)*tp+1.0n} 0 {t1+(pd_edge-1)*tp+1.05n} {vdd})
 Rpd pd_src pd 100
 Vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd})
 Rrst rst_src rst_n 100
@@ -197,12 +197,13 @@ let stall_restarts = (s3 lt ts + 2*per)
 
 * pd in the middle of a search returns every step to idle
 meas tran p1 when v(pd)=$&half rise=1 td=$&first
-meas tran p2 when v(match_en)=$&half fall=1 td=$&p1
+meas tran p2 when v(sl_en)=$&half fall=1 td=$&p1
 meas tran p3 when v(pre_n)=$&half fall=1 td=$&p1
 let pd_to_idle_ns = (p3 - p1)*1e9
-let pd_to_match_en_low_ns = (p2 - p1)*1e9
 meas tran p4 max v(sclk) from=$&p1 to=$&t_end
 let pd_sclk = p4 gt half
+meas tran p7 max v(match_en) from=$&p3 to=$&t_end
+let pd_match_en = p7 gt half
 meas tran p5 find v(sl_en) at=$&t_end
 meas tran p6 find v(pre_n) at=$&t_end
 let pd_idle = (p5 lt half) & (p6 lt half)
@@ -223,9 +224,9 @@ echo "clk_to_fin_low_ns = $&clk_to_fin_low_ns"
 echo "key_errors = $&key_errors"
 echo "stall_closed = $&stall_closed"
 echo "stall_restarts = $&stall_restarts"
-echo "pd_to_match_en_low_ns = $&pd_to_match_en_low_ns"
 echo "pd_to_idle_ns = $&pd_to_idle_ns"
 echo "pd_sclk = $&pd_sclk"
+echo "pd_match_en = $&pd_match_en"
 echo "pd_idle = $&pd_idle"
 .endc
 .end
