@@ -202,7 +202,10 @@ meas tran p3 when v(pre_n)=$&half fall=1 td=$&p1
 let pd_to_idle_ns = (p3 - p1)*1e9
 meas tran p4 max v(sclk) from=$&p1 to=$&t_end
 let pd_sclk = p4 gt half
-meas tran p7 max v(match_en) from=$&p3 to=$&t_end
+* match_en may still be falling from a search that pd cut short, so it is judged from
+* 0.3 ns after pre_n is low
+let p_idle = p3 + 0.3e-9
+meas tran p7 max v(match_en) from=$&p_idle to=$&t_end
 let pd_match_en = p7 gt half
 meas tran p5 find v(sl_en) at=$&t_end
 meas tran p6 find v(pre_n) at=$&t_end
