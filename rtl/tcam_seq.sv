@@ -102,9 +102,7 @@ module tcam_seq (
   sky130_fd_sc_hd__inv_8 u_match_en (.A(enable_n), .Y(match_en));
   sky130_fd_sc_hd__nand2_4 u_strobe_n (.A(ml_done), .B(run), .Y(strobe_n));
   sky130_fd_sc_hd__inv_8 u_strobe (.A(strobe_n), .Y(pe_strobe));
-  // mmrst falls two gates after strobe_n, as match_en does after enable_n, and leaves
-  // match_en its own load.
-  sky130_fd_sc_hd__buf_4 u_mmrst (.A(strobe_n), .X(mmrst));
+  sky130_fd_sc_hd__inv_4 u_mmrst (.A(match_en), .Y(mmrst));
 
   // A cycle still open at the next rising edge is a race that never resolved: it is closed
   // there, and the detector's first-arrival latch, which rests at two or more matches, is
