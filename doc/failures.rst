@@ -143,3 +143,34 @@ Sleep operating point at slow
    which does not start from the node sets, found every cell half at mid-rail with
    202 uA. A half now counts as held only within 10% of the supply of its rail, and the
    row is taken at fast, where the operating point converges directly.
+
+Netlist writer resized placed drivers
+   The sequencer netlist writer kept a map that upsized the drivers of output ports, and
+   it silently turned the inv_12 placed on sl_en into an inv_4. The map is gone, because
+   the RTL now places those gates at their final drive.
+
+sclk on clear
+   Clear first entered the gate whose output is inverted to sclk, so pd drove sclk high
+   and the sequencer bench showed a stray sclk after pd. Clear now enters the NOR after
+   it, which forces sclk low.
+
+Key latches gated by fin
+   With fin in the key latches' enable, the enable gate and the latch took about 0.9 ns
+   at slow, and key_q changed 0.18 ns after the next rising clk. The latches now open
+   when sl_en is low with clk low, which is safe because a low sl_en holds every search
+   line low whatever the key.
+
+Late re-arm after fin
+   When the start condition included the inverse of fin, the NOR3 that Yosys chose rose
+   about 0.7 ns after fin fell at slow, and the next search started 0.8 ns late. fin now
+   reaches step 1 only through close_n.
+
+Replica precharge through series pfets
+   In precharge ml_done fell through the replica match gate's series pfets, 0.78 ns after
+   pre_n at slow. ml_done is now a NOR of rmatch and the inverted sense output, and the
+   precharge pfets are 3.36 um, which gives 0.65 ns on the array bench.
+
+mmrst through a buffer
+   Taking mmrst from the strobe's inverted phase through a buffer delayed every race by
+   about 0.09 ns and raised the errors at slow from 3 to 7. mmrst is again one inverter on
+   match_en.
