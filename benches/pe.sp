@@ -96,12 +96,8 @@ Cm13 match13 0 12f
 Cm14 match14 0 12f
 Cm15 match15 0 12f
 
-* pe_strobe one gate after match_en, a NOR like the match gate at twice its width for the
-* 35 fF that pe_strobe carries
-XPs1 ps en_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
-XPs2 pe_strobe 0 ps vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
-XNs1 pe_strobe en_b 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XNs2 pe_strobe 0 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* pe_strobe leaves the sequencer beside match_en, from its own gate
+Rstrobe en_src pe_strobe 200
 * estimated wire load, along the PE column
 Cstrobe pe_strobe 0 13f
 

@@ -191,21 +191,36 @@ XNsb strobe_b pe_strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 * address encoder
 Xenc r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 strobe_b hit_d code0 code1 code2 code3 vdd vss pe_encoder
 
-* Replica of word 15 alone. pe_strobe stands in for match15, because the sequencer
-* makes both with one gate from match_en. The pull-down is half a real one so that
-* pe_done trails the last address line at every corner.
+* Replica of word 15 alone. The pull-down is half a real one so that pe_done trails the
+* last address line at every corner.
+
+* Replica match. pe_strobe leaves the sequencer beside match_en, and a real match rises
+* two gates later, through the array's match_en inverter and its match gate. The replica
+* goes through the same two gates at an eighth of the inverter's size and load, so at sf
+* it cannot run ahead of word 15.
+XPren rep_en_b pe_strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNren rep_en_b pe_strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xrmg vss rep_en_b rep_match vdd vss match_gate
+Xrmd vss rep_en_b rep_dummy vdd vss match_gate
+Cren rep_en_b vss 1.6f
+* a match line's load: its wire, the detector's two fingers and the encoder's gates
+Crm rep_match vss 12f
+XRF0 vss rep_match vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRF1 vss rep_match vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRF2 vss rep_match vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XRF3 vdd rep_match vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * replica lookahead and found
-XPrm rep_match_b pe_strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNrm rep_match_b pe_strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPrm rep_match_b rep_match vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNrm rep_match_b rep_match vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPrla_0 rla_s1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XPrla_1 rla_s2 vss rla_s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XPrla_2 rla_s3 vss rla_s2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPrla_3 rep_la_b pe_strobe rla_s3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPrla_3 rep_la_b rep_match rla_s3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNrla_0 rep_la_b vss vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XNrla_1 rep_la_b vss vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XNrla_2 rep_la_b vss vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XNrla_3 rep_la_b pe_strobe vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XNrla_3 rep_la_b rep_match vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XPrla rep_la rep_la_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XNrla rep_la rep_la_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Crla rep_la_b vss 6.4f
