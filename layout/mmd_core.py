@@ -386,7 +386,7 @@ Y_OUT = 38.54
 Y_VDD_C = 42.2
 Y_BUS_C = {"csm": 42.75, "csr": 43.4, "rc": 44.05}
 Y_SRC = 44.9
-W_SRC, L_SRC = 6.4, 1.0
+W_SRC, L_SRC = 6.4, 0.5
 SRC_PITCH = 1.84
 SRC_ROWS = (["dummy", "csm", "csr", "rc", "csr", "rc", "csm", "rc", "csm", "csr", "dummy"],
             ["dummy", "rc", "csm", "rc", "csr", "csr", "csm", "csr", "csm", "dummy"])

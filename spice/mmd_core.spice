@@ -4,8 +4,8 @@
 * replica line, sets pbias
 * the same pass device at V_RES over 3.5 fingers (seven series pairs), so the race
 * current follows the cut-off voltage over finger resistance at every corner
-* diode ten 3.2/1 units, L = 1 like the sources it sets (size_mmd.py)
-XPB rc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.6 ps=64.6
+* diode ten 3.2/0.5 units, the same L as the sources it sets (size_mmd.py)
+XPB rc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6
 XPCB pbias vss rc vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNPB pbias vres repl vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * In each pair the second half is drawn with its resistor next to rp and its switch next to
@@ -42,12 +42,13 @@ XRP6b rp6 vdd fP6b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.063 pd
 XPBU pbias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * current sources, a matched pair
-* twelve 3.2/1 units each, 1.2 times the replica (size_mmd.py); 38 um2 keeps their
-* mismatch below the pass pair's
+* twelve 3.2/0.5 units each, 1.2 times the replica (size_mmd.py)
+* L = 0.5 rather than 1 lifts pbias by about 0.1 V at ss and sf, so the replica's pass
+* transistor, whose drain is at pbias, leaves triode and tracks the race lines' passes.
 * They stay on while awake and the sensing-point resets sink them between races,
 * because a source switch kicked pbias and stalled the race.
-XPSM csm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=1 ad=11.1 as=11.1 pd=77.4 ps=77.4
-XPSR csr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=1 ad=11.1 as=11.1 pd=77.4 ps=77.4
+XPSM csm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.5 ad=11.1 as=11.1 pd=77.4 ps=77.4
+XPSR csr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.5 ad=11.1 as=11.1 pd=77.4 ps=77.4
 * cascodes with grounded gates keep the sources' drain capacitance off the sensing points
 XPCM mmsp vss csm vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPCR rmmsp vss csr vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -13,7 +13,7 @@ import kit  # noqa: E402
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 VRES = 1.10
 PASS_UNIT, PASS_UNITS, PASS_L = 2.0, 2, 0.5      # 4.0/0.5, W x L of 2 um2
-SOURCE_UNIT, SOURCE_L = 3.2, 1.0                 # one unit of the diode and sources
+SOURCE_UNIT, SOURCE_L = 3.2, 0.5                 # one unit of the diode and sources
 DIODE_UNITS, SOURCE_UNITS = 10, 12               # ratio 1.2
 CASCODE_W = 2.0
 FINGER_LENGTHS = [0.3, 0.4, 0.5, 0.8]
