@@ -44,6 +44,14 @@ Sensing points rose slowly
    charged them. Grounded-gate pfet cascodes now keep that capacitance off the sensing
    points.
 
+Slow race at sf
+   At sf the extracted core took 1.55 ns to decide two matches against 1.28 ns at slow.
+   The replica's pass transistor has its drain at pbias, which sat near 0.3 V at sf and
+   slow, so it ran in triode while the race lines' passes were saturated. The replica
+   current fell short, the sources sat barely above three fingers and the reference's
+   excess current nearly vanished. The sources and the replica diode are now L = 0.5
+   instead of 1, which lifts pbias by about 0.1 V, and the decision at sf is 0.99 ns.
+
 Wrong multi for zero and one match at the slow corner
    With race_done taken straight from the sensing inverters, sclk came while the
    arbiter output was still moving. race_done now comes after the arbiter, two gates
