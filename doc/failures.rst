@@ -182,3 +182,11 @@ mmrst through a buffer
    Taking mmrst from the strobe's inverted phase through a buffer delayed every race by
    about 0.09 ns and raised the errors at slow from 3 to 7. mmrst is again one inverter on
    match_en.
+
+Encoder replica ahead of word 15 at sf
+   The encoder's replica took pe_strobe itself as its word 15, which held while
+   pe_strobe came one gate after match_en. Once the sequencer drove pe_strobe from its own
+   gate beside match_en, the replica ran two gates ahead of a real match, and at sf (fast
+   nfet, slow pfet) pe_done came about 0.25 ns before the address lines, so the latches
+   took address 0 for word 15. The replica's word now rises through a copy of the array's
+   match_en inverter and match gate, at an eighth of the inverter's size and load.
