@@ -55,6 +55,15 @@ signoff: logic cases layout
 clean:
 	rm -rf build
 
+# Block benches at the crossings of the specification's ranges, once, outside CI; the
+# result is kept under runs/
+CROSSINGS := ss_hot,ff_low,ff_cold,ss_lowrc,ff_highrc
+crossings: logic layout
+	signoff sim benches/crossings.toml array pe vres stability --corner $(CROSSINGS) -j 3 \
+		--out build/crossings/blocks | tee runs/crossings.txt
+	signoff sim benches/crossings.toml discrim --corner $(CROSSINGS) --samples 0 -j 3 \
+		--out build/crossings/discrim | tee -a runs/crossings.txt
+
 # 200 random keys at the typical corner; the result is kept under runs/
 power-long: logic
 	$(PYTHON) tools/stimulus.py build/cases --power-keys 200

@@ -25,7 +25,7 @@ subcircuits in every whole-macro bench.
    pre_n, match_en |    | race_done   | sclk                 |
                    v    | pe_done     v                      v
  wl, bl -->+------------+----+ match[15:0] +-------------------------------------+
-           | cell array 16x8 |------------>| MMD: current race, 1 pF on vres     |--> multi
+           | cell array 16x8 |------------>| MMD: current race, 2 pF on vres     |--> multi
            | replica word,   |      |      +-------------------------------------+
            | SL drivers, ML  |      +----->| PE: 2 x 4 match-token cells,        |--> addr[3:0]
            | sense, gating   |             | pseudo-NMOS encoder, word-15 replica|--> hit
@@ -43,25 +43,41 @@ subcircuits in every whole-macro bench.
 | `wl[15:0]`, `blx[7:0]`, `blx_b[7:0]`, `bly[7:0]`, `bly_b[7:0]` | in | Write port of the array. A stored 1 is `x=1 y=0`, a 0 is `x=0 y=1` and a don't care is `x=0 y=0`. |
 | `vref` | in | 1.2 V reference from the bank, the top of the V_RES divider. |
 | `addr[3:0]`, `hit`, `multi` | out | Lowest matching address and the flags, latched. No match is `hit=0`, one is `hit=1 multi=0`, several is `multi=1`. |
-| `ready` | out | High 50 clock cycles after `pd` falls; searches before it are ignored. |
+| `ready` | out | High 30 clock cycles after `pd` falls (two synchroniser cycles and a count of 28); searches before it are ignored. |
 
 ## How it works
 
-A search is self-timed from the rising edge of `clk`. The sequencer releases the
-matchline precharge and drives the search lines. A replica word, which misses by one
-bit through a pull-down 0.7 times a real one, tells it when the slowest real miss has
-been sensed, and `match_en` then gates the sensed matchlines onto `match[15:0]`. The
+A search is self-timed from the rising edge of `clk`. One gate from `clk` raises `sl_en`,
+the search lines are driven and the matchline precharge is released a little later, so
+the precharge never fights the compare stacks. A replica word, which misses by one bit
+through its own copy of the sense chain, tells the sequencer when the slowest real miss
+has been sensed, and `match_en` then gates the sensed matchlines onto `match[15:0]`. The
 detector races a line with one two-finger pull-down per matching word against a
 reference line with three fingers, and the encoder passes a token down its two levels to
 the first match. Their replicas raise `race_done` and `pe_done`, whose AND is `sclk`,
-and the output latches capture on its rising edge. `sclk` also ends the cycle and starts
-the precharge for the next one. A race that never resolves is closed at the next rising
-`clk` with `multi` latched as 1.
+and the output latches capture on its rising edge. `sclk` also closes the cycle: the
+search lines fall, the precharge follows, and the key latches reopen once `clk` is low.
+A race that never resolves is closed at the next rising `clk` with `multi` latched as 1.
 
 The detector's race current is set by a replica of a line at its cut-off (the pass
 transistor at V_RES over 3.5 fingers) rather than mirrored from the bias block, because
 the cut-off voltage moves by tens of percent over the corners while the window between
-three and four fingers is about 7%.
+three and four fingers is about 7%. V_RES is 1.10 V, held by 2 pF in the core, and the
+sources run at L = 0.5 so that the replica's pass transistor stays out of triode at the
+slow corners.
+
+## Drawn detector core
+
+The detector core is drawn by `layout/mmd_core.py` (`make layout` writes the GDS, which
+is never committed) and every bench of the macro simulates its extracted netlist. The
+match and reference fingers are interleaved row by row in two columns with the replica's
+column between them and a dummy at each end of every column. The three pass transistors
+form a cross-coupled quad, the sources and the replica diode are unit pfets in two
+common-centroid rows, and each sensing point's reset, inverter and cascode sit as mirror
+images beside the quad. `signoff/mmd_core.toml` holds the drawn core to zero DRC errors,
+an LVS match and a race of its own at every corner.
+
+![Detector core](doc/mmd_core.png)
 
 ## Results
 
@@ -104,7 +120,9 @@ commands cover the work:
 | `make test` | Runs the tests of the measurement and build scripts. |
 
 `make sizing` rebuilds the gm/ID and delay tables at every corner and prints the sizes
-that the sizing scripts choose. `make signoff` runs the whole sign-off.
+that the sizing scripts choose. `make layout` draws the detector core, `make crossings`
+runs the block benches at the crossings of the specification's ranges (outside CI, kept
+in `runs/crossings.txt`), and `make signoff` runs the whole sign-off.
 
 ## Sign-off
 
@@ -120,9 +138,10 @@ SIGNOFF PASS is signed off. Items not met yet, and parts not built yet, are list
 |---|---|
 | `spice/` | One subcircuit a file, with the reason for each size beside the device |
 | `rtl/` | The sequencer and its synthesis script |
-| `benches/` | ngspice decks, one a bench |
+| `layout/` | The gdstk script that draws the detector core, and the script of its picture |
+| `benches/` | ngspice decks, one a bench, and the configuration of the crossing corners |
 | `tools/` | Device tables, sizing scripts, the key pattern, stimulus and measurement scripts |
 | `tests/` | pytest for the scripts; `tests/cases/` holds the key pattern |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Design review and design failures |
+| `signoff/` | The configurations of the macro and of the drawn core, the locked limits and the pending list |
+| `doc/` | Design review, design failures and the picture of the drawn core |
 | `runs/` | Records of runs quoted here |
