@@ -206,7 +206,13 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - serious
      - MMSP and RMMSP are clamped while ``bias_en`` is low, and the encoder's address
        lines, its replica's and the level-two nodes are held high while nothing is found.
-       Pfets that are off through power-down are L = 0.18.
-     - ``sleep`` at fast reads the current after 120 ns of settling. An operating-point
-       check of the encoder alone at fast gave 0.42 uA with no gate node off a rail; the
-       whole-macro operating-point check with the stored data is pending.
+       Pfets that are off through power-down are L = 0.18, except the encoder's
+       lookahead and found pull-ups, which went to L = 0.15 for speed when the corners
+       were closed.
+     - ``sleep_op`` at fast (row ``sleep_op_current`` of the project's configuration):
+       the whole macro's supply current from a DC operating point with the stored data
+       set on every cell, beside the transient ``sleep`` figure, with every stored half
+       counted on its rail. Both figures are in the CI record: about 2.7 uA each on the
+       closed design, against 1.2 uA in the bench's first record. The thirteen
+       L = 0.15 pull-ups, off at 1.98 V and 85 C, carry about 0.1 uA each in the
+       operating point, read from a print of every transistor's current.
