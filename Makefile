@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNERS := tt slow fast sf fs
 CONFIG := signoff/tcam16x8.toml
 
-.PHONY: all sizing logic cases layout layout-png search test signoff power-long crossings clean
+.PHONY: all sizing logic cases layout layout-png search test signoff power-long crossings crossings-search clean
 
 all: logic cases layout
 
@@ -63,6 +63,12 @@ crossings: logic layout
 		--out build/crossings/blocks | tee runs/crossings.txt
 	signoff sim benches/crossings.toml discrim --corner $(CROSSINGS) --samples 0 -j 3 \
 		--out build/crossings/discrim | tee -a runs/crossings.txt
+
+# The whole macro at the same crossings, five whole-macro runs side by side (about 50
+# minutes on 5 cores), once, outside CI; the result is kept under runs/
+crossings-search: logic cases layout
+	signoff sim benches/crossings.toml search --corner $(CROSSINGS) --at period_ns=5 -j 5 \
+		--out build/crossings/search | tee runs/crossings_search.txt
 
 # 200 random keys at the typical corner; the result is kept under runs/
 power-long: logic

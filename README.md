@@ -81,33 +81,50 @@ an LVS match and a race of its own at every corner.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and
-estimated wire loads, the sequencer as the kit's standard-cell subcircuits). No block is
-drawn or extracted yet, and the real-number model is not built, so no figure comes from
-either. Each was made by `signoff run -j 6 signoff/tcam16x8.toml` in a CI run on a
-clean clone, recorded in `runs/ci.txt`. That run took 67.5 minutes on 8 cores.
+Every figure below was made by the CI run recorded in `runs/ci.txt` (`signoff run -j 6
+signoff/tcam16x8.toml` on a clean clone, 97 minutes on 8 cores). The detector core is
+its drawn layout's extracted netlist in every bench; the array, the encoder, the V_RES
+block and the sequencer (the kit's standard-cell subcircuits) are schematics with
+estimated wire loads. No figure comes from the real-number model, which is not built.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| search_tt | 0 errors at tt | 0 | tt | met |
-| search | 0 errors at every corner | 0 at tt and fast, 44 at slow, 27 at sf and fs | every corner | open |
-| latency | at most 3.5 ns, extracted detector core | 3.34 ns at tt, 2.59 ns at fast; at slow, sf and fs a cycle is dropped and the figure reads 5.0 ns | every corner, schematic only | open |
-| discrimination | 0 wrong decisions in 30 mismatch samples | 0 at slow, 0 at fast | slow, fast | met |
-| wakeup | at most 300 ns | 257.4 to 259.7 ns | every corner | met |
-| wakeup_vres | at most 10 mV | 3.0 to 5.7 mV | every corner | met |
-| sleep_current | at most 10 uA | 1.18 uA | fast | met |
-| sleep_retention | 0 words or bits wrong | 0 | fast | met |
-| stability | at least 60 degrees | 82.5 to 86.6 degrees (lowest at fast) | every corner | met |
-| power | at most 4 mW | 2.46 mW | tt | met |
-| model_results, model_latency | model against transistors | not built | | open |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | open |
-| flow_setup, flow_hold, flow_routing | no negative slack, no violation | not built | | open |
-| search_250 (stretch) | 0 errors at 250 MHz | 0 at fast, 27 at tt, 44 at sf, 51 at fs, 55 at slow | every corner | missed except at fast |
-| decision_1ns (stretch) | at most 1.0 ns, extracted core | 0.86 ns at fast, 1.05 at tt, 1.44 at slow, 1.08 at sf, 1.50 at fs (schematic) | every corner | missed except at fast |
+| Row | Limit | tt | slow | fast | sf | fs | Status |
+|---|---|---|---|---|---|---|---|
+| search, search_tt (errors in 64 keys, 200 MHz) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| latency (ns) | at most 3.5 | 2.39 | 3.41 | 1.90 | 2.83 | 3.22 | met |
+| discrimination (wrong decisions, 30 mismatch samples) | 0 | | 0 | 0 | | | met |
+| discrim_margin (spread over mean of the worst race's margin) | at most 0.22 | | 0.300 | 0.164 | | | missed at slow |
+| wakeup (ns) | at most 300 | 157.2 | 158.3 | 156.7 | 157.8 | 157.8 | met |
+| wakeup_vres (mV) | at most 10 | 3.16 | 2.62 | 3.58 | 3.09 | 3.16 | met |
+| sleep_current (uA) | at most 10 | | | 2.86 | | | met |
+| sleep_op_current (uA, DC operating point) | at most 10 | | | 2.72 | | | met |
+| sleep_retention (words or bits wrong) | 0 | | | 0 | | | met |
+| stability (phase margin, degrees) | at least 60 | 83.1 | 85.6 | 79.6 | 86.7 | 80.9 | met |
+| power (mW) | at most 4 | 2.48 | | | | | met |
+| search_250 (stretch, errors at 250 MHz) | 0 | 0 | 27 | 0 | 0 | 12 | missed at slow and fs |
+| decision_1ns (stretch, ns) | at most 1.0 | 0.92 | 1.18 | 0.77 | 0.99 | 1.32 | missed at slow and fs |
+| model_results, model_latency | model against transistors | | | | | | not built |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | | | | | | not built |
+| flow_setup, flow_hold, flow_routing | no negative slack, no violation | | | | | | not built |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 85 C), sf
-(1.62 V, 0 C) and fs (1.62 V, 85 C). Open rows, with their reasons, are in
-`signoff/pending`.
+(1.62 V, 0 C) and fs (1.62 V, 85 C). `discrim_margin` and `sleep_op_current` are rows of
+the project's own configuration. The worst race's margin sits 3.3 standard deviations
+above zero at slow (mean 0.196 ns, standard deviation 0.059 ns) against the 4.5 that the
+row asks, and 6.1 at fast. `signoff/mmd_core.toml`, the drawn core alone, passes: zero
+DRC errors, an LVS match and no wrong decision for 0, 1, 2 and 16 matches at every
+corner.
+
+The same run prints the timing of a search. At slow: `clk` to `sl_en` 0.41 ns, `sl_en`
+to `ml_done` 0.86, `ml_done` to `match_en` 0.21, the race 1.30 and the encoder 1.27,
+done to `sclk` 0.35 and `sclk` to the outputs 0.28; the cycle closes 1.18 ns after
+`sclk`. The slowest real miss reaches its sense output at least 0.26 ns before
+`match_en`, and the last address line settles at least 0.26 ns before `sclk`, at every
+corner. The race and the encoder are over the timing budget of the architecture (0.80 ns
+each), and the latency at slow leaves 0.09 ns to its limit; this is on the pending list.
+The block benches at the crossings of the specification's ranges are recorded in
+`runs/crossings.txt`, the mismatch runs in `runs/discrim_slow_30_extracted.txt` and
+`runs/discrim_fast_30_extracted.txt`, and what each phase of a run costs in
+`runs/cost_search_slow.txt`.
 
 ## Set-up
 
@@ -121,8 +138,9 @@ commands cover the work:
 
 `make sizing` rebuilds the gm/ID and delay tables at every corner and prints the sizes
 that the sizing scripts choose. `make layout` draws the detector core, `make crossings`
-runs the block benches at the crossings of the specification's ranges (outside CI, kept
-in `runs/crossings.txt`), and `make signoff` runs the whole sign-off.
+runs the block benches at the crossings of the specification's ranges and `make
+crossings-search` the whole macro there (both outside CI, kept under `runs/`), and `make
+signoff` runs the whole sign-off.
 
 ## Sign-off
 
