@@ -129,8 +129,9 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - serious
      - Closure budgeted at 1.4 ns in three parts, with an inverting driver on the precharge
        and a short fin path.
-     - ``search`` prints ``seg_close_pre_ns``, ``seg_close_ml_ns``, ``seg_close_fin_ns`` and
-       ``closure_ns`` at every corner.
+     - ``search`` prints ``seg_close_pre_n_ns``, ``seg_close_ml_done_ns``,
+       ``seg_close_fin_ns`` and ``closure_ns`` at every corner: at most 1.18 ns (slow) in
+       the CI record and 1.19 ns (ss_hot) at the crossings, with no search dropped.
    * - R18
      - ``wakeup_vres`` holds the first race's own dip as well as the settling, and V_RES
        slewed too slowly for a short count.
@@ -166,8 +167,9 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - Both replicas were safer than needed (0.82 ns and 0.68 ns of margin at slow).
      - minor
      - Each trimmed to keep at least 0.2 ns at every corner and crossing.
-     - ``search`` prints ``miss_margin_ns`` and ``addr_margin_ns``; the crossing runs under
-       ``runs/``.
+     - ``search`` prints ``miss_margin_ns`` and ``addr_margin_ns``: at least 0.256 ns and
+       0.264 ns at the five corners in the CI record, and 0.239 ns and 0.235 ns at the
+       crossings in the whole-macro crossing record.
    * - R24
      - The stimulus writer refused a valid table in which a lower word shadows another.
      - minor

@@ -190,3 +190,10 @@ Encoder replica ahead of word 15 at sf
    nfet, slow pfet) pe_done came about 0.25 ns before the address lines, so the latches
    took address 0 for word 15. The replica's word now rises through a copy of the array's
    match_en inverter and match gate, at an eighth of the inverter's size and load.
+
+Latency over the limit at ss_hot
+   Run at the crossing of slow transistors hot at 1.62 V with high R and C, the whole
+   macro made no error but took 3.504 ns from clk to its outputs against 3.5. The race
+   runs 0.14 ns slower hot than at the slow corner (1.44 against 1.30 ns), and the drawn
+   core's wiring had already made it as long as the encoder. Not mended yet: the race's
+   excess current and the V_RES level are the levers, and the case is on the pending list.

@@ -119,8 +119,14 @@ to `ml_done` 0.86, `ml_done` to `match_en` 0.21, the race 1.30 and the encoder 1
 done to `sclk` 0.35 and `sclk` to the outputs 0.28; the cycle closes 1.18 ns after
 `sclk`. The slowest real miss reaches its sense output at least 0.26 ns before
 `match_en`, and the last address line settles at least 0.26 ns before `sclk`, at every
-corner. The race and the encoder are over the timing budget of the architecture (0.80 ns
-each), and the latency at slow leaves 0.09 ns to its limit; this is on the pending list.
+corner. The race and the encoder are over the budget of 0.80 ns each in "Architecture of
+the 16 x 8 TCAM search macro" (Timing budget at the slow corner), and the latency at
+slow leaves 0.09 ns to its limit. With the core's schematic in place of its extraction
+the latency at slow is 3.35 ns (`runs/search_slow_schematic.txt`) against that section's
+aim of 3.05 ns. Run at the crossings of the specification's ranges, the whole macro
+makes no error, but its latency is 3.504 ns at slow transistors hot with high R and C,
+just over the limit (`runs/crossings_search.txt`). All three are on the pending list.
+
 The block benches at the crossings of the specification's ranges are recorded in
 `runs/crossings.txt`, the mismatch runs in `runs/discrim_slow_30_extracted.txt` and
 `runs/discrim_fast_30_extracted.txt`, and what each phase of a run costs in
