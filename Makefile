@@ -8,27 +8,27 @@ CONFIG := signoff/tcam16x8.toml
 all: logic cases layout
 
 sizing:
-	$(PYTHON) tools/devtables.py $(CORNERS)
-	$(PYTHON) tools/size_array.py
-	$(PYTHON) tools/size_mmd.py
-	$(PYTHON) tools/size_vres.py
-	$(PYTHON) tools/size_pe.py
+	$(PYTHON) sizing/devtables.py $(CORNERS)
+	$(PYTHON) sizing/size_array.py
+	$(PYTHON) sizing/size_mmd.py
+	$(PYTHON) sizing/size_vres.py
+	$(PYTHON) sizing/size_pe.py
 
 build/logic/tcam_seq.json: rtl/tcam_seq.sv rtl/synth.tcl rtl/latch_map.v
 	mkdir -p build/logic
 	yosys -q -c rtl/synth.tcl -l build/logic/synth.log
 
-build/logic/tcam_seq.spice: build/logic/tcam_seq.json tools/seq_netlist.py
-	$(PYTHON) tools/seq_netlist.py $< $@
+build/logic/tcam_seq.spice: build/logic/tcam_seq.json rtl/seq_netlist.py
+	$(PYTHON) rtl/seq_netlist.py $< $@
 
 logic: build/logic/tcam_seq.spice
 
-tests/cases/pattern.txt: tools/keys.py
-	$(PYTHON) tools/keys.py --out $@
+tests/cases/pattern.txt: benches/keys.py
+	$(PYTHON) benches/keys.py --out $@
 
 # the wake-up count is read from the sequencer's source
-build/cases/search.spice: tests/cases/pattern.txt tools/stimulus.py tools/keys.py rtl/tcam_seq.sv
-	$(PYTHON) tools/stimulus.py build/cases
+build/cases/search.spice: tests/cases/pattern.txt benches/stimulus.py benches/keys.py rtl/tcam_seq.sv
+	$(PYTHON) benches/stimulus.py build/cases
 
 cases: build/cases/search.spice
 
@@ -72,6 +72,6 @@ crossings-search: logic cases layout
 
 # 200 random keys at the typical corner; the result is kept under runs/
 power-long: logic
-	$(PYTHON) tools/stimulus.py build/cases --power-keys 200
+	$(PYTHON) benches/stimulus.py build/cases --power-keys 200
 	signoff sim $(CONFIG) power --corner tt | tee runs/power-long.txt
-	$(PYTHON) tools/stimulus.py build/cases
+	$(PYTHON) benches/stimulus.py build/cases

@@ -1,5 +1,5 @@
 * Cell array, writes then searches at period_ns
-* Written by tools/array_decks.py
+* Written by sizing/array_decks.py
 
 .param period_ns=5
 .param tp={period_ns*1e-9}

@@ -2,7 +2,7 @@
 .subckt pe match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15
 + pe_strobe sclk rst_n addr0 addr1 addr2 addr3 hit pe_done vdd vss
 
-* Sizes from tools/size_pe.py. Pfets that are off in power-down and sit on wide or many
+* Sizes from sizing/size_pe.py. Pfets that are off in power-down and sit on wide or many
 * gates use l=0.18 at 1.25 times the width, because l=0.15 leaks about 40 nA/um at fast.
 
 * match inversions

@@ -1,7 +1,7 @@
 * PE match-token cell
 .subckt pe_cell match_b tin tout la en_b sel_b r vdd vss
 
-* Sizes from tools/size_pe.py. A low on tin is the token. It passes on to tout while the
+* Sizes from sizing/size_pe.py. A low on tin is the token. It passes on to tout while the
 * word misses and stops at the first match.
 
 * chain link, three in 45 ps at slow

@@ -2,7 +2,7 @@
 .subckt pe_encoder r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 strobe_b hit
 + code0 code1 code2 code3 vdd vss
 
-* Sizes from tools/size_pe.py. Word i pulls down the line of every bit that is 1 in i,
+* Sizes from sizing/size_pe.py. Word i pulls down the line of every bit that is 1 in i,
 * so word 0 has no device and draws nothing. A line low means its bit is 1.
 * XU: ratioed pull-up, on while pe_strobe is high. 0.42/1.0 gives 7 uA at fs, where the
 * ratio is worst, 8 times less than the replica pull-down at 0.1 vdd.

@@ -1,5 +1,5 @@
 * TCAM array, 16 words of 8 ternary bits, with SL drivers, ML sense and replica word
-* Written by tools/array_decks.py
+* Written by sizing/array_decks.py
 
 .subckt tcam_array wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blx0
 + blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx_b0 blx_b1 blx_b2 blx_b3 blx_b4 blx_b5 blx_b6 blx_b7

@@ -1,6 +1,6 @@
 """gm/ID and gate delay tables of the kit's 1.8 V devices, swept in ngspice.
 
-python3 tools/devtables.py [corner ...] writes build/tables/CORNER/{nfet,pfet,inv}.csv.
+python3 sizing/devtables.py [corner ...] writes build/tables/CORNER/{nfet,pfet,inv}.csv.
 The sizing scripts read them through Tables.
 """
 import argparse
@@ -131,7 +131,7 @@ class Tables:
     def __init__(self, corner="tt"):
         folder = table_dir(corner)
         if not (folder / "inv.csv").exists():
-            raise FileNotFoundError(f"no tables for {corner}; run python3 tools/devtables.py {corner}")
+            raise FileNotFoundError(f"no tables for {corner}; run python3 sizing/devtables.py {corner}")
         self.corner = corner
         self.vdd = kit.corner(corner)["vdd"]
         self.dev = {d: self._read(folder / f"{d}.csv") for d in DEVICE}

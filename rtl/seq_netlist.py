@@ -5,7 +5,7 @@ takes each cell's pin order from the kit's SPICE and ties VPWR and VPB to vdd an
 and VNB to vss. The gates that drive the array, the detector and the encoder are placed in
 the RTL at their final drive, so every cell is written as Yosys left it.
 
-python3 tools/seq_netlist.py build/logic/tcam_seq.json build/logic/tcam_seq.spice
+python3 rtl/seq_netlist.py build/logic/tcam_seq.json build/logic/tcam_seq.spice
 """
 import json
 import os
@@ -92,7 +92,7 @@ def main(argv):
     if module is None:
         sys.exit(f"{source}: no module tcam_seq")
     ports, lines, used = convert(module, kit_pins(kit_spice()))
-    text = ["* Sequencer on sky130_fd_sc_hd cells, written by tools/seq_netlist.py from the Yosys netlist",
+    text = ["* Sequencer on sky130_fd_sc_hd cells, written by rtl/seq_netlist.py from the Yosys netlist",
             f".subckt tcam_seq {' '.join(ports)} vdd vss"]
     text += lines
     text += [".ends", ""]

@@ -1,6 +1,6 @@
 """Figures of the search bench from its waveform table.
 
-python3 tools/measure_search.py [--table T] [--pattern P] [--vdd V]
+python3 benches/measure_search.py [--table T] [--pattern P] [--vdd V]
 
 Reads $SIGNOFF_DIR/search.txt by default. Every pattern search is judged at the next
 rising clk edge, so a result that is late for its cycle counts as an error.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Sizes of the priority encoder, from the device and inverter delay tables.
 
-Run python3 tools/devtables.py tt slow fs fast first.
+Run python3 sizing/devtables.py tt slow fs fast first.
 """
 import pathlib
 import sys

@@ -1,7 +1,7 @@
 """Read-back figure of the sleep bench from its waveform table.
 
-python3 tools/measure_sleep.py [--table T] [--log L] [--pattern P] [--vdd V]
-python3 tools/measure_sleep.py --op [--table LOG] [--pattern P] [--vdd V]
+python3 benches/measure_sleep.py [--table T] [--log L] [--pattern P] [--vdd V]
+python3 benches/measure_sleep.py --op [--table LOG] [--pattern P] [--vdd V]
 
 After the second release of pd, every word that some key finds as the lowest match is
 searched with that key, and every stored half is read from the lines "stored W B X Y" that the

@@ -1,6 +1,6 @@
 """Stored words and search keys of the 64-key pattern, with the expected results.
 
-python3 tools/keys.py [--seed N] [--out tests/cases/pattern.txt]
+python3 benches/keys.py [--seed N] [--out tests/cases/pattern.txt]
 
 Every word matches one base key and differs from it only by don't-care bits, so that
 all 16 can match at once. The don't-care masks are searched from the seed until a key
@@ -142,7 +142,7 @@ def build(seed):
 
 
 def write(words, wake, keys, seed, path):
-    lines = [f"# written by tools/keys.py --seed {seed}; do not edit",
+    lines = [f"# written by benches/keys.py --seed {seed}; do not edit",
              "# word  stored (bit 7 first, X = don't care)"]
     lines += [f"word {i:2d} {w}" for i, w in enumerate(words)]
     addr, hit, multi, hits = result(words, wake)

@@ -1,6 +1,6 @@
 """Source lines of the whole-macro benches, from the pattern in tests/cases.
 
-python3 tools/stimulus.py build/cases [--power-keys N]
+python3 benches/stimulus.py build/cases [--power-keys N]
 
 Every input is a PWL source behind 100 ohm with 50 ps edges. Times are written as
 expressions of the deck's parameter per (the clock period in s), so one file serves
@@ -157,7 +157,7 @@ def inputs(words, schedule, rising, pd_points):
 def search_deck(words, wake, keys, cycles):
     first = first_key_edge(cycles)
     count = first + len(keys) + 1
-    lines = ["* Stimulus of the search bench, written by tools/stimulus.py from tests/cases/pattern.txt",
+    lines = ["* Stimulus of the search bench, written by benches/stimulus.py from tests/cases/pattern.txt",
              f"* wake-up count {cycles}, first pattern search at clock edge {first}",
              f".param t_release={RELEASE} t_stop={{{RELEASE}+{count}*per}}"]
     lines += inputs(words, keyed(RELEASE, first, wake[0], [k[0] for k in keys]),
@@ -168,7 +168,7 @@ def search_deck(words, wake, keys, cycles):
 def power_deck(words, wake, cycles, keys=POWER_KEYS):
     first = first_key_edge(cycles)
     count = first + keys + 1
-    lines = ["* Stimulus of the power bench, written by tools/stimulus.py with seed "
+    lines = ["* Stimulus of the power bench, written by benches/stimulus.py with seed "
              f"{POWER_SEED} for the keys",
              f"* wake-up count {cycles}, first random key at clock edge {first}",
              f".param t_release={RELEASE} t_stop={{{RELEASE}+{count}*per}}",
@@ -212,7 +212,7 @@ def sleep_deck(words, wake, cycles):
     woken = f"{pd_at}+{SLEEP_SETTLE + SLEEP_WINDOW + 1e-9}"
     readback, unreachable = readback_keys(words)
     count = first + len(readback) + 1
-    lines = ["* Stimulus of the sleep bench, written by tools/stimulus.py from tests/cases/pattern.txt",
+    lines = ["* Stimulus of the sleep bench, written by benches/stimulus.py from tests/cases/pattern.txt",
              f"* wake-up count {cycles}; words no search reaches: "
              f"{', '.join(map(str, unreachable)) or 'none'}",
              f".param t_release={RELEASE} t_pd={{{pd_at}}} t_woken={{{woken}}}",
@@ -235,7 +235,7 @@ def sleep_op_deck(words, wake):
     """Every input static in power-down: pd high, clk low, the write port idle on the last
     written word's bit lines, and the stored pattern as node sets on every half."""
     last = words[-1]
-    lines = ["* Stimulus of the sleep_op bench, written by tools/stimulus.py from tests/cases/pattern.txt",
+    lines = ["* Stimulus of the sleep_op bench, written by benches/stimulus.py from tests/cases/pattern.txt",
              static("rst", "rst_n", 1), static("pd", "pd", 1), static("search", "search", 1),
              static("clk", "clk", 0)]
     lines += [static(f"wl{w}", f"wl{w}", 0) for w in range(16)]

@@ -1,6 +1,6 @@
 """Sizes of the V_RES block (divider, bias and Miller buffer) from the gm/ID tables.
 
-python3 tools/size_vres.py [corner] prints every size that spice/vres_*.spice uses.
+python3 sizing/size_vres.py [corner] prints every size that spice/vres_*.spice uses.
 """
 import math
 import pathlib

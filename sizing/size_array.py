@@ -1,7 +1,7 @@
 """First-cut device sizes of the cell array, from the swept tables of the slow and fast corners.
 
-python3 tools/size_array.py prints each size with the estimate behind it. The tables come from
-python3 tools/devtables.py slow fast. The `array` bench checks the sizes in transient.
+python3 sizing/size_array.py prints each size with the estimate behind it. The tables come from
+python3 sizing/devtables.py slow fast. The `array` bench checks the sizes in transient.
 """
 import sys
 import pathlib

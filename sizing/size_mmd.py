@@ -1,6 +1,6 @@
 """Sizes of the MMD core: finger length, race current and source ratio, from small ngspice runs.
 
-python3 tools/size_mmd.py prints every size that spice/mmd_core.spice uses.
+python3 sizing/size_mmd.py prints every size that spice/mmd_core.spice uses.
 """
 import math
 import pathlib

@@ -1,6 +1,6 @@
 """Write spice/tcam_array.spice and benches/array.sp.
 
-python3 tools/array_decks.py rewrites both files. The stored words, the search keys and the
+python3 sizing/array_decks.py rewrites both files. The stored words, the search keys and the
 expected match of every word are kept here, so the bench's counts always follow the pattern.
 """
 import pathlib
@@ -122,7 +122,7 @@ def array_netlist():
     wordline_ff = WIRE_FF_PER_UM * BITS * CELL_W_UM
     sl_ff = WIRE_FF_PER_UM * SL_UM
     lines = ["* TCAM array, 16 words of 8 ternary bits, with SL drivers, ML sense and replica word",
-             "* Written by tools/array_decks.py", "",
+             "* Written by sizing/array_decks.py", "",
              *wrap(".subckt tcam_array", PORTS), ""]
 
     lines.append("* search line drivers")
@@ -198,7 +198,7 @@ def bench():
     def search(k, offset_ns=0.0):
         return f"{t0 + offset_ns:.4g}e-9+{k}*tp"
 
-    lines = ["* Cell array, writes then searches at period_ns", "* Written by tools/array_decks.py", "",
+    lines = ["* Cell array, writes then searches at period_ns", "* Written by sizing/array_decks.py", "",
              ".param period_ns=5",
              ".param tp={period_ns*1e-9}", ""]
     lines.append("* supplies, the array's own so its current is read alone")

@@ -161,10 +161,11 @@ SIGNOFF PASS is signed off. Items not met yet, and parts not built yet, are list
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a file, with the reason for each size beside the device |
-| `rtl/` | The sequencer and its synthesis script |
+| `rtl/` | The sequencer, its synthesis script and the writer of its SPICE netlist |
 | `layout/` | The gdstk script that draws the detector core, and the script of its picture |
-| `benches/` | ngspice decks, one a bench, and the configuration of the crossing corners |
-| `tools/` | Device tables, sizing scripts, the key pattern, stimulus and measurement scripts |
+| `sizing/` | Device tables, the sizing scripts and the writer of the array's netlist and bench |
+| `benches/` | ngspice decks, one a bench, with the key pattern and stimulus writers and the measurement scripts that read them |
+| `tools/` | Analysis of simulation cost |
 | `tests/` | pytest for the scripts; `tests/cases/` holds the key pattern |
 | `signoff/` | The configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `doc/` | Design review, design failures and the picture of the drawn core |
