@@ -26,6 +26,7 @@ COLUMNS = (["clk", "pd", "rst_n", "ready", "vres", "sl_en", "pre_n", "match_en",
 REQUIRED = ["precharge_ns", "ml_min_at_pre_v", "miss_margin_ns", "addr_margin_ns",
             "seg_close_pre_n_ns", "seg_close_ml_done_ns", "seg_close_fin_ns", "closure_ns"]
 CAPTURE = 0.1e-9
+ROOT_PATTERN = pathlib.Path(__file__).resolve().parent.parent / "tests" / "cases" / "pattern.txt"
 
 
 def outputs_at(table, when, half):
@@ -122,6 +123,33 @@ def search_figures(table, words, wake, keys, vdd, first_key):
     return fig
 
 
+def key_results(table, vdd, first_key, count):
+    """(addr, hit, multi), ready and latency in s of pattern searches 0 .. count-1, judged as
+    search_figures judges them. Each column's crossings are found once, so a record of
+    thousands of searches reads in seconds."""
+    half = vdd / 2
+    t = table["time"]
+    _, edges = clock_edges(table, half)
+    if len(edges) < first_key + count:
+        raise ValueError(f"{len(edges)} clock edges after release, {first_key + count} needed")
+    sclk = waves.crossings(t, table["sclk"], half, True)
+    moves = np.sort(np.concatenate([waves.crossings(t, table[name], half, rising)
+                                    for name in OUTPUTS for rising in (True, False)]))
+    results = []
+    for n in range(count):
+        start, stop = edges[first_key + n - 1], edges[first_key + n]
+        got = outputs_at(table, stop - 10e-12, half)
+        ready = waves.at(t, table["ready"], start) > half
+        opened = sclk[(sclk >= start) & (sclk < stop)]
+        if not len(opened):
+            latency = stop - start
+        else:
+            later = moves[(moves >= opened[0]) & (moves < stop)]
+            latency = (later[-1] if len(later) else opened[0]) - start
+        results.append((got, ready, float(latency)))
+    return results
+
+
 def closure_figures(table, keys, vdd, edges, first_key):
     """Worst closure over the pattern searches (design review R17): sclk rising to pre_n
     low, pre_n low to ml_done low (the replica precharged), ml_done low to fin low (the
@@ -211,8 +239,7 @@ def arguments(doc, table, argv, extra=()):
     ap.add_argument("--table", default=os.path.join(run, table))
     for name, default in extra:
         ap.add_argument(name, default=os.path.join(run, default))
-    ap.add_argument("--pattern", default=str(pathlib.Path(__file__).resolve().parent.parent
-                                             / "tests" / "cases" / "pattern.txt"))
+    ap.add_argument("--pattern", default=str(ROOT_PATTERN))
     ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = ap.parse_args(argv)
     if math.isnan(args.vdd):
@@ -220,18 +247,27 @@ def arguments(doc, table, argv, extra=()):
     return args
 
 
-def main(argv=None):
-    args = arguments(__doc__, "search.txt", argv)
-    words, wake, keys = pattern.read(args.pattern)
-    table = waves.read_table(args.table)
+def figures(table, vdd, pattern_path=ROOT_PATTERN):
+    """Every figure of a transistor table, or ValueError naming what is missing."""
+    words, wake, keys = pattern.read(pattern_path)
     missing = [n for n in COLUMNS if n not in table]
     if missing:
-        sys.exit(f"{args.table}: missing {', '.join(missing)}")
+        raise ValueError(f"missing columns {', '.join(missing)}")
     first_key = stimulus.first_key_edge(stimulus.wake_cycles())
-    fig = search_figures(table, words, wake, keys, args.vdd, first_key)
+    fig = search_figures(table, words, wake, keys, vdd, first_key)
     absent = [name for name in REQUIRED if name not in fig]
     if absent:
-        sys.exit(f"{args.table}: no pattern search gave {', '.join(absent)}")
+        raise ValueError(f"no pattern search gave {', '.join(absent)}")
+    return fig
+
+
+def main(argv=None):
+    args = arguments(__doc__, "search.txt", argv)
+    table = waves.read_table(args.table)
+    try:
+        fig = figures(table, args.vdd, args.pattern)
+    except ValueError as err:
+        sys.exit(f"{args.table}: {err}")
     for name, value in fig.items():
         print(f"{name} = {value:.6g}")
 

@@ -127,6 +127,7 @@ Chit hit 0 20f
 
 .save v(pe_strobe) v(pe_done) v(sclk) v(addr0) v(addr1) v(addr2) v(addr3) v(hit)
 .save v(xpe.code0) v(xpe.code1) v(xpe.code2) v(xpe.code3) i(vpe)
+.save v(xpe.sel_b0) v(xpe.sel_b3) v(xpe.sel_b12) v(xpe.sel_b15)
 .tran 10p {15*tp}
 
 .control
@@ -156,12 +157,34 @@ meas tran t_qh when v(hit)=$&half rise=1 td=$&t0
 let latched = max(max(max(t_q0, t_q1), max(t_q2, t_q3)), t_qh)
 let out_ns = (latched - t_sclk)*1e9
 
+* Address time of the lowest match, for words 15, 0, 12 and 3 (searches 1, 2, 4 and 13):
+* pe_strobe to the word's select, plus the encoder lines' own time, taken on word 15 alone
+meas tran t_sel15 when v(xpe.sel_b15)=$&half fall=1 td=$&t0
+let t_line = settled - t_sel15
+let addr_15_ns = (t_sel15 - t_strobe + t_line)*1e9
+let t2 = 2*period
+meas tran t_strobe2 when v(pe_strobe)=$&half rise=1 td=$&t2
+meas tran t_sel0 when v(xpe.sel_b0)=$&half fall=1 td=$&t2
+let addr_0_ns = (t_sel0 - t_strobe2 + t_line)*1e9
+let t4 = 4*period
+meas tran t_strobe4 when v(pe_strobe)=$&half rise=1 td=$&t4
+meas tran t_sel12 when v(xpe.sel_b12)=$&half fall=1 td=$&t4
+let addr_12_ns = (t_sel12 - t_strobe4 + t_line)*1e9
+let t13 = 13*period
+meas tran t_strobe13 when v(pe_strobe)=$&half rise=1 td=$&t13
+meas tran t_sel3 when v(xpe.sel_b3)=$&half fall=1 td=$&t13
+let addr_3_ns = (t_sel3 - t_strobe13 + t_line)*1e9
+
 let t1 = 15*period
 meas tran i_avg avg i(vpe) from=$&t0 to=$&t1
 let pe_avg_ua = -i_avg*1e6
 echo "pe_done_ns = $&pe_done_ns"
 echo "addr_margin_ns = $&addr_margin_ns"
 echo "out_ns = $&out_ns"
+echo "addr_0_ns = $&addr_0_ns"
+echo "addr_3_ns = $&addr_3_ns"
+echo "addr_12_ns = $&addr_12_ns"
+echo "addr_15_ns = $&addr_15_ns"
 echo "pe_avg_ua = $&pe_avg_ua"
 
 * latched outputs, read late in each cycle

@@ -5,9 +5,9 @@
 
 .param tp={period_ns*1e-9}
 .param t1=20n
-* edges 40 and 44 must come after ready, which rises on edge WakeCycles + 3
-.param stall_edge=40
-.param pd_edge=44
+* edges 35 and 38 must come after ready, which rises on edge WakeCycles + 3
+.param stall_edge=35
+.param pd_edge=38
 .param t_stop={t1+(pd_edge+2)*tp}
 
 * supplies
@@ -138,6 +138,8 @@ let done_to_sclk_ns = 0
 let sclk_to_sl_en_low_ns = 0
 let sclk_to_pre_n_low_ns = 0
 let sl_en_low_to_pre_n_low_ns = 10
+let match_en_to_mmrst_ns = 0
+let sclk_to_strobe_low_ns = 0
 let ml_done_low_to_fin_low_ns = 0
 let clk_to_fin_low_ns = 0
 let searches = 0
@@ -164,6 +166,9 @@ while n lt n_pd
     meas tran b3 when v(ml_done)=$&half fall=1 td=$&b2
     meas tran b4 when v(xseq.fin)=$&half fall=1 td=$&a8
     meas tran b5 when v(key_q0)=$&half cross=1 td=$&te
+    meas tran a9 when v(mmrst)=$&half fall=1 td=$&a4
+    meas tran b6 when v(pe_strobe)=$&half fall=1 td=$&a8
+    meas tran b7 when v(match_en)=$&half fall=1 td=$&a8
     if (a8 gt te) & (a8 lt tn) & (b4 gt a8) & (b4 lt tn)
       let searches = searches + 1
       let clk_to_sl_en_ns = max(clk_to_sl_en_ns, (a1 - te)*1e9)
@@ -171,6 +176,8 @@ while n lt n_pd
       let ml_done_to_match_en_ns = max(ml_done_to_match_en_ns, (a4 - a3)*1e9)
       let ml_done_to_pe_strobe_ns = max(ml_done_to_pe_strobe_ns, (a5 - a3)*1e9)
       let done_to_sclk_ns = max(done_to_sclk_ns, (a8 - max(a6, a7))*1e9)
+      let match_en_to_mmrst_ns = max(match_en_to_mmrst_ns, (a9 - a4)*1e9)
+      let sclk_to_strobe_low_ns = max(sclk_to_strobe_low_ns, (max(b6, b7) - a8)*1e9)
       let sclk_to_sl_en_low_ns = max(sclk_to_sl_en_low_ns, (b1 - a8)*1e9)
       let sclk_to_pre_n_low_ns = max(sclk_to_pre_n_low_ns, (b2 - a8)*1e9)
       let sl_en_low_to_pre_n_low_ns = min(sl_en_low_to_pre_n_low_ns, (b2 - b1)*1e9)
@@ -194,6 +201,7 @@ meas tran s2 when v(sl_en)=$&half fall=1 td=$&ts
 meas tran s3 when v(sl_en)=$&half rise=1 td=$&s2
 let stall_closed = (s1 gt ts + per) & (s1 lt ts + per + 1.5e-9)
 let stall_restarts = (s3 lt ts + 2*per)
+let stall_to_sclk_ns = (s1 - ts - per)*1e9
 
 * pd in the middle of a search returns every step to idle
 meas tran p1 when v(pd)=$&half rise=1 td=$&first
@@ -219,6 +227,9 @@ echo "clk_to_pre_n_ns = $&clk_to_pre_n_ns"
 echo "ml_done_to_match_en_ns = $&ml_done_to_match_en_ns"
 echo "ml_done_to_pe_strobe_ns = $&ml_done_to_pe_strobe_ns"
 echo "done_to_sclk_ns = $&done_to_sclk_ns"
+echo "match_en_to_mmrst_ns = $&match_en_to_mmrst_ns"
+echo "sclk_to_strobe_low_ns = $&sclk_to_strobe_low_ns"
+echo "stall_to_sclk_ns = $&stall_to_sclk_ns"
 echo "sclk_to_sl_en_low_ns = $&sclk_to_sl_en_low_ns"
 echo "sclk_to_pre_n_low_ns = $&sclk_to_pre_n_low_ns"
 echo "sl_en_low_to_pre_n_low_ns = $&sl_en_low_to_pre_n_low_ns"

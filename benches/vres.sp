@@ -42,6 +42,15 @@ meas tran irefpd avg i(Vref) from=10n to=19n
 let settle_ns = (t10 - 20e-9) * 1e9
 let settle_5mv_ns = (t5 - 20e-9) * 1e9
 let settle_2mv_ns = (t2 - 20e-9) * 1e9
+* slew and final time constant for the model: a ramp through 25% and 75% of the final
+* value, then an exponential tail from 10 mV to 2 mV
+let q25 = 0.25 * vfin
+let q75 = 0.75 * vfin
+meas tran t25 when v(vres)=$&q25 rise=1
+meas tran t75 when v(vres)=$&q75 rise=1
+let slew_v_per_ns = 0.5 * vfin / ((t75 - t25) * 1e9)
+let start_ns = (t25 - 20e-9) * 1e9 - q25 / slew_v_per_ns
+let tau_ns = (t2 - t10) * 1e9 / ln(5)
 let vres_ua = -iavg * 1e6
 let vref_ua = -iref * 1e6
 let vres_pd_mv = vpd * 1e3
@@ -51,6 +60,9 @@ echo "vres_v = $&vfin"
 echo "settle_ns = $&settle_ns"
 echo "settle_5mv_ns = $&settle_5mv_ns"
 echo "settle_2mv_ns = $&settle_2mv_ns"
+echo "slew_v_per_ns = $&slew_v_per_ns"
+echo "start_ns = $&start_ns"
+echo "tau_ns = $&tau_ns"
 echo "vres_ua = $&vres_ua"
 echo "vref_ua = $&vref_ua"
 echo "vres_pd_mv = $&vres_pd_mv"

@@ -309,7 +309,8 @@ def bench():
     c.append("* searches")
     c += ["let errors = 0", "let sl_ns = 0", "let miss_ns = 0", "let ml_done_ns = 0",
           "let miss_margin_ns = 1", "let match_en_margin_ns = 1", "let precharge_ns = 0",
-          "let replica_precharge_ns = 0", "let replica_miss_ns = 0", "let ml_min_v_at_pre = 2*vsup", ""]
+          "let replica_precharge_ns = 0", "let replica_miss_ns = 0", "let match_ns = 0",
+          "let ml_min_v_at_pre = 2*vsup", ""]
     for k, ((hits, single), key) in enumerate(zip(table, KEYS)):
         n = k + 1
         c.append(f"* key {n}: {key}, matches {' '.join(map(str, hits)) or 'none'}, "
@@ -338,6 +339,9 @@ def bench():
             c.append(f"let miss_margin_ns = min(miss_margin_ns, (done{n} - slowest)*1e9)")
             c.append(f"let match_en_margin_ns = min(match_en_margin_ns, (men{n} - slowest)*1e9)")
         c.append(f"let ml_done_ns = max(ml_done_ns, (done{n} - en{n})*1e9)")
+        if hits:
+            c.append(f"meas tran mr{n} when v(match{hits[0]})=$&half rise=1 td=$&men{n}")
+            c.append(f"let match_ns = max(match_ns, (mr{n} - men{n})*1e9)")
         for w in range(WORDS):
             if w in hits:
                 c.append(f"meas tran m{n}_{w} find v(match{w}) at=$&sample")
@@ -367,7 +371,7 @@ def bench():
     c.append("let array_idle_ua = -iidle*1e6")
     c.append("")
     for name in ("errors", "sl_ns", "miss_ns", "ml_done_ns", "replica_miss_ns", "miss_margin_ns",
-                 "match_en_margin_ns", "precharge_ns", "replica_precharge_ns", "ml_min_v_at_pre", "write_ns", "array_avg_ua", "array_idle_ua"):
+                 "match_en_margin_ns", "match_ns", "precharge_ns", "replica_precharge_ns", "ml_min_v_at_pre", "write_ns", "array_avg_ua", "array_idle_ua"):
         c.append(f'echo "{name} = $&{name}"')
     c += [".endc", ".end"]
     lines += c

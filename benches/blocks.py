@@ -1,0 +1,139 @@
+"""Block decks of the model, run at the command bench's corner, and the model's parameters.
+
+A command bench gets the corner's models in $SIGNOFF_HEADER and the listed cells (the
+detector core as its extracted layout) in $SIGNOFF_NETLIST. Each deck below is one of the
+design benches, put together with those two files as signoff puts a deck bench together.
+"""
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
+RACE = re.compile(r"^race (\d): q = \S+, race_done after ([-+0-9.eE]+) s", re.M)
+INCLUDE = re.compile(r'^\.include\s+"?\$ROOT/spice/([A-Za-z0-9_]+)\.spice"?\s*$', re.M | re.I)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.M | re.I)
+DECKS = ("seq", "array", "pe", "discrim", "vres")
+RACE_COUNTS = (0, 1, 2, 16)
+
+# model parameter: (deck, printed figure)
+FROM_DECKS = {
+    "t_clk_sl_en": ("seq", "clk_to_sl_en_ns"),
+    "t_clk_pre_n": ("seq", "clk_to_pre_n_ns"),
+    "t_ml_done_match_en": ("seq", "ml_done_to_match_en_ns"),
+    "t_ml_done_pe_strobe": ("seq", "ml_done_to_pe_strobe_ns"),
+    "t_match_en_mmrst": ("seq", "match_en_to_mmrst_ns"),
+    "t_done_sclk": ("seq", "done_to_sclk_ns"),
+    "t_clk_stall_sclk": ("seq", "stall_to_sclk_ns"),
+    "t_sclk_strobe_low": ("seq", "sclk_to_strobe_low_ns"),
+    "t_sclk_sl_en_low": ("seq", "sclk_to_sl_en_low_ns"),
+    "t_sclk_pre_n_low": ("seq", "sclk_to_pre_n_low_ns"),
+    "t_ml_done_low_fin_low": ("seq", "ml_done_low_to_fin_low_ns"),
+    "t_sl_en_ml_done": ("array", "ml_done_ns"),
+    "t_sl_en_miss": ("array", "miss_ns"),
+    "t_match_en_match": ("array", "match_ns"),
+    "t_pre_n_low_ml_done_low": ("array", "replica_precharge_ns"),
+    "t_strobe_pe_done": ("pe", "pe_done_ns"),
+    "t_strobe_addr_0": ("pe", "addr_0_ns"),
+    "t_strobe_addr_3": ("pe", "addr_3_ns"),
+    "t_strobe_addr_12": ("pe", "addr_12_ns"),
+    "t_strobe_addr_15": ("pe", "addr_15_ns"),
+    "t_sclk_out": ("pe", "out_ns"),
+    "vres_final": ("vres", "vres_v"),
+    "vres_delay": ("vres", "start_ns"),
+    "vres_slew": ("vres", "slew_v_per_ns"),
+    "vres_tau": ("vres", "tau_ns"),
+}
+
+
+def environment():
+    """The corner's header and netlist, the run folder and the supply, from signoff."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
+    env = {n: os.environ[n] for n in names}
+    for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not pathlib.Path(env[n]).is_file():
+            raise FileNotFoundError(f"{n} names no file: {env[n]}")
+    return env
+
+
+def assemble(deck, header, netlist):
+    """One runnable deck: the title line, the corner, the cells, then the deck's body with
+    its includes of listed cells dropped, because the netlist carries those."""
+    listed = set(SUBCKT.findall(pathlib.Path(netlist).read_text()))
+    lines = pathlib.Path(deck).read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{deck} is empty")
+    body = "\n".join(lines[1:])
+    body = INCLUDE.sub(lambda m: "" if m.group(1) in listed else m.group(0), body)
+    body = body.replace("$ROOT", str(ROOT))
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def figures(log):
+    """Every 'name = number' line; a name printed twice keeps its last value."""
+    return {name: float(value) for name, value in FIGURE.findall(log)}
+
+
+def simulate(text, folder, name):
+    """Runs one deck with one thread in its own folder and returns its output."""
+    folder = pathlib.Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {name} (exit {done.returncode}), see {folder / 'run.log'}")
+    if (re.search(r"^Error\b", log, re.M)
+            or re.search(r"simulation\(s\) aborted|transient solution failed|timestep too small", log, re.I)):
+        raise RuntimeError(f"ngspice reported an error on {name}, see {folder / 'run.log'}")
+    return log
+
+
+def races(log):
+    """race_done after mmrst, in ns, for 0, 1, 2 and 16 matches, from the discrim deck."""
+    found = {int(k): float(t) * 1e9 for k, t in RACE.findall(log)}
+    if sorted(found) != list(range(len(RACE_COUNTS))):
+        raise ValueError(f"the discrim deck printed races {sorted(found)}, not 0 to 3")
+    return {f"t_race_{count}": found[k] for k, count in enumerate(RACE_COUNTS)}
+
+
+def parameters(logs, vdd, wake_cycles):
+    """The model's plusargs from the decks' outputs; any missing or unreadable figure fails."""
+    printed = {deck: figures(log) for deck, log in logs.items()}
+    params = {"vdd": float(vdd), "wake_cycles": int(wake_cycles)}
+    for name, (deck, figure) in FROM_DECKS.items():
+        if deck not in printed:
+            raise ValueError(f"no output of the {deck} deck")
+        value = printed[deck].get(figure)
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"the {deck} deck printed no finite {figure}")
+        params[name] = value
+    params.update(races(logs["discrim"]))
+    # A ramp that leaves 25% of the final value sooner than its fitted line says starts at
+    # the release itself.
+    params["vres_delay"] = max(params["vres_delay"], 0.0)
+    bad = [n for n, v in params.items() if n not in ("vdd", "wake_cycles", "vres_delay") and v <= 0]
+    if bad:
+        raise ValueError(f"parameters not positive: {', '.join(bad)}")
+    return params
+
+
+def run_decks(env, folder, decks=DECKS):
+    """Runs the block decks one after the other and returns their outputs."""
+    logs = {}
+    for name in decks:
+        text = assemble(ROOT / "benches" / f"{name}.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+        logs[name] = simulate(text, folder, name)
+    return logs
+
+
+def plusargs(params):
+    return [f"+{name}={value}" if name != "wake_cycles" else f"+{name}={int(value)}"
+            for name, value in params.items()]

@@ -1,0 +1,62 @@
+"""Search bench: the whole macro as transistors, then the model on the same stimulus.
+
+python3 benches/search.py   (run by signoff as the search command bench)
+
+The transistor deck is benches/search.sp with benches/measure_search.py, as before. The
+block decks then give the model's parameters at the same corner, the model runs the same
+schedule, and the two are compared key by key.
+"""
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import keys as pattern  # noqa: E402
+import measure_search  # noqa: E402
+import model  # noqa: E402
+import stimulus  # noqa: E402
+import waves  # noqa: E402
+
+
+def compare(transistors, modelled):
+    """Keys whose address or flags differ, and the model's worst latency against the
+    transistors' worst, in percent."""
+    if len(transistors) != len(modelled) or not transistors:
+        raise ValueError(f"{len(transistors)} transistor results against {len(modelled)} modelled")
+    mismatches = sum(a[0] != b[0] for a, b in zip(transistors, modelled))
+    worst = max(r[2] for r in transistors)
+    worst_model = max(r[2] for r in modelled)
+    return {"model_mismatches": mismatches,
+            "model_latency_ns": worst_model * 1e9,
+            "model_latency_error_pct": 100 * abs(worst_model - worst) / worst}
+
+
+def main():
+    env = blocks.environment()
+    run = pathlib.Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    words, _, keys = pattern.read(measure_search.ROOT_PATTERN)
+    first_key = stimulus.first_key_edge(stimulus.wake_cycles())
+
+    # transistors
+    deck = blocks.assemble(blocks.ROOT / "benches" / "search.sp", env["SIGNOFF_HEADER"],
+                           env["SIGNOFF_NETLIST"])
+    blocks.simulate(deck, run, "transistors")
+    table = waves.read_table(run / "transistors" / "search.txt")
+    figures = measure_search.figures(table, vdd, pattern_path=measure_search.ROOT_PATTERN)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    transistors = measure_search.key_results(table, vdd, first_key, len(keys))
+
+    # model
+    logs = blocks.run_decks(env, run / "blocks")
+    params = blocks.parameters(logs, vdd, stimulus.wake_cycles())
+    period_ns = float(model.period_ns())
+    modelled_table = model.simulate(run / "model", params, model.search_events(period_ns))
+    modelled = measure_search.key_results(modelled_table, vdd, first_key, len(keys))
+    for name, value in compare(transistors, modelled).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,142 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+import blocks  # noqa: E402
+import measure_search  # noqa: E402
+import search  # noqa: E402
+from test_measure_search import FIRST, VDD, synthetic  # noqa: E402
+
+
+# key results against the search figures
+def test_key_results_agree_with_search_figures():
+    words, wake, keys, table = synthetic(latency=2.2e-9, wrong=5)
+    fig = measure_search.search_figures(table, words, wake, keys, VDD, FIRST)
+    results = measure_search.key_results(table, VDD, FIRST, len(keys))
+    errors = sum(not ready or got != k[1:] for k, (got, ready, _) in zip(keys, results))
+    assert errors == fig["errors"] == 1
+    assert max(r[2] for r in results) * 1e9 == pytest.approx(fig["latency_ns"], abs=1e-6)
+    assert max(r[2] for r in results) == pytest.approx(2.2e-9, abs=0.05e-9)
+
+
+def test_key_results_need_enough_edges():
+    _, _, keys, table = synthetic()
+    with pytest.raises(ValueError):
+        measure_search.key_results(table, VDD, FIRST, len(keys) + 5)
+
+
+# comparison
+def result(addr, latency_ns):
+    return ((addr, 1, 0), True, latency_ns * 1e-9)
+
+
+def test_compare_counts_mismatches_and_latency_error():
+    transistors = [result(3, 2.0), result(5, 3.0)]
+    modelled = [result(3, 2.4), result(6, 2.7)]
+    fig = search.compare(transistors, modelled)
+    assert fig["model_mismatches"] == 1
+    # worst 2.7 ns against worst 3.0 ns
+    assert fig["model_latency_error_pct"] == pytest.approx(10.0)
+    assert fig["model_latency_ns"] == pytest.approx(2.7)
+
+
+def test_compare_takes_each_worst_in_either_order():
+    transistors = [result(1, 3.0), result(1, 2.0)]
+    modelled = [result(1, 2.0), result(1, 3.6)]
+    assert search.compare(transistors, modelled)["model_latency_error_pct"] == pytest.approx(20.0)
+    assert search.compare(modelled, transistors)["model_latency_error_pct"] == pytest.approx(100 * 0.6 / 3.6)
+
+
+def test_compare_refuses_unequal_records():
+    with pytest.raises(ValueError):
+        search.compare([result(1, 2.0)], [])
+    with pytest.raises(ValueError):
+        search.compare([], [])
+
+
+# block decks
+SEQ = """clk_to_sl_en_ns = 0.41
+clk_to_pre_n_ns = 0.45
+ml_done_to_match_en_ns = 0.21
+ml_done_to_pe_strobe_ns = 0.30
+match_en_to_mmrst_ns = 0.08
+done_to_sclk_ns = 0.35
+stall_to_sclk_ns = 0.9
+sclk_to_strobe_low_ns = 0.3
+sclk_to_sl_en_low_ns = 0.13
+sclk_to_pre_n_low_ns = 0.31
+ml_done_low_to_fin_low_ns = 0.22
+"""
+ARRAY = "ml_done_ns = 0.86\nmiss_ns = 0.6\nmatch_ns = 0.1\nreplica_precharge_ns = 0.64\nerrors = 0\n"
+PE = "pe_done_ns = 1.17\naddr_0_ns = 0.5\naddr_3_ns = 0.7\naddr_12_ns = 0.8\naddr_15_ns = 1.0\nout_ns = 0.36\n"
+VRES = "vres_v = 1.096\nstart_ns = -2\nslew_v_per_ns = 0.03\ntau_ns = 10.7\n"
+DISCRIM = "\n".join(f"race {k}: q = 0, race_done after {t}e-09 s, mmsp at 1e-9 s, rmmsp at 1e-9 s"
+                    for k, t in enumerate((0.7, 0.9, 1.1, 1.2)))
+
+
+def logs():
+    return {"seq": SEQ, "array": ARRAY, "pe": PE, "vres": VRES, "discrim": DISCRIM}
+
+
+def test_parameters_map_each_figure():
+    params = blocks.parameters(logs(), 1.62, 28)
+    assert params["t_clk_sl_en"] == 0.41
+    assert params["t_sl_en_ml_done"] == 0.86
+    assert params["t_sl_en_miss"] == 0.6
+    assert params["t_strobe_addr_12"] == 0.8
+    assert params["t_race_0"] == pytest.approx(0.7)
+    assert params["t_race_16"] == pytest.approx(1.2)
+    assert params["vres_final"] == 1.096
+    # a fitted start before the release is taken as the release
+    assert params["vres_delay"] == 0.0
+    assert params["wake_cycles"] == 28 and params["vdd"] == 1.62
+    assert set(params) == set(blocks.FROM_DECKS) | {"vdd", "wake_cycles"} | {
+        f"t_race_{n}" for n in blocks.RACE_COUNTS}
+
+
+def test_parameters_fail_on_a_missing_figure():
+    broken = logs()
+    broken["array"] = broken["array"].replace("miss_ns = 0.6\n", "")
+    with pytest.raises(ValueError, match="miss_ns"):
+        blocks.parameters(broken, 1.62, 28)
+
+
+def test_parameters_fail_on_a_garbled_or_missing_race():
+    broken = logs()
+    broken["discrim"] = "\n".join(DISCRIM.splitlines()[:3])
+    with pytest.raises(ValueError):
+        blocks.parameters(broken, 1.62, 28)
+    broken["discrim"] = DISCRIM.replace("race_done after 1.1e-09", "race_done after nan")
+    with pytest.raises(ValueError):
+        blocks.parameters(broken, 1.62, 28)
+
+
+def test_parameters_fail_on_a_non_positive_delay():
+    broken = logs()
+    broken["seq"] = broken["seq"].replace("clk_to_sl_en_ns = 0.41", "clk_to_sl_en_ns = -0.41")
+    with pytest.raises(ValueError, match="t_clk_sl_en"):
+        blocks.parameters(broken, 1.62, 28)
+
+
+def test_assemble_drops_listed_cells_only(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text('* title\n.include "$ROOT/spice/pe_cell.spice"\n.include "$ROOT/spice/pe.spice"\nR1 a 0 1k\n')
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pe_cell a b\n.ends\n")
+    text = blocks.assemble(deck, tmp_path / "header.spice", netlist)
+    lines = text.splitlines()
+    assert lines[0] == "* title"
+    assert lines[1].endswith("header.spice") and lines[2].endswith("cells.spice")
+    assert "pe_cell.spice" not in text
+    assert f'.include "{ROOT}/spice/pe.spice"' in text
+
+
+def test_environment_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(RuntimeError):
+        blocks.environment()
