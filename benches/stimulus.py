@@ -1,13 +1,18 @@
 """Source lines of the whole-macro benches, from the pattern in tests/cases.
 
 python3 benches/stimulus.py build/cases [--power-keys N]
+python3 benches/stimulus.py --events FILE --period-ns P [--random-keys N] [--seed S]
 
 Every input is a PWL source behind 100 ohm with 50 ps edges. Times are written as
 expressions of the deck's parameter per (the clock period in s), so one file serves
 both 200 and 250 MHz. The clock is high for 40% of the period, the shortest high time
 the datasheet allows, and each key changes 0.5 ns after the rising edge that started
 the search before it. The wake-up count is read from the sequencer's source.
+
+The model takes the same schedule as an event file, one line `time_ns name value` for
+each change of an input (a bus as one integer, bit 0 first), at the middle of its edge.
 """
+import argparse
 import pathlib
 import random
 import re
@@ -32,6 +37,8 @@ KEY_DELAY = 0.5e-9
 POWER_KEYS = 64
 POWER_SEED = 64
 PD_DELAY = 1.0e-9
+RECORD_KEYS = 10000
+RECORD_SEED = 16
 
 # The supply current still falls slowly 60 ns after pd, and reads about 4% above the DC
 # value of the sleep_op bench there, so the window errs on the safe side.
@@ -84,12 +91,12 @@ def cell_bits(char):
     return {"1": (1, 0), "0": (0, 1), "X": (0, 0)}[char]
 
 
-def write_sources(words):
+def write_points(words):
     """Word i is written in the step from WRITE_START + i * WRITE_STEP, all during pd."""
-    lines = []
+    sources = []
     for word in range(16):
         t = WRITE_START + word * WRITE_STEP
-        lines.append(pwl(f"wl{word}", f"wl{word}", [(0, 0), (t + WORD_LINE_ON, 1), (t + WORD_LINE_OFF, 0)]))
+        sources.append((f"wl{word}", f"wl{word}", [(0, 0), (t + WORD_LINE_ON, 1), (t + WORD_LINE_OFF, 0)]))
     for bit in range(8):
         series = {"blx": [(0, 0)], "blx_b": [(0, 1)], "bly": [(0, 0)], "bly_b": [(0, 1)]}
         for word, stored in enumerate(words):
@@ -100,8 +107,12 @@ def write_sources(words):
             series["bly"].append((t, y))
             series["bly_b"].append((t, 1 - y))
         for line, points in series.items():
-            lines.append(pwl(f"{line}{bit}", f"{line}{bit}", points))
-    return lines
+            sources.append((f"{line}{bit}", f"{line}{bit}", points))
+    return sources
+
+
+def write_sources(words):
+    return [pwl(*source) for source in write_points(words)]
 
 
 def edges(origin, count):
@@ -109,23 +120,31 @@ def edges(origin, count):
     return [f"{origin}+{n}*per" for n in range(1, count + 1)]
 
 
-def clock(rising):
+def clock_points(rising):
     points = [(0, 0)]
     for edge in rising:
         points.append((f"{edge}-{EDGE / 2}", 1))
         points.append((f"{edge}+{HIGH_SHARE}*per-{EDGE / 2}", 0))
-    return pwl("clk", "clk", points)
+    return points
 
 
-def key_sources(schedule):
+def clock(rising):
+    return pwl("clk", "clk", clock_points(rising))
+
+
+def key_points(schedule):
     """schedule: (time expression of the edge before, key), the first from time 0."""
-    lines = []
+    sources = []
     for bit in range(8):
         points = [(0, schedule[0][1] >> bit & 1)]
         for before, key in schedule[1:]:
             points.append((f"{before}+{KEY_DELAY}", key >> bit & 1))
-        lines.append(pwl(f"key{bit}", f"key{bit}", points))
-    return lines
+        sources.append((f"key{bit}", f"key{bit}", points))
+    return sources
+
+
+def key_sources(schedule):
+    return [pwl(*source) for source in key_points(schedule)]
 
 
 def after(origin, edge):
@@ -143,15 +162,18 @@ def power_keys(count=POWER_KEYS):
     return [rng.randrange(256) for _ in range(count)]
 
 
+def input_points(words, schedule, rising, pd_points):
+    """(source name, node, points) of every input of one run."""
+    sources = [("rst", "rst_n", [(0, 0), (RESET_END, 1)]),
+               ("pd", "pd", pd_points),
+               ("search", "search", [(0, 0), (RELEASE, 1)]),
+               ("clk", "clk", clock_points(rising))]
+    return sources + write_points(words) + key_points(schedule)
+
+
 def inputs(words, schedule, rising, pd_points):
     """Reset, power-down, search, clock, write port and key sources of one run."""
-    lines = [pwl("rst", "rst_n", [(0, 0), (RESET_END, 1)]),
-             pwl("pd", "pd", pd_points),
-             pwl("search", "search", [(0, 0), (RELEASE, 1)]),
-             clock(rising)]
-    lines += write_sources(words)
-    lines += key_sources(schedule)
-    return lines
+    return [pwl(*source) for source in input_points(words, schedule, rising, pd_points)]
 
 
 def search_deck(words, wake, keys, cycles):
@@ -254,7 +276,99 @@ def sleep_op_deck(words, wake):
     return "\n".join(lines) + "\n"
 
 
+# Events of the model. A bus is one name whose value holds its bits, bit 0 first.
+SINGLES = ["rst_n", "pd", "search", "clk"]
+BUSES = {"wl": 16, "blx": 8, "blx_b": 8, "bly": 8, "bly_b": 8, "key": 8}
+
+
+def seconds(time, per):
+    """A source's time, a number or an expression of per, in s."""
+    if isinstance(time, str):
+        return float(eval(time, {"__builtins__": {}}, {"per": per}))
+    return float(time)
+
+
+def changes(points, per):
+    """(time in fs, level) of a source's start and of the middle of each of its edges."""
+    level = points[0][1]
+    found = [(0, level)]
+    for time, new in points[1:]:
+        if new == level:
+            continue
+        found.append((round((seconds(time, per) + EDGE / 2) * 1e15), new))
+        level = new
+    return found
+
+
+def events(sources, per):
+    """(time in fs, name, value) of every input change, sorted by time."""
+    nodes = {node: changes(points, per) for _, node, points in sources}
+    found = [(t, name, level) for name in SINGLES for t, level in nodes[name]]
+    for bus, width in BUSES.items():
+        bits = [dict(nodes[f"{bus}{i}"]) for i in range(width)]
+        levels = [0] * width
+        value = None
+        for t in sorted({t for b in bits for t in b}):
+            for i, b in enumerate(bits):
+                levels[i] = b.get(t, levels[i])
+            new = sum(level << i for i, level in enumerate(levels))
+            if new != value:
+                found.append((t, bus, new))
+                value = new
+    order = SINGLES + list(BUSES)
+    return sorted(found, key=lambda e: (e[0], order.index(e[1])))
+
+
+def event_text(found, comments):
+    lines = [f"# {c}" for c in comments]
+    lines += [f"{t / 1e6:.6f} {name} {value}" for t, name, value in found]
+    return "\n".join(lines) + "\n"
+
+
+def record_keys(count=RECORD_KEYS, seed=RECORD_SEED):
+    rng = random.Random(seed)
+    return [rng.randrange(256) for _ in range(count)]
+
+
+def search_events(words, wake, keys, cycles, per):
+    """The search bench's inputs at period per (s); keys are integers."""
+    first = first_key_edge(cycles)
+    count = first + len(keys) + 1
+    sources = input_points(words, keyed(RELEASE, first, wake[0], keys), edges(RELEASE, count),
+                           [(0, 1), (RELEASE, 0)])
+    return events(sources, per)
+
+
+def events_main(argv):
+    ap = argparse.ArgumentParser(description="Event file of the model's stimulus")
+    ap.add_argument("--events", required=True)
+    ap.add_argument("--period-ns", type=float, required=True)
+    ap.add_argument("--random-keys", type=int)
+    ap.add_argument("--seed", type=int, default=RECORD_SEED)
+    args = ap.parse_args(argv)
+    if args.period_ns <= 0 or (args.random_keys is not None and args.random_keys < 1):
+        ap.error("the period and the key count must be positive")
+    cycles = wake_cycles()
+    words, wake, keys = pattern.read(ROOT / "tests" / "cases" / "pattern.txt")
+    first = first_key_edge(cycles)
+    if args.random_keys is None:
+        keys = [k[0] for k in keys]
+        what = "the 64-key pattern of tests/cases/pattern.txt"
+    else:
+        keys = record_keys(args.random_keys, args.seed)
+        what = f"{args.random_keys} random keys with seed {args.seed}"
+    comments = [f"Events of the model, written by benches/stimulus.py: {what}",
+                f"period {args.period_ns:g} ns, wake-up count {cycles}, first key at clock edge {first}"]
+    found = search_events(words, wake, keys, cycles, args.period_ns * 1e-9)
+    path = pathlib.Path(args.events)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(event_text(found, comments))
+    print(f"{path}: {len(found)} events, {len(keys)} keys")
+
+
 def main(argv):
+    if "--events" in argv:
+        return events_main(argv[1:])
     if len(argv) not in (2, 4) or (len(argv) == 4 and argv[2] != "--power-keys"):
         sys.exit(__doc__)
     power = int(argv[3]) if len(argv) == 4 else POWER_KEYS

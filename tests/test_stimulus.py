@@ -70,3 +70,81 @@ def test_sleep_op_holds_the_pattern():
     assert (sets["xdut.xarray.xc0_7.x"], sets["xdut.xarray.xc0_7.y"]) == ("0", "0")
     assert sets["xdut.xarray.xc0_0.xb"] == "0" and sets["xdut.xarray.xc0_7.yb"] == "1"
     assert "Vpd pd_src 0 {1*vdd}" in deck and "Vclk clk_src 0 {0*vdd}" in deck
+
+
+def deck_levels(deck, per):
+    """node -> [(time in fs, level)] from the PWL sources of a deck, at the middle of each edge."""
+    found = {}
+    for source in re.findall(r"^V\S+ (\S+)_src 0 pwl\(\n(.*?)\n\+ \)", deck, re.M | re.S):
+        node, body = source
+        levels = [(0, int(re.match(r"\+ 0 \{(\d)\*vdd\}", body).group(1)))]
+        for start, new in re.findall(r"^\+ \{(\S+?)\} \{\d\*vdd\} \{\S+\} \{(\d)\*vdd\}$", body, re.M):
+            when = eval(start, {"__builtins__": {}}, {"per": per}) + stimulus.EDGE / 2
+            levels.append((round(when * 1e15), int(new)))
+        found[node] = levels
+    return found
+
+
+def event_levels(found):
+    """node -> [(time in fs, level)] from model events, with each bus split into its bits."""
+    levels = {}
+    for t, name, value in found:
+        width = stimulus.BUSES.get(name)
+        bits = [(name, value)] if width is None else [(f"{name}{i}", value >> i & 1) for i in range(width)]
+        for node, level in bits:
+            series = levels.setdefault(node, [])
+            if not series or series[-1][1] != level:
+                series.append((t, level))
+    return levels
+
+
+@pytest.mark.parametrize("per", [5e-9, 4e-9])
+def test_events_follow_the_search_deck(per):
+    words, wake, keys = pattern.read(PATTERN)
+    deck = stimulus.search_deck(words, wake, keys, 28)
+    found = stimulus.search_events(words, wake, [k[0] for k in keys], 28, per)
+    sources = deck_levels(deck, per)
+    assert len(sources) == 4 + 16 + 4 * 8 + 8
+    assert event_levels(found) == sources
+    assert [e[0] for e in found] == sorted(e[0] for e in found)
+
+
+def test_event_times_and_values():
+    words, wake, keys = pattern.read(PATTERN)
+    found = stimulus.search_events(words, wake, [k[0] for k in keys], 28, 5e-9)
+    text = stimulus.event_text(found, ["test"])
+    lines = text.splitlines()
+    assert lines[0] == "# test" and lines[1] == "0.000000 rst_n 0"
+    assert "26.025000 pd 0" in lines and "26.025000 search 1" in lines and "2.025000 rst_n 1" in lines
+    rising = [float(l.split()[0]) for l in lines[1:] if l.endswith(" clk 1")]
+    assert rising[:2] == [31.0, 36.0] and len(rising) == stimulus.first_key_edge(28) + len(keys) + 1
+    falling = [float(l.split()[0]) for l in lines[1:] if l.endswith(" clk 0") and not l.startswith("0.0")]
+    assert falling[0] == 33.0
+    # key 0 changes 0.5 ns after the edge before its own, at the middle of its edge
+    first = stimulus.first_key_edge(28)
+    assert f"{26 + (first - 1) * 5 + 0.525:.6f} key {keys[0][0]}" in lines
+    # word 0 is XXXXX0X1: blx holds bit 0 and bly bit 2 while wl0 is high
+    assert "0.525000 blx 1" in lines and "0.525000 bly 4" in lines
+    assert "0.775000 wl 1" in lines and "1.775000 wl 0" in lines
+
+
+def test_record_of_random_keys():
+    words, wake, _ = pattern.read(PATTERN)
+    keys = stimulus.record_keys(500, 7)
+    assert keys == stimulus.record_keys(500, 7) and keys != stimulus.record_keys(500, 8)
+    record = stimulus.search_events(words, wake, keys, 28, 5e-9)
+    pattern_run = stimulus.search_events(words, wake, [0] * 64, 28, 5e-9)
+    first_key = (26 + (stimulus.first_key_edge(28) - 1) * 5 + 0.525) * 1e6
+    assert [e for e in record if e[0] < first_key] == [e for e in pattern_run if e[0] < first_key]
+    changes = [v for t, name, v in record if name == "key" and t >= first_key]
+    assert len(changes) == sum(1 for a, b in zip([wake[0]] + keys, keys) if a != b)
+
+
+def test_event_writer_cli(tmp_path):
+    path = tmp_path / "events.txt"
+    stimulus.main(["stimulus.py", "--events", str(path), "--period-ns", "4", "--random-keys", "20"])
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# Events of the model") and "20 random keys with seed" in lines[0]
+    assert all(len(l.split()) == 3 for l in lines[2:])
+    with pytest.raises(SystemExit):
+        stimulus.main(["stimulus.py", "--events", str(path), "--period-ns", "0"])
