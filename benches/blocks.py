@@ -133,7 +133,3 @@ def run_decks(env, folder, decks=DECKS):
         logs[name] = simulate(text, folder, name)
     return logs
 
-
-def plusargs(params):
-    return [f"+{name}={value}" if name != "wake_cycles" else f"+{name}={int(value)}"
-            for name, value in params.items()]

@@ -51,8 +51,8 @@ def main():
     # model
     logs = blocks.run_decks(env, run / "blocks")
     params = blocks.parameters(logs, vdd, stimulus.wake_cycles())
-    period_ns = float(model.period_ns())
-    modelled_table = model.simulate(run / "model", params, model.search_events(period_ns))
+    modelled_table = model.simulate(run / "model", params, model.search_events(model.period_ns()),
+                                    "the 64-key pattern of tests/cases/pattern.txt")
     modelled = measure_search.key_results(modelled_table, vdd, first_key, len(keys))
     for name, value in compare(transistors, modelled).items():
         print(f"{name} = {value:.6g}")
