@@ -43,8 +43,9 @@ finding that held is below with its fix and the run that covers it. Runs named h
        then words 0 and 15 returned 15.
      - serious
      - Step 5 lowers pe_strobe (it is ``match_en`` through one buffer) after sclk.
-     - That ordered pair is keys 0 and 1 of the pattern in ``search``. The ``logic``
-       assertion is not built yet.
+     - That ordered pair is keys 0 and 1 of the pattern in ``search``. The ``logic`` bench
+       asserts that pe_strobe is low from step 5 to the next ``match_en`` (row
+       ``logic_bench``), and its planted fault ``tests/faults/seq_strobe_held.patch`` fails it.
    * - R5
      - ``match[i]`` was high in precharge, so a word matching twice kept a stale token
        (13 alone then 12 and 13 returned 13).
@@ -82,12 +83,14 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - serious
      - A cycle still open at the next rising clk is closed there, and the first-arrival
        latch rests at multi = 1.
-     - The stalled-race patch comes with the planted faults (pending).
+     - The stalled-race patch comes with the planted faults (pending). The ``logic`` bench
+       closes a race slower than the period and one that never resolves.
    * - R11
      - Output latches had no reset.
      - serious
      - ``rst_n`` clears the output latches and the key latches.
-     - ``search`` prints ``reset_output_errors``. The Icarus reset test is pending.
+     - ``search`` prints ``reset_output_errors``. The ``logic`` bench resets the sequencer
+       in Icarus with no search and counts unknown outputs (row ``logic_reset``).
    * - R12
      - The search bench sent its keys before ready and either failed falsely or tested
        only 14 keys.
@@ -194,7 +197,8 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - serious
      - The key and search latches open only while clk is low and no cycle runs.
      - ``search`` runs clk at a 40% high time and changes each key 0.5 ns after the edge
-       that started the search before it.
+       that started the search before it. The ``logic`` bench changes a key 10 ps after the
+       edge of a search that runs past the falling clk.
    * - S2
      - The benches simulate the synthesised sequencer, not the routed one, so buffers and
        wire added by the flow could skew ``mmrst`` against ``match[i]``.

@@ -85,7 +85,8 @@ Every figure below was made by the CI run recorded in `runs/ci.txt` (`signoff ru
 signoff/tcam16x8.toml` on a clean clone, 97 minutes on 8 cores). The detector core is
 its drawn layout's extracted netlist in every bench; the array, the encoder, the V_RES
 block and the sequencer (the kit's standard-cell subcircuits) are schematics with
-estimated wire loads. No figure comes from the real-number model, which is not built.
+estimated wire loads. No figure comes from the real-number model in `model/`, which no
+sign-off bench runs yet.
 
 | Row | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
@@ -103,7 +104,7 @@ estimated wire loads. No figure comes from the real-number model, which is not b
 | search_250 (stretch, errors at 250 MHz) | 0 | 0 | 27 | 0 | 0 | 12 | missed at slow and fs |
 | decision_1ns (stretch, ns) | at most 1.0 | 0.92 | 1.18 | 0.77 | 0.99 | 1.32 | missed at slow and fs |
 | model_results, model_latency | model against transistors | | | | | | not built |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | | | | | | not built |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | | | | | | met in `runs/logic.txt`, not yet in a CI record |
 | flow_setup, flow_hold, flow_routing | no negative slack, no violation | | | | | | not built |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 85 C), sf
@@ -162,11 +163,12 @@ SIGNOFF PASS is signed off. Items not met yet, and parts not built yet, are list
 |---|---|
 | `spice/` | One subcircuit a file, with the reason for each size beside the device |
 | `rtl/` | The sequencer, its synthesis script and the writer of its SPICE netlist |
+| `model/` | The real-number SystemVerilog model of the macro, one module for each block, whose delays and V_RES figures are plusargs |
 | `layout/` | The gdstk script that draws the detector core, and the script of its picture |
 | `sizing/` | Device tables, the sizing scripts and the writer of the array's netlist and bench |
-| `benches/` | ngspice decks, one a bench, with the key pattern and stimulus writers and the measurement scripts that read them |
+| `benches/` | ngspice decks, one a bench, with the key pattern and stimulus writers and the measurement scripts that read them, the model's testbench and its runner, and the sequencer's logic bench (`benches/logic/`) |
 | `tools/` | Analysis of simulation cost |
-| `tests/` | pytest for the scripts; `tests/cases/` holds the key pattern |
+| `tests/` | pytest for the scripts and the model, with the key pattern and the model's made-up test parameters in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | The configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `doc/` | Design review, design failures and the picture of the drawn core |
 | `runs/` | Records of runs quoted here |
