@@ -1,10 +1,10 @@
 // Real-number model of the tcam16x8 search macro.
-// Every block is a set of delays from its causes, taken from the transistor benches at one
-// corner, so that the model can run long records of keys that the whole-macro bench cannot.
-// The blocks have the ports of their SPICE levels and the top wires them as the macro's
-// netlist does. Each delay and V_RES figure is a real variable of the block that uses it,
-// set by the top from a plusarg of the same name (times in ns). A step of an older cycle that
-// is still pending when its cycle ends, or when pd or rst_n idles the block, is dropped.
+// Each block is a set of delays from its causes, taken from the transistor blocks at one
+// corner, and the top wires the blocks as the macro's netlist does. The top reads every delay
+// (ns) and V_RES figure from a plusarg of the same name into the block that uses it. Edges
+// that no figure measures (race_done and pe_done falling, fin rising) follow their cause at
+// once, and a step still pending when its cycle ends, or when pd or rst_n idles its block,
+// is dropped.
 `timescale 1ns / 1ps
 
 // Search and power-up sequencer, the ports of rtl/tcam_seq.sv.
