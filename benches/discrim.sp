@@ -106,7 +106,7 @@ XNS3 sclk sclk_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 Cmulti multi 0 10f
 
 .save v(vdd) v(mmrst) v(race_done) v(multi) v(vres) v(xmmd.xcore.mmsp) v(xmmd.xcore.rmmsp)
-.tran 2p 22.5n
+.tran 5p 22.5n
 
 .control
 run

@@ -83,8 +83,10 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - serious
      - A cycle still open at the next rising clk is closed there, and the first-arrival
        latch rests at multi = 1.
-     - The stalled-race patch comes with the planted faults (pending). The ``logic`` bench
-       closes a race slower than the period and one that never resolves.
+     - The planted fault ``reference_source_weak`` wires three units of the reference
+       source as units of the replica diode, so the races with two and sixteen matches
+       stall, and ``discrimination`` must fail on it. The ``logic`` bench closes a race
+       slower than the period and one that never resolves.
    * - R11
      - Output latches had no reset.
      - serious
@@ -154,7 +156,9 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - A planted fault that moves a model figure would rerun five whole-macro runs.
      - serious
      - A short ``model`` record bench carries the project's own row for that fault.
-     - Not built yet; listed under ``model`` and ``faults`` on the pending list.
+     - The ``model`` bench runs the block decks and the model on 10,000 random keys at each
+       corner, with no whole-macro run. The planted fault ``compare_stack_long`` aims at its
+       row ``model_errors``.
    * - R21
      - A higher V_RES swings the pass transistors further and dips V_RES more in each race.
      - minor

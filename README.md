@@ -79,6 +79,39 @@ an LVS match and a race of its own at every corner.
 
 ![Detector core](doc/mmd_core.png)
 
+## Real-number model
+
+`model/tcam16x8.sv` models the whole macro in SystemVerilog with the same ports, for
+records far longer than a transistor run can hold. Each block is a set of delays from its
+causes, and V_RES is a real that starts some time after `pd` falls, ramps at a slew limit
+and then settles exponentially. A word that misses by one bit still shows as a match when
+its miss is sensed after `match_en`, the race time follows the number of matches, and the
+address lines settle after a time that is bilinear in the level-two block and the word
+within it. The model carries no figure of its own. At every corner the `search` and
+`model` benches first run five block decks through the corner's models and the extracted
+core (`seq`, `array`, `pe`, `discrim` and `vres`, the design benches of each block), and
+`benches/blocks.py` turns what they print into the model's 32 parameters.
+
+The `search` bench then runs the model on the stimulus of the transistor run and compares
+the two key by key, printing `model_mismatches` and `model_latency_error_pct` (the
+model's worst latency against the transistors' worst). The `model` bench runs the block
+decks and the model alone on 10,000 seeded random keys, judged against the stored table,
+and prints `errors` for the project's own row `model_errors`. The sequencer's own bench,
+`logic`, runs `rtl/tcam_seq.sv` on the kit's cell models in Icarus around the model's
+blocks (`benches/logic/`).
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project.
+Its first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `compare_stack_long` | The cell's compare stacks drawn at L = 1.0 to cut leakage, with the replica word left as it was | `model_errors`: the block decks give a later miss time and the model wrong results |
+| `reference_source_weak` | Three units of the reference source wired as units of the replica diode, in the drawing and the schematic (design review R10) | `discrimination`: races with two or more matches stall |
+| `core_contact_gap` | The contact between two gates drawn 0.25 um wide in the core's script | the core's DRC |
+| `seq_strobe_held` | `pe_strobe` gated by `bias_en` instead of the running cycle (design review R4) | `logic_bench` |
+
 ## Results
 
 Every figure below was made by the CI run recorded in `runs/ci.txt` (`signoff run -j 6
