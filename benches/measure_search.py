@@ -125,28 +125,34 @@ def search_figures(table, words, wake, keys, vdd, first_key):
 
 def key_results(table, vdd, first_key, count):
     """(addr, hit, multi), ready and latency in s of pattern searches 0 .. count-1, judged as
-    search_figures judges them. Each column's crossings are found once, so a record of
+    search_figures judges them. Each column is read once for all searches, so a record of
     thousands of searches reads in seconds."""
     half = vdd / 2
     t = table["time"]
     _, edges = clock_edges(table, half)
     if len(edges) < first_key + count:
         raise ValueError(f"{len(edges)} clock edges after release, {first_key + count} needed")
+    starts = edges[first_key - 1:first_key - 1 + count]
+    stops = edges[first_key:first_key + count]
+    if stops[-1] - 10e-12 > t[-1]:
+        raise ValueError("the table ends before the last search is judged")
+    bits = [np.interp(stops - 10e-12, t, table[name]) > half for name in OUTPUTS]
+    ready = np.interp(starts, t, table["ready"]) > half
     sclk = waves.crossings(t, table["sclk"], half, True)
     moves = np.sort(np.concatenate([waves.crossings(t, table[name], half, rising)
                                     for name in OUTPUTS for rising in (True, False)]))
     results = []
-    for n in range(count):
-        start, stop = edges[first_key + n - 1], edges[first_key + n]
-        got = outputs_at(table, stop - 10e-12, half)
-        ready = waves.at(t, table["ready"], start) > half
-        opened = sclk[(sclk >= start) & (sclk < stop)]
-        if not len(opened):
+    for n, (start, stop) in enumerate(zip(starts, stops)):
+        addr = sum(int(bits[i][n]) << i for i in range(4))
+        got = (addr, int(bits[4][n]), int(bits[5][n]))
+        first = np.searchsorted(sclk, start)
+        if first == len(sclk) or sclk[first] >= stop:
             latency = stop - start
         else:
-            later = moves[(moves >= opened[0]) & (moves < stop)]
-            latency = (later[-1] if len(later) else opened[0]) - start
-        results.append((got, ready, float(latency)))
+            opened = sclk[first]
+            last = np.searchsorted(moves, stop) - 1
+            latency = (moves[last] if last >= 0 and moves[last] >= opened else opened) - start
+        results.append((got, bool(ready[n]), float(latency)))
     return results
 
 
