@@ -35,7 +35,7 @@ def main():
     env = blocks.environment()
     run = pathlib.Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    words, _, keys = pattern.read(measure_search.ROOT_PATTERN)
+    _, _, keys = pattern.read(measure_search.ROOT_PATTERN)
     first_key = stimulus.first_key_edge(stimulus.wake_cycles())
 
     # transistors

@@ -25,3 +25,16 @@ def test_leaf_cells_have_files():
     for cell in config["library"]["cells"]:
         text = (ROOT / "spice" / f"{cell}.spice").read_text()
         assert re.search(rf"^\.subckt {cell}\b", text, re.M)
+
+
+def test_command_benches_list_every_cell_their_decks_use():
+    with open(ROOT / "signoff" / "tcam16x8.toml", "rb") as f:
+        config = tomllib.load(f)
+    kit = {name for name in listed() if name.startswith("sky130_fd_sc_hd__")}
+    decks = " ".join((ROOT / "benches" / f"{name}.sp").read_text()
+                     for name in ("search", "seq", "array", "pe", "discrim", "vres"))
+    kit |= set(re.findall(r"\bsky130_fd_sc_hd__\w+", decks))
+    leaves = set(config["library"]["cells"])
+    for bench in config["bench"]:
+        if bench["name"] in ("search", "model"):
+            assert kit | leaves <= set(bench["cell"]), bench["name"]
