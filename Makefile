@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNERS := tt slow fast sf fs
 CONFIG := signoff/tcam16x8.toml
 
-.PHONY: all sizing logic cases layout layout-png search test signoff power-long crossings crossings-search clean
+.PHONY: all sizing synth logic cases layout layout-png search test signoff power-long crossings crossings-search clean
 
 all: logic cases layout
 
@@ -21,7 +21,17 @@ build/logic/tcam_seq.json: rtl/tcam_seq.sv rtl/synth.tcl rtl/latch_map.v
 build/logic/tcam_seq.spice: build/logic/tcam_seq.json rtl/seq_netlist.py
 	$(PYTHON) rtl/seq_netlist.py $< $@
 
-logic: build/logic/tcam_seq.spice
+# the synthesised sequencer before layout, which no bench reads
+synth: build/logic/tcam_seq.spice
+
+# The benches simulate the routed sequencer with its wiring. flow/run.sh takes the RTL
+# through the stock flow to a detailed route and prints its slack and routing figures.
+FLOW_OUT := build/flow/orfs/results/sky130hd/tcam_seq/base
+build/flow/tcam_seq.spice: rtl/tcam_seq.sv rtl/latch_map.v rtl/seq_netlist.py $(wildcard flow/*)
+	bash flow/run.sh build/flow/orfs
+	$(PYTHON) rtl/seq_netlist.py $(FLOW_OUT)/tcam_seq.v $(FLOW_OUT)/tcam_seq.spef $@
+
+logic: build/flow/tcam_seq.spice
 
 tests/cases/pattern.txt: benches/keys.py
 	$(PYTHON) benches/keys.py --out $@

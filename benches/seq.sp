@@ -1,5 +1,5 @@
 * Sequencer alone, with the real gate loads of its outputs and gate stand-ins for the replies
-.include "$ROOT/build/logic/tcam_seq.spice"
+.include "$ROOT/build/flow/tcam_seq.spice"
 .include "$ROOT/spice/sl_driver.spice"
 .include "$ROOT/spice/out_latch.spice"
 

@@ -3,7 +3,7 @@ import re
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = ROOT / "build" / "logic" / "tcam_seq.cells"
+CELLS = ROOT / "build" / "flow" / "tcam_seq.cells"
 
 
 def listed():
