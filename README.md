@@ -10,8 +10,9 @@ The multiple-match detector is a modified current race with body-effect pass tra
 held at V_RES, and the priority encoder is a match-token chain in two levels of four with
 a lookahead-gated strobe. Every analog block is hand-written SPICE on the kit's
 `nfet_01v8`, `pfet_01v8`, `res_high_po` and `cap_mim_m3_1`. The sequencer is
-SystemVerilog, synthesised to `sky130_fd_sc_hd` and simulated as the kit's transistor
-subcircuits in every whole-macro bench.
+SystemVerilog, taken through the stock OpenROAD flow on `sky130_fd_sc_hd` to a detailed
+route, and every whole-macro bench simulates the routed netlist as the kit's transistor
+subcircuits with the extracted capacitance of each wire.
 
 ```
                 key[7:0] search clk pd rst_n
@@ -142,6 +143,13 @@ commands cover the work:
 | `make search` | Builds the sequencer netlist and the stimulus, then runs the whole macro through the 64-key pattern at the typical corner. |
 | `make test` | Runs the tests of the measurement and build scripts. |
 
+The flow needs `FLOW_HOME` naming the stock OpenROAD flow scripts. `bash flow/run.sh`
+takes the sequencer from its RTL to a detailed route in `build/flow/orfs` in about two
+minutes and prints its worst setup and hold slack over the kit's slow and fast Liberty
+and its routing violations. `make logic` runs it and writes the routed netlist with its
+wiring, `build/flow/tcam_seq.spice`, which the benches include. `make synth` writes the
+synthesised netlist before layout, `build/logic/tcam_seq.spice`, which no bench reads.
+
 `make sizing` rebuilds the gm/ID and delay tables at every corner and prints the sizes
 that the sizing scripts choose. `make layout` draws the detector core, `make crossings`
 runs the block benches at the crossings of the specification's ranges and `make
@@ -161,7 +169,8 @@ SIGNOFF PASS is signed off. Items not met yet, and parts not built yet, are list
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a file, with the reason for each size beside the device |
-| `rtl/` | The sequencer, its synthesis script and the writer of its SPICE netlist |
+| `rtl/` | The sequencer, the synthesis script of its netlist before layout and the writer of its SPICE netlists |
+| `flow/` | The stock OpenROAD flow's `config.mk` for the sequencer, its SDC, the flow's hooks and `run.sh` |
 | `layout/` | The gdstk script that draws the detector core, and the script of its picture |
 | `sizing/` | Device tables, the sizing scripts and the writer of the array's netlist and bench |
 | `benches/` | ngspice decks, one a bench, with the key pattern and stimulus writers and the measurement scripts that read them |
