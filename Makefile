@@ -3,7 +3,8 @@ PYTHON ?= python3
 CORNERS := tt slow fast sf fs
 CONFIG := signoff/tcam16x8.toml
 
-.PHONY: all sizing logic cases layout layout-png search test signoff power-long crossings crossings-search clean
+.PHONY: all sizing logic cases layout layout-png search test signoff power-long crossings crossings-search \
+	sweep sweep-supply sweep-temperature clean
 
 all: logic cases layout
 
@@ -75,3 +76,23 @@ power-long: logic
 	$(PYTHON) benches/stimulus.py build/cases --power-keys 200
 	signoff sim $(CONFIG) power --corner tt | tee runs/power-long.txt
 	$(PYTHON) benches/stimulus.py build/cases
+
+# Power and search at the typical process against supply (27 C) and temperature (1.8 V),
+# four whole-macro runs side by side in each target, once, outside CI. The output is kept
+# in build/sweep/ and the record under runs/ is written from it.
+SWEEP := signoff sim $(CONFIG) search power --corner tt --at period_ns=5 -j 4
+TIMED := /usr/bin/time -f "cpu %U s user %S s system, wall %e s"
+sweep-supply sweep-temperature: SHELL := /bin/bash
+sweep-supply sweep-temperature: .SHELLFLAGS := -o pipefail -c
+
+sweep: sweep-supply sweep-temperature
+
+sweep-supply: logic cases layout
+	mkdir -p build/sweep
+	{ $(TIMED) $(SWEEP) --at vdd=1.62,1.98 --out build/sweep/supply; } 2>&1 \
+		| tee build/sweep/supply.txt
+
+sweep-temperature: logic cases layout
+	mkdir -p build/sweep
+	{ $(TIMED) $(SWEEP) --at temp=0,85 --out build/sweep/temperature; } 2>&1 \
+		| tee build/sweep/temperature.txt
