@@ -4,7 +4,7 @@ CORNERS := tt slow fast sf fs
 CONFIG := signoff/tcam16x8.toml
 
 .PHONY: all sizing logic cases layout layout-png search test signoff power-long crossings crossings-search \
-	sweep sweep-supply sweep-temperature clean
+	sleep-clk sweep sweep-supply sweep-temperature clean
 
 all: logic cases layout
 
@@ -82,8 +82,8 @@ power-long: logic
 # in build/sweep/ and the record under runs/ is written from it.
 SWEEP := signoff sim $(CONFIG) search power --corner tt --at period_ns=5 -j 4
 TIMED := /usr/bin/time -f "cpu %U s user %S s system, wall %e s"
-sweep-supply sweep-temperature: SHELL := /bin/bash
-sweep-supply sweep-temperature: .SHELLFLAGS := -o pipefail -c
+sleep-clk sweep-supply sweep-temperature: SHELL := /bin/bash
+sleep-clk sweep-supply sweep-temperature: .SHELLFLAGS := -o pipefail -c
 
 sweep: sweep-supply sweep-temperature
 
@@ -96,3 +96,12 @@ sweep-temperature: logic cases layout
 	mkdir -p build/sweep
 	{ $(TIMED) $(SWEEP) --at temp=0,85 --out build/sweep/temperature; } 2>&1 \
 		| tee build/sweep/temperature.txt
+
+# The sleep bench with clk running through power-down at fast, once, outside CI; standby
+# is defined with clk low, and this run shows what a running clock adds
+build/cases/sleep_clk.spice: tests/cases/pattern.txt benches/stimulus.py benches/keys.py rtl/tcam_seq.sv
+	$(PYTHON) benches/stimulus.py build/cases --clk-running
+
+sleep-clk: logic layout build/cases/sleep_clk.spice
+	{ $(TIMED) signoff sim $(CONFIG) sleep_clk --corner fast --out build/sleep_clk; } 2>&1 \
+		| tee build/sleep_clk.txt

@@ -1,13 +1,17 @@
 """Source lines of the whole-macro benches, from the pattern in tests/cases.
 
-python3 benches/stimulus.py build/cases [--power-keys N]
+python3 benches/stimulus.py build/cases [--power-keys N] [--clk-running]
 
 Every input is a PWL source behind 100 ohm with 50 ps edges. Times are written as
 expressions of the deck's parameter per (the clock period in s), so one file serves
 both 200 and 250 MHz. The clock is high for 40% of the period, the shortest high time
 the datasheet allows, and each key changes 0.5 ns after the rising edge that started
 the search before it. The wake-up count is read from the sequencer's source.
+With --clk-running it also writes sleep_clk.spice, the sleep bench's stimulus with clk
+kept running through power-down.
 """
+import argparse
+import math
 import pathlib
 import random
 import re
@@ -37,6 +41,12 @@ PD_DELAY = 1.0e-9
 # value of the sleep_op bench there, so the window errs on the safe side.
 SLEEP_SETTLE = 60e-9
 SLEEP_WINDOW = 40e-9
+
+# With clk running through power-down the sleep is counted in whole periods of 5 ns, so
+# the current window holds exactly 8 cycles at 200 MHz, and pd is released in the middle
+# of the low phase to keep the release clear of both clock edges.
+RUNNING_PERIOD = 5e-9
+RUNNING_RELEASE = 0.7
 
 # Two synchroniser edges and the count raise ready at edge WakeCycles + 2. The wake key
 # is searched on the next two edges, so the first wake-up search has one retry before
@@ -204,22 +214,35 @@ def cell_halves(words):
     return levels
 
 
-def sleep_deck(words, wake, cycles):
-    """Wake, search, pd in the middle of a search, sleep with clk low, wake again and
-    search every word that a search can reach."""
+def sleep_deck(words, wake, cycles, clk_running=False):
+    """Wake, search, pd in the middle of a search, sleep with clk low (or running), wake
+    again and search every word that a search can reach."""
     first = first_key_edge(cycles)
     pd_at = f"{RELEASE}+{first}*per+{PD_DELAY}"
-    woken = f"{pd_at}+{SLEEP_SETTLE + SLEEP_WINDOW + 1e-9}"
     readback, unreachable = readback_keys(words)
     count = first + len(readback) + 1
-    lines = ["* Stimulus of the sleep bench, written by benches/stimulus.py from tests/cases/pattern.txt",
+    if clk_running:
+        asleep = math.ceil((PD_DELAY + SLEEP_SETTLE + SLEEP_WINDOW) / RUNNING_PERIOD)
+        origin = f"{RELEASE}+{first + asleep}*per"
+        woken = f"{origin}+{RUNNING_RELEASE}*per"
+        idd_to = f"{pd_at}+{SLEEP_SETTLE + SLEEP_WINDOW}"
+        rising = edges(RELEASE, first + asleep + count)
+        bench, clk = "sleep_clk", f"clk running, {asleep} periods from the edge of the search that pd stops"
+    else:
+        woken = f"{pd_at}+{SLEEP_SETTLE + SLEEP_WINDOW + 1e-9}"
+        origin = woken
+        idd_to = f"{woken}-1e-9"
+        rising = edges(RELEASE, first) + edges(woken, count)
+        bench, clk = "sleep", None
+    lines = [f"* Stimulus of the {bench} bench, written by benches/stimulus.py from tests/cases/pattern.txt",
              f"* wake-up count {cycles}; words no search reaches: "
-             f"{', '.join(map(str, unreachable)) or 'none'}",
-             f".param t_release={RELEASE} t_pd={{{pd_at}}} t_woken={{{woken}}}",
-             f".param t_idd_from={{{pd_at}+{SLEEP_SETTLE}}} t_idd_to={{{woken}-1e-9}}",
-             f".param t_stop={{{woken}+{count}*per}}"]
-    lines += inputs(words, keyed(woken, first, wake[0], readback),
-                    edges(RELEASE, first) + edges(woken, count),
+             f"{', '.join(map(str, unreachable)) or 'none'}"]
+    if clk:
+        lines.append(f"* {clk}; written for a {RUNNING_PERIOD * 1e9:g} ns period")
+    lines += [f".param t_release={RELEASE} t_pd={{{pd_at}}} t_woken={{{woken}}}",
+              f".param t_idd_from={{{pd_at}+{SLEEP_SETTLE}}} t_idd_to={{{idd_to}}}",
+              f".param t_stop={{{origin}+{count}*per}}"]
+    lines += inputs(words, keyed(origin, first, wake[0], readback), rising,
                     [(0, 1), (RELEASE, 0), (pd_at, 1), (woken, 0)])
     halves = [f"v(xdut.xarray.xc{w}_{b}.{h})" for w in range(16) for b in range(8) for h in "xy"]
     lines.append("* stored halves, read at the end of the run")
@@ -255,18 +278,21 @@ def sleep_op_deck(words, wake):
 
 
 def main(argv):
-    if len(argv) not in (2, 4) or (len(argv) == 4 and argv[2] != "--power-keys"):
-        sys.exit(__doc__)
-    power = int(argv[3]) if len(argv) == 4 else POWER_KEYS
-    out = pathlib.Path(argv[1])
-    out.mkdir(parents=True, exist_ok=True)
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("out", type=pathlib.Path)
+    ap.add_argument("--power-keys", type=int, default=POWER_KEYS)
+    ap.add_argument("--clk-running", action="store_true")
+    args = ap.parse_args(argv[1:])
+    args.out.mkdir(parents=True, exist_ok=True)
     cycles = wake_cycles()
     words, wake, keys = pattern.read(ROOT / "tests" / "cases" / "pattern.txt")
-    (out / "search.spice").write_text(search_deck(words, wake, keys, cycles))
-    (out / "power.spice").write_text(power_deck(words, wake, cycles, power))
-    (out / "sleep.spice").write_text(sleep_deck(words, wake, cycles))
-    (out / "sleep_op.spice").write_text(sleep_op_deck(words, wake))
-    print(f"stimulus in {out}, wake-up count {cycles}")
+    (args.out / "search.spice").write_text(search_deck(words, wake, keys, cycles))
+    (args.out / "power.spice").write_text(power_deck(words, wake, cycles, args.power_keys))
+    (args.out / "sleep.spice").write_text(sleep_deck(words, wake, cycles))
+    (args.out / "sleep_op.spice").write_text(sleep_op_deck(words, wake))
+    if args.clk_running:
+        (args.out / "sleep_clk.spice").write_text(sleep_deck(words, wake, cycles, clk_running=True))
+    print(f"stimulus in {args.out}, wake-up count {cycles}")
 
 
 if __name__ == "__main__":

@@ -187,3 +187,22 @@ def test_trip_point_is_lost(tmp_path):
     for level, lost in [(0.42, 512), (0.55, 512), (0.02, 256)]:
         (tmp_path / "run.log").write_text(op_log(words, level=level))
         assert measure_sleep.operating_point(tmp_path / "run.log", words, VDD)[1] == lost
+
+
+def test_clock_running_through_power_down_is_not_counted():
+    # edges before the second release must not shift the read-back searches
+    words, table, stored = synthetic()
+    time = table["time"]
+    woken = 500e-9
+    asleep = np.arange(300e-9, woken - 1e-9, PER)
+
+    def clock(after_release):
+        rises = np.concatenate([asleep, after_release])
+        return square(time, rises, rises + 0.4 * PER)
+
+    table["clk"] = clock(woken + PER * np.arange(1, FIRST + 20))
+    assert measure_sleep.readback_errors(table, words, VDD, stored, FIRST) == 0
+
+    # one more edge just after the release moves every search by a cycle
+    table["clk"] = clock(woken + 2e-9 + PER * np.arange(0, FIRST + 20))
+    assert measure_sleep.readback_errors(table, words, VDD, stored, FIRST) > 0

@@ -70,3 +70,64 @@ def test_sleep_op_holds_the_pattern():
     assert (sets["xdut.xarray.xc0_7.x"], sets["xdut.xarray.xc0_7.y"]) == ("0", "0")
     assert sets["xdut.xarray.xc0_0.xb"] == "0" and sets["xdut.xarray.xc0_7.yb"] == "1"
     assert "Vpd pd_src 0 {1*vdd}" in deck and "Vclk clk_src 0 {0*vdd}" in deck
+
+
+def waveform(deck, name, per):
+    """(time, level) points of one PWL source of a deck, at clock period per."""
+    block = re.search(rf"^V{name} \S+ 0 pwl\(\n(.*?)\n\+ \)", deck, re.M | re.S).group(1)
+    points = re.findall(r"\{([^}]*)\} \{(\d)\*vdd\}", block)
+    return [(eval(time, {"per": per}), int(level)) for time, level in points]
+
+
+def rising(points):
+    return [(a + b) / 2 for (a, low), (b, high) in zip(points, points[1:]) if (low, high) == (0, 1)]
+
+
+def parameter(deck, name, per):
+    return eval(re.search(rf"\b{name}=\{{([^}}]*)\}}", deck).group(1), {"per": per})
+
+
+def test_sleep_deck_with_clk_low_is_unchanged_by_the_option():
+    words, wake, _ = pattern.read(PATTERN)
+    assert stimulus.sleep_deck(words, wake, 28) == stimulus.sleep_deck(words, wake, 28, clk_running=False)
+    deck = stimulus.sleep_deck(words, wake, 28)
+    per = 5e-9
+    pd_at, woken = parameter(deck, "t_pd", per), parameter(deck, "t_woken", per)
+    assert not [t for t in rising(waveform(deck, "clk", per)) if pd_at < t < woken]
+
+
+def test_sleep_deck_with_clk_running():
+    words, wake, _ = pattern.read(PATTERN)
+    readback, _ = stimulus.readback_keys(words)
+    deck = stimulus.sleep_deck(words, wake, 28, clk_running=True)
+    assert deck.startswith("* Stimulus of the sleep_clk bench")
+    per = 5e-9
+    edges = rising(waveform(deck, "clk", per))
+    assert max(abs(b - a - per) for a, b in zip(edges, edges[1:])) < 1e-15
+
+    # 8 whole cycles in the current window, every one inside power-down
+    pd_at, woken = parameter(deck, "t_pd", per), parameter(deck, "t_woken", per)
+    start, stop = parameter(deck, "t_idd_from", per), parameter(deck, "t_idd_to", per)
+    assert stop - start == pytest.approx(8 * per)
+    assert pd_at < start and stop < woken
+    assert len([t for t in edges if start < t < stop]) == 8
+
+    # pd released in the low phase, 0.3 of a period before the next rising edge
+    after = [t for t in edges if t > woken]
+    assert after[0] - woken == pytest.approx(0.3 * per)
+    assert len(after) == stimulus.first_key_edge(28) + len(readback) + 1
+
+    # the first read-back key changes 0.5 ns after edge first - 1 from the release
+    first = stimulus.first_key_edge(28)
+    key_change = after[first - 2] + stimulus.KEY_DELAY
+    changes = [t for t, _ in waveform(deck, "key0", per)]
+    assert min(abs(t - key_change) for t in changes) < 1e-12
+
+
+def test_clk_running_option_writes_its_own_case(tmp_path):
+    stimulus.main(["stimulus.py", str(tmp_path)])
+    assert not (tmp_path / "sleep_clk.spice").exists()
+    plain = (tmp_path / "sleep.spice").read_text()
+    stimulus.main(["stimulus.py", str(tmp_path), "--clk-running"])
+    assert (tmp_path / "sleep.spice").read_text() == plain
+    assert "clk running" in (tmp_path / "sleep_clk.spice").read_text()
