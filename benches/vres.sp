@@ -7,10 +7,12 @@
 .include "$ROOT/spice/mmd_core.spice"
 
 * supplies, the block on its own so its current can be read
+* vref_ohm is the reference's source impedance; the whole-macro benches use 1 kohm
+.param vref_ohm=100
 Vdd vdd 0 {vdd}
 Vddv vddv 0 {vdd}
 Vref vref_src 0 {vref}
-Rref vref_src vref 100
+Rref vref_src vref {vref_ohm}
 
 * bias_en from a logic gate, asleep for the first 20 ns
 Ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -24,7 +26,7 @@ Rrst rst_src race_rst 1k
 Vlow low 0 0
 Xcore low low low low low low low low low low low low low low low low low race_rst bias_en vres mm_b rm_b vdd 0 mmd_core
 
-.save v(vres) i(Vddv) i(Vref)
+.save v(vres) v(vref) i(Vddv) i(Vref)
 .tran 0.2n 500n
 
 .control
@@ -39,6 +41,7 @@ meas tran iavg avg i(Vddv) from=450n to=500n
 meas tran iref avg i(Vref) from=450n to=500n
 meas tran ipd avg i(Vddv) from=10n to=19n
 meas tran irefpd avg i(Vref) from=10n to=19n
+meas tran vpin avg v(vref) from=450n to=500n
 let settle_ns = (t10 - 20e-9) * 1e9
 let settle_5mv_ns = (t5 - 20e-9) * 1e9
 let settle_2mv_ns = (t2 - 20e-9) * 1e9
@@ -56,5 +59,12 @@ echo "vref_ua = $&vref_ua"
 echo "vres_pd_mv = $&vres_pd_mv"
 echo "pd_ua = $&pd_ua"
 echo "vref_pd_ua = $&vref_pd_ua"
+echo "vref_pin_v = $&vpin"
+
+* waveform for the datasheet's wake-up plot
+set wr_singlescale
+set wr_vecnames
+let vres = v(vres)
+wrdata vres_wake.txt vres
 .endc
 .end
