@@ -2,9 +2,10 @@
 PYTHON ?= python3
 CORNERS := tt slow fast sf fs
 CONFIG := signoff/tcam16x8.toml
+CORNER_LIST := tt,slow,fast,sf,fs
 
 .PHONY: all sizing logic cases layout layout-png search test signoff power-long crossings crossings-search \
-	sleep-clk sweep sweep-supply sweep-temperature clean
+	sleep-clk sweep sweep-supply sweep-temperature vres-reference clean
 
 all: logic cases layout
 
@@ -82,8 +83,8 @@ power-long: logic
 # in build/sweep/ and the record under runs/ is written from it.
 SWEEP := signoff sim $(CONFIG) search power --corner tt --at period_ns=5 -j 4
 TIMED := /usr/bin/time -f "cpu %U s user %S s system, wall %e s"
-sleep-clk sweep-supply sweep-temperature: SHELL := /bin/bash
-sleep-clk sweep-supply sweep-temperature: .SHELLFLAGS := -o pipefail -c
+sleep-clk sweep-supply sweep-temperature vres-reference: SHELL := /bin/bash
+sleep-clk sweep-supply sweep-temperature vres-reference: .SHELLFLAGS := -o pipefail -c
 
 sweep: sweep-supply sweep-temperature
 
@@ -105,3 +106,13 @@ build/cases/sleep_clk.spice: tests/cases/pattern.txt benches/stimulus.py benches
 sleep-clk: logic layout build/cases/sleep_clk.spice
 	{ $(TIMED) signoff sim $(CONFIG) sleep_clk --corner fast --out build/sleep_clk; } 2>&1 \
 		| tee build/sleep_clk.txt
+
+# V_RES block against the source impedance of vref (vref_ohm) at tt, and with 1 kohm, as
+# in the whole-macro benches, at every corner; the record under runs/ is written from the
+# output in build/
+vres-reference: layout
+	mkdir -p build/vres
+	{ signoff sim $(CONFIG) vres --corner tt --at vref_ohm=100,1000,3000,10000 -j 4 \
+		--out build/vres/impedance && \
+	  signoff sim $(CONFIG) vres --corner $(CORNER_LIST) --at vref_ohm=1000 -j 5 \
+		--out build/vres/corners; } 2>&1 | tee build/vres/reference.txt
