@@ -5,7 +5,7 @@ CONFIG := signoff/tcam16x8.toml
 CORNER_LIST := tt,slow,fast,sf,fs
 
 .PHONY: all sizing logic cases layout layout-png search test signoff power-long crossings crossings-search \
-	sleep-clk sweep sweep-supply sweep-temperature vres-reference clean
+	sleep-clk sweep sweep-supply sweep-temperature vres-reference plots clean
 
 all: logic cases layout
 
@@ -116,3 +116,16 @@ vres-reference: layout
 		--out build/vres/impedance && \
 	  signoff sim $(CONFIG) vres --corner $(CORNER_LIST) --at vref_ohm=1000 -j 5 \
 		--out build/vres/corners; } 2>&1 | tee build/vres/reference.txt
+
+# Plots of the datasheet, into doc/, with matplotlib. The cheap benches run here; the
+# supply and temperature sweep comes from make sweep, the clk-low standby figure from the
+# CI record and latency and power at the corners from the values of a whole sign-off run
+# (RUN_VALUES; give RUN_VALUES= to leave that plot out)
+RUN_VALUES ?= build/signoff/tcam16x8/spec/values.csv
+plots: logic layout
+	signoff sim $(CONFIG) vres --corner tt,slow,fast --at vref_ohm=1000 -j 3 --out build/plots/vres
+	signoff sim $(CONFIG) discrim --corner $(CORNER_LIST) --samples 0 -j 5 --out build/plots/discrim
+	$(PYTHON) doc/plots.py --out doc $(if $(RUN_VALUES),--run $(RUN_VALUES)) \
+		--sweep build/sweep/supply/spec/values.csv build/sweep/temperature/spec/values.csv \
+		--vres build/plots/vres/spec/vres --discrim build/plots/discrim/spec/discrim \
+		--standby runs/ci.txt runs/sleep_clk_running_fast.txt

@@ -1,0 +1,138 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+import plots  # noqa: E402
+
+VALUES = """row,where,value,unit,netlist
+latency,tt,2.391,ns,schematic
+latency,slow,3.406,ns,schematic
+latency,tt period_ns=5.0 vdd=1.62,2.9,ns,schematic
+latency,tt period_ns=5.0 vdd=1.98,2.1,ns,schematic
+power,tt,2.476,mW,schematic
+search,tt,0.0,,schematic
+"""
+
+RACES = """race_done                          6.96393e-07
+race 0: q = 7.70888E-05, race_done after 7.57553E-10 s, mmsp at 3.12014E-09 s, rmmsp at 3.42723E-09 s
+race 1: q = 3.08871E-05, race_done after 9.41391E-10 s, mmsp at 8.27255E-09 s, rmmsp at 8.49424E-09 s
+race 2: q = 1.61999, race_done after 1.27166E-09 s, mmsp at 1.45208E-08 s, rmmsp at 1.35337E-08 s
+race 3: q = 1.62, race_done after 1.10198E-09 s, mmsp at 2.00237E-08 s, rmmsp at 1.85341E-08 s
+wrong_decisions = 0
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_values_by_row_corner_and_condition(tmp_path):
+    values = plots.read_values(write(tmp_path, "values.csv", VALUES))
+    assert plots.pick(values, "latency", "slow") == 3.406
+    assert plots.pick(values, "latency", "tt", vdd=1.62) == 2.9
+    assert plots.pick(values, "latency", "tt", vdd=1.98) == 2.1
+    assert plots.pick(values, "power", "tt") == 2.476
+    assert values[2].conditions == {"period_ns": 5.0, "vdd": 1.62}
+    assert values[5].unit == ""
+
+
+def test_a_value_not_there_or_there_twice_fails(tmp_path):
+    values = plots.read_values(write(tmp_path, "values.csv", VALUES))
+    with pytest.raises(ValueError):
+        plots.pick(values, "latency", "fast")
+    with pytest.raises(ValueError):
+        plots.pick(values, "latency", "tt", vdd=1.8)
+    # two latency rows at tt with period_ns=5.0
+    with pytest.raises(ValueError):
+        plots.pick(values, "latency", "tt", period_ns=5.0)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "row,where,value,unit\nlatency,tt,2.391,ns\n",
+    "row,where,value,unit,netlist\n",
+    "row,where,value,unit,netlist\nlatency,tt,2.3.1,ns,schematic\n",
+    "row,where,value,unit,netlist\nlatency,tt,,ns,schematic\n",
+    "row,where,value,unit,netlist\nlatency,tt vdd:1.62,2.9,ns,schematic\n",
+    "row,where,value,unit,netlist\nlatency,,2.9,ns,schematic\n",
+    "row,where,value,unit,netlist\nlatency,tt,2.9,ns\n",
+])
+def test_garbled_values_fail(tmp_path, text):
+    with pytest.raises(ValueError):
+        plots.read_values(write(tmp_path, "values.csv", text))
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plots.read_values(tmp_path / "values.csv")
+
+
+def test_race_delays_by_match_count(tmp_path):
+    # race 3 (16 matches) is faster than race 2 here, so a swapped order shows
+    assert plots.race_delays(write(tmp_path, "run.log", RACES)) == pytest.approx([0.757553, 0.941391, 1.27166, 1.10198])
+    swapped = RACES.replace("race 2:", "race x:").replace("race 3:", "race 2:").replace("race x:", "race 3:")
+    assert plots.race_delays(write(tmp_path, "run.log", swapped)) == pytest.approx([0.757553, 0.941391, 1.10198, 1.27166])
+
+
+@pytest.mark.parametrize("change", [
+    ("race 3: q = 1.62, race_done after 1.10198E-09 s,", ""),
+    ("race 3:", "race 2:"),
+    ("race 3:", "race 4:"),
+    ("after 1.10198E-09 s", "after nan% s"),
+    ("after 1.10198E-09 s", "after nan s"),
+    ("after 1.10198E-09 s", "after -1.10198E-09 s"),
+    ("race_done after 9.41391E-10 s", "race_done after s"),
+])
+def test_garbled_races_fail(tmp_path, change):
+    with pytest.raises(ValueError):
+        plots.race_delays(write(tmp_path, "run.log", RACES.replace(*change)))
+
+
+def test_run_folder_of_a_corner(tmp_path):
+    for name in ["slow_vref_ohm_1000.0", "sf_vref_ohm_1000.0", "tt_vref_ohm_1000.0"]:
+        (tmp_path / name).mkdir()
+    assert plots.run_folder(tmp_path, "slow").name == "slow_vref_ohm_1000.0"
+    assert plots.run_folder(tmp_path, "sf").name == "sf_vref_ohm_1000.0"
+    with pytest.raises(ValueError):
+        plots.run_folder(tmp_path, "fast")
+    (tmp_path / "tt_vref_ohm_100.0").mkdir()
+    with pytest.raises(ValueError):
+        plots.run_folder(tmp_path, "tt")
+    with pytest.raises(ValueError):
+        plots.run_folder(tmp_path / "none", "tt")
+
+
+def test_standby_figures(tmp_path):
+    ci = write(tmp_path, "ci.txt", "Figures\nsleep_current: 2.861 uA at fast; sleep_retention 0\n")
+    assert plots.standby_clk_low(ci) == 2.861
+    record = write(tmp_path, "clk.txt", "text\nsleep_clk fast: idd_sleep=-1.1e-05, idd_ua=11.4, "
+                                        "readback_errors=2\nNot a sign-off.\n")
+    assert plots.standby_clk_running(record) == (11.4, 2)
+
+
+@pytest.mark.parametrize("text", ["", "sleep_current: 2.861 uA at fast\nsleep_current: 1.18 uA at fast\n",
+                                  "sleep_current: 2.8.61 uA at fast\n", "sleep_current: 2.861 uA at tt\n"])
+def test_garbled_clk_low_record_fails(tmp_path, text):
+    with pytest.raises(ValueError):
+        plots.standby_clk_low(write(tmp_path, "ci.txt", text))
+
+
+@pytest.mark.parametrize("text", ["", "sleep_clk fast: idd_ua=11.4\n", "sleep_clk fast: idd_ua=x, readback_errors=0\n",
+                                  "sleep_clk fast: idd_ua=1, readback_errors=0\nsleep_clk fast: idd_ua=2, readback_errors=0\n"])
+def test_garbled_clk_running_record_fails(tmp_path, text):
+    with pytest.raises(ValueError):
+        plots.standby_clk_running(write(tmp_path, "clk.txt", text))
+
+
+def test_limits_come_from_the_locked_file(tmp_path):
+    assert plots.limit("latency") == 3.5
+    assert plots.limit("stability", "min") == 60
+    with pytest.raises(ValueError):
+        plots.limit("latency", "min")
+    with pytest.raises(ValueError):
+        plots.limit("no_such_row")
