@@ -80,7 +80,8 @@ power-long: logic
 
 # Power and search at the typical process against supply (27 C) and temperature (1.8 V),
 # four whole-macro runs side by side in each target, once, outside CI. The output is kept
-# in build/sweep/ and the record under runs/ is written from it.
+# in build/sweep/ and the record under runs/ is written from it. signoff sim exits 1 while
+# a row gets no value (the model rows until the model is built), so use make -k sweep.
 SWEEP := signoff sim $(CONFIG) search power --corner tt --at period_ns=5 -j 4
 TIMED := /usr/bin/time -f "cpu %U s user %S s system, wall %e s"
 sleep-clk sweep-supply sweep-temperature vres-reference: SHELL := /bin/bash
