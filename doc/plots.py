@@ -130,13 +130,13 @@ def limit(row, bound="max", limits=LIMITS):
 
 # drawing
 
-def figure(panels=1):
+def figure(panels=1, rows=1):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     plt.rcParams.update({"font.size": 9, "axes.grid": True, "grid.alpha": 0.3})
-    fig, axes = plt.subplots(1, panels, figsize=(6.0, 2.8), dpi=100, squeeze=False)
-    return fig, list(axes[0])
+    fig, axes = plt.subplots(rows, panels, figsize=(6.0, 2.8 * rows ** 0.8), dpi=100, squeeze=False)
+    return fig, [ax for row in axes for ax in row]
 
 
 def save(fig, out, name):
@@ -149,7 +149,7 @@ def save(fig, out, name):
 
 def bound(ax, value, text):
     ax.axhline(value, color="firebrick", linestyle="--", linewidth=1)
-    ax.annotate(text, (1.0, value), xycoords=("axes fraction", "data"), ha="right", va="bottom",
+    ax.annotate(text, (0.01, value), xycoords=("axes fraction", "data"), ha="left", va="bottom",
                 color="firebrick", fontsize=8)
 
 
@@ -168,8 +168,10 @@ def plot_corners(values, out):
 
 
 def plot_sweep(supply, temperature, out, run=None):
-    fig, (left, right) = figure(2)
-    for ax, values, name, label in ((left, supply, "vdd", "supply (V)"), (right, temperature, "temp", "temperature (C)")):
+    fig, (latency_vdd, latency_temp, power_vdd, power_temp) = figure(2, 2)
+    for name, values, latency_ax, power_ax, label in (
+            ("vdd", supply, latency_vdd, power_vdd, "supply at 27 C (V)"),
+            ("temp", temperature, latency_temp, power_temp, "temperature at 1.8 V (C)")):
         levels = sorted({v.conditions[name] for v in values if name in v.conditions})
         if len(levels) < 2:
             raise ValueError(f"the sweep of {name} has {len(levels)} levels")
@@ -181,13 +183,15 @@ def plot_sweep(supply, temperature, out, run=None):
             power.append(pick(run, "power", "tt"))
             order = sorted(range(len(levels)), key=levels.__getitem__)
             levels, latency, power = ([seq[i] for i in order] for seq in (levels, latency, power))
-        ax.plot(levels, latency, "o-", color="tab:blue")
-        ax.set_xlabel(label)
-        ax.set_ylabel("latency (ns)", color="tab:blue")
-        twin = ax.twinx()
-        twin.plot(levels, power, "s--", color="tab:orange")
-        twin.set_ylabel("power (mW)", color="tab:orange")
-        twin.grid(False)
+        latency_ax.plot(levels, latency, "o-")
+        bound(latency_ax, limit("latency"), "limit")
+        latency_ax.set_ylim(0, 1.15 * limit("latency"))
+        latency_ax.set_ylabel("latency (ns)")
+        power_ax.plot(levels, power, "s-", color="tab:orange")
+        bound(power_ax, limit("power"), "limit")
+        power_ax.set_ylim(0, 1.15 * limit("power"))
+        power_ax.set_ylabel("power (mW)")
+        power_ax.set_xlabel(label)
     save(fig, out, "supply_temperature.png")
 
 
@@ -234,7 +238,7 @@ def plot_standby(low_record, running_record, out):
     ax.bar_label(bars, fmt="%.3g uA", fontsize=8)
     bound(ax, limit("sleep_current"), "limit")
     ax.set_ylabel("supply current in power-down (uA)")
-    ax.set_title(f"fast corner, read-back errors with clk running: {errors}", fontsize=9)
+    ax.set_title(f"fast corner (ff, 1.98 V, 85 C), read-back errors with clk running: {errors}", fontsize=9)
     save(fig, out, "standby_clk.png")
 
 
