@@ -130,7 +130,9 @@ just over the limit (`runs/crossings_search.txt`). All three are on the pending 
 The block benches at the crossings of the specification's ranges are recorded in
 `runs/crossings.txt`, the mismatch runs in `runs/discrim_slow_30_extracted.txt` and
 `runs/discrim_fast_30_extracted.txt`, and what each phase of a run costs in
-`runs/cost_search_slow.txt`.
+`runs/cost_search_slow.txt`. The datasheet, `doc/datasheet.md`, gives the operating
+conditions, every figure with its margin and the curves against supply, temperature and
+the reference's source impedance.
 
 ## Set-up
 
@@ -146,7 +148,12 @@ commands cover the work:
 that the sizing scripts choose. `make layout` draws the detector core, `make crossings`
 runs the block benches at the crossings of the specification's ranges and `make
 crossings-search` the whole macro there (both outside CI, kept under `runs/`), and `make
-signoff` runs the whole sign-off.
+signoff` runs the whole sign-off. Outside CI as well, `make sweep` runs power and search
+at the typical process against supply and temperature, `make sleep-clk` the sleep bench
+with `clk` running, and `make vres-reference` the V_RES block against the source
+impedance of `vref`. Each leaves its output in `build/`, from which its record under
+`runs/` is written. `make plots` draws the datasheet's plots into `doc/` and needs
+matplotlib (`python3 -m pip install matplotlib`).
 
 ## Sign-off
 
@@ -168,5 +175,5 @@ SIGNOFF PASS is signed off. Items not met yet, and parts not built yet, are list
 | `tools/` | Analysis of simulation cost |
 | `tests/` | pytest for the scripts; `tests/cases/` holds the key pattern |
 | `signoff/` | The configurations of the macro and of the drawn core, the locked limits and the pending list |
-| `doc/` | Design review, design failures and the picture of the drawn core |
+| `doc/` | Datasheet and its plot script, design review, design failures and the picture of the drawn core |
 | `runs/` | Records of runs quoted here |
