@@ -2,8 +2,10 @@
 PYTHON ?= python3
 CORNERS := tt slow fast sf fs
 CONFIG := signoff/tcam16x8.toml
+CORNER_LIST := tt,slow,fast,sf,fs
 
-.PHONY: all sizing synth logic cases layout layout-png search test signoff power-long crossings crossings-search clean
+.PHONY: all sizing synth logic cases layout layout-png search test signoff power-long crossings crossings-search \
+	sleep-clk sweep sweep-supply sweep-temperature vres-reference plots clean
 
 all: logic cases layout
 
@@ -85,3 +87,56 @@ power-long: logic
 	$(PYTHON) benches/stimulus.py build/cases --power-keys 200
 	signoff sim $(CONFIG) power --corner tt | tee runs/power-long.txt
 	$(PYTHON) benches/stimulus.py build/cases
+
+# Power and search at the typical process against supply (27 C) and temperature (1.8 V),
+# four whole-macro runs side by side in each target, once, outside CI. The output is kept
+# in build/sweep/ and the record under runs/ is written from it. signoff sim exits 1 while
+# a row gets no value (the model rows until the model is built), so use make -k sweep.
+SWEEP := signoff sim $(CONFIG) search power --corner tt --at period_ns=5 -j 4
+TIMED := /usr/bin/time -f "cpu %U s user %S s system, wall %e s"
+sleep-clk sweep-supply sweep-temperature vres-reference: SHELL := /bin/bash
+sleep-clk sweep-supply sweep-temperature vres-reference: .SHELLFLAGS := -o pipefail -c
+
+sweep: sweep-supply sweep-temperature
+
+sweep-supply: logic cases layout
+	mkdir -p build/sweep
+	{ $(TIMED) $(SWEEP) --at vdd=1.62,1.98 --out build/sweep/supply; } 2>&1 \
+		| tee build/sweep/supply.txt
+
+sweep-temperature: logic cases layout
+	mkdir -p build/sweep
+	{ $(TIMED) $(SWEEP) --at temp=0,85 --out build/sweep/temperature; } 2>&1 \
+		| tee build/sweep/temperature.txt
+
+# The sleep bench with clk running through power-down at fast, once, outside CI; standby
+# is defined with clk low, and this run shows what a running clock adds
+build/cases/sleep_clk.spice: tests/cases/pattern.txt benches/stimulus.py benches/keys.py rtl/tcam_seq.sv
+	$(PYTHON) benches/stimulus.py build/cases --clk-running
+
+sleep-clk: logic layout build/cases/sleep_clk.spice
+	{ $(TIMED) signoff sim $(CONFIG) sleep_clk --corner fast --out build/sleep_clk; } 2>&1 \
+		| tee build/sleep_clk.txt
+
+# V_RES block against the source impedance of vref (vref_ohm) at tt, and with 1 kohm, as
+# in the whole-macro benches, at every corner; the record under runs/ is written from the
+# output in build/
+vres-reference: layout
+	mkdir -p build/vres
+	{ signoff sim $(CONFIG) vres --corner tt --at vref_ohm=100,1000,3000,10000 -j 4 \
+		--out build/vres/impedance && \
+	  signoff sim $(CONFIG) vres --corner $(CORNER_LIST) --at vref_ohm=1000 -j 5 \
+		--out build/vres/corners; } 2>&1 | tee build/vres/reference.txt
+
+# Plots of the datasheet, into doc/, with matplotlib. The cheap benches run here; the
+# supply and temperature sweep comes from make sweep, the clk-low standby figure from the
+# CI record and latency and power at the corners from the values of a whole sign-off run
+# (RUN_VALUES; give RUN_VALUES= to leave that plot out)
+RUN_VALUES ?= build/signoff/tcam16x8/spec/values.csv
+plots: logic layout
+	signoff sim $(CONFIG) vres --corner tt,slow,fast --at vref_ohm=1000 -j 3 --out build/plots/vres
+	signoff sim $(CONFIG) discrim --corner $(CORNER_LIST) --samples 0 -j 5 --out build/plots/discrim
+	$(PYTHON) doc/plots.py --out doc $(if $(RUN_VALUES),--run $(RUN_VALUES)) \
+		--sweep build/sweep/supply/spec/values.csv build/sweep/temperature/spec/values.csv \
+		--vres build/plots/vres/spec/vres --discrim build/plots/discrim/spec/discrim \
+		--standby runs/ci.txt runs/sleep_clk_running_fast.txt
