@@ -5,7 +5,12 @@ cd "$(dirname "$0")/.."
 : "${FLOW_HOME:?FLOW_HOME must name the stock OpenROAD flow}"
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
 
-work=${1:-build/flow/orfs}
+# Under signoff the flow runs afresh in the bench's own folder; from make, in build/flow/orfs.
+if [[ -n "${SIGNOFF_DIR:-}" ]]; then
+    work=${1:-$SIGNOFF_DIR/orfs}
+else
+    work=${1:-build/flow/orfs}
+fi
 inputs=(rtl/tcam_seq.sv rtl/latch_map.v flow/config.mk flow/tcam_seq.sdc flow/pdn.tcl
         flow/place.tcl flow/report.tcl flow/run.sh)
 
