@@ -1,5 +1,5 @@
 * Whole macro, supply current in power-down with clk running, and read-back after wake-up
-.include "$ROOT/build/logic/tcam_seq.spice"
+.include "$ROOT/build/flow/tcam_seq.spice"
 .include "$ROOT/spice/ml_sense.spice"
 .include "$ROOT/spice/tcam_array.spice"
 .include "$ROOT/spice/mmd.spice"
