@@ -4,6 +4,7 @@ A command bench gets the corner's models in $SIGNOFF_HEADER and the listed cells
 detector core as its extracted layout) in $SIGNOFF_NETLIST. Each deck below is one of the
 design benches, put together with those two files as signoff puts a deck bench together.
 """
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -125,11 +126,15 @@ def parameters(logs, vdd, wake_cycles):
     return params
 
 
-def run_decks(env, folder, decks=DECKS):
-    """Runs the block decks one after the other and returns their outputs."""
-    logs = {}
-    for name in decks:
-        text = assemble(ROOT / "benches" / f"{name}.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-        logs[name] = simulate(text, folder, name)
-    return logs
+def run_decks(env, folder, decks=DECKS, workers=2):
+    """Runs the block decks, two at a time (the longest first), and returns their outputs.
+
+    Each deck is one ngspice process with one thread; the array deck holds about 2.4 GB,
+    so no more than two run at once beside the whole-macro runs of a sign-off.
+    """
+    texts = {name: assemble(ROOT / "benches" / f"{name}.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+             for name in decks}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {name: pool.submit(simulate, texts[name], folder, name) for name in decks}
+        return {name: run.result() for name, run in runs.items()}
 
