@@ -16,6 +16,18 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# Every whole-macro bench simulates the routed sequencer at each corner of the
+# specification. The kit's pfet_01v8_hvt at L = 0.5, in the delay gates and the long
+# clock buffers and inverters, falls in a model bin whose parameters fail ngspice's check
+# at the slow corner (negative Dsub and Pclm), so the flow may not use those cells; hold
+# repair takes buffers instead.
+export DONT_USE_CELLS += \
+    sky130_fd_sc_hd__dlygate4sd2_1 sky130_fd_sc_hd__dlygate4sd3_1 \
+    sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
+    sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
+    sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2 \
+    sky130_fd_sc_hd__clkinvlp_2 sky130_fd_sc_hd__clkinvlp_4
+
 # floorplan
 export DIE_AREA = 0 0 50 50
 export CORE_AREA = 5 5 45 45
