@@ -197,3 +197,12 @@ Latency over the limit at ss_hot
    runs 0.14 ns slower hot than at the slow corner (1.44 against 1.30 ns), and the drawn
    core's wiring had already made it as long as the encoder. Not mended yet: the race's
    excess current and the V_RES level are the levers, and the case is on the pending list.
+
+Routed sequencer fails ngspice's model check at slow
+   The first routed netlist carried a delay gate, ``dlygate4sd3_1``, that the flow's hold
+   repair put on key bit 1. Its pfets are the kit's ``pfet_01v8_hvt`` at L = 0.5, whose
+   model bin at the slow corner has a negative Dsub and Pclm, and ngspice stopped the
+   whole-macro run at its parameter check before the first time step; tt and fast ran.
+   The flow's configuration now forbids the delay gates and the long-channel clock cells,
+   so hold repair uses buffers, and the slack stays positive (setup 0.787 ns, hold
+   0.224 ns).
