@@ -133,10 +133,14 @@ vres-reference: layout
 # CI record and latency and power at the corners from the values of a whole sign-off run
 # (RUN_VALUES; give RUN_VALUES= to leave that plot out)
 RUN_VALUES ?= build/signoff/tcam16x8/spec/values.csv
+# RUN_VALUES is the values table of the CI run that runs/ci.txt records, copied unchanged
+# from signoff's spec/values.csv
+RUN_VALUES ?= runs/ci_values.csv
+
 plots: logic layout
 	signoff sim $(CONFIG) vres --corner tt,slow,fast --at vref_ohm=1000 -j 3 --out build/plots/vres
 	signoff sim $(CONFIG) discrim --corner $(CORNER_LIST) --samples 0 -j 5 --out build/plots/discrim
-	$(PYTHON) doc/plots.py --out doc $(if $(RUN_VALUES),--run $(RUN_VALUES)) \
+	$(PYTHON) doc/plots.py --out doc --run $(RUN_VALUES) \
 		--sweep build/sweep/supply/spec/values.csv build/sweep/temperature/spec/values.csv \
 		--vres build/plots/vres/spec/vres --discrim build/plots/discrim/spec/discrim \
-		--standby runs/ci.txt runs/sleep_clk_running_fast.txt
+		--standby runs/sleep_clk_running_fast.txt

@@ -1,7 +1,7 @@
 """Plots of the datasheet, from signoff's values.csv files, bench logs and run records.
 
 python3 doc/plots.py --out doc [--run VALUES] [--sweep SUPPLY TEMPERATURE] [--vres FOLDER]
-                     [--discrim FOLDER] [--standby CLK_LOW_RECORD CLK_RUNNING_RECORD]
+                     [--discrim FOLDER] [--standby CLK_RUNNING_RECORD]
 """
 import argparse
 import collections
@@ -96,17 +96,6 @@ def run_folder(folder, corner):
     if len(found) != 1:
         raise ValueError(f"{folder}: {len(found)} run folders of corner {corner}, one expected")
     return found[0]
-
-
-def standby_clk_low(record):
-    """The sleep_current figure of a CI record, in uA."""
-    found = re.findall(r"^sleep_current: (\S+) uA at fast\b", pathlib.Path(record).read_text(), re.M)
-    if len(found) != 1:
-        raise ValueError(f"{record}: {len(found)} lines 'sleep_current: N uA at fast', one expected")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise ValueError(f"{record}: sleep_current {found[0]!r}") from None
 
 
 def standby_clk_running(record):
@@ -230,8 +219,8 @@ def plot_decision(folder, out):
     save(fig, out, "decision_matches.png")
 
 
-def plot_standby(low_record, running_record, out):
-    low = standby_clk_low(low_record)
+def plot_standby(run, running_record, out):
+    low = pick(run, "sleep_current", "fast")
     running, errors = standby_clk_running(running_record)
     fig, (ax,) = figure()
     bars = ax.bar(["clk low", "clk running, 200 MHz"], [low, running], width=0.5)
@@ -249,7 +238,8 @@ def main(argv=None):
     ap.add_argument("--sweep", nargs=2, metavar=("SUPPLY", "TEMPERATURE"))
     ap.add_argument("--vres", help="spec/vres folder with runs at tt, slow and fast")
     ap.add_argument("--discrim", help="spec/discrim folder with runs at every corner")
-    ap.add_argument("--standby", nargs=2, metavar=("CLK_LOW", "CLK_RUNNING"))
+    ap.add_argument("--standby", metavar="CLK_RUNNING",
+                    help="record of the sleep_clk run; the clk-low figure is the --run's sleep_current")
     args = ap.parse_args(argv)
     if not (args.run or args.sweep or args.vres or args.discrim or args.standby):
         ap.error("nothing to plot")
@@ -265,7 +255,9 @@ def main(argv=None):
     if args.discrim:
         plot_decision(args.discrim, args.out)
     if args.standby:
-        plot_standby(*args.standby, args.out)
+        if run is None:
+            ap.error("--standby needs --run for the sleep current with clk low")
+        plot_standby(run, args.standby, args.out)
 
 
 if __name__ == "__main__":

@@ -108,18 +108,9 @@ def test_run_folder_of_a_corner(tmp_path):
 
 
 def test_standby_figures(tmp_path):
-    ci = write(tmp_path, "ci.txt", "Figures\nsleep_current: 2.861 uA at fast; sleep_retention 0\n")
-    assert plots.standby_clk_low(ci) == 2.861
     record = write(tmp_path, "clk.txt", "text\nsleep_clk fast: idd_sleep=-1.1e-05, idd_ua=11.4, "
                                         "readback_errors=2\nNot a sign-off.\n")
     assert plots.standby_clk_running(record) == (11.4, 2)
-
-
-@pytest.mark.parametrize("text", ["", "sleep_current: 2.861 uA at fast\nsleep_current: 1.18 uA at fast\n",
-                                  "sleep_current: 2.8.61 uA at fast\n", "sleep_current: 2.861 uA at tt\n"])
-def test_garbled_clk_low_record_fails(tmp_path, text):
-    with pytest.raises(ValueError):
-        plots.standby_clk_low(write(tmp_path, "ci.txt", text))
 
 
 @pytest.mark.parametrize("text", ["", "sleep_clk fast: idd_ua=11.4\n", "sleep_clk fast: idd_ua=x, readback_errors=0\n",
