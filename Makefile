@@ -132,7 +132,6 @@ vres-reference: layout
 # supply and temperature sweep comes from make sweep, the clk-low standby figure from the
 # CI record and latency and power at the corners from the values of a whole sign-off run
 # (RUN_VALUES; give RUN_VALUES= to leave that plot out)
-RUN_VALUES ?= build/signoff/tcam16x8/spec/values.csv
 # RUN_VALUES is the values table of the CI run that runs/ci.txt records, copied unchanged
 # from signoff's spec/values.csv
 RUN_VALUES ?= runs/ci_values.csv
