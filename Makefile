@@ -129,11 +129,10 @@ vres-reference: layout
 		--out build/vres/corners; } 2>&1 | tee build/vres/reference.txt
 
 # Plots of the datasheet, into doc/, with matplotlib. The cheap benches run here; the
-# supply and temperature sweep comes from make sweep, the clk-low standby figure from the
-# CI record and latency and power at the corners from the values of a whole sign-off run
-# (RUN_VALUES; give RUN_VALUES= to leave that plot out)
-# RUN_VALUES is the values table of the CI run that runs/ci.txt records, copied unchanged
-# from signoff's spec/values.csv
+# supply and temperature sweep comes from make sweep, the clk-running standby figure from
+# make sleep-clk's record, and latency, power and the clk-low standby current at the
+# corners from the values table of the CI run that runs/ci.txt records, copied unchanged
+# from signoff's spec/values.csv.
 RUN_VALUES ?= runs/ci_values.csv
 
 plots: logic layout
