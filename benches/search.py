@@ -4,7 +4,10 @@ python3 benches/search.py   (run by signoff as the search command bench)
 
 The transistor deck is benches/search.sp with benches/measure_search.py, as before. The
 block decks then give the model's parameters at the same corner, the model runs the same
-schedule, and the two are compared key by key.
+schedule, and the two are compared key by key. The comparison runs at the clock period
+that the model rows are judged at, the specification's 5 ns; at another period (the
+stretch row's 250 MHz) no row reads it, and the bench prints the transistors' figures
+alone, which keeps the sign-off's cost down.
 """
 import pathlib
 import sys
@@ -16,6 +19,9 @@ import measure_search  # noqa: E402
 import model  # noqa: E402
 import stimulus  # noqa: E402
 import waves  # noqa: E402
+
+# the period of the model rows, model_results and model_latency
+MODEL_PERIOD_NS = 5.0
 
 
 def compare(transistors, modelled):
@@ -49,6 +55,9 @@ def main():
     transistors = measure_search.key_results(table, vdd, first_key, len(keys))
 
     # model
+    if model.period_ns() != MODEL_PERIOD_NS:
+        print(f"no model comparison at {model.period_ns():g} ns; its rows are judged at {MODEL_PERIOD_NS:g} ns")
+        return
     logs = blocks.run_decks(env, run / "blocks")
     params = blocks.parameters(logs, vdd, stimulus.wake_cycles())
     modelled_table = model.simulate(run / "model", params, model.search_events(model.period_ns()),
