@@ -206,12 +206,18 @@ finding that held is below with its fix and the run that covers it. Runs named h
        that started the search before it. The ``logic`` bench changes a key 10 ps after the
        edge of a search that runs past the falling clk.
    * - S2
-     - The benches simulate the synthesised sequencer, not the routed one, so buffers and
+     - The benches simulated the synthesised sequencer, not the routed one, so buffers and
        wire added by the flow could skew ``mmrst`` against ``match[i]``.
      - serious
      - The reference fingers are switched by a copy of the match gate from
-       ``match_en``, so a late ``mmrst`` shifts both lines alike.
-     - Still open: the routed netlist with extracted wiring is not simulated yet (pending).
+       ``match_en``, so a late ``mmrst`` shifts both lines alike; the benches simulate the
+       routed sequencer.
+     - Every whole-macro bench and the ``seq`` block deck include the routed netlist that
+       ``flow/run.sh`` and ``rtl/seq_netlist.py`` build from source, with each wire's
+       capacitance from the flow's SPEF, and the flow may not resize, buffer or remove the
+       hand-placed ``u_*`` gates. At slow the routed sequencer moves the latency from
+       3.406 to 3.454 ns, 0.046 ns inside its limit, and every search stays right
+       (``search`` at slow; the CI record has every corner).
    * - S3
      - In power-down, sensing points and address lines float and can settle mid-rail,
        and a short transient cannot show the current this draws.
