@@ -90,8 +90,9 @@ power-long: logic
 
 # Power and search at the typical process against supply (27 C) and temperature (1.8 V),
 # four whole-macro runs side by side in each target, once, outside CI. The output is kept
-# in build/sweep/ and the record under runs/ is written from it. signoff sim exits 1 while
-# a row gets no value (the model rows until the model is built), so use make -k sweep.
+# in build/sweep/ and the record under runs/ is written from it. A sweep run in parts
+# gives make plots its values files as SUPPLY_VALUES and TEMPERATURE_VALUES. Four
+# whole-macro runs at once hold about 15 GB.
 SWEEP := signoff sim $(CONFIG) search power --corner tt --at period_ns=5 -j 4
 TIMED := /usr/bin/time -f "cpu %U s user %S s system, wall %e s"
 sleep-clk sweep-supply sweep-temperature vres-reference: SHELL := /bin/bash
@@ -134,11 +135,13 @@ vres-reference: layout
 # corners from the values table of the CI run that runs/ci.txt records, copied unchanged
 # from signoff's spec/values.csv.
 RUN_VALUES ?= runs/ci_values.csv
+SUPPLY_VALUES ?= build/sweep/supply/spec/values.csv
+TEMPERATURE_VALUES ?= build/sweep/temperature/spec/values.csv
 
 plots: logic layout
 	signoff sim $(CONFIG) vres --corner tt,slow,fast --at vref_ohm=1000 -j 3 --out build/plots/vres
 	signoff sim $(CONFIG) discrim --corner $(CORNER_LIST) --samples 0 -j 5 --out build/plots/discrim
 	$(PYTHON) doc/plots.py --out doc --run $(RUN_VALUES) \
-		--sweep build/sweep/supply/spec/values.csv build/sweep/temperature/spec/values.csv \
+		--supply $(SUPPLY_VALUES) --temperature $(TEMPERATURE_VALUES) \
 		--vres build/plots/vres/spec/vres --discrim build/plots/discrim/spec/discrim \
 		--standby runs/sleep_clk_running_fast.txt

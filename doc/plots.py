@@ -1,6 +1,7 @@
 """Plots of the datasheet, from signoff's values.csv files, bench logs and run records.
 
-python3 doc/plots.py --out doc [--run VALUES] [--sweep SUPPLY TEMPERATURE] [--vres FOLDER]
+python3 doc/plots.py --out doc [--run VALUES] [--supply VALUES...] [--temperature VALUES...]
+                     [--vres FOLDER]
                      [--discrim FOLDER] [--standby CLK_RUNNING_RECORD]
 """
 import argparse
@@ -59,6 +60,11 @@ def read_values(path):
     if not values:
         raise ValueError(f"{path}: no values")
     return values
+
+
+def read_tables(paths):
+    """The values of several values.csv files as one table, for a sweep run in parts."""
+    return [value for path in paths for value in read_values(path)]
 
 
 def pick(values, row, corner, **conditions):
@@ -235,21 +241,26 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=pathlib.Path, required=True)
     ap.add_argument("--run", help="values.csv of a whole signoff run")
-    ap.add_argument("--sweep", nargs=2, metavar=("SUPPLY", "TEMPERATURE"))
+    ap.add_argument("--supply", nargs="+", metavar="VALUES",
+                    help="values.csv files of the supply sweep, read as one table")
+    ap.add_argument("--temperature", nargs="+", metavar="VALUES",
+                    help="values.csv files of the temperature sweep, read as one table")
     ap.add_argument("--vres", help="spec/vres folder with runs at tt, slow and fast")
     ap.add_argument("--discrim", help="spec/discrim folder with runs at every corner")
     ap.add_argument("--standby", metavar="CLK_RUNNING",
                     help="record of the sleep_clk run; the clk-low figure is the --run's sleep_current")
     args = ap.parse_args(argv)
-    if not (args.run or args.sweep or args.vres or args.discrim or args.standby):
+    if bool(args.supply) != bool(args.temperature):
+        ap.error("the sweep plot needs both --supply and --temperature")
+    if not (args.run or args.supply or args.vres or args.discrim or args.standby):
         ap.error("nothing to plot")
     run = read_values(args.run) if args.run else None
     if run:
         plot_corners(run, args.out)
     else:
         print("latency and power against corner: no --run given, not made")
-    if args.sweep:
-        plot_sweep(read_values(args.sweep[0]), read_values(args.sweep[1]), args.out, run)
+    if args.supply:
+        plot_sweep(read_tables(args.supply), read_tables(args.temperature), args.out, run)
     if args.vres:
         plot_vres(args.vres, args.out)
     if args.discrim:

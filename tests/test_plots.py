@@ -67,6 +67,17 @@ def test_garbled_values_fail(tmp_path, text):
         plots.read_values(write(tmp_path, "values.csv", text))
 
 
+def test_a_sweep_in_parts_reads_as_one_table(tmp_path):
+    low = write(tmp_path, "low.csv", "row,where,value,unit,netlist\nlatency,tt vdd=1.62,2.9,ns,schematic\n")
+    high = write(tmp_path, "high.csv", "row,where,value,unit,netlist\nlatency,tt vdd=1.98,2.1,ns,schematic\n")
+    values = plots.read_tables([low, high])
+    assert plots.pick(values, "latency", "tt", vdd=1.62) == 2.9
+    assert plots.pick(values, "latency", "tt", vdd=1.98) == 2.1
+    # the same run given twice is there twice, and fails
+    with pytest.raises(ValueError):
+        plots.pick(plots.read_tables([low, low]), "latency", "tt", vdd=1.62)
+
+
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         plots.read_values(tmp_path / "values.csv")
