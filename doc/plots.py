@@ -62,9 +62,43 @@ def read_values(path):
     return values
 
 
+# The rows of the sweep plot, by the bench that prints them: (row, printed figure, unit)
+SWEEP_FIGURES = {"search": ("latency", "latency_ns", "ns"), "power": ("power", "avg_mw", "mW")}
+LOGS = ("command.log", "run.log")
+
+
+def read_run(folder):
+    """The sweep row of one run folder of signoff sim (spec/BENCH/CORNER_NAME_LEVEL...), read
+    from what the bench printed in its log, for a run whose sim wrote no values.csv."""
+    folder = pathlib.Path(folder)
+    if folder.parent.name not in SWEEP_FIGURES:
+        raise ValueError(f"{folder}: not a run of {' or '.join(SWEEP_FIGURES)}")
+    row, printed, unit = SWEEP_FIGURES[folder.parent.name]
+    corner, _, rest = folder.name.partition("_")
+    found = re.findall(r"([a-z][a-z_]*?)_(-?\d+(?:\.\d+)?)(?=_|$)", rest)
+    if corner not in CORNERS or "_".join(f"{n}_{v}" for n, v in found) != rest:
+        raise ValueError(f"{folder}: cannot read the corner and conditions of {folder.name!r}")
+    logs = [folder / name for name in LOGS if (folder / name).exists()]
+    if len(logs) != 1:
+        raise ValueError(f"{folder}: {len(logs)} logs of {' and '.join(LOGS)}, one expected")
+    lines = re.findall(rf"^{printed} = (\S+)$", logs[0].read_text(), re.M)
+    if len(lines) != 1:
+        raise ValueError(f"{logs[0]}: {len(lines)} lines '{printed} = N', one expected")
+    try:
+        value = float(lines[0])
+    except ValueError:
+        raise ValueError(f"{logs[0]}: {printed} = {lines[0]!r}") from None
+    conditions = {name: float(level) for name, level in found}
+    return Value(row, corner, conditions, value, unit, "run log")
+
+
 def read_tables(paths):
-    """The values of several values.csv files as one table, for a sweep run in parts."""
-    return [value for path in paths for value in read_values(path)]
+    """The values of several values.csv files and run folders as one table, for a sweep run
+    in parts."""
+    values = []
+    for path in map(pathlib.Path, paths):
+        values += [read_run(path)] if path.is_dir() else read_values(path)
+    return values
 
 
 def pick(values, row, corner, **conditions):
@@ -242,9 +276,9 @@ def main(argv=None):
     ap.add_argument("--out", type=pathlib.Path, required=True)
     ap.add_argument("--run", help="values.csv of a whole signoff run")
     ap.add_argument("--supply", nargs="+", metavar="VALUES",
-                    help="values.csv files of the supply sweep, read as one table")
+                    help="values.csv files or run folders of the supply sweep, read as one table")
     ap.add_argument("--temperature", nargs="+", metavar="VALUES",
-                    help="values.csv files of the temperature sweep, read as one table")
+                    help="values.csv files or run folders of the temperature sweep, read as one table")
     ap.add_argument("--vres", help="spec/vres folder with runs at tt, slow and fast")
     ap.add_argument("--discrim", help="spec/discrim folder with runs at every corner")
     ap.add_argument("--standby", metavar="CLK_RUNNING",

@@ -78,6 +78,49 @@ def test_a_sweep_in_parts_reads_as_one_table(tmp_path):
         plots.pick(plots.read_tables([low, low]), "latency", "tt", vdd=1.62)
 
 
+def run_folder_of(tmp_path, bench, name, log, text):
+    folder = tmp_path / "spec" / bench / name
+    folder.mkdir(parents=True)
+    (folder / log).write_text(text)
+    return folder
+
+
+def test_run_folders_of_a_sweep(tmp_path):
+    search = run_folder_of(tmp_path, "search", "tt_period_ns_5.0_vdd_1.62", "command.log",
+                           "errors = 0\nlatency_ns = 2.89732\nmodel_latency_ns = 3.033\n")
+    power = run_folder_of(tmp_path, "power", "tt_period_ns_5.0_temp_-5", "run.log",
+                          "idd_ma = 1.23\navg_mw = 2.01981\n")
+    latency, power_value = plots.read_run(search), plots.read_run(power)
+    assert (latency.row, latency.corner, latency.value, latency.unit) == ("latency", "tt", 2.89732, "ns")
+    assert latency.conditions == {"period_ns": 5.0, "vdd": 1.62}
+    assert (power_value.row, power_value.value, power_value.conditions) == ("power", 2.01981, {"period_ns": 5.0, "temp": -5.0})
+    values = plots.read_tables([search, write(tmp_path, "v.csv", VALUES)])
+    assert plots.pick(values, "latency", "tt", vdd=1.98) == 2.1
+    # VALUES has its own run at 1.62 V, so that point is there twice
+    with pytest.raises(ValueError):
+        plots.pick(values, "latency", "tt", vdd=1.62)
+
+
+@pytest.mark.parametrize("bench, name, log, text", [
+    ("search", "tt_period_ns_5.0_vdd_1.62", "command.log", "latency_ns = 2.8\nlatency_ns = 2.9\n"),
+    ("search", "tt_period_ns_5.0_vdd_1.62", "command.log", "latency_ns = 2.8.9\n"),
+    ("search", "tt_period_ns_5.0_vdd_1.62", "command.log", "errors = 0\n"),
+    ("search", "typ_vdd_1.62", "command.log", "latency_ns = 2.8\n"),
+    ("search", "tt_vdd_x", "command.log", "latency_ns = 2.8\n"),
+    ("discrim", "tt", "run.log", "latency_ns = 2.8\n"),
+])
+def test_garbled_run_folders_fail(tmp_path, bench, name, log, text):
+    with pytest.raises(ValueError):
+        plots.read_run(run_folder_of(tmp_path, bench, name, log, text))
+
+
+def test_run_folder_with_no_log_fails(tmp_path):
+    folder = tmp_path / "spec" / "power" / "tt_vdd_1.98"
+    folder.mkdir(parents=True)
+    with pytest.raises(ValueError):
+        plots.read_run(folder)
+
+
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         plots.read_values(tmp_path / "values.csv")
