@@ -91,7 +91,8 @@ power-long: logic
 # Power and search at the typical process against supply (27 C) and temperature (1.8 V),
 # four whole-macro runs side by side in each target, once, outside CI. The output is kept
 # in build/sweep/ and the record under runs/ is written from it. A sweep run in parts
-# gives make plots its values files as SUPPLY_VALUES and TEMPERATURE_VALUES. Four
+# gives make plots its values files or run folders as SUPPLY_VALUES and
+# TEMPERATURE_VALUES; an empty one leaves its sweep out of the plot. Four
 # whole-macro runs at once hold about 15 GB.
 SWEEP := signoff sim $(CONFIG) search power --corner tt --at period_ns=5 -j 4
 TIMED := /usr/bin/time -f "cpu %U s user %S s system, wall %e s"
@@ -142,6 +143,7 @@ plots: logic layout
 	signoff sim $(CONFIG) vres --corner tt,slow,fast --at vref_ohm=1000 -j 3 --out build/plots/vres
 	signoff sim $(CONFIG) discrim --corner $(CORNER_LIST) --samples 0 -j 5 --out build/plots/discrim
 	$(PYTHON) doc/plots.py --out doc --run $(RUN_VALUES) \
-		--supply $(SUPPLY_VALUES) --temperature $(TEMPERATURE_VALUES) \
+		$(if $(SUPPLY_VALUES),--supply $(SUPPLY_VALUES)) \
+		$(if $(TEMPERATURE_VALUES),--temperature $(TEMPERATURE_VALUES)) \
 		--vres build/plots/vres/spec/vres --discrim build/plots/discrim/spec/discrim \
 		--standby runs/sleep_clk_running_fast.txt

@@ -196,11 +196,16 @@ def plot_corners(values, out):
     save(fig, out, "latency_power_corners.png")
 
 
-def plot_sweep(supply, temperature, out, run=None):
-    fig, (latency_vdd, latency_temp, power_vdd, power_temp) = figure(2, 2)
-    for name, values, latency_ax, power_ax, label in (
-            ("vdd", supply, latency_vdd, power_vdd, "supply at 27 C (V)"),
-            ("temp", temperature, latency_temp, power_temp, "temperature at 1.8 V (C)")):
+SWEEPS = {"supply": ("vdd", "supply at 27 C (V)"), "temperature": ("temp", "temperature at 1.8 V (C)")}
+
+
+def plot_sweep(sweeps, out, run=None):
+    """Latency and power at tt against each swept condition given, {sweep: values}, in
+    latency_power_<sweeps>.png."""
+    fig, axes = figure(len(sweeps), 2)
+    for column, (sweep, values) in enumerate(sweeps.items()):
+        name, label = SWEEPS[sweep]
+        latency_ax, power_ax = axes[column], axes[len(sweeps) + column]
         levels = sorted({v.conditions[name] for v in values if name in v.conditions})
         if len(levels) < 2:
             raise ValueError(f"the sweep of {name} has {len(levels)} levels")
@@ -221,7 +226,7 @@ def plot_sweep(supply, temperature, out, run=None):
         power_ax.set_ylim(0, 1.15 * limit("power"))
         power_ax.set_ylabel("power (mW)")
         power_ax.set_xlabel(label)
-    save(fig, out, "supply_temperature.png")
+    save(fig, out, "latency_power_" + "_".join(sweeps) + ".png")
 
 
 def plot_vres(folder, out):
@@ -284,17 +289,17 @@ def main(argv=None):
     ap.add_argument("--standby", metavar="CLK_RUNNING",
                     help="record of the sleep_clk run; the clk-low figure is the --run's sleep_current")
     args = ap.parse_args(argv)
-    if bool(args.supply) != bool(args.temperature):
-        ap.error("the sweep plot needs both --supply and --temperature")
-    if not (args.run or args.supply or args.vres or args.discrim or args.standby):
+    if not (args.run or args.supply or args.temperature or args.vres or args.discrim or args.standby):
         ap.error("nothing to plot")
     run = read_values(args.run) if args.run else None
     if run:
         plot_corners(run, args.out)
     else:
         print("latency and power against corner: no --run given, not made")
-    if args.supply:
-        plot_sweep(read_tables(args.supply), read_tables(args.temperature), args.out, run)
+    sweeps = {name: read_tables(paths) for name, paths in (("supply", args.supply),
+                                                          ("temperature", args.temperature)) if paths}
+    if sweeps:
+        plot_sweep(sweeps, args.out, run)
     if args.vres:
         plot_vres(args.vres, args.out)
     if args.discrim:
