@@ -30,11 +30,17 @@ RACE = re.compile(r"^race (\d+): q = \S+, race_done after (\S+) s,", re.M)
 # bias_en rises 20 ns into the vres bench
 BIAS_ON = 20e-9
 
-Value = collections.namedtuple("Value", "row corner conditions value unit netlist")
+Value = collections.namedtuple("Value", "row corner conditions value unit netlist detail", defaults=("",))
+
+
+# `where` is a corner, then name=level conditions, or a mismatch sample or the statistic of
+# a row over its samples: "slow sample 3", "slow, sigma/mean of 30 samples"
+DETAIL = re.compile(r"^(?:sample \d+|sigma/mean of \d+ samples)$")
 
 
 def read_values(path):
-    """Rows of a signoff values.csv, with `where` split into its corner and conditions."""
+    """Rows of a signoff values.csv, with `where` split into its corner, its conditions and
+    the sample or statistic that it names, if any."""
     path = pathlib.Path(path)
     if not path.exists():
         raise FileNotFoundError(f"no values file {path}")
@@ -48,15 +54,19 @@ def read_values(path):
             if len(fields) != len(HEADER):
                 raise ValueError(f"{path}:{number}: {len(fields)} fields, {len(HEADER)} expected")
             row, where, value, unit, netlist = fields
-            corner, *conditions = where.split() or [""]
+            corner, _, rest = where.replace(",", " ", 1).partition(" ")
+            words = rest.split()
+            detail = " ".join(w for w in words if "=" not in w)
             try:
+                if detail and not DETAIL.match(detail):
+                    raise ValueError
                 value = float(value)
-                conditions = {name: float(level) for name, level in (c.split("=") for c in conditions)}
+                conditions = {name: float(level) for name, level in (w.split("=") for w in words if "=" in w)}
             except ValueError:
                 raise ValueError(f"{path}:{number}: cannot read {','.join(fields)!r}") from None
             if not corner:
                 raise ValueError(f"{path}:{number}: no corner")
-            values.append(Value(row, corner, conditions, value, unit, netlist))
+            values.append(Value(row, corner, conditions, value, unit, netlist, detail))
     if not values:
         raise ValueError(f"{path}: no values")
     return values
@@ -103,7 +113,7 @@ def read_tables(paths):
 
 def pick(values, row, corner, **conditions):
     """The one value of a row at a corner and the given conditions."""
-    found = [v for v in values if v.row == row and v.corner == corner
+    found = [v for v in values if v.row == row and v.corner == corner and not v.detail
              and all(v.conditions.get(name) == level for name, level in conditions.items())]
     if len(found) != 1:
         raise ValueError(f"{len(found)} values of row {row} at {corner} {conditions or ''}, one expected")

@@ -61,6 +61,8 @@ def test_a_value_not_there_or_there_twice_fails(tmp_path):
     "row,where,value,unit,netlist\nlatency,tt vdd:1.62,2.9,ns,schematic\n",
     "row,where,value,unit,netlist\nlatency,,2.9,ns,schematic\n",
     "row,where,value,unit,netlist\nlatency,tt,2.9,ns\n",
+    "row,where,value,unit,netlist\nlatency,tt sample x,2.9,ns,schematic\n",
+    "row,where,value,unit,netlist\nlatency,tt typical,2.9,ns,schematic\n",
 ])
 def test_garbled_values_fail(tmp_path, text):
     with pytest.raises(ValueError):
@@ -119,6 +121,28 @@ def test_run_folder_with_no_log_fails(tmp_path):
     folder.mkdir(parents=True)
     with pytest.raises(ValueError):
         plots.read_run(folder)
+
+
+def test_samples_and_statistics_are_kept_apart(tmp_path):
+    text = VALUES + ("discrimination,slow sample 1,0.0,,schematic\n"
+                     "discrimination,slow sample 2,1.0,,schematic\n"
+                     'discrim_margin,"slow, sigma/mean of 30 samples",0.3006,,schematic\n'
+                     "discrim_margin,slow,0.1886,ns,schematic\n")
+    values = plots.read_values(write(tmp_path, "v.csv", text))
+    samples = [v for v in values if v.row == "discrimination"]
+    assert [(v.corner, v.detail, v.value) for v in samples] == [("slow", "sample 1", 0.0), ("slow", "sample 2", 1.0)]
+    spread = [v for v in values if v.row == "discrim_margin" and v.detail]
+    assert [(v.corner, v.detail, v.value) for v in spread] == [("slow", "sigma/mean of 30 samples", 0.3006)]
+    # a pick is of the plain run alone
+    assert plots.pick(values, "discrim_margin", "slow") == 0.1886
+    with pytest.raises(ValueError):
+        plots.pick(values, "discrimination", "slow")
+
+
+def test_the_ci_values_table_reads(tmp_path):
+    values = plots.read_values(ROOT / "runs" / "ci_values.csv")
+    assert plots.pick(values, "latency", "slow") == 3.45384
+    assert plots.pick(values, "search_250", "fs", period_ns=4) == 20
 
 
 def test_missing_values_file_fails(tmp_path):
