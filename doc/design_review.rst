@@ -30,8 +30,10 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - serious
      - The cycle ends through single gates after sclk, and the latches capture on its
        rising edge, so the pulse width is off the path.
-     - ``array`` prints ``precharge_ns`` and ``ml_min_v_at_pre``. The whole-macro figure
-       is pending until ``search`` saves the ML nodes.
+     - ``array`` prints ``precharge_ns`` and ``ml_min_v_at_pre``, and ``search`` the
+       same for the whole macro from its saved ML nodes: in the CI run the slowest ML is
+       back at 90% of the supply 0.28 ns after ``pre_n`` falls at slow, and every ML is
+       at or above the supply when ``pre_n`` rises at every corner (1.65 V at slow).
    * - R3
      - A running clk in power-down costs about 6 uA a flop at ff, 85 C.
      - serious
