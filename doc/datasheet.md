@@ -10,8 +10,10 @@ again after a counted wake-up.
 The multiple-match detector is a modified current race with body-effect pass transistors
 held at V_RES, and the priority encoder is a match-token chain in two levels of four with
 a lookahead-gated strobe. The detector core is drawn and every figure below simulates its
-extracted netlist. The cell array, the encoder, the V_RES block and the sequencer (the
-kit's `sky130_fd_sc_hd` cells as transistors) are schematics with estimated wire loads.
+extracted netlist. The sequencer is taken through the kit's stock OpenROAD flow to a
+detailed route, and every whole-macro figure simulates the routed netlist (the kit's
+`sky130_fd_sc_hd` cells as transistors) with the extracted capacitance of each wire. The
+cell array, the encoder and the V_RES block are schematics with estimated wire loads.
 
 ```
                 key[7:0] search clk pd rst_n
@@ -78,40 +80,63 @@ fast nfet and a slow pfet.
 Typical is tt, and the minimum and maximum are over the five corners, with the corner in
 parentheses. The margin is the distance from the worst figure to the limit. Every figure
 in this table comes from the CI run recorded in `runs/ci.txt` (`signoff run` on a clean
-clone), with the detector core extracted and the other blocks schematic. No figure comes
-from the real-number model, which is not built.
+clone, values in `runs/ci_values.csv`): the detector core is its extracted layout, the
+sequencer its routed netlist with wire capacitance, and the other blocks schematics. The
+model rows compare the real-number model with those transistors.
 
 | Parameter | Min | Typ | Max | Limit | Margin | Status |
 |---|---|---|---|---|---|---|
 | Search errors, 64-key pattern at 200 MHz | 0 | 0 | 0 | 0 | 0 | met |
-| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.897 (fast) | 2.391 | 3.406 (slow) | at most 3.5 | 0.094 | met |
+| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.928 (fast) | 2.416 | 3.454 (slow) | at most 3.5 | 0.046 | met |
 | Detector wrong decisions for 0, 1, 2 and 16 matches, 30 mismatch samples at slow and fast | | | 0 | 0 | 0 | met |
-| Spread over mean of the worst race's margin, 30 samples (project's own row) | 0.164 (fast) | | 0.300 (slow) | at most 0.22 | -0.080 | missed at slow |
-| Wake-up, `pd` release to the first correct search (ns) | 156.65 (fast) | 157.17 | 158.31 (slow) | at most 300 | 141.7 | met |
-| V_RES error at the first correct search (mV) | 2.62 (slow) | 3.16 | 3.58 (fast) | at most 10 | 6.42 | met |
-| Supply current in power-down, `clk` low, at fast (uA) | | | 2.861 | at most 10 | 7.14 | met |
-| The same at a DC operating point (uA, project's own row) | | | 2.719 | at most 10 | 7.28 | met |
+| Spread over mean of the worst race's margin, 30 samples (project's own row) | 0.164 (fast) | | 0.301 (slow) | at most 0.22 | -0.081 | missed at slow |
+| Wake-up, `pd` release to the first correct search (ns) | 156.68 (fast) | 157.19 | 158.34 (slow) | at most 300 | 141.7 | met |
+| V_RES error at the first correct search (mV) | 2.55 (slow) | 3.09 | 3.57 (fast) | at most 10 | 6.43 | met |
+| Supply current in power-down, `clk` low, at fast (uA) | | | 2.866 | at most 10 | 7.13 | met |
+| The same at a DC operating point (uA, project's own row) | | | 2.692 | at most 10 | 7.31 | met |
 | Words or bits read back wrong after power-down, at fast | | | 0 | 0 | 0 | met |
 | V_RES buffer phase margin (degrees) | 79.6 (fast) | 83.1 | 86.7 (sf) | at least 60 | 19.6 | met |
-| Average power, 64 random keys at 200 MHz, tt (mW) | | 2.476 | | at most 4 | 1.52 | met |
-| Model against transistors, results and latency | | | | 0 keys, within 20% | | not built |
-| Search errors at 250 MHz (stretch) | 0 | 0 | 27 (slow) | 0 | | missed at slow (27) and fs (12) |
-| Detector decision time (ns, stretch) | 0.774 (fast) | 0.924 | 1.318 (fs) | at most 1.0 | -0.318 | missed at slow (1.18) and fs |
+| Average power, 64 random keys at 200 MHz, tt (mW) | | 2.508 | | at most 4 | 1.49 | met |
+| Keys on which the model's address, `hit` or `multi` differ from the transistors' | 0 | 0 | 0 | 0 | 0 | met |
+| Model's worst latency against the transistors' (%) | 2.76 (fs) | 4.01 | 7.13 (sf) | at most 20 | 12.9 | met |
+| Model errors in 10,000 seeded random keys (project's own row) | 0 | 0 | 0 | 0 | 0 | met |
+| Sequencer bench failures and unknown outputs after reset (Icarus) | | 0, 0 | | 0, 0 | 0 | met |
+| Routed sequencer worst setup and hold slack, slow and fast Liberty, 5% derate (ns) | | 0.787, 0.224 | | at least 0 | 0.224 | met |
+| Routed sequencer routing violations | | 0 | | 0 | 0 | met |
+| Search errors at 250 MHz (stretch) | 0 | 0 | 27 (slow) | 0 | | missed at slow (27), sf (3) and fs (20) |
+| Detector decision time (ns, stretch) | 0.774 (fast) | 0.924 | 1.317 (fs) | at most 1.0 | -0.317 | missed at slow (1.181) and fs |
 
-The sequencer's own bench, its reset test and the routed sequencer's slack and routing
-are not built yet, so they have no figures. At slow the search takes `clk` to `sl_en`
-0.41 ns, `sl_en` to `ml_done` 0.86, `ml_done` to `match_en` 0.21, the race 1.30, the
-encoder 1.27 (beside the race), the done signals to `sclk` 0.35 and `sclk` to the
-outputs 0.28, and the cycle closes 1.18 ns after `sclk` (`runs/ci.txt`).
+## Search timing
+
+At slow the search takes `clk` to `sl_en` 0.427 ns, `sl_en` to `ml_done` 0.860, `ml_done`
+to `match_en` 0.216, the race 1.324, the encoder 1.268 (beside the race), the done signals
+to `sclk` 0.360 and `sclk` to the outputs 0.286, and the cycle closes 1.217 ns after
+`sclk` (CI run, `runs/ci.txt`). The slowest real miss reaches its sense output at least
+0.26 ns before `match_en`, and the last address line settles at least 0.26 ns before
+`sclk`, at every corner. Against the synthesised sequencer in the earlier CI record of
+`runs/ci.txt` (commit e043a9a), the routed one with its wiring adds 0.048 ns to the
+latency at slow, 0.015 ns of it from `clk` to `sl_en` and 0.020 ns in the race.
 
 The drawn detector core measures 57.9 by 63.4 um (the bounding box of the GDS that
-`make layout` writes). The rest of the macro is not drawn, so no macro area is given.
+`make layout` writes). The routed sequencer sits in a 50 by 50 um block. The rest of the
+macro is not drawn, so no macro area is given.
 
 ## Curves
 
-SWEEP_TEXT
+Latency and power at the five corners, from the CI run:
 
-![Latency and power against supply and temperature](supply_temperature.png)
+![Latency and power at the corners](latency_power_corners.png)
+
+Latency and power at tt against supply (at 27 C) and temperature (at 1.8 V), from the
+search and power benches with one condition changed at a time
+(`runs/sweep_supply_temperature.txt`, extracted core and routed sequencer; the middle
+point of each curve is the CI run). Every search is right at every point. Latency runs
+from 2.119 ns at 1.98 V to 2.897 ns at 1.62 V and from 2.379 ns at 0 C to 2.504 ns at
+85 C; power from 2.020 mW at 1.62 V to 3.040 mW at 1.98 V, and by about 1% over
+temperature. The corners above bound these: the slow corner (1.62 V, 0 C, slow devices)
+gives the longest latency.
+
+![Latency and power against supply and temperature](latency_power_supply_temperature.png)
 
 V_RES starts from ground when `pd` falls and is within 10 mV of its final value 68 ns
 after `bias_en` at fast, 88 ns at tt and 116 ns at slow, with `vref` through 1 kohm
@@ -121,14 +146,12 @@ after `bias_en` at fast, 88 ns at tt and 116 ns at slow, with `vref` through 1 k
 ![V_RES wake-up at tt, slow and fast](vres_wakeup.png)
 
 The detector decides fastest with no match and slowest with two or more, where the
-reference line wins the race. The time from `mmrst` falling to `race_done` is below from
-the discrim bench at each corner without mismatch (`make plots`, extracted core). Two and
-16 matches take about as long, because in both cases the race ends on the reference
-line.
+reference line wins the race. The plot gives the time from `mmrst` falling to
+`race_done` from the discrim bench at each corner without mismatch (`make plots`,
+extracted core). Two and 16 matches take about as long, because in both cases the race
+ends on the reference line.
 
 ![Decision time against the number of matching words](decision_matches.png)
-
-CORNER_TEXT
 
 ## Reference input
 
@@ -152,9 +175,51 @@ characterised and must not be assumed to work.
 
 ## Standby with `clk` running
 
-STANDBY_TEXT
+Standby is defined with `clk` held low. With `clk` kept running at 200 MHz through
+power-down, the flops and latches of the sequencer and the clock gate switch every cycle,
+and the supply current at fast is 54.0 uA against 2.87 uA with `clk` low (the CI run),
+with no word read back wrong afterwards (`make sleep-clk`, `runs/sleep_clk_running_fast.txt`,
+extracted core and routed sequencer).
 
 ![Standby current with clk low and running](standby_clk.png)
+
+## Real-number model
+
+`model/tcam16x8.sv` is a SystemVerilog model of the whole macro with the same ports. Each
+block is a set of delays from its causes, and V_RES a real that starts after `pd` falls,
+ramps at a slew limit and settles exponentially. It carries no figure of its own: at each
+corner the `search` and `model` benches run five block decks through the corner's models
+and the extracted core, and their printed figures become the model's 32 parameters.
+
+In the CI run the model agrees with the transistors on the address, `hit` and `multi` of
+every key of the 64-key pattern at every corner, and its worst latency is 2.8 to 7.1%
+longer than the transistors' (model 2.513, 3.658, 1.983, 3.080 and 3.336 ns at tt,
+slow, fast, sf and fs). On 10,000 seeded random keys (seed 16) it makes no error at any
+corner, with its latency spread over the record from 0.36 ns (sf) to 0.64 ns (fs), and
+it runs them in seconds. The model reads every latency long because the sequencer's
+block deck drives stand-in loads and gives a slower `clk` to `sl_en` than the whole
+macro.
+
+## Sequencer
+
+The sequencer's own bench runs `rtl/tcam_seq.sv` on the kit's cell models in Icarus
+around the model's blocks. It checks every step of the search cycle, `pe_strobe` low
+from step 5 to the next `match_en`, the outputs and `ready` at 0 after reset with no
+search, a race that never resolves closing at the next rising `clk` with `multi` latched
+as 1, `pd` in the middle of a search, a key changed right after the rising edge, and no
+search before `ready`.
+
+In the CI run the bench checked 30 searches against the stored words and 32 whole cycles
+step by step with no failure, and no output was unknown after reset.
+
+`flow/run.sh` takes the RTL through the stock OpenROAD flow to a detailed route in a
+50 by 50 um block. Timed with the kit's slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
+100 C) Liberty and a 5% derate early and late, its worst setup slack is 0.787 ns and its
+worst hold slack 0.224 ns, with no routing violation. The hand-placed gates whose delays
+must match (the match and reference gates, `mmrst` against `match[i]`) are kept from
+resizing and buffering, and the self-timed loops are cut with a comment on each. The
+flow may not use the kit's delay gates or long-channel clock cells, whose long hvt pfet
+has no usable model at the slow corner.
 
 ## Drawn detector core
 
@@ -166,17 +231,14 @@ DRC errors, an LVS match and a race of its own at every corner, and the CI run p
 
 ![Detector core](mmd_core.png)
 
-## Not met and not built
+## Not met
 
-The items below are open in `signoff/pending` and are not figures of this macro yet.
+The items below are open in `signoff/pending`.
 
 | Item | State |
 |---|---|
-| Race margin spread (`discrim_margin`) | 3.3 standard deviations above zero at slow against the 4.5 that the row asks. Four attempts are recorded in `runs/discrim_margin_attempts.txt`. |
-| Latency at ss_hot | 3.504 ns at slow transistors, 85 C, 1.62 V and high R and C, against 3.5 ns. This crossing is not a corner of the specification, and every search there is right (`runs/crossings_search.txt`). |
-| Timing budget | The race (1.30 ns) and the encoder (1.27 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
-| Stretch rows | Searches at 250 MHz fail at slow and fs, and the decision takes more than 1.0 ns there. |
-| Simulation cost | A whole-macro run takes 30 to 38 CPU minutes against the aim of 16, and CI 97 minutes of wall time on 8 cores. |
-| Real-number model | Not built, so the model rows and the planted fault that moves a model figure have nothing to judge. |
-| Sequencer bench and flow | The self-checking bench, the Icarus reset test and the stock OpenROAD flow of the sequencer are not built. |
-| Planted faults | Not built. |
+| Race margin spread (`discrim_margin`, the project's own row) | 3.3 standard deviations above zero at slow against the 4.5 that the row asks (spread over mean 0.301 against 0.22). Four attempts are recorded in `runs/discrim_margin_attempts.txt`. |
+| Latency at ss_hot | 3.504 ns with the synthesised sequencer at slow transistors, 85 C, 1.62 V and high R and C, against 3.5 ns; the routed sequencer adds about 0.05 ns at slow, and that crossing was not run again. It is not a corner of the specification, and every search there was right (`runs/crossings_search.txt`). |
+| Timing budget | The race (1.32 ns) and the encoder (1.27 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
+| Stretch rows | Searches at 250 MHz fail at slow (27), sf (3) and fs (20), and the decision takes more than 1.0 ns at slow and fs. |
+| Simulation cost | A whole-macro run takes about 44 CPU minutes beside four others against the aim of 16, and CI took 131 minutes of wall time and 611 CPU minutes on 8 cores against about 45 minutes and 200 CPU minutes. |
