@@ -189,7 +189,8 @@ commands cover the work:
 The flow needs `FLOW_HOME` naming the stock OpenROAD flow scripts. `bash flow/run.sh`
 takes the sequencer from its RTL to a detailed route in `build/flow/orfs` in about two
 minutes and prints its worst setup and hold slack over the kit's slow and fast Liberty
-and its routing violations. `make logic` runs it and writes the routed netlist with its
+and its routing violations; under signoff, the `flow` bench runs it afresh in the
+bench's own folder. `make logic` runs it and writes the routed netlist with its
 wiring, `build/flow/tcam_seq.spice`, which the benches include. `make synth` writes the
 synthesised netlist before layout, `build/logic/tcam_seq.spice`, which no bench reads.
 
