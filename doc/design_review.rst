@@ -41,7 +41,7 @@ finding that held is below with its fix and the run that covers it. Runs named h
        start of the ready count is synchronised.
      - ``sleep`` at fast with clk low (row ``sleep_current``). ``make sleep-clk`` runs the
        same bench with clk running at 200 MHz through power-down: 54.0 uA at fast against
-       2.86 uA with clk low, no word read back wrong (``runs/sleep_clk_running_fast.txt``).
+       2.87 uA with clk low, no word read back wrong (``runs/sleep_clk_running_fast.txt``).
    * - R4
      - pe_strobe was never lowered, so the level-two enables never reset. Word 15 alone
        then words 0 and 15 returned 15.
