@@ -16,6 +16,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s
 RACE = re.compile(r"^race (\d): q = \S+, race_done after ([-+0-9.eE]+) s", re.M)
 INCLUDE = re.compile(r'^\.include\s+"?\$ROOT/spice/([A-Za-z0-9_]+)\.spice"?\s*$', re.M | re.I)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.M | re.I)
+KIT_MODE = re.compile(r"^Note: Compatibility modes selected: hs a\s*$", re.M)
 DECKS = ("seq", "array", "pe", "discrim", "vres")
 RACE_COUNTS = (0, 1, 2, 16)
 
@@ -81,16 +82,24 @@ def figures(log):
 
 
 def simulate(text, folder, name):
-    """Runs one deck with one thread in its own folder and returns its output."""
+    """Runs one deck in its own folder and returns its output.
+
+    ngspice reads its start-up file from the folder that signoff names in
+    SPICE_USERINIT_DIR (one thread, the kit's compatibility mode hsa, no model check). A
+    .spiceinit in the run folder would be read in its place, so none is written there, and
+    a run whose log does not show the kit's mode fails: without it the kit takes minutes
+    longer to read and is read under other rules than the deck benches' runs.
+    """
     folder = pathlib.Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "run.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name} (exit {done.returncode}), see {folder / 'run.log'}")
+    if not KIT_MODE.search(log):
+        raise RuntimeError(f"ngspice ran {name} without the kit's compatibility mode hsa, see {folder / 'run.log'}")
     if (re.search(r"^Error\b", log, re.M)
             or re.search(r"simulation\(s\) aborted|transient solution failed|timestep too small", log, re.I)):
         raise RuntimeError(f"ngspice reported an error on {name}, see {folder / 'run.log'}")

@@ -206,3 +206,14 @@ Routed sequencer fails ngspice's model check at slow
    The flow's configuration now forbids the delay gates and the long-channel clock cells,
    so hold repair uses buffers, and the slack stays positive (setup 0.787 ns, hold
    0.224 ns).
+
+Command benches read the kit outside its compatibility mode
+   The search and model benches ran their own ngspice decks with a start-up file of one
+   line, ``set num_threads=1``, written into each run folder. ngspice reads the run
+   folder's file in place of the one that signoff names in ``SPICE_USERINIT_DIR``, so
+   these runs lost the kit's compatibility mode ``hsa`` and ``ng_nomodcheck``: the whole
+   macro then took minutes longer to read (over 4 CPU minutes at tt, still reading, where
+   the deck benches take about one) and held about 4.1 GB instead of about 3.2, and the
+   block decks that give the model its parameters were read under other rules than the
+   deck benches. ``benches/blocks.py`` now writes no start-up file and fails any run whose
+   log does not show the kit's mode.

@@ -1,3 +1,4 @@
+import os
 import pathlib
 import sys
 
@@ -140,3 +141,38 @@ def test_environment_needs_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(RuntimeError):
         blocks.environment()
+
+
+def fake_ngspice(tmp_path, monkeypatch, printed, status=0):
+    """An ngspice on PATH that prints the given log and exits with the given status."""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    tool = tools / "ngspice"
+    tool.write_text(f"#!/bin/sh\ncat <<'LOG'\n{printed}\nLOG\nexit {status}\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+
+def test_simulate_writes_no_start_up_file_and_returns_the_log(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "\nNote: Compatibility modes selected: hs a\n\nt_ns = 1.5")
+    log = blocks.simulate("* deck\n.end\n", tmp_path / "runs", "deck")
+    assert blocks.figures(log) == {"t_ns": 1.5}
+    assert not (tmp_path / "runs" / "deck" / ".spiceinit").exists()
+    assert (tmp_path / "runs" / "deck" / "run.sp").read_text() == "* deck\n.end\n"
+
+
+def test_simulate_fails_without_the_kits_compatibility_mode(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "\nNote: No compatibility mode selected!\n\nt_ns = 1.5")
+    with pytest.raises(RuntimeError, match="compatibility mode"):
+        blocks.simulate("* deck\n.end\n", tmp_path / "runs", "deck")
+
+
+def test_simulate_fails_on_an_error_or_a_failed_exit(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Note: Compatibility modes selected: hs a\nError: no such vector", 0)
+    with pytest.raises(RuntimeError, match="reported an error"):
+        blocks.simulate("* deck\n.end\n", tmp_path / "a", "deck")
+    (tmp_path / "bin" / "ngspice").unlink()
+    (tmp_path / "bin").rmdir()
+    fake_ngspice(tmp_path, monkeypatch, "Note: Compatibility modes selected: hs a", 1)
+    with pytest.raises(RuntimeError, match="exit 1"):
+        blocks.simulate("* deck\n.end\n", tmp_path / "b", "deck")
