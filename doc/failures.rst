@@ -195,7 +195,8 @@ Latency over the limit at ss_hot
    Run at the crossing of slow transistors hot at 1.62 V with high R and C, the whole
    macro made no error but took 3.504 ns from clk to its outputs against 3.5. The race
    runs 0.14 ns slower hot than at the slow corner (1.44 against 1.30 ns), and the drawn
-   core's wiring had already made it as long as the encoder. Not mended yet: the race's
+   core's wiring had already made it as long as the encoder. With the routed sequencer
+   the same crossing took 3.547 ns, again with no error. Not mended yet: the race's
    excess current and the V_RES level are the levers, and the case is on the pending list.
 
 Routed sequencer fails ngspice's model check at slow
