@@ -144,9 +144,10 @@ def test_environment_needs_signoff(monkeypatch):
 
 
 def fake_ngspice(tmp_path, monkeypatch, printed, status=0):
-    """An ngspice on PATH that prints the given log and exits with the given status."""
+    """An ngspice on PATH that prints the given log and exits with the given status; a
+    second call replaces the first one's."""
     tools = tmp_path / "bin"
-    tools.mkdir()
+    tools.mkdir(exist_ok=True)
     tool = tools / "ngspice"
     tool.write_text(f"#!/bin/sh\ncat <<'LOG'\n{printed}\nLOG\nexit {status}\n")
     tool.chmod(0o755)
@@ -171,8 +172,6 @@ def test_simulate_fails_on_an_error_or_a_failed_exit(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "Note: Compatibility modes selected: hs a\nError: no such vector", 0)
     with pytest.raises(RuntimeError, match="reported an error"):
         blocks.simulate("* deck\n.end\n", tmp_path / "a", "deck")
-    (tmp_path / "bin" / "ngspice").unlink()
-    (tmp_path / "bin").rmdir()
     fake_ngspice(tmp_path, monkeypatch, "Note: Compatibility modes selected: hs a", 1)
     with pytest.raises(RuntimeError, match="exit 1"):
         blocks.simulate("* deck\n.end\n", tmp_path / "b", "deck")
