@@ -54,7 +54,7 @@ layout: build/layout/mmd_core.gds
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/mmd_core.gds doc/mmd_core.png
 
-search: logic cases
+search: logic cases layout
 	signoff sim $(CONFIG) search --corner tt --at period_ns=5
 
 # the configuration test reads the sequencer's cell list
@@ -67,25 +67,28 @@ signoff: logic cases layout
 clean:
 	rm -rf build
 
-# Block benches at the crossings of the specification's ranges, once, outside CI; the
-# result is kept under runs/
+# Block benches at the crossings of the specification's ranges, once, outside CI. The
+# output stays in build/crossings/, from which the record under runs/ is written.
 CROSSINGS := ss_hot,ff_low,ff_cold,ss_lowrc,ff_highrc
 crossings: logic layout
+	mkdir -p build/crossings
 	signoff sim benches/crossings.toml array pe vres stability --corner $(CROSSINGS) -j 3 \
-		--out build/crossings/blocks | tee runs/crossings.txt
+		--out build/crossings/blocks | tee build/crossings/blocks.txt
 	signoff sim benches/crossings.toml discrim --corner $(CROSSINGS) --samples 0 -j 3 \
-		--out build/crossings/discrim | tee -a runs/crossings.txt
+		--out build/crossings/discrim | tee build/crossings/discrim.txt
 
-# The whole macro at the same crossings, five whole-macro runs side by side (about 50
-# minutes on 5 cores), once, outside CI; the result is kept under runs/
+# The whole macro at the same crossings, five whole-macro runs side by side, once, outside
+# CI; the output stays in build/crossings/, from which the record under runs/ is written
 crossings-search: logic cases layout
+	mkdir -p build/crossings
 	signoff sim benches/crossings.toml search --corner $(CROSSINGS) --at period_ns=5 -j 5 \
-		--out build/crossings/search | tee runs/crossings_search.txt
+		--out build/crossings/search | tee build/crossings/search.txt
 
-# 200 random keys at the typical corner; the result is kept under runs/
-power-long: logic
+# 200 random keys at the typical corner, outside CI; the output stays in build/, from
+# which the record under runs/ is written
+power-long: logic layout
 	$(PYTHON) benches/stimulus.py build/cases --power-keys 200
-	signoff sim $(CONFIG) power --corner tt | tee runs/power-long.txt
+	signoff sim $(CONFIG) power --corner tt --out build/power_long | tee build/power_long.txt
 	$(PYTHON) benches/stimulus.py build/cases
 
 # Power and search at the typical process against supply (27 C) and temperature (1.8 V),
@@ -96,8 +99,8 @@ power-long: logic
 # whole-macro runs at once hold about 15 GB.
 SWEEP := signoff sim $(CONFIG) search power --corner tt --at period_ns=5 -j 4
 TIMED := /usr/bin/time -f "cpu %U s user %S s system, wall %e s"
-sleep-clk sweep-supply sweep-temperature vres-reference: SHELL := /bin/bash
-sleep-clk sweep-supply sweep-temperature vres-reference: .SHELLFLAGS := -o pipefail -c
+sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long: SHELL := /bin/bash
+sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long: .SHELLFLAGS := -o pipefail -c
 
 sweep: sweep-supply sweep-temperature
 
