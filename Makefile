@@ -5,7 +5,7 @@ CONFIG := signoff/tcam16x8.toml
 CORNER_LIST := tt,slow,fast,sf,fs
 
 .PHONY: all sizing synth logic cases layout layout-png search test signoff power-long crossings crossings-search \
-	sleep-clk sweep sweep-supply sweep-temperature vres-reference plots clean
+	sleep-clk sweep sweep-supply sweep-temperature vres-reference plots setup-hold clean
 
 all: logic cases layout
 
@@ -84,6 +84,13 @@ crossings-search: logic cases layout
 	signoff sim benches/crossings.toml search --corner $(CROSSINGS) --at period_ns=5 -j 5 \
 		--out build/crossings/search | tee build/crossings/search.txt
 
+# Setup and hold of the key and search latches at slow and fast, outside CI; the record
+# under runs/ is written from the output in build/
+setup-hold: logic layout
+	mkdir -p build
+	signoff sim $(CONFIG) latch --corner slow,fast -j 2 --out build/setup_hold \
+		| tee build/setup_hold.txt
+
 # 200 random keys at the typical corner, outside CI; the output stays in build/, from
 # which the record under runs/ is written
 power-long: logic layout
@@ -99,8 +106,8 @@ power-long: logic layout
 # whole-macro runs at once hold about 15 GB.
 SWEEP := signoff sim $(CONFIG) search power --corner tt --at period_ns=5 -j 4
 TIMED := /usr/bin/time -f "cpu %U s user %S s system, wall %e s"
-sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long: SHELL := /bin/bash
-sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long: .SHELLFLAGS := -o pipefail -c
+sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long setup-hold: SHELL := /bin/bash
+sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long setup-hold: .SHELLFLAGS := -o pipefail -c
 
 sweep: sweep-supply sweep-temperature
 

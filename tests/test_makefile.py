@@ -19,6 +19,7 @@ BENCH_TARGETS = {
     "sleep-clk": ("flow/run.sh", "benches/stimulus.py", "layout/mmd_core.py"),
     "vres-reference": ("layout/mmd_core.py",),
     "plots": ("flow/run.sh", "layout/mmd_core.py"),
+    "setup-hold": ("flow/run.sh", "layout/mmd_core.py"),
 }
 
 
