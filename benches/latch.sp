@@ -10,8 +10,11 @@
 .param count=100
 .param step=10p
 .param lead=0.5n
+* a search taken late delays sl_en by as much at slow, so its sweep starts earlier
+.param search_step=20p
+.param search_lead=1.5n
 .param key_start={t1+(n0-1)*tp-lead}
-.param search_start={t1+(n0+count+1)*tp-lead}
+.param search_start={t1+(n0+count+1)*tp-search_lead}
 .param t_stop={t1+(n0+2*count+2)*tp}
 
 * supplies
@@ -25,6 +28,8 @@ Vn0 n0_at 0 {n0}
 Vcount count_at 0 {count}
 Vstep step_ps 0 {step*1e12}
 Vlead lead_ns 0 {lead*1e9}
+Vsstep search_step_ps 0 {search_step*1e12}
+Vslead search_lead_ns 0 {search_lead*1e9}
 
 * clk from a gate of the bank's clock tree
 Vclk clk_src 0 pulse(0 {vdd} {t1} 50p 50p {tp/2-50p} {tp})
@@ -37,10 +42,10 @@ Vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd})
 Rrst rst_src rst_n 100
 
 * Vernier sweeps: key bit 0, then search, toggle once a period of tp + step, so each edge
-* sees the change step later than the edge before, from lead ahead of it onwards.
+* sees the change a step later than the edge before, from lead ahead of it onwards.
 Vkey key_src 0 pulse(0 {vdd} {key_start} 50p 50p {tp+step-50p} {2*(tp+step)})
 Rkey key_src key 100
-Vsrch search_src 0 pulse({vdd} 0 {search_start} 50p 50p {tp+step-50p} {2*(tp+step)})
+Vsrch search_src 0 pulse({vdd} 0 {search_start} 50p 50p {tp+search_step-50p} {2*(tp+search_step)})
 Rsrch search_src search 100
 Ckey key 0 5f
 Csearch search 0 5f
@@ -94,7 +99,8 @@ XSEQ clk search key vss vss vss vss vss vss vss pd rst_n ml_done race_done pe_do
 + key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 sl_en pre_n match_en mmrst pe_strobe
 + sclk bias_en ready vdd vss tcam_seq
 
-.save v(vdd) v(per_ns) v(t1_ns) v(n0_at) v(count_at) v(step_ps) v(lead_ns) v(clk) v(ready)
+.save v(vdd) v(per_ns) v(t1_ns) v(n0_at) v(count_at) v(step_ps) v(lead_ns) v(search_step_ps)
++ v(search_lead_ns) v(clk) v(key) v(search) v(ready)
 + v(sl_en) v(sl0) v(slb0)
 .tran 50p {t_stop}
 
@@ -109,11 +115,15 @@ let n0 = v(n0_at)
 let count = v(count_at)
 let step_ps = v(step_ps)
 let lead_ns = v(lead_ns)
+let search_step_ps = v(search_step_ps)
+let search_lead_ns = v(search_lead_ns)
 let clk = v(clk)
+let key = v(key)
+let search = v(search)
 let ready = v(ready)
 let sl_en = v(sl_en)
 let sl0 = v(sl0)
 let slb0 = v(slb0)
-wrdata latch.txt vdd per_ns t1_ns n0 count step_ps lead_ns clk ready sl_en sl0 slb0
+wrdata latch.txt vdd per_ns t1_ns n0 count step_ps lead_ns search_step_ps search_lead_ns clk key search ready sl_en sl0 slb0
 .endc
 .end

@@ -2,14 +2,15 @@
 
 python3 benches/measure_latch.py [--table T] [--vdd V]
 
-Each edge of a sweep sees its input change `step` later than the edge before, from
-`lead` ahead of the edge onwards. An edge took the new value when the right search line
-(or sl_en, for search) rose no later than PUSH_OUT after its earliest rise and the wrong
-one stayed below GLITCH of the supply; it took the old value likewise; anything else is
-a bad capture. Setup is the latest change before the edge (negative: after it) below
-which every edge took the new value, hold the earliest change after the edge above which
-every edge kept the old one. Key bit 0 is judged for rising and falling data apart and
-the worse of the two is printed.
+Each edge of a sweep sees its input change about `step` later than the edge before, from
+`lead` ahead of the edge onwards. Offsets are taken between the pins' own crossings of
+half the supply, the input's against clk's. An edge took the new value when the right
+search line (or sl_en, for search) rose no later than PUSH_OUT after its earliest rise in
+the sweep and the wrong one stayed below GLITCH of the supply; it took the old value
+likewise; anything else is a bad capture. Setup is the latest change before the edge
+(negative: after it) below which every edge took the new value, hold the earliest change
+after the edge above which every edge kept the old one. Key bit 0 is judged for rising
+and falling data apart and the worse of the two is printed.
 """
 import pathlib
 import sys
@@ -20,17 +21,40 @@ import waves  # noqa: E402
 
 PUSH_OUT = 20e-12
 GLITCH = 0.1
-COLUMNS = ("per_ns", "t1_ns", "n0", "count", "step_ps", "lead_ns", "clk", "sl_en", "sl0", "slb0")
+SCHEDULE = ("per_ns", "t1_ns", "n0", "count", "step_ps", "lead_ns", "search_step_ps",
+            "search_lead_ns")
+COLUMNS = SCHEDULE + ("clk", "key", "search", "sl_en", "sl0", "slb0")
 
 
-def schedule(table):
-    """(period, first edge, first swept edge, edges a sweep, step, lead) in s and counts."""
+def schedule(table, sweep="key"):
+    """(period, first edge, first swept edge, edges a sweep, step, lead) of the key or the
+    search sweep, in s and counts."""
     missing = [n for n in COLUMNS if n not in table]
     if missing:
         raise ValueError(f"missing columns {', '.join(missing)}")
-    value = {n: float(table[n][0]) for n in COLUMNS[:6]}
+    value = {n: float(table[n][0]) for n in SCHEDULE}
+    prefix = "" if sweep == "key" else "search_"
     return (value["per_ns"] * 1e-9, value["t1_ns"] * 1e-9, int(round(value["n0"])),
-            int(round(value["count"])), value["step_ps"] * 1e-12, value["lead_ns"] * 1e-9)
+            int(round(value["count"])), value[prefix + "step_ps"] * 1e-12,
+            value[prefix + "lead_ns"] * 1e-9)
+
+
+def swept_edges(table, vdd, sweep):
+    """(clk crossing, offset of the input's crossing from it) for each edge of a sweep."""
+    period, t1, n0, count, step, lead = schedule(table, sweep)
+    first = n0 if sweep == "key" else n0 + count + 2
+    t, clk, data = table["time"], table["clk"], table[sweep]
+    half = vdd / 2
+    result = []
+    for m in range(count):
+        nominal = t1 + (first - 1 + m) * period
+        edge = waves.first(t, clk, half, True, nominal - 0.1 * period, nominal + 0.5 * period)
+        change = nominal - lead + m * step
+        moved = waves.last_edge(t, data, half, change - 0.2 * period, change + 0.2 * period)
+        if edge is None or moved is None:
+            raise ValueError(f"edge {m} of the {sweep} sweep has no clk edge or no {sweep} change")
+        result.append((edge, moved - edge))
+    return result
 
 
 def rise(t, line, edge, stop, half):
@@ -65,10 +89,10 @@ def window(offsets, results):
 
 def key_sweep(table, vdd):
     """{'rising': (offsets, results), 'falling': ...} for key bit 0."""
-    period, t1, n0, count, step, lead = schedule(table)
+    period = schedule(table)[0]
     t, sl, slb = table["time"], table["sl0"], table["slb0"]
     half, low = vdd / 2, GLITCH * vdd
-    edges = [t1 + (n0 - 1 + m) * period for m in range(count)]
+    edges, changes = zip(*swept_edges(table, vdd, "key"))
     seen = []
     for edge in edges:
         stop = edge + period / 2
@@ -89,17 +113,17 @@ def key_sweep(table, vdd):
         if one != zero:
             result = "new" if one == new_is_one else "old"
         offsets, results = sweeps["rising" if new_is_one else "falling"]
-        offsets.append(-lead + m * step)
+        offsets.append(changes[m])
         results.append(result)
     return sweeps
 
 
 def search_sweep(table, vdd):
     """(offsets, results) for search, whose first change is a fall."""
-    period, t1, n0, count, step, lead = schedule(table)
+    period = schedule(table, "search")[0]
     t, sl_en = table["time"], table["sl_en"]
     half, low = vdd / 2, GLITCH * vdd
-    edges = [t1 + (n0 + count + 1 + m) * period for m in range(count)]
+    edges, changes = zip(*swept_edges(table, vdd, "search"))
     starts = [rise(t, sl_en, e, e + period / 2, half) for e in edges]
     times = [s - e for s, e in zip(starts, edges) if s is not None]
     if not times:
@@ -113,7 +137,7 @@ def search_sweep(table, vdd):
         result = "bad"
         if ran != idle:
             result = "new" if ran == new_is_search else "old"
-        offsets.append(-lead + m * step)
+        offsets.append(changes[m])
         results.append(result)
     return offsets, results
 
