@@ -70,3 +70,92 @@ def test_prepare_copies_the_run_settings(tmp_path):
     phase_cost.prepare(run / "run.sp", tmp_path / "out", [("a", 1e-9)])
     assert (tmp_path / "out" / ".spiceinit").read_text() == "set ngbehavior=hsa\n"
     assert "stop when time > 1e-09" in (tmp_path / "out" / "run.sp").read_text()
+
+
+LIMITS = """
+[[spec]]
+name = "search_tt"
+figure = "search.errors"
+max = 0
+[[spec]]
+name = "wakeup_vres"
+figure = "search.vres_error_mv"
+max = 10
+[[spec]]
+name = "latency"
+figure = "search.latency_ns"
+max = 3.5
+[[spec]]
+name = "latency_250"
+figure = "search.latency_ns"
+max = 2.0
+at = {period_ns = 4}
+[[spec]]
+name = "power"
+figure = "power.avg_mw"
+max = 4
+"""
+
+
+def judged(before, after, limits_text=LIMITS):
+    limits = phase_cost.row_limits(limits_text, "search")
+    return {row[0]: row for row in phase_cost.compare(before, after, limits)}
+
+
+def test_printed_figures_are_read():
+    log = "ngspice done\nerrors = 0\nlatency_ns = 3.4538\nvres_error_mv = 2.5e+00\nnote: x = y\n"
+    assert phase_cost.printed_figures(log) == {"errors": 0.0, "latency_ns": 3.4538, "vres_error_mv": 2.5}
+
+
+def test_limits_keep_the_bench_rows_at_their_own_conditions():
+    limits = phase_cost.row_limits(LIMITS, "search")
+    assert limits == {"errors": ("max", 0.0), "vres_error_mv": ("max", 10.0), "latency_ns": ("max", 3.5)}
+
+
+@pytest.mark.parametrize("order", [(3.5, 3.6), (3.6, 3.5)])
+def test_the_tighter_of_two_rows_is_taken(order):
+    text = "".join(f'[[spec]]\nfigure = "search.latency_ns"\nmax = {bound}\n' for bound in order)
+    assert phase_cost.row_limits(text, "search")["latency_ns"] == ("max", 3.5)
+
+
+def test_row_figure_may_move_by_its_margin_share():
+    # vres_error_mv 2.5 against 10: 5% of the margin is 0.375 mV, 1% of itself 0.025 mV
+    rows = judged({"vres_error_mv": 2.5}, {"vres_error_mv": 2.85})
+    assert rows["vres_error_mv"][4] == pytest.approx(0.375) and rows["vres_error_mv"][5]
+    assert not judged({"vres_error_mv": 2.5}, {"vres_error_mv": 2.1})["vres_error_mv"][5]
+
+
+def test_row_figure_near_its_limit_may_move_by_one_percent():
+    # latency 3.454 against 3.5: 1% is 34.5 ps, 5% of the margin only 2.3 ps
+    rows = judged({"latency_ns": 3.454}, {"latency_ns": 3.48})
+    assert rows["latency_ns"][4] == pytest.approx(0.03454) and rows["latency_ns"][5]
+    assert not judged({"latency_ns": 3.454}, {"latency_ns": 3.49})["latency_ns"][5]
+
+
+def test_segments_may_move_by_ten_ps_either_way():
+    assert judged({"seg_sclk_ns": 0.30}, {"seg_sclk_ns": 0.309})["seg_sclk_ns"][5]
+    assert not judged({"seg_sclk_ns": 0.30}, {"seg_sclk_ns": 0.311})["seg_sclk_ns"][5]
+    assert not judged({"seg_sclk_ns": 0.311}, {"seg_sclk_ns": 0.30})["seg_sclk_ns"][5]
+
+
+def test_a_changed_search_result_fails():
+    assert judged({"errors": 0}, {"errors": 0})["errors"][5]
+    assert not judged({"errors": 0}, {"errors": 1})["errors"][5]
+
+
+def test_other_figures_may_move_by_one_percent():
+    assert judged({"ml_min_at_pre_v": 1.6}, {"ml_min_at_pre_v": 1.61})["ml_min_at_pre_v"][5]
+    assert not judged({"ml_min_at_pre_v": 1.6}, {"ml_min_at_pre_v": 1.62})["ml_min_at_pre_v"][5]
+
+
+def test_missing_or_garbled_figures_fail():
+    with pytest.raises(ValueError):
+        judged({"errors": 0, "latency_ns": 3.4}, {"errors": 0})
+    with pytest.raises(ValueError):
+        phase_cost.printed_figures("Traceback (most recent call last):\nerrors: none\n")
+
+
+def test_comparison_verdict(capsys):
+    rows = phase_cost.compare({"seg_sclk_ns": 0.3}, {"seg_sclk_ns": 0.32}, {})
+    assert not phase_cost.print_comparison(rows)
+    assert "outside the rule: seg_sclk_ns" in capsys.readouterr().out

@@ -2,16 +2,20 @@
 
 python3 tools/phase_cost.py prepare RUN_SP OUT_DIR NAME=TIME ...
 python3 tools/phase_cost.py summary LOG
+python3 tools/phase_cost.py compare LIMITS BENCH BEFORE_LOG AFTER_LOG
 
 prepare copies a deck that signoff wrote (with its cells.spice and .spiceinit) into
 OUT_DIR and makes its transient stop at each named time, printing ngspice's resource
 counters there. Run ngspice -b run.sp in OUT_DIR.
 summary turns those counters into a table of the cost of each phase.
+compare judges the figures that two runs of one bench printed against the rule for a
+simulator option, and exits 1 if any figure moved too far.
 """
 import pathlib
 import re
 import shutil
 import sys
+import tomllib
 
 COUNTERS = {
     "Transient timepoints": "timepoints",
@@ -118,11 +122,84 @@ def summary(log):
                              else f"{row[k]:.1f}" for k in keys))
 
 
+# A row figure may move by 1% of itself or 5% of its margin to the limit, whichever is
+# larger, and any other figure in ns (a segment) by 10 ps.
+ROW_SHARE = 0.01
+MARGIN_SHARE = 0.05
+SEGMENT_NS = 0.010
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:[eE][+-]?[0-9]+)?)\s*$", re.M)
+
+
+def printed_figures(text):
+    """{name: value} of the 'name = value' lines that a bench printed."""
+    found = {name: float(value) for name, value in FIGURE.findall(text)}
+    if not found:
+        raise ValueError("no 'name = value' figures in the log")
+    return found
+
+
+def row_limits(limits_text, bench):
+    """{figure: (side, bound)} of the bench's rows at the specification's own conditions,
+    the tightest where several rows judge one figure."""
+    limits = {}
+    for spec in tomllib.loads(limits_text).get("spec", []):
+        bench_name, _, figure = spec.get("figure", "").partition(".")
+        if bench_name != bench or "at" in spec:
+            continue
+        for side in ("max", "min"):
+            if side not in spec:
+                continue
+            bound = float(spec[side])
+            if figure in limits:
+                if limits[figure][0] != side:
+                    raise ValueError(f"{bench}.{figure} has both a max and a min")
+                tighter = min if side == "max" else max
+                bound = tighter(bound, limits[figure][1])
+            limits[figure] = (side, bound)
+    return limits
+
+
+def allowed_change(name, before, limits):
+    if name in limits:
+        return max(ROW_SHARE * abs(before), MARGIN_SHARE * abs(limits[name][1] - before))
+    if name.endswith("_ns"):
+        return SEGMENT_NS
+    return ROW_SHARE * abs(before)
+
+
+def compare(before, after, limits):
+    """[(name, before, after, change, allowed, passed)] for every figure of the run before."""
+    missing = sorted(set(before) - set(after))
+    if missing:
+        raise ValueError(f"figures missing after the change: {', '.join(missing)}")
+    rows = []
+    for name, old in before.items():
+        change = after[name] - old
+        allowed = allowed_change(name, old, limits)
+        rows.append((name, old, after[name], change, allowed, abs(change) <= allowed))
+    return rows
+
+
+def print_comparison(rows):
+    print("| Figure | before | after | change | allowed | passes |")
+    print("|---|---|---|---|---|---|")
+    for name, old, new, change, allowed, passed in rows:
+        print(f"| {name} | {old:.6g} | {new:.6g} | {change:+.3g} | {allowed:.3g} | {'yes' if passed else 'no'} |")
+    failed = [row[0] for row in rows if not row[5]]
+    print("every figure within the rule" if not failed else f"outside the rule: {', '.join(failed)}")
+    return not failed
+
+
 def main(argv):
     if len(argv) >= 4 and argv[1] == "prepare":
         prepare(argv[2], argv[3], parse_stops(argv[4:]))
     elif len(argv) == 3 and argv[1] == "summary":
         summary(argv[2])
+    elif len(argv) == 6 and argv[1] == "compare":
+        limits = row_limits(pathlib.Path(argv[2]).read_text(), argv[3])
+        rows = compare(printed_figures(pathlib.Path(argv[4]).read_text()),
+                       printed_figures(pathlib.Path(argv[5]).read_text()), limits)
+        sys.exit(0 if print_comparison(rows) else 1)
     else:
         sys.exit(__doc__)
 
