@@ -31,6 +31,8 @@ Cmulti multi 0 5f
 Cready ready 0 5f
 
 .save i(Vdd) i(Vref) v(vdd) v(vref_src)
+* skip devices whose terminal voltages have not moved, off by default in ngspice
+.option bypass=1
 .tran 0.1n {t_stop}
 .csparam t_keys={t_keys}
 .csparam t_keys_end={t_keys_end}

@@ -46,6 +46,8 @@ Cready ready 0 5f
 + v(xdut.xarray.xsense12.miss) v(xdut.xarray.xsense13.miss) v(xdut.xarray.xsense14.miss)
 + v(xdut.xarray.xsense15.miss) v(xdut.xpe.code0) v(xdut.xpe.code1) v(xdut.xpe.code2)
 + v(xdut.xpe.code3)
+* skip devices whose terminal voltages have not moved, off by default in ngspice
+.option bypass=1
 .tran 0.1n {t_stop}
 
 .control

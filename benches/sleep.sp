@@ -31,6 +31,8 @@ Cmulti multi 0 5f
 Cready ready 0 5f
 
 .save v(clk) v(pd) v(ready) v(addr0) v(addr1) v(addr2) v(addr3) v(hit) v(multi) i(Vdd)
+* skip devices whose terminal voltages have not moved, off by default in ngspice
+.option bypass=1
 .tran 0.1n {t_stop}
 .csparam t_idd_from={t_idd_from}
 .csparam t_idd_to={t_idd_to}
