@@ -7,6 +7,8 @@
 .include "$ROOT/spice/out_latch.spice"
 
 .param tp={period_ns*1e-9}
+* output pin load, one flop input and about 100 um of route each
+.param out_load_ff=20
 .csparam period={period_ns*1e-9}
 .csparam vsup={vdd}
 
@@ -119,11 +121,11 @@ XNa3 sclk sclk_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 Csclk sclk 0 13f
 
 * output pin loads
-Ca0 addr0 0 20f
-Ca1 addr1 0 20f
-Ca2 addr2 0 20f
-Ca3 addr3 0 20f
-Chit hit 0 20f
+Ca0 addr0 0 {out_load_ff*1e-15}
+Ca1 addr1 0 {out_load_ff*1e-15}
+Ca2 addr2 0 {out_load_ff*1e-15}
+Ca3 addr3 0 {out_load_ff*1e-15}
+Chit hit 0 {out_load_ff*1e-15}
 
 .save v(pe_strobe) v(pe_done) v(sclk) v(addr0) v(addr1) v(addr2) v(addr3) v(hit)
 .save v(xpe.code0) v(xpe.code1) v(xpe.code2) v(xpe.code3) i(vpe)
