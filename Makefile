@@ -5,7 +5,7 @@ CONFIG := signoff/tcam16x8.toml
 CORNER_LIST := tt,slow,fast,sf,fs
 
 .PHONY: all sizing synth logic cases layout layout-png search test signoff power-long crossings crossings-search \
-	sleep-clk sweep sweep-supply sweep-temperature vres-reference plots clean
+	sleep-clk sweep sweep-supply sweep-temperature vres-reference load-sweep plots clean
 
 all: logic cases layout
 
@@ -96,8 +96,8 @@ power-long: logic
 # whole-macro runs at once hold about 15 GB.
 SWEEP := signoff sim $(CONFIG) search power --corner tt --at period_ns=5 -j 4
 TIMED := /usr/bin/time -f "cpu %U s user %S s system, wall %e s"
-sleep-clk sweep-supply sweep-temperature vres-reference: SHELL := /bin/bash
-sleep-clk sweep-supply sweep-temperature vres-reference: .SHELLFLAGS := -o pipefail -c
+sleep-clk sweep-supply sweep-temperature vres-reference load-sweep: SHELL := /bin/bash
+sleep-clk sweep-supply sweep-temperature vres-reference load-sweep: .SHELLFLAGS := -o pipefail -c
 
 sweep: sweep-supply sweep-temperature
 
@@ -129,6 +129,14 @@ vres-reference: layout
 		--out build/vres/impedance && \
 	  signoff sim $(CONFIG) vres --corner $(CORNER_LIST) --at vref_ohm=1000 -j 5 \
 		--out build/vres/corners; } 2>&1 | tee build/vres/reference.txt
+
+# Latency at slow against the load on every output pin (5, 20 and 50 fF; the benches'
+# default is 20), three whole-macro runs side by side, once, outside CI. The output is
+# kept in build/load_sweep/ and the record under runs/ is written from it.
+load-sweep: logic cases layout
+	mkdir -p build/load_sweep
+	{ $(TIMED) signoff sim $(CONFIG) search --corner slow --at period_ns=5 --at out_load_ff=5,20,50 \
+		-j 3 --out build/load_sweep/search; } 2>&1 | tee build/load_sweep/search.txt
 
 # Plots of the datasheet, into doc/, with matplotlib. The cheap benches run here; the
 # supply and temperature sweep comes from make sweep, the clk-running standby figure from

@@ -16,6 +16,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s
 RACE = re.compile(r"^race (\d): q = \S+, race_done after ([-+0-9.eE]+) s", re.M)
 INCLUDE = re.compile(r'^\.include\s+"?\$ROOT/spice/([A-Za-z0-9_]+)\.spice"?\s*$', re.M | re.I)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.M | re.I)
+PARAM = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=.*$", re.M | re.I)
 KIT_MODE = re.compile(r"^Note: Compatibility modes selected: hs a\s*$", re.M)
 DECKS = ("seq", "array", "pe", "discrim", "vres")
 RACE_COUNTS = (0, 1, 2, 16)
@@ -63,15 +64,25 @@ def environment():
     return env
 
 
-def assemble(deck, header, netlist):
+def assemble(deck, header, netlist, environ=None):
     """One runnable deck: the title line, the corner, the cells, then the deck's body with
-    its includes of listed cells dropped, because the netlist carries those."""
+    its includes of listed cells dropped, because the netlist carries those.
+
+    A deck's own .param line is a default. Where the run sets that parameter (signoff sim
+    --at out_load_ff=5 gives SIGNOFF_OUT_LOAD_FF), the line takes the run's value, because
+    the deck's line comes after the header and ngspice keeps the last value."""
+    environ = os.environ if environ is None else environ
     listed = set(SUBCKT.findall(pathlib.Path(netlist).read_text()))
     lines = pathlib.Path(deck).read_text().splitlines()
     if not lines:
         raise ValueError(f"{deck} is empty")
     body = "\n".join(lines[1:])
     body = INCLUDE.sub(lambda m: "" if m.group(1) in listed else m.group(0), body)
+
+    def run_value(match):
+        value = environ.get(f"SIGNOFF_{match.group(1).upper()}")
+        return match.group(0) if value is None else f".param {match.group(1)}={value}"
+    body = PARAM.sub(run_value, body)
     body = body.replace("$ROOT", str(ROOT))
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 

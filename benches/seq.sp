@@ -106,7 +106,7 @@ XQ5 hit_d sclk rst_n q5 vdd vss out_latch
 Vhit hit_d 0 {vdd}
 Csclk sclk 0 20f
 Cbias bias_en 0 20f
-Cready ready 0 5f
+Cready ready 0 20f
 
 XSEQ clk search key vss vss vss vss vss vss vss pd rst_n ml_done race_done pe_done
 + key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 sl_en pre_n match_en mmrst pe_strobe

@@ -136,6 +136,19 @@ def test_assemble_drops_listed_cells_only(tmp_path):
     assert f'.include "{ROOT}/spice/pe.spice"' in text
 
 
+def test_assemble_takes_the_runs_parameter(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.param out_load_ff=20\n.param tp=5n\nC1 q 0 {out_load_ff*1e-15}\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    swept = blocks.assemble(deck, tmp_path / "header.spice", netlist, {"SIGNOFF_OUT_LOAD_FF": "5.0"})
+    assert ".param out_load_ff=5.0" in swept.splitlines()
+    assert ".param out_load_ff=20" not in swept
+    assert ".param tp=5n" in swept.splitlines()
+    plain = blocks.assemble(deck, tmp_path / "header.spice", netlist, {})
+    assert ".param out_load_ff=20" in plain.splitlines()
+
+
 def test_environment_needs_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
