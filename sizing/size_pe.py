@@ -83,10 +83,24 @@ for length in (0.15, 0.18):
 drive = on_current(slow, "pfet", 1, 0.18) / on_current(slow, "pfet", 1)
 show("l=0.18 drive at slow", f"{drive:.2f}", "of l=0.15, so those pfets are 25% wider")
 
-# gates on the path, from the inverter table at slow
-for label, wn, load_ff in (("lookahead NOR4 nfet", 1.68, 17.0),
-                           ("chain head NAND2, level two", 3.36, 4 * 6.5),
-                           ("chain head NAND2, level one", 1.68, 4 * 4.0)):
-    show(label, f"{wn}", f"{load_ff:.0f} fF, {slow.delay(min(wn, 3.36), load_ff) * 1e12:.0f} ps at slow "
-         "(series pair counted as one inverter)" if "NAND" in label else
-         f"{load_ff:.0f} fF, {slow.delay(wn, load_ff) * 1e12:.0f} ps at slow")
+# Gates on the path to the chain heads, from the inverter table at slow. Each is the
+# width past which the pe bench at slow gained under 5 ps; a width past the table reads
+# as 3.36 into a proportionally smaller load.
+LA_NFET, LA_INV, HEAD_ONE, HEAD_TWO, FOUND_PFET = 3.36, (1.68, 4.2), 3.36, 5.04, 3.36
+
+
+def gate_ps(t, wn, load_ff):
+    return t.delay(3.36, load_ff * 3.36 / wn) if wn > 3.36 else t.delay(wn, load_ff)
+
+
+la_b_ff = (4 * PITCH_UM * WIRE_FF_PER_UM * 2 + JUNCTION_FF_PER_UM * (4 * LA_NFET + 0.84)
+           + gate_ff(slow, LA_INV[0], LA_INV[1]) + gate_ff(slow, 0.84 + 2.52, FOUND_PFET))
+head_two_ff = 26.0 + JUNCTION_FF_PER_UM * HEAD_TWO
+head_one_ff = 16.0 + JUNCTION_FF_PER_UM * HEAD_ONE
+for label, wn, load_ff in (("lookahead NOR4 nfet", LA_NFET, la_b_ff),
+                           ("chain head NAND2, level two", HEAD_TWO, head_two_ff),
+                           ("chain head NAND2, level one", HEAD_ONE, head_one_ff)):
+    note = " (series pair counted as one inverter)" if "NAND" in label else ""
+    show(label, f"{wn}", f"{load_ff:.0f} fF, {gate_ps(slow, wn, load_ff) * 1e12:.0f} ps at slow{note}")
+leak = 4 * (LA_INV[1] + FOUND_PFET) * fast.at_vgs("pfet", 0.15, 0.0)["id_a_per_um"]
+show("la and found pfets at l=0.15", f"{LA_INV[1]}, {FOUND_PFET}", f"{leak * 1e6:.2f} uA off at fast in power-down")
