@@ -218,3 +218,9 @@ Command benches read the kit outside its compatibility mode
    block decks that give the model its parameters were read under other rules than the
    deck benches. ``benches/blocks.py`` now writes no start-up file and fails any run whose
    log does not show the kit's mode.
+
+Output latch into 20 fF
+   The output latch took 0.36 ns from sclk to q into 20 fF at slow on the PE bench,
+   against 0.35 ns budgeted, and the search bench had loaded each output with 5 fF only.
+   The output NOR, the slave transfer gate and the inverter before it are now about
+   twice as wide (0.28 ns), and every bench loads each output pin with 20 fF.
