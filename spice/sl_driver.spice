@@ -19,10 +19,11 @@ XNC1 nc sl_en sc vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=
 XNC2 sc key_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * output stages
-* 16 stack gates and 70 um of wire, about 30 fF
+* 16 stack gates and 70 um of wire, about 30 fF. 6.72/4.2 brings ml_done 56 ps sooner at
+* slow than 3.36/2.52, with the nand's load on sl_en unchanged.
 * pfets at l=0.18, because a low SL holds them off through power-down
-XPO1 sl nt vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XNO1 sl nt vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
-XPO2 sl_b nc vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XNO2 sl_b nc vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XPO1 sl nt vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.18 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XNO1 sl nt vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XPO2 sl_b nc vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.18 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XNO2 sl_b nc vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 .ends
