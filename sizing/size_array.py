@@ -23,7 +23,7 @@ DONE_WIRE_FF = 20.0
 DRAIN_FF_PER_UM = 0.45
 
 # targets at the slow corner, in ps
-SL_PS = 120          # SL driver output stage into its line
+SL_PS = 60           # SL driver output stage into its line; wider gains under 2 ps of ml_done
 ML_PS = 290          # one-bit miss, SL at 50 % to the ML at the sense trip
 PRECHARGE_PS = 350   # pre_n at 50 % to the ML at 90 %
 MISS_PS = 120        # sense output into the match gate
@@ -134,7 +134,7 @@ def size(slow, fast):
     c_sl = WORDS * gate_ff(slow, "nfet", 0.15, stack) + SL_WIRE_FF
     wn = next((w for w in (0.42, 0.84, 1.68, 3.36) if slow.delay(w, c_sl) <= SL_PS * 1e-12), 3.36)
     sizes["SL driver pfet"] = (2 * wn, 0.18, f"SL {c_sl:.0f} fF in {slow.delay(wn, c_sl) * 1e12:.0f} ps")
-    sizes["SL driver nfet"] = (snap(1.5 * wn), 0.15, "fast fall, so the SLs are down before pre_n")
+    sizes["SL driver nfet"] = (snap(1.25 * wn), 0.15, "fast fall, so the SLs are down before pre_n")
 
     # en_b inverter into 16 match gates and the column wire
     c_en = WORDS * sum(gate_ff(slow, dev, 0.15, w) for dev, w in zip(("pfet", "nfet"), MATCH_GATE_EN_UM))
