@@ -5,7 +5,7 @@ CONFIG := signoff/tcam16x8.toml
 CORNER_LIST := tt,slow,fast,sf,fs
 
 .PHONY: all sizing synth logic cases layout layout-png search test signoff power-long crossings crossings-search \
-	sleep-clk sweep sweep-supply sweep-temperature vres-reference load-sweep plots setup-hold clean
+	sleep-clk sweep sweep-supply sweep-temperature vres-reference load-sweep plots setup-hold discrim-die clean
 
 all: logic cases layout
 
@@ -84,6 +84,13 @@ crossings-search: logic cases layout
 	signoff sim benches/crossings.toml search --corner $(CROSSINGS) --at period_ns=5 -j 5 \
 		--out build/crossings/search | tee build/crossings/search.txt
 
+# The detector's die-level races, 30 mismatch samples at slow and fast, outside CI; the
+# record under runs/ is written from the output in build/
+discrim-die: logic layout
+	mkdir -p build
+	signoff sim $(CONFIG) discrim_die --corner slow,fast --samples 30 -j 3 \
+		--out build/discrim_die | tee build/discrim_die.txt
+
 # Setup and hold of the key and search latches at slow and fast, outside CI; the record
 # under runs/ is written from the output in build/
 setup-hold: logic layout
@@ -106,8 +113,8 @@ power-long: logic layout
 # whole-macro runs at once hold about 15 GB.
 SWEEP := signoff sim $(CONFIG) search power --corner tt --at period_ns=5 -j 4
 TIMED := /usr/bin/time -f "cpu %U s user %S s system, wall %e s"
-sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long setup-hold load-sweep: SHELL := /bin/bash
-sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long setup-hold load-sweep: .SHELLFLAGS := -o pipefail -c
+sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long setup-hold load-sweep discrim-die: SHELL := /bin/bash
+sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long setup-hold load-sweep discrim-die: .SHELLFLAGS := -o pipefail -c
 
 sweep: sweep-supply sweep-temperature
 

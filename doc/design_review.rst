@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn up, by working concrete cases through
 it at the worst corner. A second review of the plan added S1 to S3, and a review of the
-first cut, held once the whole macro had run at every corner, added R16 to R26. Each
+first cut, held once the whole macro had run at every corner, added R16 to R26, and a
+review of the built macro added R27 to R33. Each
 finding that held is below with its fix and the run that covers it. Runs named here are benches of
 ``signoff/tcam16x8.toml``; a row that is not yet met or not yet built is on
 ``signoff/pending``.
@@ -199,6 +200,62 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - The margin must sit 4.5 standard deviations above zero at slow and fast.
      - The project's row ``discrim_margin`` (standard deviation over mean at most 0.22 in 30
        samples at slow and fast); the records under ``runs/``.
+   * - R27
+     - The mismatch run judged the detector's most favourable word and one pair, while the
+       die's worst word sat about 2.8 standard deviations above zero at slow.
+     - serious
+     - ``discrim_die`` races, in every sample, none and all 16, each word alone, every
+       adjacent pair, the end pairs of both drawn columns and words 0 and 15, and
+       ``margin_ns`` is the sample's worst race. It showed pairs of late words misjudged
+       at slow (R29), so the locked rows still read the four-race ``discrim`` and the
+       die-level figure is on ``signoff/pending``.
+     - ``discrim`` at slow and fast, 30 samples with every race printed
+       (``make discrim-die``; ``runs/discrim_die_before.txt``).
+   * - R28
+     - Latency was met only with 5 fF on each output.
+     - serious
+     - Every bench loads every output with 20 fF, and the output latch is sized for it.
+     - ``search``, ``power`` and ``sleep`` at 20 fF; ``make load-sweep`` records the
+       latency at slow against 5, 20 and 50 fF (``runs/load_sweep_slow.txt``: 3.415, 3.450 and 3.501 ns at slow).
+   * - R29
+     - The race was released while the match inputs were still rising, so each word's
+       margin moved with its own wire load.
+     - serious
+     - Not mended yet. A release by a replica match input on the longest wire made every
+       race right but slowed the race by 0.4 ns and dropped searches at slow, so it did not
+       land (``runs/discrim_replica_release.txt``).
+     - ``discrim`` gives each word its floorplan wire (15 fF for word 0 up to 27 fF for
+       word 15) and releases the race through the sequencer's own inverters
+       (``runs/discrim_die_before.txt``).
+   * - R30
+     - The race and the encoder ran 60% over their 0.80 ns budgets, and the latency limit
+       was missed at ss, 1.62 V, 85 C.
+     - serious
+     - The output latch, the encoder's lookahead and chain heads and the SL drivers were
+       widened. The race is not yet within budget and stays on ``signoff/pending``.
+     - ``search`` at every corner, the project's row ``latency_budget`` (3.05 ns), and
+       ``make crossings-search`` (the crossings are not rerun yet).
+   * - R31
+     - A race still open at the next rising ``clk`` drops that edge's search and gives its
+       result a cycle late, with no pin to say so.
+     - minor
+     - The datasheet and the model state the dropped edge and the late result.
+     - The ``logic`` bench's stalled-race case checks that no cycle opens on the closing
+       edge, that ``multi`` is latched as 1 there and that the next search is right.
+   * - R32
+     - CI took 114 minutes on a slower 8-core machine against its limit of 120.
+     - serious
+     - The whole-macro decks run with device bypass, taken under the rule of the CI budget
+       with a before-and-after record at slow and tt.
+     - ``runs/cost_before_after.txt``; each CI run's wall and CPU time and core count in
+       ``runs/ci.txt``.
+   * - R33
+     - An encoder address line held high by its weak pull-up may dip with two falling
+       neighbours, and the estimated loads hold no coupling between lines.
+     - minor
+     - The keeper is sized against the extracted coupling once the encoder is drawn.
+     - Not run yet: the encoder is still a schematic, and the item stays on
+       ``signoff/pending``.
    * - S1
      - With a short clk high time, the key latches reopened at the falling clk edge while
        the search was still running, and a key changed early reached the search lines.

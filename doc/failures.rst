@@ -224,3 +224,23 @@ Output latch into 20 fF
    against 0.35 ns budgeted, and the search bench had loaded each output with 5 fF only.
    The output NOR, the slave transfer gate and the inverter before it are now about
    twice as wide (0.28 ns), and every bench loads each output pin with 20 fF.
+
+Detector misjudged pairs of late words on the die
+--------------------------------------------------
+
+With each word's match wire at its floorplan load (15 fF for word 0 up to 27 fF for word
+15) and the race released through the sequencer's own ``mmrst`` inverter, the die-level
+bench misjudged pairs of late words at slow in every one of 30 samples. The race starts
+while their match inputs are still rising, so the match line charges before their fingers
+are on. Releasing the race from a replica match input on the longest wire made every race
+right, but it added about 0.4 ns to the race at slow and the whole macro then dropped
+searches there, so that detector did not land. Not mended yet; the item is on the
+pending list (``runs/discrim_die_before.txt``, ``runs/discrim_replica_release.txt``).
+
+Latch bench offsets taken from the clock source
+-----------------------------------------------
+
+The first runs of the ``latch`` bench measured each input change against the clock
+source's ramp instead of the ``clk`` pin, which sits behind a gate of the bank's clock
+tree, so setup and hold were shifted by that gate's delay. The script now takes both times
+at the pins, with a test in which a late clock moves the setup by as much.

@@ -4,7 +4,8 @@
 // (ns) and V_RES figure from a plusarg of the same name into the block that uses it. Edges
 // that no figure measures (race_done and pe_done falling, fin rising) follow their cause at
 // once, and a step still pending when its cycle ends, or when pd or rst_n idles its block,
-// is dropped.
+// is dropped. A race still open at the next rising clk is closed there with multi = 1; that
+// edge opens no cycle, so its search is dropped and the stalled result comes a cycle late.
 `timescale 1ns / 1ps
 
 // Search and power-up sequencer, the ports of rtl/tcam_seq.sv.

@@ -115,7 +115,9 @@ Its first lines say that it is a deliberate test bug.
 
 ## Results
 
-Every figure below was made by the latest CI run recorded in `runs/ci.txt` (`signoff run
+Every figure below was made by the latest CI run recorded in `runs/ci.txt`, before the
+outputs were loaded with 20 fF and the output latch, encoder and SL drivers resized (at
+slow with 20 fF the latency is now 3.450 ns, `runs/timing_attempts.txt`) (`signoff run
 -j 6 signoff/tcam16x8.toml` on a clean clone, 55 minutes on 8 cores). The detector core
 is its drawn layout's extracted netlist in every bench, and the sequencer its routed
 netlist with each wire's extracted capacitance; the array, the encoder and the V_RES
@@ -184,7 +186,7 @@ commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make search` | Builds the sequencer netlist and the stimulus, then runs the whole macro through the 64-key pattern at the typical corner. |
+| `make search` | Builds the sequencer netlist, the stimulus and the detector core's layout, then runs the whole macro through the 64-key pattern at the typical corner. |
 | `make test` | Runs the tests of the measurement and build scripts. |
 
 The flow needs `FLOW_HOME` naming the stock OpenROAD flow scripts. `bash flow/run.sh`
