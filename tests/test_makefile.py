@@ -21,6 +21,7 @@ BENCH_TARGETS = {
     "plots": ("flow/run.sh", "layout/mmd_core.py"),
     "setup-hold": ("flow/run.sh", "layout/mmd_core.py"),
     "discrim-die": ("flow/run.sh", "layout/mmd_core.py"),
+    "discrim-200": ("flow/run.sh", "layout/mmd_core.py"),
     "load-sweep": ("flow/run.sh", "benches/stimulus.py", "layout/mmd_core.py"),
 }
 
