@@ -90,8 +90,8 @@ finding that held is below with its fix and the run that covers it. Runs named h
        latch rests at multi = 1.
      - The planted fault ``reference_source_weak`` wires three units of the reference
        source as units of the replica diode, so the races with two and sixteen matches
-       stall, and ``discrimination`` must fail on it. The ``logic`` bench closes a race
-       slower than the period and one that never resolves.
+       stall, and the drawn core's own row ``core_decisions`` must fail on it. The
+       ``logic`` bench closes a race slower than the period and one that never resolves.
    * - R11
      - Output latches had no reset.
      - serious

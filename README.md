@@ -109,7 +109,7 @@ Its first lines say that it is a deliberate test bug.
 | Fault | Slip | Caught by |
 |---|---|---|
 | `compare_stack_long` | The cell's compare stacks drawn at L = 1.0 to cut leakage, with the replica word left as it was | `model_errors`: the block decks give a later miss time and the model wrong results |
-| `reference_source_weak` | Three units of the reference source wired as units of the replica diode, in the drawing and the schematic (design review R10) | `discrimination`: races with two or more matches stall |
+| `reference_source_weak` | Three units of the reference source wired as units of the replica diode, in the drawing and the schematic (design review R10) | `core_decisions` of the drawn core: races with two or more matches stall |
 | `core_contact_gap` | The contact between two gates drawn 0.25 um wide in the core's script | the core's DRC |
 | `seq_strobe_held` | `pe_strobe` gated by `bias_en` instead of the running cycle (design review R4) | `logic_bench` |
 
