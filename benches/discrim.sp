@@ -56,7 +56,7 @@ Rmiss15 miss15_src miss15 1k
 XPEB en_b match_en vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
 XNEB en_b match_en 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
-* match gates with their wires, 12 fF each, and 3 fF for the encoder's gates
+* match gates with their wires, 124 um (24.8 fF) each as routed to equal length, and 3 fF for the encoder's gates
 Xmg0 miss0 en_b match0 vdd 0 match_gate
 Xmg1 miss1 en_b match1 vdd 0 match_gate
 Xmg2 miss2 en_b match2 vdd 0 match_gate
@@ -73,27 +73,27 @@ Xmg12 miss12 en_b match12 vdd 0 match_gate
 Xmg13 miss13 en_b match13 vdd 0 match_gate
 Xmg14 miss14 en_b match14 vdd 0 match_gate
 Xmg15 miss15 en_b match15 vdd 0 match_gate
-Cm0 match0 0 15f
-Cm1 match1 0 15f
-Cm2 match2 0 15f
-Cm3 match3 0 15f
-Cm4 match4 0 15f
-Cm5 match5 0 15f
-Cm6 match6 0 15f
-Cm7 match7 0 15f
-Cm8 match8 0 15f
-Cm9 match9 0 15f
-Cm10 match10 0 15f
-Cm11 match11 0 15f
-Cm12 match12 0 15f
-Cm13 match13 0 15f
-Cm14 match14 0 15f
-Cm15 match15 0 15f
+Cm0 match0 0 27.8f
+Cm1 match1 0 27.8f
+Cm2 match2 0 27.8f
+Cm3 match3 0 27.8f
+Cm4 match4 0 27.8f
+Cm5 match5 0 27.8f
+Cm6 match6 0 27.8f
+Cm7 match7 0 27.8f
+Cm8 match8 0 27.8f
+Cm9 match9 0 27.8f
+Cm10 match10 0 27.8f
+Cm11 match11 0 27.8f
+Cm12 match12 0 27.8f
+Cm13 match13 0 27.8f
+Cm14 match14 0 27.8f
+Cm15 match15 0 27.8f
 
 * V_RES block as transistors, awake from the start
 Xvres vref bias_en vres nbias vdd 0 vres_block
 
-Xmmd match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 match_en mmrst sclk rst_n vres nbias bias_en race_done multi vdd 0 mmd
+Xmmd match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 en_b mmrst sclk rst_n vres nbias bias_en race_done multi vdd 0 mmd
 
 * sequencer's sclk gate, race_done AND pe_done
 XPS1 sclk_b race_done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -92,30 +92,33 @@ Xmg14 miss14 en_b match14 vdd 0 match_gate
 Xmg15 miss15 en_b match15 vdd 0 match_gate
 
 * match wires at 0.2 fF/um and 3 fF of encoder gates
-* Word i's gate sits in row i of the array (4.0 um a row), and its wire runs 60 um
-* across to the core and 4.0 um x i along the array to the core's inputs at row 0,
-* so word 0 has the shortest wire (60 um) and word 15 the longest (120 um).
-Cm0 match0 0 15.0f
-Cm1 match1 0 15.8f
-Cm2 match2 0 16.6f
-Cm3 match3 0 17.4f
-Cm4 match4 0 18.2f
-Cm5 match5 0 19.0f
-Cm6 match6 0 19.8f
-Cm7 match7 0 20.6f
-Cm8 match8 0 21.4f
-Cm9 match9 0 22.2f
-Cm10 match10 0 23.0f
-Cm11 match11 0 23.8f
-Cm12 match12 0 24.6f
-Cm13 match13 0 25.4f
-Cm14 match14 0 26.2f
-Cm15 match15 0 27.0f
+* Word i's gate sits in row i of the array (4.0 um a row) and the reference's in the
+* replica row below row 15. With equal_wires = 1 (the default) every match wire is routed
+* to the length of the longest run, 60 um across to the core and 64 um along the array
+* (124 um, 27.8 fF). With equal_wires = 0 each wire takes its own run, 60 um plus 4.0 um
+* a row (15.0 fF for word 0 up to 27.0 fF for word 15), the plan of the record before.
+.param equal_wires = 1
+Cm0 match0 0 {equal_wires ? 27.8e-15 : 15.0e-15}
+Cm1 match1 0 {equal_wires ? 27.8e-15 : 15.8e-15}
+Cm2 match2 0 {equal_wires ? 27.8e-15 : 16.6e-15}
+Cm3 match3 0 {equal_wires ? 27.8e-15 : 17.4e-15}
+Cm4 match4 0 {equal_wires ? 27.8e-15 : 18.2e-15}
+Cm5 match5 0 {equal_wires ? 27.8e-15 : 19.0e-15}
+Cm6 match6 0 {equal_wires ? 27.8e-15 : 19.8e-15}
+Cm7 match7 0 {equal_wires ? 27.8e-15 : 20.6e-15}
+Cm8 match8 0 {equal_wires ? 27.8e-15 : 21.4e-15}
+Cm9 match9 0 {equal_wires ? 27.8e-15 : 22.2e-15}
+Cm10 match10 0 {equal_wires ? 27.8e-15 : 23.0e-15}
+Cm11 match11 0 {equal_wires ? 27.8e-15 : 23.8e-15}
+Cm12 match12 0 {equal_wires ? 27.8e-15 : 24.6e-15}
+Cm13 match13 0 {equal_wires ? 27.8e-15 : 25.4e-15}
+Cm14 match14 0 {equal_wires ? 27.8e-15 : 26.2e-15}
+Cm15 match15 0 {equal_wires ? 27.8e-15 : 27.0e-15}
 
 * V_RES block as transistors, awake from the start
 Xvres vref bias_en vres nbias vdd 0 vres_block
 
-Xmmd match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 match_en mmrst sclk rst_n vres nbias bias_en race_done multi vdd 0 mmd
+Xmmd match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 en_b mmrst sclk rst_n vres nbias bias_en race_done multi vdd 0 mmd
 
 * sequencer's sclk gate, race_done AND pe_done
 XPS1 sclk_b race_done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

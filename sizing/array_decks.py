@@ -96,7 +96,7 @@ def expected():
 PORTS = ([f"wl{i}" for i in range(WORDS)] + [f"blx{j}" for j in range(BITS)]
          + [f"blx_b{j}" for j in range(BITS)] + [f"bly{j}" for j in range(BITS)]
          + [f"bly_b{j}" for j in range(BITS)] + [f"key_q{j}" for j in range(BITS)]
-         + ["sl_en", "pre_n", "match_en"] + [f"match{i}" for i in range(WORDS)]
+         + ["sl_en", "pre_n", "match_en", "en_b"] + [f"match{i}" for i in range(WORDS)]
          + ["ml_done", "vdd", "vss"])
 
 
@@ -141,7 +141,8 @@ def array_netlist():
         lines.append(f"XSENSE{i} ml{i} pre_n en_b match{i} vdd vss ml_sense")
     lines.append("")
 
-    lines.append("* shared match_en inverter, 16 gate inputs and the column wire")
+    lines.append("* shared match_en inverter, 16 gate inputs, the column wire and the detector's")
+    lines.append("* reference gate on en_b")
     lines.append("XPEN en_b match_en vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02")
     lines.append("XNEN en_b match_en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3")
     lines.append("")

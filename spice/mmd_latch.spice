@@ -1,9 +1,5 @@
 * MMD control, first-arrival latch and race_done
-.subckt mmd_latch mm_b rm_b match_en mmrst bias_en ref_en_b race_rst race_done multi_d vdd vss
-
-* reference enable, one inverter like the array's match_en inverter
-XPE ref_en_b match_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNE ref_en_b match_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.subckt mmd_latch mm_b rm_b mmrst bias_en race_rst race_done multi_d vdd vss
 
 * race reset, high while mmrst is high or bias_en is low
 XPR1 mmrst_b mmrst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94

@@ -205,7 +205,7 @@ Xrmg vss rep_en_b rep_match vdd vss match_gate
 Xrmd vss rep_en_b rep_dummy vdd vss match_gate
 Cren rep_en_b vss 1.6f
 * a match line's load: its wire, the detector's two fingers and the encoder's gates
-Crm rep_match vss 12f
+Crm rep_match vss 24.8f
 XRF0 vss rep_match vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRF1 vss rep_match vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRF2 vss rep_match vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94

@@ -15,12 +15,12 @@ Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blx
 + blx2 blx3 blx4 blx5 blx6 blx7 blx_b0 blx_b1 blx_b2 blx_b3 blx_b4 blx_b5 blx_b6 blx_b7
 + bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly_b0 bly_b1 bly_b2 bly_b3 bly_b4 bly_b5
 + bly_b6 bly_b7 key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 sl_en pre_n
-+ match_en match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10
-+ match11 match12 match13 match14 match15 ml_done vdd vss tcam_array
++ match_en en_b match0 match1 match2 match3 match4 match5 match6 match7 match8 match9
++ match10 match11 match12 match13 match14 match15 ml_done vdd vss tcam_array
 
 * multiple match detector
 Xmmd match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10
-+ match11 match12 match13 match14 match15 match_en mmrst sclk rst_n vres nbias bias_en
++ match11 match12 match13 match14 match15 en_b mmrst sclk rst_n vres nbias bias_en
 + race_done multi vdd vss mmd
 
 * priority encoder

@@ -4,9 +4,9 @@
 .subckt tcam_array wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blx0
 + blx1 blx2 blx3 blx4 blx5 blx6 blx7 blx_b0 blx_b1 blx_b2 blx_b3 blx_b4 blx_b5 blx_b6 blx_b7
 + bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly_b0 bly_b1 bly_b2 bly_b3 bly_b4 bly_b5 bly_b6
-+ bly_b7 key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 sl_en pre_n match_en match0
-+ match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13
-+ match14 match15 ml_done vdd vss
++ bly_b7 key_q0 key_q1 key_q2 key_q3 key_q4 key_q5 key_q6 key_q7 sl_en pre_n match_en en_b
++ match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12
++ match13 match14 match15 ml_done vdd vss
 
 * search line drivers
 XSLD0 key_q0 sl_en sl0 sl_b0 vdd vss sl_driver
@@ -166,7 +166,8 @@ XSENSE13 ml13 pre_n en_b match13 vdd vss ml_sense
 XSENSE14 ml14 pre_n en_b match14 vdd vss ml_sense
 XSENSE15 ml15 pre_n en_b match15 vdd vss ml_sense
 
-* shared match_en inverter, 16 gate inputs and the column wire
+* shared match_en inverter, 16 gate inputs, the column wire and the detector's
+* reference gate on en_b
 XPEN en_b match_en vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
 XNEN en_b match_en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
