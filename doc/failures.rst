@@ -237,6 +237,17 @@ right, but it added about 0.4 ns to the race at slow and the whole macro then dr
 searches there, so that detector did not land. Not mended yet; the item is on the
 pending list (``runs/discrim_die_before.txt``, ``runs/discrim_replica_release.txt``).
 
+Equal match wires made every race a coin toss
+---------------------------------------------
+
+With every match wire routed to 124 um and ref_en on the same wire from a seventeenth
+match gate, the first-cut match gates (3.36/0.18 pfets) brought the fingers on so late
+against the ``mmrst`` release that both lines reached their cut-off before any finger
+conducted, and each race was decided by a few ps (one wrong race at slow without
+mismatch). The miss-side pfet is now 10.08 and the en_b-side pfet 5.04, which leaves one
+word alone 0.137 ns at slow without mismatch (``runs/discrim_die_equal_wires.txt``). The
+die-level margin is still 2.0 standard deviations at slow, so it stays on the pending list.
+
 Latch bench offsets taken from the clock source
 -----------------------------------------------
 
