@@ -72,6 +72,19 @@ def test_prepare_copies_the_run_settings(tmp_path):
     assert "stop when time > 1e-09" in (tmp_path / "out" / "run.sp").read_text()
 
 
+def test_prepare_finds_the_cells_of_a_command_bench(tmp_path):
+    run = tmp_path / "sim" / "spec" / "search" / "slow"
+    (run / "transistors").mkdir(parents=True)
+    (tmp_path / "sim" / "spice").mkdir()
+    (tmp_path / "sim" / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    (run / "transistors" / "run.sp").write_text(DECK)
+    with pytest.raises(FileNotFoundError):
+        phase_cost.prepare(run / "transistors" / "run.sp", tmp_path / "out", [("a", 1e-9)])
+    (run / "cells.spice").write_text("* cells one folder up\n")
+    phase_cost.prepare(run / "transistors" / "run.sp", tmp_path / "out", [("a", 1e-9)])
+    assert (tmp_path / "out" / "cells.spice").read_text() == "* cells one folder up\n"
+
+
 LIMITS = """
 [[spec]]
 name = "search_tt"

@@ -70,11 +70,21 @@ def spice_init(run_sp):
     raise FileNotFoundError(f"no spice/.spiceinit above {run_sp}")
 
 
+def run_cells(run_sp):
+    """The cells.spice of the run: beside run.sp, or one folder up where a command bench
+    keeps its transistor deck in a folder of its own."""
+    for folder in (run_sp.parent, run_sp.parent.parent):
+        if (folder / "cells.spice").exists():
+            return folder / "cells.spice"
+    raise FileNotFoundError(f"no cells.spice beside or above {run_sp}")
+
+
 def prepare(run_sp, out, stops):
     run_sp, out = pathlib.Path(run_sp), pathlib.Path(out)
     init = spice_init(run_sp)
+    cells = run_cells(run_sp)
     out.mkdir(parents=True, exist_ok=True)
-    shutil.copy(run_sp.parent / "cells.spice", out / "cells.spice")
+    shutil.copy(cells, out / "cells.spice")
     shutil.copy(init, out / ".spiceinit")
     (out / "run.sp").write_text(profiled(run_sp.read_text(), stops))
 
