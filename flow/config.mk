@@ -28,18 +28,6 @@ export DONT_USE_CELLS += \
     sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2 \
     sky130_fd_sc_hd__clkinvlp_2 sky130_fd_sc_hd__clkinvlp_4
 
-# Multi-finger gates in the wake-up count and hold buffers on the key inputs switch at
-# most once a cycle and set no latency, but each finger is a device pair in every
-# whole-macro run, so the flow takes the single-finger drives there.
-export DONT_USE_CELLS += \
-    sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 \
-    sky130_fd_sc_hd__nand2_2 sky130_fd_sc_hd__nand2_4 sky130_fd_sc_hd__nand3_2 \
-    sky130_fd_sc_hd__nor2b_2 sky130_fd_sc_hd__nor2b_4 \
-    sky130_fd_sc_hd__and2b_2 sky130_fd_sc_hd__and2b_4 \
-    sky130_fd_sc_hd__a22o_2 sky130_fd_sc_hd__a22o_4 \
-    sky130_fd_sc_hd__a41o_2 sky130_fd_sc_hd__a41o_4 \
-    sky130_fd_sc_hd__mux2_2 sky130_fd_sc_hd__mux2_4
-
 # floorplan
 export DIE_AREA = 0 0 50 50
 export CORE_AREA = 5 5 45 45
