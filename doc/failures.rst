@@ -234,8 +234,10 @@ bench misjudged pairs of late words at slow in every one of 30 samples. The race
 while their match inputs are still rising, so the match line charges before their fingers
 are on. Releasing the race from a replica match input on the longest wire made every race
 right, but it added about 0.4 ns to the race at slow and the whole macro then dropped
-searches there, so that detector did not land. Not mended yet; the item is on the
-pending list (``runs/discrim_die_before.txt``, ``runs/discrim_replica_release.txt``).
+searches there, so that detector did not land. Mended by routing every match wire to the
+same length with ``ref_en`` on a seventeenth match gate (next note), after which no race
+was wrong in 60 samples (``runs/discrim_die_before.txt``,
+``runs/discrim_replica_release.txt``, ``runs/discrim_die_equal_wires.txt``).
 
 Equal match wires made every race a coin toss
 ---------------------------------------------
@@ -255,3 +257,12 @@ The first runs of the ``latch`` bench measured each input change against the clo
 source's ramp instead of the ``clk`` pin, which sits behind a gate of the bank's clock
 tree, so setup and hold were shifted by that gate's delay. The script now takes both times
 at the pins, with a test in which a late clock moves the setup by as much.
+
+Single-finger sequencer raised power and sleep current
+-------------------------------------------------------
+
+Forbidding the flow's multi-finger cells to cut the sequencer's transistor count (42
+fewer, about 1% of the macro) made the flow drive ``bias_en`` with a larger buffer and
+resize the wake-up counter. Power at tt rose by 6% and the sleep current at fast by 27%,
+for about 1% of simulation time, so the cell list was put back
+(``runs/cost_before_after.txt``).

@@ -149,10 +149,11 @@ point of each curve is the CI run). Every search is right at every point. Latenc
 from 2.119 ns at 1.98 V to 2.897 ns at 1.62 V and from 2.379 ns at 0 C to 2.504 ns at
 85 C; power from 2.020 mW at 1.62 V to 3.040 mW at 1.98 V, and by about 1% over
 temperature. The five corners do not bound the latency over the whole operating range.
-The worst latency recorded is 3.547 ns at slow devices, 1.62 V and 85 C with high R and
-C, a crossing of the ranges, against 3.454 ns at the slow corner, both with 5 fF outputs
-on the design before the output latch was resized (`runs/search_ss_hot_routed.txt`). It
-misses the latency limit, and the crossings have not been rerun since.
+The worst latency over the operating range is 3.552 ns, at slow devices, 1.62 V and 85 C
+with high R and C (ss_hot, a crossing of the ranges), against 3.445 ns at the slow corner,
+both with 20 fF on each output (`runs/crossings_search.txt`, schematic with the extracted
+core and the routed sequencer, on the design before the equal-length match wires). It
+misses the latency limit by 0.052 ns there. Every search at every crossing was right.
 
 ![Latency and power against supply and temperature](latency_power_supply_temperature.png)
 
