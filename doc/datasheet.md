@@ -84,54 +84,52 @@ fast nfet and a slow pfet.
 
 Typical is tt, and the minimum and maximum are over the five corners, with the corner in
 parentheses. The margin is the distance from the worst figure to the limit. Every figure
-in this table comes from the latest CI run recorded in `runs/ci.txt` (`signoff run` on a clean
-clone, values in `runs/ci_values.csv`): the detector core is its extracted layout, the
-sequencer its routed netlist with wire capacitance, and the other blocks schematics. The
-model rows compare the real-number model with those transistors. That run had 5 fF on
-each output and predates the resized output latch, encoder and SL drivers and device
-bypass in the whole-macro decks; with 20 fF the latency at slow is 3.450 ns (search at
-slow, `runs/timing_attempts.txt`), and the other figures are not yet rerun.
+in this table comes from the latest CI run recorded in `runs/ci.txt` (`signoff run` on a
+clean clone of commit eb18897, values in `runs/ci_values.csv`), with 20 fF on every output:
+the detector core is its extracted layout, the sequencer its routed netlist with wire
+capacitance, and the other blocks schematics. The model rows compare the real-number model
+with those transistors.
 
 | Parameter | Min | Typ | Max | Limit | Margin | Status |
 |---|---|---|---|---|---|---|
 | Search errors, 64-key pattern at 200 MHz | 0 | 0 | 0 | 0 | 0 | met |
-| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.918 (fast) | 2.416 | 3.454 (slow) | at most 3.5 | 0.046 | met |
+| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.881 (fast) | 2.365 | 3.407 (slow) | at most 3.5 | 0.093 | met |
+| Latency against the project's budget (ns) | 1.881 (fast) | 2.365 | 3.407 (slow) | at most 3.05 | -0.357 | missed at slow and fs |
 | Detector wrong decisions for 0, 1, 2 and 16 matches, 30 mismatch samples at slow and fast | | | 0 | 0 | 0 | met |
-| Spread over mean of the worst race's margin, 30 samples (project's own row) | 0.164 (fast) | | 0.301 (slow) | at most 0.22 | -0.081 | missed at slow |
-| Wake-up, `pd` release to the first correct search (ns) | 156.68 (fast) | 157.19 | 158.35 (slow) | at most 300 | 141.6 | met |
-| V_RES error at the first correct search (mV) | 2.54 (slow) | 3.10 | 3.54 (fast) | at most 10 | 6.46 | met |
-| Supply current in power-down, `clk` low, at fast (uA) | | | 2.866 | at most 10 | 7.13 | met |
-| The same at a DC operating point (uA, project's own row) | | | 2.692 | at most 10 | 7.31 | met |
+| Spread over mean of the worst race's margin, 30 samples (project's own row) | 0.168 (fast) | | 0.267 (slow) | at most 0.22 | -0.047 | missed at slow |
+| Wake-up, `pd` release to the first correct search (ns) | 156.64 (fast) | 157.13 | 158.25 (slow) | at most 300 | 141.8 | met |
+| V_RES error at the first correct search (mV) | 2.73 (slow) | 2.95 | 3.50 (fast) | at most 10 | 6.50 | met |
+| Supply current in power-down, `clk` low, at fast (uA) | | | 3.679 | at most 10 | 6.32 | met |
+| The same at a DC operating point (uA, project's own row) | | | 3.339 | at most 10 | 6.66 | met |
 | Words or bits read back wrong after power-down, at fast | | | 0 | 0 | 0 | met |
 | V_RES buffer phase margin (degrees) | 79.6 (fast) | 83.1 | 86.7 (sf) | at least 60 | 19.6 | met |
-| Average power, 64 random keys at 200 MHz, tt (mW) | | 2.508 | | at most 4 | 1.49 | met |
+| Average power, 64 random keys at 200 MHz, tt (mW) | | 2.837 | | at most 4 | 1.16 | met |
 | Keys on which the model's address, `hit` or `multi` differ from the transistors' | 0 | 0 | 0 | 0 | 0 | met |
-| Model's worst latency against the transistors' (%) | 2.76 (fs) | 4.01 | 7.14 (sf) | at most 20 | 12.9 | met |
+| Model's worst latency against the transistors' (%) | 1.05 (fast) | 2.63 | 7.25 (sf) | at most 20 | 12.7 | met |
 | Model errors in 10,000 seeded random keys (project's own row) | 0 | 0 | 0 | 0 | 0 | met |
 | Sequencer bench failures and unknown outputs after reset (Icarus) | | 0, 0 | | 0, 0 | 0 | met |
 | Routed sequencer worst setup and hold slack, slow and fast Liberty, 5% derate (ns) | | 0.787, 0.224 | | at least 0 | 0.224 | met |
 | Routed sequencer routing violations | | 0 | | 0 | 0 | met |
-| Search errors at 250 MHz (stretch) | 0 | 0 | 27 (slow) | 0 | | missed at slow (27), sf (2) and fs (20) |
-| Detector decision time (ns, stretch) | 0.774 (fast) | 0.924 | 1.317 (fs) | at most 1.0 | -0.317 | missed at slow (1.181) and fs |
+| Search errors at 250 MHz (stretch) | 0 | 0 | 27 (slow) | 0 | | missed at slow (27) and fs (13) |
+| Detector decision time (ns, stretch) | 0.758 (fast) | 0.915 | 1.313 (fs) | at most 1.0 | -0.313 | missed at slow (1.215) and fs |
 
 ## Search timing
 
-At slow the search takes `clk` to `sl_en` 0.427 ns, `sl_en` to `ml_done` 0.864, `ml_done`
-to `match_en` 0.217, the race 1.311, the encoder 1.274 (beside the race), the done signals
-to `sclk` 0.361 and `sclk` to the outputs 0.286, and the cycle closes 1.218 ns after
-`sclk` (latest CI run, `runs/ci.txt`). The slowest real miss reaches its sense output at least
-0.26 ns before `match_en`, and the last address line settles at least 0.26 ns before
-`sclk`, at every corner. Against the synthesised sequencer in the earlier CI record of
-`runs/ci.txt` (commit e043a9a), the routed one with its wiring adds 0.048 ns to the
-latency at slow, 0.015 ns of it from `clk` to `sl_en` and 0.020 ns in the race.
+At slow the search takes `clk` to `sl_en` 0.428 ns, `sl_en` to `ml_done` 0.819, `ml_done`
+to `match_en` 0.213, the race 1.319, the encoder 1.231 (beside the race), the done signals
+to `sclk` 0.377 and `sclk` to the outputs 0.285, and the cycle closes 1.206 ns after
+`sclk` (latest CI run, `runs/ci.txt`). The slowest real miss reaches its sense output
+0.412 ns before `match_en` and the last address line settles 0.567 ns before `sclk` at
+slow; at every corner and crossing both stay above 0.2 ns.
 
 The drawn detector core measures 57.9 by 63.4 um (the bounding box of the GDS that
 `make layout` writes). The routed sequencer sits in a 50 by 50 um block. The rest of the
 macro is not drawn, so no macro area is given.
 
 Latency at slow against the load on every output, from `make load-sweep`
-(`runs/load_sweep_slow.txt`, schematic with the extracted detector core): 3.415 ns at
-5 fF, 3.450 ns at 20 fF and 3.501 ns at 50 fF, just over the limit at 50 fF.
+(`runs/load_sweep_slow.txt`, schematic with the extracted detector core, on the design
+before the equal-length match wires and the simulator options): 3.415 ns at 5 fF,
+3.450 ns at 20 fF and 3.501 ns at 50 fF, just over the limit at 50 fF.
 
 ## Curves
 
@@ -257,8 +255,9 @@ The items below are open in `signoff/pending`.
 
 | Item | State |
 |---|---|
-| Race margin spread (`discrim_margin`, the project's own row) | 3.3 standard deviations above zero at slow against the 4.5 that the row asks (spread over mean 0.301 against 0.22). Four attempts are recorded in `runs/discrim_margin_attempts.txt`. |
-| Latency at ss_hot | 3.547 ns with the routed sequencer at slow transistors, 85 C, 1.62 V and high R and C, against 3.5 ns (schematic with the extracted core, `runs/search_ss_hot_routed.txt`); 3.504 ns with the synthesised sequencer (`runs/crossings_search.txt`). It is not a corner of the specification, and every search there was right. |
-| Timing budget | The race (1.32 ns) and the encoder (1.27 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
-| Stretch rows | Searches at 250 MHz fail at slow (27), sf (3) and fs (20), and the decision takes more than 1.0 ns at slow and fs. |
-| Simulation cost | A whole-macro run takes 16 to 23 minutes of wall time on one core beside five others against the aim of 16 CPU minutes, and CI took 55 minutes of wall time and 327 CPU minutes on 8 cores against about 45 minutes and 200 CPU minutes. |
+| Race margin spread (`discrim_margin`, the project's own row) | 3.7 standard deviations above zero at slow against the 4.5 that the row asks (spread over mean 0.267 against 0.22) on the four-race bench; on the die-level bench, every word, pair and count raced in each sample, 2.0 at slow and 3.9 at fast, with no wrong race in 60 samples (`runs/discrim_die_equal_wires.txt`). Three attempts are recorded. |
+| Latency budget (the project's own row, 3.05 ns) | 3.407 ns at slow and 3.205 ns at fs in the CI run. |
+| Latency at ss_hot | 3.552 ns at slow transistors, 85 C, 1.62 V and high R and C with 20 fF outputs, against 3.5 ns (schematic with the extracted core, `runs/crossings_search.txt`). It is not a corner of the specification, and every search there was right. |
+| Timing budget | The race (1.319 ns) and the encoder (1.231 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
+| Stretch rows | Searches at 250 MHz fail at slow (27) and fs (13), and the decision takes more than 1.0 ns at slow and fs. |
+| Simulation cost | With device bypass and the other options within the rule, a whole-macro search run costs 65.8% of the run without options at slow and 68.7% at tt, against the 60% asked (`runs/cost_before_after.txt`). CI took 51 minutes of wall time and 292 CPU minutes on 8 cores, beside a two-core detector run. |
