@@ -21,14 +21,14 @@ Xdut clk search key0 key1 key2 key3 key4 key5 key6 key7 pd rst_n
 + bly0 bly1 bly2 bly3 bly4 bly5 bly6 bly7 bly_b0 bly_b1 bly_b2 bly_b3 bly_b4 bly_b5 bly_b6 bly_b7
 + vref addr0 addr1 addr2 addr3 hit multi ready vdd 0 tcam16x8
 
-* output loads, one gate and a short wire each
-Ca0 addr0 0 5f
-Ca1 addr1 0 5f
-Ca2 addr2 0 5f
-Ca3 addr3 0 5f
-Chit hit 0 5f
-Cmulti multi 0 5f
-Cready ready 0 5f
+* output loads, one flop input and about 100 um of route each
+Ca0 addr0 0 20f
+Ca1 addr1 0 20f
+Ca2 addr2 0 20f
+Ca3 addr3 0 20f
+Chit hit 0 20f
+Cmulti multi 0 20f
+Cready ready 0 20f
 
 .save i(Vdd) i(Vref) v(vdd) v(vref_src)
 * Bypass and the looser tolerances move no printed figure beyond the rule for a
