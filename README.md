@@ -117,7 +117,7 @@ Its first lines say that it is a deliberate test bug.
 
 Every figure below was made by the latest CI run recorded in `runs/ci.txt` (`signoff run
 -j 6 signoff/tcam16x8.toml` on a clean clone of commit eb18897, 51 minutes on 8 cores),
-with 20 fF on every output. The detector core is its drawn layout's extracted netlist in
+with 5 fF on every output (the 20 fF loads were lost in a merge and restored after this run). The detector core is its drawn layout's extracted netlist in
 every bench, and the sequencer its routed netlist with each wire's extracted capacitance;
 the array, the encoder and the V_RES block are schematics with estimated wire loads. The
 model rows compare the real-number model with those transistors.

@@ -85,7 +85,7 @@ fast nfet and a slow pfet.
 Typical is tt, and the minimum and maximum are over the five corners, with the corner in
 parentheses. The margin is the distance from the worst figure to the limit. Every figure
 in this table comes from the latest CI run recorded in `runs/ci.txt` (`signoff run` on a
-clean clone of commit eb18897, values in `runs/ci_values.csv`), with 20 fF on every output:
+clean clone of commit eb18897, values in `runs/ci_values.csv`), with 5 fF on every output (the 20 fF loads were lost in a merge and restored after this run):
 the detector core is its extracted layout, the sequencer its routed netlist with wire
 capacitance, and the other blocks schematics. The model rows compare the real-number model
 with those transistors.
