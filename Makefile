@@ -5,7 +5,7 @@ CONFIG := signoff/tcam16x8.toml
 CORNER_LIST := tt,slow,fast,sf,fs
 
 .PHONY: all sizing synth logic cases layout layout-png search test signoff power-long crossings crossings-search \
-	sleep-clk sweep sweep-supply sweep-temperature vres-reference load-sweep plots setup-hold discrim-die discrim-200 clean
+	sleep-clk sweep sweep-supply sweep-temperature vres-reference load-sweep plots setup-hold discrim-200 clean
 
 all: logic cases layout
 
@@ -86,17 +86,12 @@ crossings-search: logic cases layout
 	signoff sim benches/crossings.toml search --corner $(CROSSINGS) --at period_ns=5 -j $(CROSSINGS_JOBS) \
 		--out build/crossings/search | tee build/crossings/search.txt
 
-# The detector's die-level races, 30 mismatch samples at slow and fast, outside CI; the
-# record under runs/ is written from the output in build/
-discrim-die: logic layout
-	mkdir -p build
-	signoff sim $(CONFIG) discrim_die --corner slow,fast --samples 30 -j 3 \
-		--out build/discrim_die | tee build/discrim_die.txt
-
-# The same races, 200 mismatch samples at slow, outside CI
+# The detector's races of every word, pair and count, 200 mismatch samples at slow,
+# outside CI (CI runs 30 at slow and 30 at fast); the record under runs/ is written from
+# the output in build/
 discrim-200: logic layout
 	mkdir -p build
-	signoff sim $(CONFIG) discrim_die --corner slow --samples 200 -j $(DISCRIM_JOBS) \
+	signoff sim $(CONFIG) discrim --corner slow --samples 200 -j $(DISCRIM_JOBS) \
 		--out build/discrim_200 | tee build/discrim_200.txt
 
 # Setup and hold of the key and search latches at slow and fast, outside CI; the record
@@ -121,8 +116,8 @@ power-long: logic layout
 # whole-macro runs at once hold about 15 GB.
 SWEEP := signoff sim $(CONFIG) search power --corner tt --at period_ns=5 -j 4
 TIMED := /usr/bin/time -f "cpu %U s user %S s system, wall %e s"
-sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long setup-hold load-sweep discrim-die discrim-200: SHELL := /bin/bash
-sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long setup-hold load-sweep discrim-die discrim-200: .SHELLFLAGS := -o pipefail -c
+sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long setup-hold load-sweep discrim-200: SHELL := /bin/bash
+sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long setup-hold load-sweep discrim-200: .SHELLFLAGS := -o pipefail -c
 
 sweep: sweep-supply sweep-temperature
 

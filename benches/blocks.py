@@ -13,13 +13,17 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
-RACE = re.compile(r"^race (\d): q = \S+, race_done after ([-+0-9.eE]+) s", re.M)
+RACE = re.compile(r"^race (\d+) words (\S+): multi \S+, race_done after (\S+) s,", re.M)
 INCLUDE = re.compile(r'^\.include\s+"?\$ROOT/spice/([A-Za-z0-9_]+)\.spice"?\s*$', re.M | re.I)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.M | re.I)
 PARAM = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=.*$", re.M | re.I)
 KIT_MODE = re.compile(r"^Note: Compatibility modes selected: hs a\s*$", re.M)
 DECKS = ("seq", "array", "pe", "discrim", "vres")
 RACE_COUNTS = (0, 1, 2, 16)
+# the discrim deck's words of each count that the model reads, its first four races
+RACE_WORDS = {0: "none", 1: "15", 2: "0+15", 16: "all"}
+# deck parameters of the model's block run: the discrim deck stops after those four
+DECK_PARAMS = {"discrim": {"races": "4"}}
 
 # model parameter: (deck, printed figure)
 FROM_DECKS = {
@@ -118,11 +122,28 @@ def simulate(text, folder, name):
 
 
 def races(log):
-    """race_done after mmrst, in ns, for 0, 1, 2 and 16 matches, from the discrim deck."""
-    found = {int(k): float(t) * 1e9 for k, t in RACE.findall(log)}
-    if sorted(found) != list(range(len(RACE_COUNTS))):
-        raise ValueError(f"the discrim deck printed races {sorted(found)}, not 0 to 3")
-    return {f"t_race_{count}": found[k] for k, count in enumerate(RACE_COUNTS)}
+    """race_done after mmrst, in ns, for 0, 1, 2 and 16 matches, from the discrim deck.
+
+    Each count is read from the race of its words; a count raced twice or not at all, or a
+    time that is no positive number, fails."""
+    found = {}
+    for _, words, seconds in RACE.findall(log):
+        if words in found:
+            raise ValueError(f"the discrim deck raced words {words} twice")
+        found[words] = seconds
+    params = {}
+    for count in RACE_COUNTS:
+        words = RACE_WORDS[count]
+        if words not in found:
+            raise ValueError(f"the discrim deck printed no race of words {words}")
+        try:
+            value = float(found[words]) * 1e9
+        except ValueError:
+            value = math.nan
+        if not 0 < value < math.inf:
+            raise ValueError(f"the discrim deck's race of words {words} took {found[words]!r} s")
+        params[f"t_race_{count}"] = value
+    return params
 
 
 def parameters(logs, vdd, wake_cycles):
@@ -152,8 +173,11 @@ def run_decks(env, folder, decks=DECKS, workers=2):
     Each deck is one ngspice process with one thread; the array deck holds about 2.4 GB,
     so no more than two run at once beside the whole-macro runs of a sign-off.
     """
-    texts = {name: assemble(ROOT / "benches" / f"{name}.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-             for name in decks}
+    texts = {}
+    for name in decks:
+        own = {f"SIGNOFF_{k.upper()}": v for k, v in DECK_PARAMS.get(name, {}).items()}
+        texts[name] = assemble(ROOT / "benches" / f"{name}.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                               {**os.environ, **own})
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         runs = {name: pool.submit(simulate, texts[name], folder, name) for name in decks}
         return {name: run.result() for name, run in runs.items()}

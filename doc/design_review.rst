@@ -204,13 +204,14 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - The mismatch run judged the detector's most favourable word and one pair, while the
        die's worst word sat about 2.8 standard deviations above zero at slow.
      - serious
-     - ``discrim_die`` races, in every sample, none and all 16, each word alone, every
+     - ``discrim`` races, in every sample, none and all 16, each word alone, every
        adjacent pair, the end pairs of both drawn columns and words 0 and 15, and
-       ``margin_ns`` is the sample's worst race. It showed pairs of late words misjudged
-       at slow (R29), so the locked rows still read the four-race ``discrim`` and the
-       die-level figure is on ``signoff/pending``.
-     - ``discrim`` at slow and fast, 30 samples with every race printed
-       (``make discrim-die``; ``runs/discrim_die_before.txt``).
+       ``margin_ns`` is the sample's worst race, so ``discrimination`` and
+       ``discrim_margin`` judge the die. Before the equal-length match wires (R29) it
+       showed pairs of late words misjudged at slow (``runs/discrim_die_before.txt``).
+       The margin's spread at slow is still on ``signoff/pending``.
+     - ``discrim`` at slow and fast, 30 samples each, in CI; ``make discrim-200``, 200
+       samples at slow (``runs/discrim_200_slow.txt``).
    * - R28
      - Latency was met only with 5 fF on each output.
      - serious
@@ -221,11 +222,16 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - The race was released while the match inputs were still rising, so each word's
        margin moved with its own wire load.
      - serious
-     - Not mended yet. A release by a replica match input on the longest wire made every
-       race right but slowed the race by 0.4 ns and dropped searches at slow, so it did not
-       land (``runs/discrim_replica_release.txt``).
-     - ``discrim`` gives each word its floorplan wire (15 fF for word 0 up to 27 fF for
-       word 15) and releases the race through the sequencer's own inverters
+     - Every match wire is routed to the length of the longest run (124 um), and ref_en
+       comes from a seventeenth match gate on the array's en_b, so every word's match input
+       and the reference's rise alike. A release by a replica match input on the longest
+       wire made every race right but slowed the race by 0.4 ns and dropped searches at
+       slow, so it did not land (``runs/discrim_replica_release.txt``).
+     - ``discrim`` gives each word its routed wire (27.8 fF with the encoder's gates) and
+       releases the race through the sequencer's own inverters; no race was wrong in 30
+       samples at slow and 30 at fast (``runs/discrim_die_equal_wires.txt``) nor in 200 at
+       slow (``runs/discrim_200_slow.txt``); the same deck with ``equal_wires = 0`` gives
+       each wire its own run, the wiring of the record before
        (``runs/discrim_die_before.txt``).
    * - R30
      - The race and the encoder ran 60% over their 0.80 ns budgets, and the latency limit

@@ -23,9 +23,10 @@ CORNERS = ["tt", "slow", "fast", "sf", "fs"]
 WAKE_CORNERS = ["tt", "slow", "fast"]
 NOMINAL = {"vdd": 1.8, "temp": 27.0}
 
-# the discrim bench's races 0 to 3 have none, one, two and all 16 words matching
+# the discrim bench's races of none, word 15, words 0 and 15, and all 16 words matching
 MATCHES = [0, 1, 2, 16]
-RACE = re.compile(r"^race (\d+): q = \S+, race_done after (\S+) s,", re.M)
+MATCH_WORDS = {0: "none", 1: "15", 2: "0+15", 16: "all"}
+RACE = re.compile(r"^race (\d+) words (\S+): multi \S+, race_done after (\S+) s,", re.M)
 
 # bias_en rises 20 ns into the vres bench
 BIAS_ON = 20e-9
@@ -123,19 +124,24 @@ def pick(values, row, corner, **conditions):
 def race_delays(log):
     """race_done after mmrst, in ns, for 0, 1, 2 and 16 matches, from a discrim run log."""
     text = pathlib.Path(log).read_text()
-    found = RACE.findall(text)
-    if len(found) != len(MATCHES) or sorted(int(k) for k, _ in found) != list(range(len(MATCHES))):
-        raise ValueError(f"{log}: races {[k for k, _ in found]}, expected 0 to {len(MATCHES) - 1} once each")
-    delays = {}
-    for race, delay in found:
+    found = {}
+    for _, words, delay in RACE.findall(text):
+        if words in found:
+            raise ValueError(f"{log}: words {words} raced twice")
+        found[words] = delay
+    delays = []
+    for m in MATCHES:
+        words = MATCH_WORDS[m]
+        if words not in found:
+            raise ValueError(f"{log}: no race of words {words}")
         try:
-            seconds = float(delay)
+            seconds = float(found[words])
         except ValueError:
             seconds = math.nan
         if not 0 < seconds < math.inf:
-            raise ValueError(f"{log}: race {race} has delay {delay!r}")
-        delays[MATCHES[int(race)]] = seconds * 1e9
-    return [delays[m] for m in MATCHES]
+            raise ValueError(f"{log}: the race of words {words} has delay {found[words]!r}")
+        delays.append(seconds * 1e9)
+    return delays
 
 
 def run_folder(folder, corner):

@@ -20,7 +20,6 @@ BENCH_TARGETS = {
     "vres-reference": ("layout/mmd_core.py",),
     "plots": ("flow/run.sh", "layout/mmd_core.py"),
     "setup-hold": ("flow/run.sh", "layout/mmd_core.py"),
-    "discrim-die": ("flow/run.sh", "layout/mmd_core.py"),
     "discrim-200": ("flow/run.sh", "layout/mmd_core.py"),
     "load-sweep": ("flow/run.sh", "benches/stimulus.py", "layout/mmd_core.py"),
 }

@@ -75,8 +75,11 @@ ml_done_low_to_fin_low_ns = 0.22
 ARRAY = "ml_done_ns = 0.86\nmiss_ns = 0.6\nmatch_ns = 0.1\nreplica_precharge_ns = 0.64\nerrors = 0\n"
 PE = "pe_done_ns = 1.17\naddr_0_ns = 0.5\naddr_3_ns = 0.7\naddr_12_ns = 0.8\naddr_15_ns = 1.0\nout_ns = 0.36\n"
 VRES = "vres_v = 1.096\nstart_ns = -2\nslew_v_per_ns = 0.03\ntau_ns = 10.7\n"
-DISCRIM = "\n".join(f"race {k}: q = 0, race_done after {t}e-09 s, mmsp at 1e-9 s, rmmsp at 1e-9 s"
-                    for k, t in enumerate((0.7, 0.9, 1.1, 1.2)))
+# the discrim deck's first four races; all 16 (1.0 ns) is faster than words 0 and 15 (1.1 ns)
+DISCRIM = "\n".join(
+    f"race {k} words {w}: multi {int(k > 1)}, race_done after {t}e-09 s, gap 1e-10 s, race_done at 1e-9 s, "
+    f"match_en to race_done {t}e-09 s"
+    for k, (w, t) in enumerate((("none", 0.7), ("15", 0.9), ("0+15", 1.1), ("all", 1.0))))
 
 
 def logs():
@@ -90,7 +93,8 @@ def test_parameters_map_each_figure():
     assert params["t_sl_en_miss"] == 0.6
     assert params["t_strobe_addr_12"] == 0.8
     assert params["t_race_0"] == pytest.approx(0.7)
-    assert params["t_race_16"] == pytest.approx(1.2)
+    assert params["t_race_2"] == pytest.approx(1.1)
+    assert params["t_race_16"] == pytest.approx(1.0)
     assert params["vres_final"] == 1.096
     # a fitted start before the release is taken as the release
     assert params["vres_delay"] == 0.0
@@ -114,6 +118,37 @@ def test_parameters_fail_on_a_garbled_or_missing_race():
     broken["discrim"] = DISCRIM.replace("race_done after 1.1e-09", "race_done after nan")
     with pytest.raises(ValueError):
         blocks.parameters(broken, 1.62, 28)
+    broken["discrim"] = DISCRIM.replace("race_done after 1.1e-09", "race_done after -1.1e-09")
+    with pytest.raises(ValueError):
+        blocks.parameters(broken, 1.62, 28)
+    # a count raced twice, or a count's words missing, fails
+    broken["discrim"] = DISCRIM.replace("words all:", "words 0+15:")
+    with pytest.raises(ValueError, match="twice"):
+        blocks.parameters(broken, 1.62, 28)
+    broken["discrim"] = DISCRIM.replace("words 15:", "words 14:")
+    with pytest.raises(ValueError, match="words 15"):
+        blocks.parameters(broken, 1.62, 28)
+
+
+def test_races_are_read_by_words_not_order():
+    # the all-16 and two-word races swapped in order keep their counts
+    lines = DISCRIM.splitlines()
+    swapped = "\n".join([lines[0], lines[1], lines[3], lines[2]])
+    params = blocks.races(swapped)
+    assert params["t_race_2"] == pytest.approx(1.1) and params["t_race_16"] == pytest.approx(1.0)
+    # other words' races beside the four are not read
+    more = DISCRIM + "\nrace 4 words 0: multi 0, race_done after 0.5e-09 s, gap 1e-10 s,"
+    assert blocks.races(more) == blocks.races(DISCRIM)
+
+
+def test_model_block_run_stops_the_discrim_deck_after_four_races(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    own = {f"SIGNOFF_{k.upper()}": v for k, v in blocks.DECK_PARAMS["discrim"].items()}
+    text = blocks.assemble(ROOT / "benches" / "discrim.sp", tmp_path / "header.spice", netlist, own)
+    assert ".param races=4" in text.splitlines()
+    assert ".param races = 38" in blocks.assemble(ROOT / "benches" / "discrim.sp", tmp_path / "header.spice",
+                                                  netlist, {}).splitlines()
 
 
 def test_parameters_fail_on_a_non_positive_delay():

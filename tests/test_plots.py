@@ -16,11 +16,13 @@ power,tt,2.476,mW,schematic
 search,tt,0.0,,schematic
 """
 
-RACES = """race_done                          6.96393e-07
-race 0: q = 7.70888E-05, race_done after 7.57553E-10 s, mmsp at 3.12014E-09 s, rmmsp at 3.42723E-09 s
-race 1: q = 3.08871E-05, race_done after 9.41391E-10 s, mmsp at 8.27255E-09 s, rmmsp at 8.49424E-09 s
-race 2: q = 1.61999, race_done after 1.27166E-09 s, mmsp at 1.45208E-08 s, rmmsp at 1.35337E-08 s
-race 3: q = 1.62, race_done after 1.10198E-09 s, mmsp at 2.00237E-08 s, rmmsp at 1.85341E-08 s
+RACES = """race_done                          1.60401e-09
+race 0 words none: multi 0, race_done after 7.03393E-10 s, gap 1.83802E-10 s, race_done at 1.21689E-09 s, match_en to race_done 7.78302E-10 s
+race 1 words 15: multi 0, race_done after 8.31584E-10 s, gap 1.46383E-10 s, race_done at 1.34508E-09 s, match_en to race_done 9.06494E-10 s
+race 2 words 0+15: multi 1, race_done after 1.10838E-09 s, gap 9.20122E-10 s, race_done at 1.62188E-09 s, match_en to race_done 1.18329E-09 s
+race 3 words all: multi 1, race_done after 1.01037E-09 s, gap 1.38651E-09 s, race_done at 1.52387E-09 s, match_en to race_done 1.08528E-09 s
+race 4 words 0: multi 0, race_done after 8.40622E-10 s, gap 1.36631E-10 s, race_done at 1.35412E-09 s, match_en to race_done 9.15532E-10 s
+race 19 words 0+1: multi 1, race_done after 1.10282E-09 s, gap 9.31272E-10 s, race_done at 1.61632E-09 s, match_en to race_done 1.17773E-09 s
 wrong_decisions = 0
 """
 
@@ -151,22 +153,24 @@ def test_missing_values_file_fails(tmp_path):
 
 
 def test_race_delays_by_match_count(tmp_path):
-    # race 3 (16 matches) is faster than race 2 here, so a swapped order shows
-    assert plots.race_delays(write(tmp_path, "run.log", RACES)) == pytest.approx([0.757553, 0.941391, 1.27166, 1.10198])
-    swapped = RACES.replace("race 2:", "race x:").replace("race 3:", "race 2:").replace("race x:", "race 3:")
-    assert plots.race_delays(write(tmp_path, "run.log", swapped)) == pytest.approx([0.757553, 0.941391, 1.10198, 1.27166])
+    # all 16 (1.010 ns) is faster than words 0 and 15 (1.108 ns), so a swapped pair shows;
+    # the other words' races (word 0 alone, words 0 and 1) are not read
+    assert plots.race_delays(write(tmp_path, "run.log", RACES)) == pytest.approx([0.703393, 0.831584, 1.10838, 1.01037])
+    swapped = RACES.replace("words 0+15:", "words x:").replace("words all:", "words 0+15:").replace("words x:", "words all:")
+    assert plots.race_delays(write(tmp_path, "run.log", swapped)) == pytest.approx([0.703393, 0.831584, 1.01037, 1.10838])
 
 
 @pytest.mark.parametrize("change", [
-    ("race 3: q = 1.62, race_done after 1.10198E-09 s,", ""),
-    ("race 3:", "race 2:"),
-    ("race 3:", "race 4:"),
-    ("after 1.10198E-09 s", "after nan% s"),
-    ("after 1.10198E-09 s", "after nan s"),
-    ("after 1.10198E-09 s", "after -1.10198E-09 s"),
-    ("race_done after 9.41391E-10 s", "race_done after s"),
+    ("race 3 words all: multi 1, race_done after 1.01037E-09 s,", ""),
+    ("words all:", "words 0+15:"),
+    ("words 15:", "words 14:"),
+    ("after 1.01037E-09 s", "after nan% s"),
+    ("after 1.01037E-09 s", "after nan s"),
+    ("after 1.01037E-09 s", "after -1.01037E-09 s"),
+    ("race_done after 8.31584E-10 s", "race_done after s"),
 ])
 def test_garbled_races_fail(tmp_path, change):
+    assert change[0] in RACES
     with pytest.raises(ValueError):
         plots.race_delays(write(tmp_path, "run.log", RACES.replace(*change)))
 
