@@ -116,8 +116,8 @@ Its first lines say that it is a deliberate test bug.
 ## Results
 
 Every figure below was made by the latest CI run recorded in `runs/ci.txt` (`signoff run
--j 6 signoff/tcam16x8.toml` on a clean clone of commit eb18897, 51 minutes on 8 cores),
-with 5 fF on every output (the 20 fF loads were lost in a merge and restored after this run). The detector core is its drawn layout's extracted netlist in
+-j 6 signoff/tcam16x8.toml` on a clean clone of commit 4a928d2, 52 minutes on 8 cores),
+with 20 fF on every output. The detector core is its drawn layout's extracted netlist in
 every bench, and the sequencer its routed netlist with each wire's extracted capacitance;
 the array, the encoder and the V_RES block are schematics with estimated wire loads. The
 model rows compare the real-number model with those transistors.
@@ -125,39 +125,39 @@ model rows compare the real-number model with those transistors.
 | Row | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
 | search, search_tt (errors in 64 keys, 200 MHz) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| latency (ns) | at most 3.5 | 2.36 | 3.41 | 1.88 | 2.77 | 3.21 | met |
-| latency_budget (ns, the project's own row) | at most 3.05 | 2.36 | 3.41 | 1.88 | 2.77 | 3.21 | missed at slow and fs |
-| discrimination (wrong decisions, 30 mismatch samples) | 0 | | 0 | 0 | | | met |
-| discrim_margin (spread over mean of the worst race's margin) | at most 0.22 | | 0.267 | 0.168 | | | missed at slow |
-| wakeup (ns) | at most 300 | 157.1 | 158.2 | 156.6 | 157.7 | 157.8 | met |
-| wakeup_vres (mV) | at most 10 | 2.95 | 2.73 | 3.50 | 2.90 | 2.78 | met |
+| latency (ns) | at most 3.5 | 2.39 | 3.44 | 1.90 | 2.80 | 3.24 | met |
+| latency_budget (ns, the project's own row) | at most 3.05 | 2.39 | 3.44 | 1.90 | 2.80 | 3.24 | missed at slow and fs |
+| discrimination (wrong decisions, 30 mismatch samples, 38 races each) | 0 | | 0 | 0 | | | met |
+| discrim_margin (spread over mean of the worst race's margin) | at most 0.22 | | 0.500 | 0.255 | | | missed at slow and fast |
+| wakeup (ns) | at most 300 | 157.2 | 158.3 | 156.7 | 157.8 | 157.8 | met |
+| wakeup_vres (mV) | at most 10 | 2.83 | 2.60 | 3.55 | 2.95 | 3.01 | met |
 | sleep_current (uA) | at most 10 | | | 3.68 | | | met |
 | sleep_op_current (uA, DC operating point) | at most 10 | | | 3.34 | | | met |
 | sleep_retention (words or bits wrong) | 0 | | | 0 | | | met |
 | stability (phase margin, degrees) | at least 60 | 83.1 | 85.6 | 79.6 | 86.7 | 80.9 | met |
-| power (mW) | at most 4 | 2.84 | | | | | met |
+| power (mW) | at most 4 | 2.85 | | | | | met |
 | model_results (keys where the model differs) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model_latency (model's worst latency against the transistors', %) | at most 20 | 2.6 | 4.7 | 1.1 | 7.3 | 1.4 | met |
+| model_latency (model's worst latency against the transistors', %) | at most 20 | 1.2 | 0.6 | 2.7 | 1.2 | 1.0 | met |
 | model_errors (errors in 10,000 random keys, the model alone) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | | | met |
 | flow_setup, flow_hold (worst slack, ns) | at least 0 | 0.787, 0.224 | | | | | met |
 | flow_routing (violations) | 0 | 0 | | | | | met |
-| search_250 (stretch, errors at 250 MHz) | 0 | 0 | 27 | 0 | 0 | 13 | missed at slow and fs |
-| decision_1ns (stretch, ns) | at most 1.0 | 0.92 | 1.22 | 0.76 | 1.00 | 1.31 | missed at slow and fs |
+| search_250 (stretch, errors at 250 MHz) | 0 | 0 | 27 | 0 | 0 | 16 | missed at slow and fs |
+| decision_1ns (stretch, ns) | at most 1.0 | 0.85 | 1.11 | 0.71 | 0.80 | 1.27 | missed at slow and fs |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 85 C), sf
 (1.62 V, 0 C) and fs (1.62 V, 85 C). `discrim_margin` and `sleep_op_current` are rows of
-the project's own configuration. The worst race's margin sits 3.7 standard deviations
-above zero at slow against the 4.5 that the row asks, and 6.0 at fast. On the die-level
-bench, which races every word, pair and count in each sample, no race was wrong in 200
-samples at slow, and the margin sits 2.2 standard deviations above zero
-(`runs/discrim_200_slow.txt`). `signoff/mmd_core.toml`, the drawn core alone, passes: zero
+the project's own configuration. The detector bench races none and all 16, each word
+alone, every adjacent pair and the end pairs of both columns in every sample, and the
+rows judge each sample's worst race. No race was wrong, but the worst race's margin sits
+2.0 standard deviations above zero at slow and 3.9 at fast against the 4.5 that the row
+asks, and 2.2 in 200 samples at slow (`make discrim-200`, `runs/discrim_200_slow.txt`). `signoff/mmd_core.toml`, the drawn core alone, passes: zero
 DRC errors, an LVS match and no wrong decision for 0, 1, 2 and 16 matches at every
 corner.
 
 The same run prints the timing of a search. At slow: `clk` to `sl_en` 0.43 ns, `sl_en`
-to `ml_done` 0.82, `ml_done` to `match_en` 0.21, the race 1.32 and the encoder 1.23,
-done to `sclk` 0.38 and `sclk` to the outputs 0.29; the cycle closes 1.21 ns after
+to `ml_done` 0.82, `ml_done` to `match_en` 0.21, the race 1.31 and the encoder 1.23,
+done to `sclk` 0.38 and `sclk` to the outputs 0.32; the cycle closes 1.20 ns after
 `sclk`. The race and the encoder are over the budget of 0.80 ns each in "Architecture of
 the 16 x 8 TCAM search macro" (Timing budget at the slow corner), so the latency misses
 the project's own row of 3.05 ns at slow and fs. Run at the crossings of the
@@ -166,9 +166,9 @@ latency was 3.552 ns at slow transistors hot with high R and C, just over the li
 (`runs/crossings_search.txt`). These items are on the pending list.
 
 The block benches at the crossings of the specification's ranges are recorded in
-`runs/crossings.txt`, the mismatch runs in `runs/discrim_slow_30_extracted.txt` and
-`runs/discrim_fast_30_extracted.txt`, and what each phase of a run costs in
-`runs/cost_search_slow.txt`. The datasheet, `doc/datasheet.md`, gives the operating
+`runs/crossings.txt`, the detector's mismatch runs outside CI in
+`runs/discrim_die_equal_wires.txt` and `runs/discrim_200_slow.txt`, and what each phase
+of a run costs in `runs/cost_before_after.txt`. The datasheet, `doc/datasheet.md`, gives the operating
 conditions, every figure with its margin and the curves against supply, temperature and
 the reference's source impedance.
 

@@ -85,7 +85,7 @@ fast nfet and a slow pfet.
 Typical is tt, and the minimum and maximum are over the five corners, with the corner in
 parentheses. The margin is the distance from the worst figure to the limit. Every figure
 in this table comes from the latest CI run recorded in `runs/ci.txt` (`signoff run` on a
-clean clone of commit eb18897, values in `runs/ci_values.csv`), with 5 fF on every output (the 20 fF loads were lost in a merge and restored after this run):
+clean clone of commit 4a928d2, values in `runs/ci_values.csv`), with 20 fF on every output:
 the detector core is its extracted layout, the sequencer its routed netlist with wire
 capacitance, and the other blocks schematics. The model rows compare the real-number model
 with those transistors.
@@ -93,33 +93,33 @@ with those transistors.
 | Parameter | Min | Typ | Max | Limit | Margin | Status |
 |---|---|---|---|---|---|---|
 | Search errors, 64-key pattern at 200 MHz | 0 | 0 | 0 | 0 | 0 | met |
-| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.881 (fast) | 2.365 | 3.407 (slow) | at most 3.5 | 0.093 | met |
-| Latency against the project's budget (ns) | 1.881 (fast) | 2.365 | 3.407 (slow) | at most 3.05 | -0.357 | missed at slow and fs |
-| Detector wrong decisions for 0, 1, 2 and 16 matches, 30 mismatch samples at slow and fast | | | 0 | 0 | 0 | met |
-| Spread over mean of the worst race's margin, 30 samples (project's own row) | 0.168 (fast) | | 0.267 (slow) | at most 0.22 | -0.047 | missed at slow |
-| Wake-up, `pd` release to the first correct search (ns) | 156.64 (fast) | 157.13 | 158.25 (slow) | at most 300 | 141.8 | met |
-| V_RES error at the first correct search (mV) | 2.73 (slow) | 2.95 | 3.50 (fast) | at most 10 | 6.50 | met |
+| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.904 (fast) | 2.386 | 3.441 (slow) | at most 3.5 | 0.059 | met |
+| Latency against the project's budget (ns) | 1.904 (fast) | 2.386 | 3.441 (slow) | at most 3.05 | -0.391 | missed at slow and fs |
+| Detector wrong decisions, 30 mismatch samples at slow and fast, each racing none and all 16, every word alone, every adjacent pair and the end pairs of both columns | | | 0 | 0 | 0 | met |
+| Spread over mean of the worst race's margin, 30 samples (project's own row) | 0.255 (fast) | | 0.500 (slow) | at most 0.22 | -0.280 | missed at slow and fast |
+| Wake-up, `pd` release to the first correct search (ns) | 156.67 (fast) | 157.17 | 158.30 (slow) | at most 300 | 141.7 | met |
+| V_RES error at the first correct search (mV) | 2.60 (slow) | 2.83 | 3.55 (fast) | at most 10 | 6.45 | met |
 | Supply current in power-down, `clk` low, at fast (uA) | | | 3.679 | at most 10 | 6.32 | met |
 | The same at a DC operating point (uA, project's own row) | | | 3.339 | at most 10 | 6.66 | met |
 | Words or bits read back wrong after power-down, at fast | | | 0 | 0 | 0 | met |
 | V_RES buffer phase margin (degrees) | 79.6 (fast) | 83.1 | 86.7 (sf) | at least 60 | 19.6 | met |
-| Average power, 64 random keys at 200 MHz, tt (mW) | | 2.837 | | at most 4 | 1.16 | met |
+| Average power, 64 random keys at 200 MHz, tt (mW) | | 2.847 | | at most 4 | 1.15 | met |
 | Keys on which the model's address, `hit` or `multi` differ from the transistors' | 0 | 0 | 0 | 0 | 0 | met |
-| Model's worst latency against the transistors' (%) | 1.05 (fast) | 2.63 | 7.25 (sf) | at most 20 | 12.7 | met |
+| Model's worst latency against the transistors' (%) | 0.62 (slow) | 1.23 | 2.72 (fast) | at most 20 | 17.3 | met |
 | Model errors in 10,000 seeded random keys (project's own row) | 0 | 0 | 0 | 0 | 0 | met |
 | Sequencer bench failures and unknown outputs after reset (Icarus) | | 0, 0 | | 0, 0 | 0 | met |
 | Routed sequencer worst setup and hold slack, slow and fast Liberty, 5% derate (ns) | | 0.787, 0.224 | | at least 0 | 0.224 | met |
 | Routed sequencer routing violations | | 0 | | 0 | 0 | met |
-| Search errors at 250 MHz (stretch) | 0 | 0 | 27 (slow) | 0 | | missed at slow (27) and fs (13) |
-| Detector decision time (ns, stretch) | 0.758 (fast) | 0.915 | 1.313 (fs) | at most 1.0 | -0.313 | missed at slow (1.215) and fs |
+| Search errors at 250 MHz (stretch) | 0 | 0 | 27 (slow) | 0 | | missed at slow (27) and fs (16) |
+| Detector decision time (ns, stretch) | 0.709 (fast) | 0.845 | 1.267 (fs) | at most 1.0 | -0.267 | missed at slow (1.110) and fs |
 
 ## Search timing
 
-At slow the search takes `clk` to `sl_en` 0.428 ns, `sl_en` to `ml_done` 0.819, `ml_done`
-to `match_en` 0.213, the race 1.319, the encoder 1.231 (beside the race), the done signals
-to `sclk` 0.377 and `sclk` to the outputs 0.285, and the cycle closes 1.206 ns after
+At slow the search takes `clk` to `sl_en` 0.427 ns, `sl_en` to `ml_done` 0.819, `ml_done`
+to `match_en` 0.214, the race 1.315, the encoder 1.231 (beside the race), the done signals
+to `sclk` 0.380 and `sclk` to the outputs 0.316, and the cycle closes 1.200 ns after
 `sclk` (latest CI run, `runs/ci.txt`). The slowest real miss reaches its sense output
-0.412 ns before `match_en` and the last address line settles 0.567 ns before `sclk` at
+0.412 ns before `match_en` and the last address line settles 0.573 ns before `sclk` at
 slow; at every corner and crossing both stay above 0.2 ns.
 
 The drawn detector core measures 57.9 by 63.4 um (the bounding box of the GDS that
@@ -255,9 +255,9 @@ The items below are open in `signoff/pending`.
 
 | Item | State |
 |---|---|
-| Race margin spread (`discrim_margin`, the project's own row) | 3.7 standard deviations above zero at slow against the 4.5 that the row asks (spread over mean 0.267 against 0.22) on the four-race bench; on the die-level bench, every word, pair and count raced in each sample, 2.0 at slow and 3.9 at fast, with no wrong race in 60 samples (`runs/discrim_die_equal_wires.txt`). Three attempts are recorded. |
-| Latency budget (the project's own row, 3.05 ns) | 3.407 ns at slow and 3.205 ns at fs in the CI run. |
+| Race margin spread (`discrim_margin`, the project's own row) | The worst race of each sample sits 2.0 standard deviations above zero at slow (spread over mean 0.500) and 3.9 at fast (0.255), against the 4.5 that the row asks (0.22), with no wrong race in 60 samples (CI run) and 2.2 in 200 samples at slow (`runs/discrim_200_slow.txt`). Three attempts are recorded. |
+| Latency budget (the project's own row, 3.05 ns) | 3.441 ns at slow and 3.237 ns at fs in the CI run. |
 | Latency at ss_hot | 3.552 ns at slow transistors, 85 C, 1.62 V and high R and C with 20 fF outputs, against 3.5 ns (schematic with the extracted core, `runs/crossings_search.txt`). It is not a corner of the specification, and every search there was right. |
-| Timing budget | The race (1.319 ns) and the encoder (1.231 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
-| Stretch rows | Searches at 250 MHz fail at slow (27) and fs (13), and the decision takes more than 1.0 ns at slow and fs. |
-| Simulation cost | With device bypass and the other options within the rule, a whole-macro search run costs 65.8% of the run without options at slow and 68.7% at tt, against the 60% asked (`runs/cost_before_after.txt`). CI took 51 minutes of wall time and 292 CPU minutes on 8 cores, beside a two-core detector run. |
+| Timing budget | The race (1.315 ns) and the encoder (1.231 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
+| Stretch rows | Searches at 250 MHz fail at slow (27) and fs (16), and the decision takes more than 1.0 ns at slow and fs. |
+| Simulation cost | With device bypass and the other options within the rule, a whole-macro search run costs 65.8% of the run without options at slow and 68.7% at tt, against the 60% asked (`runs/cost_before_after.txt`). CI took 52 minutes of wall time and 262 CPU minutes on 8 cores. |
