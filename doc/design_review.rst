@@ -240,7 +240,8 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - The output latch, the encoder's lookahead and chain heads and the SL drivers were
        widened. The race is not yet within budget and stays on ``signoff/pending``.
      - ``search`` at every corner, the project's row ``latency_budget`` (3.05 ns), and
-       ``make crossings-search`` (the crossings are not rerun yet).
+       ``make crossings-search``: 3.529 ns at ss_hot with 20 fF outputs, still over the
+       limit (``runs/crossings_search.txt``).
    * - R31
      - A race still open at the next rising ``clk`` drops that edge's search and gives its
        result a cycle late, with no pin to say so.

@@ -196,8 +196,10 @@ Latency over the limit at ss_hot
    macro made no error but took 3.504 ns from clk to its outputs against 3.5. The race
    runs 0.14 ns slower hot than at the slow corner (1.44 against 1.30 ns), and the drawn
    core's wiring had already made it as long as the encoder. With the routed sequencer
-   the same crossing took 3.547 ns, again with no error. Not mended yet: the race's
-   excess current and the V_RES level are the levers, and the case is on the pending list.
+   the same crossing took 3.547 ns, again with no error, and 3.529 ns with 20 fF outputs
+   and the equal-length match wires (``runs/crossings_search.txt``). Not mended yet: the
+   race's excess current and the V_RES level are the levers, and the case is on the
+   pending list.
 
 Routed sequencer fails ngspice's model check at slow
    The first routed netlist carried a delay gate, ``dlygate4sd3_1``, that the flow's hold

@@ -162,7 +162,7 @@ done to `sclk` 0.38 and `sclk` to the outputs 0.32; the cycle closes 1.20 ns aft
 the 16 x 8 TCAM search macro" (Timing budget at the slow corner), so the latency misses
 the project's own row of 3.05 ns at slow and fs. Run at the crossings of the
 specification's ranges with 20 fF outputs, the whole macro made no error, but its
-latency was 3.552 ns at slow transistors hot with high R and C, just over the limit
+latency was 3.529 ns at slow transistors hot with high R and C, just over the limit
 (`runs/crossings_search.txt`). These items are on the pending list.
 
 The block benches at the crossings of the specification's ranges are recorded in

@@ -120,7 +120,8 @@ to `match_en` 0.214, the race 1.315, the encoder 1.231 (beside the race), the do
 to `sclk` 0.380 and `sclk` to the outputs 0.316, and the cycle closes 1.200 ns after
 `sclk` (latest CI run, `runs/ci.txt`). The slowest real miss reaches its sense output
 0.412 ns before `match_en` and the last address line settles 0.573 ns before `sclk` at
-slow; at every corner and crossing both stay above 0.2 ns.
+slow; at every corner and crossing both stay above 0.2 ns (the least, 0.208 ns from the
+slowest miss at ff_cold, `runs/crossings_search.txt`).
 
 The drawn detector core measures 57.9 by 63.4 um (the bounding box of the GDS that
 `make layout` writes). The routed sequencer sits in a 50 by 50 um block. The rest of the
@@ -147,11 +148,11 @@ point of each curve is the CI run). Every search is right at every point. Latenc
 from 2.119 ns at 1.98 V to 2.897 ns at 1.62 V and from 2.379 ns at 0 C to 2.504 ns at
 85 C; power from 2.020 mW at 1.62 V to 3.040 mW at 1.98 V, and by about 1% over
 temperature. The five corners do not bound the latency over the whole operating range.
-The worst latency over the operating range is 3.552 ns, at slow devices, 1.62 V and 85 C
-with high R and C (ss_hot, a crossing of the ranges), against 3.445 ns at the slow corner,
-both with 20 fF on each output (`runs/crossings_search.txt`, schematic with the extracted
-core and the routed sequencer, on the design before the equal-length match wires). It
-misses the latency limit by 0.052 ns there. Every search at every crossing was right.
+The worst latency over the operating range is 3.529 ns, at slow devices, 1.62 V and 85 C
+with high R and C (ss_hot, a crossing of the ranges), against 3.441 ns at the slow corner,
+both with 20 fF on each output (`runs/crossings_search.txt` and the CI run, schematic with
+the extracted core and the routed sequencer). It misses the latency limit by 0.029 ns
+there. Every search at every crossing was right.
 
 ![Latency and power against supply and temperature](latency_power_supply_temperature.png)
 
@@ -257,7 +258,7 @@ The items below are open in `signoff/pending`.
 |---|---|
 | Race margin spread (`discrim_margin`, the project's own row) | The worst race of each sample sits 2.0 standard deviations above zero at slow (spread over mean 0.500) and 3.9 at fast (0.255), against the 4.5 that the row asks (0.22), with no wrong race in 60 samples (CI run) and 2.2 in 200 samples at slow (`runs/discrim_200_slow.txt`). Three attempts are recorded. |
 | Latency budget (the project's own row, 3.05 ns) | 3.441 ns at slow and 3.237 ns at fs in the CI run. |
-| Latency at ss_hot | 3.552 ns at slow transistors, 85 C, 1.62 V and high R and C with 20 fF outputs, against 3.5 ns (schematic with the extracted core, `runs/crossings_search.txt`). It is not a corner of the specification, and every search there was right. |
+| Latency at ss_hot | 3.529 ns at slow transistors, 85 C, 1.62 V and high R and C with 20 fF outputs, against 3.5 ns (schematic with the extracted core, `runs/crossings_search.txt`). It is not a corner of the specification, and every search there was right. |
 | Timing budget | The race (1.315 ns) and the encoder (1.231 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
 | Stretch rows | Searches at 250 MHz fail at slow (27) and fs (16), and the decision takes more than 1.0 ns at slow and fs. |
 | Simulation cost | With device bypass and the other options within the rule, a whole-macro search run costs 65.8% of the run without options at slow and 68.7% at tt, against the 60% asked (`runs/cost_before_after.txt`). CI took 52 minutes of wall time and 262 CPU minutes on 8 cores. |
