@@ -1,0 +1,248 @@
+"""Layout of the cell array tcam_array, written as GDS with gdstk.
+
+python3 layout/tcam_array.py build/layout/tcam_array.gds
+"""
+import sys
+
+import gdstk
+
+# layers (GDS layer, datatype)
+NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
+LICON, NPC, LI, MCON = (66, 44), (95, 20), (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
+NSDM, PSDM = (93, 44), (94, 20)
+
+WORDS, BITS = 16, 8
+
+# cell pitch and the rows inside it
+CELL_W, CELL_H = 8.4, 6.0
+HALF_W = CELL_W / 2
+Y_COMPARE, W_COMPARE = 0.6, 1.0
+Y_ML = 1.1
+Y_VSS = 2.45
+Y_WL = 2.94
+Y_N, W_N = 3.45, 0.42
+Y_PAD_X, Y_PAD_XB = 4.2, 4.7
+Y_BIT = 4.45
+Y_P, W_P = 5.05, 0.42
+Y_VDD = Y_P + W_P / 2
+Y_WELL = (4.5, 5.9)
+X_TAP = 0.19
+X_STRIP = 1.0
+END = 0.285
+MID = 0.36
+MID_WIDE = 0.5
+
+
+class Cell:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, text, layer, x, y):
+        for purpose in (5, 16):
+            self.cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=purpose))
+
+    def place(self, other, x, y, mirror=False):
+        if mirror:
+            self.cell.add(gdstk.Reference(other.cell, (x, y), rotation=3.141592653589793, x_reflection=True))
+        else:
+            self.cell.add(gdstk.Reference(other.cell, (x, y)))
+
+    # contacts with their landing pads
+    def licon_diff(self, x, y):
+        self.square(LICON, x, y, 0.17)
+        self.rect(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+
+    def licon_poly(self, x, y, upright=False, npc=True):
+        self.square(LICON, x, y, 0.17)
+        if upright:
+            self.rect(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+        else:
+            self.rect(POLY, x - 0.165, y - 0.135, x + 0.165, y + 0.135)
+        if npc:
+            self.rect(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.rect(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+
+    def mcon(self, x, y):
+        self.square(MCON, x, y, 0.17)
+        self.rect(MET1, x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.15)
+        self.rect(MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        self.rect(MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.2)
+        self.rect(MET2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+        self.rect(MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+    def column(self, x, y, w, metal=False):
+        """Licons down a diffusion edge at x over height w, on li; with metal, mcons and a
+        met1 strip too. Returns the li's extent."""
+        n = max(1, int((w - 0.12 - 0.17) / 0.34) + 1)
+        first = y + (w - 0.17 - 0.34 * (n - 1)) / 2 + 0.085
+        last = first + 0.34 * (n - 1)
+        for k in range(n):
+            self.square(LICON, x, first + 0.34 * k, 0.17)
+        self.rect(LI, x - 0.085, first - 0.165, x + 0.085, last + 0.165)
+        if metal:
+            m = max(1, int((last - first) / 0.36) + 1)
+            for k in range(m):
+                self.square(MCON, x, first + 0.36 * k, 0.17)
+            self.rect(MET1, x - 0.145, first - 0.145, x + 0.145, first + 0.36 * (m - 1) + 0.145)
+        return first - 0.165, last + 0.165
+
+
+def strip(c, x, y, w, parts, metal=()):
+    """Horizontal diffusion strip with vertical gates. parts alternate contacted nodes and
+    gates, (node, (l, mid_after)), ...: a gate is (l, width of the contact after it).
+    Returns the x of each node and the span of each gate."""
+    nodes, gates = [], []
+    pos = x
+    count = len(parts)
+    for k, part in enumerate(parts):
+        if k % 2 == 0:
+            if k == 0:
+                centre, pos = pos + 0.145, pos + END
+            elif k == count - 1:
+                centre, pos = pos + END - 0.145, pos + END
+            else:
+                width = parts[k - 1][1]
+                centre, pos = pos + width / 2, pos + width
+            nodes.append(centre)
+            c.column(centre, y, w, metal=part in metal)
+        else:
+            gates.append((pos, pos + part[0]))
+            c.rect(POLY, pos, y - 0.13, pos + part[0], y + w + 0.13)
+            pos += part[0]
+    c.rect(DIFF, x, y, pos, y + w)
+    return nodes, gates, pos
+
+
+# the 16T cell, drawn as its x half and the y half mirrored about the cell's axis
+
+def half_cell():
+    c = Cell("tcam_half")
+
+    # 6T half: blx | AX1 wl | x | NX1 xb | vss | NX2 x | xb | AX2 wl | blx_b
+    nodes, gates, x_end = strip(c, X_STRIP, Y_N, W_N, ["blx", (0.15, MID_WIDE), "x", (0.15, MID), "vss",
+                                                         (0.15, MID_WIDE), "xb", (0.15, 0), "blx_b"])
+    c_bit, c_x, c_vss, c_xb, c_bit_b = nodes
+    g_ax1, g_xb, g_x, g_ax2 = gates
+    c.rect(NSDM, X_STRIP - 0.125, Y_N - 0.125, x_end + 0.125, Y_N + W_N + 0.125)
+
+    # pull-ups: x | PX1 xb | vss | PX2 x | xb, same gate centres at l=0.18
+    p0 = c_x - 0.145
+    p1 = c_xb + 0.145
+    c.rect(DIFF, p0, Y_P, p1, Y_P + W_P)
+    for x in (c_x, c_vss, c_xb):
+        c.column(x, Y_P, W_P)
+    for a, b in (g_xb, g_x):
+        c.rect(POLY, a, Y_N - 0.13, b, Y_P)
+        c.rect(POLY, a - 0.015, Y_N + W_N + 0.08, b + 0.015, Y_P + W_P + 0.13)
+    c.rect(PSDM, p0 - 0.125, Y_P - 0.125, p1 + 0.125, Y_P + W_P + 0.125)
+    c.mcon(c_vss, Y_VDD)
+
+    # word line: a poly bar under the access gates, contacted at the bit line's column
+    y_bar = (Y_WL - 0.14, Y_WL + 0.14)
+    c.rect(POLY, c_bit - 0.165, y_bar[0], g_ax2[1], y_bar[1])
+    for a, b in (g_ax1, g_ax2):
+        c.rect(POLY, a, y_bar[0], b, Y_N)
+    c.licon_poly(c_bit, Y_WL, npc=False)
+    c.rect(NPC, c_bit - 0.185, Y_WL - 0.185, c_bit + 0.185, Y_WL + 0.185)
+    c.mcon(c_bit, Y_WL)
+
+    # cross-coupling: each pad sits on its gate, pushed away from the node that reaches it
+    pad_x = g_xb[1] + 0.39
+    pad_xb = g_x[0] - 0.39
+    c.licon_poly(pad_x, Y_PAD_X, npc=False)
+    c.licon_poly(pad_xb, Y_PAD_XB, npc=False)
+    c.rect(NPC, pad_xb - 0.2, Y_PAD_X - 0.185, pad_x + 0.2, Y_PAD_XB + 0.185)
+    c.rect(LI, c_x - 0.085, Y_PAD_X - 0.085, pad_x, Y_PAD_X + 0.085)
+    c.rect(LI, pad_xb, Y_PAD_XB - 0.085, c_xb + 0.085, Y_PAD_XB + 0.085)
+    c.rect(LI, c_x - 0.085, Y_N, c_x + 0.085, Y_P + W_P)
+    c.rect(LI, c_xb - 0.085, Y_N, c_xb + 0.085, Y_P + W_P)
+
+    # bit lines up into the gap, onto their met2 tracks
+    for x in (c_bit, c_bit_b):
+        c.rect(LI, x - 0.085, Y_N, x + 0.085, Y_BIT + 0.165)
+        c.mcon(x, Y_BIT)
+        c.via1(x, Y_BIT)
+    x_search = c_bit_b + 0.5
+
+    # compare stack: ml | CX x | mx | CSB sl_b | vss, CX under the x node
+    x0 = c_x - 0.075 - END
+    nodes, gates, x1 = strip(c, x0, Y_COMPARE, W_COMPARE, ["ml", (0.15, MID), "mx", (0.15, 0), "vss"])
+    c_ml, c_mx, c_cvss = nodes
+    g_cx, g_csb = gates
+    c.rect(NSDM, x0 - 0.125, Y_COMPARE - 0.125, x1 + 0.125, Y_COMPARE + W_COMPARE + 0.125)
+    c.mcon(c_ml, Y_ML)
+    y_cx = Y_COMPARE + W_COMPARE + 0.4
+    c.rect(POLY, g_cx[0], Y_COMPARE + W_COMPARE, g_cx[1], y_cx)
+    c.licon_poly(c_x, y_cx, upright=True)
+    c.rect(LI, c_x - 0.085, y_cx, c_x + 0.085, Y_N)
+    y_csb = 0.2
+    x_csb = (g_csb[0] + g_csb[1]) / 2
+    c.rect(POLY, g_csb[0], y_csb, g_csb[1], Y_COMPARE)
+    c.licon_poly(x_csb, y_csb, upright=True)
+    c.mcon(x_csb, y_csb)
+    c.rect(MET1, x_csb, y_csb - 0.115, x_search, y_csb + 0.115)
+    c.via1(x_search, y_csb)
+
+    # vss: compare end and the 6T's middle contact joined on li, down onto the rail
+    c.rect(LI, c_cvss - 0.085, Y_COMPARE, c_cvss + 0.085, Y_VSS + 0.165)
+    c.rect(LI, c_vss - 0.085, Y_VSS - 0.165, c_vss + 0.085, Y_N + W_N / 2)
+    c.rect(LI, c_vss - 0.085, Y_VSS - 0.165, c_cvss + 0.085, Y_VSS + 0.165)
+    c.mcon(c_vss, Y_VSS)
+
+    # taps at the cell's edge
+    c.rect(TAP, X_TAP, 0.4, X_TAP + 0.41, Y_VSS + 0.2)
+    c.rect(PSDM, 0, 0.275, X_TAP + 0.535, Y_VSS + 0.325)
+    c.column(X_TAP + 0.205, 0.4, Y_VSS + 0.2 - 0.4)
+    c.mcon(X_TAP + 0.205, Y_VSS)
+    c.rect(TAP, X_TAP, Y_P - 0.15, X_TAP + 0.41, Y_P + W_P + 0.15)
+    c.rect(NSDM, 0, Y_P - 0.275, X_TAP + 0.535, Y_P + W_P + 0.275)
+    c.column(X_TAP + 0.205, Y_P - 0.15, W_P + 0.3)
+    c.mcon(X_TAP + 0.205, Y_VDD)
+
+    # met2 tracks and met1 rails across the half
+    for x in (c_bit, c_bit_b, x_search):
+        c.rect(MET2, x - 0.1, 0, x + 0.1, CELL_H)
+    for y, h in ((Y_ML, 0.15), (Y_VSS, 0.15), (Y_WL, 0.15), (Y_VDD, 0.15)):
+        c.rect(MET1, 0, y - h, HALF_W, y + h)
+    c.rect(NWELL, 0, Y_WELL[0], HALF_W, Y_WELL[1])
+    return c, {"bit": c_bit, "bit_b": c_bit_b, "search": x_search}
+
+
+def tcam_cell(half):
+    c = Cell("tcam_cell")
+    c.place(half, 0, 0)
+    c.place(half, CELL_W, 0, mirror=True)
+    return c
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit(__doc__)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    half, tracks = half_cell()
+    cell = tcam_cell(half)
+    top = Cell("tcam_array")
+    for i in range(WORDS):
+        for j in range(BITS):
+            top.place(cell, j * CELL_W, i * CELL_H)
+    for c in (half, cell, top):
+        lib.add(c.cell)
+    lib.write_gds(argv[1])
+
+
+if __name__ == "__main__":
+    main(sys.argv)
