@@ -229,17 +229,207 @@ def tcam_cell(half):
     return c
 
 
+def via_stack(c, x, y):
+    """met1 up to met3 at one point."""
+    c.via1(x, y)
+    c.via2(x, y)
+
+
+def gate_bar(c, gates, y0, pad_x, y_diff):
+    """Gates joined by a poly bar from y0 (0.27 tall) to a contacted pad at pad_x; each
+    gate reaches the bar from its diffusion edge at y_diff."""
+    y1 = y0 + 0.27
+    a = min(min(g[0] for g in gates), pad_x - 0.165)
+    b = max(max(g[1] for g in gates), pad_x + 0.165)
+    c.rect(POLY, a, y0, b, y1)
+    for g0, g1 in gates:
+        c.rect(POLY, g0, min(y0, y_diff), g1, max(y1, y_diff))
+    y = (y0 + y1) / 2
+    c.licon_poly(pad_x, y)
+    c.mcon(pad_x, y)
+    return y
+
+
+def gate_pad(c, gate, y):
+    """An upright pad on one gate, extended to it, with its mcon."""
+    x = (gate[0] + gate[1]) / 2
+    c.rect(POLY, gate[0], min(y, Y_N), gate[1], max(y, Y_N))
+    c.licon_poly(x, y, upright=True, npc=False)
+    c.mcon(x, y)
+    return x
+
+
+def metal1(c, x0, y0, x1, y1, w=0.29):
+    """A met1 wire from (x0, y0) to (x1, y1), one leg horizontal or vertical."""
+    h = w / 2
+    c.rect(MET1, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
+
+
+def metal2(c, x0, y0, x1, y1, w=0.2):
+    h = w / 2
+    c.rect(MET2, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
+
+
+def metal3(c, x0, y0, x1, y1, w=0.3):
+    h = w / 2
+    c.rect(MET3, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
+
+
+# the matchline sense, one a row right of the replica column
+
+S_VSS, S_VDD = 0.2, 5.68
+S_N = 0.7
+S_P = 3.5
+S_WELL = (2.4, 5.45)
+S_PRE, S_ENB = 1.55, 3.3
+S_MATCH = 1.12
+SENSE_W = 11.4
+X_REPLICA = BITS * CELL_W
+X_SENSE = X_REPLICA + 2.4
+
+
+def sense_cell():
+    c = Cell("ml_sense")
+
+    # sense inverter nfet and the match gate's two pull-downs
+    (n_vss, n_miss), (g_ns,), end = strip(c, 1.9, S_N, 0.42, ["vss", (0.35, 0), "miss"])
+    (n_vss1, n_match, n_vss2), (g_n2, g_n1), end = strip(c, 3.3, S_N, 0.84, ["vss", (0.15, MID), "match", (0.15, 0), "vss"])
+    c.rect(NSDM, 1.9 - 0.125, S_N - 0.125, end + 0.125, S_N + 0.84 + 0.125)
+    for x in (n_vss, n_vss1, n_vss2):
+        c.rect(LI, x - 0.085, S_VSS - 0.165, x + 0.085, S_N + 0.2)
+        c.mcon(x, S_VSS)
+    y_ns = S_N + 0.42 + 0.295
+    x_ns = (g_ns[0] + g_ns[1]) / 2
+    c.rect(POLY, g_ns[0], S_N, g_ns[1], y_ns)
+    c.licon_poly(x_ns, y_ns, upright=True)
+    c.mcon(x_ns, y_ns)
+    y_n12 = S_N + 0.84 + 0.295
+    pads = []
+    for g in (g_n2, g_n1):
+        x = (g[0] + g[1]) / 2
+        c.rect(POLY, g[0], S_N, g[1], y_n12)
+        c.licon_poly(x, y_n12, upright=True, npc=False)
+        c.mcon(x, y_n12)
+        pads.append(x)
+    c.rect(NPC, pads[0] - 0.2, y_n12 - 0.185, pads[1] + 0.2, y_n12 + 0.185)
+    x_n2, x_n1 = pads
+
+    # pfets, each strip with its gates below and its sources up on the vdd rail
+    w = 1.68
+    (q_ml1, q_vdd, q_ml2), q_gates, q_end = strip(c, 1.9, S_P, w, ["ml", (0.15, MID), "vdd", (0.15, 0), "ml"], metal={"ml", "vdd"})
+    y_r = S_VDD - 0.5 - 1.26
+    (r_vdd1, r_miss, r_vdd2), r_gates, r_end = strip(c, 3.6, y_r, 1.26, ["vdd", (0.18, MID), "miss", (0.18, 0), "vdd"], metal={"miss", "vdd"})
+    nets = ["mp", "vdd", "mp", "vdd", "mp", "vdd", "mp", "match", "mp", "match"]
+    parts = [nets[0]]
+    for net in nets[1:]:
+        parts += [(0.18, MID), net]
+    parts[-2] = (0.18, 0)
+    p_cols, p_gates, p_end = strip(c, 5.4, S_P, w, parts, metal=set(nets))
+    c.rect(PSDM, 1.9 - 0.125, S_P - 0.125, p_end + 0.125, S_P + w + 0.125)
+    c.rect(NWELL, 0.37, S_WELL[0], p_end + 0.6, S_WELL[1])
+    for x in (q_vdd, r_vdd1, r_vdd2, p_cols[1], p_cols[3], p_cols[5]):
+        metal1(c, x, S_P + w / 2, x, S_VDD)
+
+    # gates of the pfets on bars below them
+    y_bar = S_P - 0.47
+    y_pre = gate_bar(c, q_gates, y_bar, 1.55, S_P)
+    y_ps = gate_bar(c, r_gates, y_r - 0.47, 3.45, y_r)
+    gate_bar(c, p_gates[:6], y_bar, 5.05, S_P)
+    y_p2 = gate_bar(c, p_gates[6:], y_bar, p_end + 0.35, S_P)
+
+    # n-tap in the well, p-tap by the pull-downs
+    c.rect(TAP, 0.55, S_P + 0.1, 0.96, S_P + w - 0.1)
+    c.rect(NSDM, 0.425, S_P - 0.025, 1.085, S_P + w + 0.025)
+    c.column(0.755, S_P + 0.1, w - 0.2)
+    c.rect(LI, 0.67, S_P + 1.0, 0.84, S_VDD + 0.165)
+    c.mcon(0.755, S_VDD)
+    c.rect(TAP, 0.95, 0.5, 1.36, 1.5)
+    c.rect(PSDM, 0.825, 0.375, 1.485, 1.625)
+    c.column(1.155, 0.5, 1.0)
+    c.rect(LI, 1.07, S_VSS - 0.165, 1.24, 0.8)
+    c.mcon(1.155, S_VSS)
+
+    # ml: the precharge drains on a bar, up to the sense gates
+    y_ml = S_P - 0.9
+    for x in (q_ml1, q_ml2):
+        metal1(c, x, y_ml, x, S_P + 0.3)
+    metal1(c, 0.75, y_ml, 3.45, y_ml)
+    metal1(c, 3.45, y_ml, 3.45, y_ps)
+    metal1(c, x_ns, y_ns, x_ns, y_ml)
+    c.via1(0.75, y_ml)
+    c.via1(0.75, Y_ML)
+    metal2(c, 0.75, Y_ML, 0.75, y_ml)
+
+    # miss: the inverter's drains to both match gate inputs
+    y_miss = y_r - 0.9
+    metal1(c, r_miss, y_miss, r_miss, y_r + 0.3)
+    metal1(c, r_miss, y_miss, 5.05, y_miss)
+    c.via1(4.6, y_miss)
+    y_jog = 2.3
+    metal2(c, 4.6, y_miss, 4.6, y_jog)
+    metal2(c, n_miss, y_jog, 4.6, y_jog)
+    metal2(c, n_miss, y_jog, n_miss, S_N + 0.21)
+    c.mcon(n_miss, S_N + 0.21)
+    c.via1(n_miss, S_N + 0.21)
+    metal2(c, x_n1, y_n12, x_n1, y_jog)
+    c.via1(x_n1, y_n12)
+
+    # mp: the series node on a bar below the strip
+    y_mp = S_P - 1.05
+    mp = [x for x, net in zip(p_cols, nets) if net == "mp"]
+    for x in mp:
+        metal1(c, x, y_mp, x, S_P + 0.3)
+    metal1(c, mp[0], y_mp, mp[-1], y_mp)
+
+    # match: the pull-up drains on met2, down to the pull-downs' drain on met3
+    y_up = S_P - 0.55
+    ups = [x for x, net in zip(p_cols, nets) if net == "match"]
+    for x in ups:
+        metal1(c, x, y_up, x, S_P + 0.3)
+        c.via1(x, y_up)
+    metal2(c, ups[0], y_up, ups[-1], y_up)
+    x_down = ups[0] + 0.4
+    metal2(c, x_down, y_up, x_down, S_MATCH)
+    c.via2(x_down, S_MATCH)
+    c.mcon(n_match, S_MATCH)
+    via_stack(c, n_match, S_MATCH)
+    metal3(c, n_match, S_MATCH, SENSE_W, S_MATCH)
+
+    # pre_n and en_b on met3 the whole height of the column
+    via_stack(c, 1.55, y_pre)
+    metal3(c, S_PRE, 0, S_PRE, CELL_H)
+    c.via1(x_n2, y_n12)
+    c.rect(MET2, S_ENB - 0.14, y_n12 - 0.185, x_n2 + 0.13, y_n12 + 0.185)
+    c.via2(S_ENB, y_n12)
+    metal3(c, S_ENB, 0, S_ENB, CELL_H)
+    via_stack(c, p_end + 0.35, y_p2)
+    metal3(c, S_ENB, y_p2, p_end + 0.35, y_p2)
+
+    # rails, joined to the array's at the left edge
+    for y in (S_VSS, S_VDD):
+        c.rect(MET1, 0, y - 0.14, SENSE_W, y + 0.14)
+    c.rect(MET1, 0, Y_VSS - 0.15, 0.3, Y_VSS + 0.15)
+    c.via1(0.15, Y_VSS)
+    c.via1(0.15, S_VSS)
+    metal2(c, 0.15, S_VSS, 0.15, Y_VSS)
+    c.rect(MET1, 0, Y_VDD - 0.15, 0.44, S_VDD + 0.14)
+    c.rect(MET1, 0, Y_ML - 0.15, 0.9, Y_ML + 0.15)
+    return c
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit(__doc__)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     half, tracks = half_cell()
     cell = tcam_cell(half)
+    sense = sense_cell()
     top = Cell("tcam_array")
     for i in range(WORDS):
         for j in range(BITS):
             top.place(cell, j * CELL_W, i * CELL_H)
-    for c in (half, cell, top):
+        top.place(sense, X_SENSE, i * CELL_H)
+    for c in (half, cell, sense, top):
         lib.add(c.cell)
     lib.write_gds(argv[1])
 
