@@ -417,6 +417,140 @@ def sense_cell():
     return c
 
 
+# the search-line drivers, one a column under the array
+
+D_X0 = 1.2
+D_VSS_TOP, D_VDD, D_VSS = -0.45, -4.58, -9.03
+D_A, D_D, D_C, D_B = -1.8, -4.13, -6.14, -8.58
+D_PAD_AD, D_PAD_CB = -2.015, -6.5
+D_WELL = (-6.35, -2.2)
+D_NT = 0.85
+D_OUT = -2.2
+D_LANE = 3.95
+D_KEY_N, D_KEY_P = -9.9, -11.44
+D_KEY_PAD, D_KEY_VDD = -11.8, -12.25
+D_BOTTOM = -12.6
+
+
+def driver_half(x_out):
+    """One side of a driver: a NAND of sl_en and its input, and the output inverter onto
+    the search line track at x_out."""
+    c = Cell("sl_driver_half")
+    x0 = D_X0
+
+    # output inverter, the nfet over the pfet with their gates joined in the gap
+    a_cols, a_gates, a_end = strip(c, x0, D_A, 1.05, ["vss", (0.15, MID), "out", (0.15, MID), "vss", (0.15, MID),
+                                                      "out", (0.15, MID), "vss"], metal={"vss", "out"})
+    d_cols, d_gates, d_end = strip(c, x0 - 0.015, D_D, 1.68, ["vdd", (0.18, 0.33), "out", (0.18, 0.33), "vdd",
+                                                               (0.18, 0.33), "out", (0.18, 0), "vdd"],
+                                   metal={"vdd", "out"})
+    c.rect(NSDM, x0 - 0.125, D_A - 0.125, a_end + 0.125, D_A + 1.05 + 0.125)
+    c.rect(PSDM, x0 - 0.14, D_D - 0.125, d_end + 0.125, D_D + 1.68 + 0.125)
+    y_bar = D_PAD_AD - 0.135
+    c.rect(POLY, D_NT - 0.165, y_bar, a_gates[-1][1], y_bar + 0.27)
+    for (a0, a1), (d0, d1) in zip(a_gates, d_gates):
+        c.rect(POLY, a0, y_bar, a1, D_A)
+        c.rect(POLY, d0, D_D + 1.68, d1, y_bar + 0.27)
+    c.licon_poly(D_NT, D_PAD_AD)
+    c.mcon(D_NT, D_PAD_AD)
+    c.via1(D_NT, D_PAD_AD)
+    for k in (1, 3):
+        metal1(c, a_cols[k], D_A + 0.3, a_cols[k], D_D + 1.68 - 0.3)
+    metal1(c, a_cols[1], D_OUT, x_out, D_OUT)
+    c.via1(x_out, D_OUT)
+    metal2(c, x_out, D_OUT, x_out, 0)
+    for k in (0, 2, 4):
+        metal1(c, a_cols[k], D_A + 0.5, a_cols[k], D_VSS_TOP)
+        metal1(c, d_cols[k], D_D + 1.0, d_cols[k], D_VDD)
+
+    # NAND, its pfets over its nfets with the gates running through
+    c_cols, c_gates, c_end = strip(c, x0, D_C, 1.26, ["nt", (0.15, MID), "vdd", (0.15, 0), "nt"], metal={"nt", "vdd"})
+    b_cols, b_gates, b_end = strip(c, x0, D_B, 1.68, ["nt", (0.15, MID), "st", (0.15, 0), "vss"], metal={"nt", "vss"})
+    c.rect(PSDM, x0 - 0.14, D_C - 0.125, c_end + 0.125, D_C + 1.26 + 0.125)
+    c.rect(NSDM, x0 - 0.125, D_B - 0.125, b_end + 0.125, D_B + 1.68 + 0.125)
+    pads = []
+    for (c0, c1), (b0, b1) in zip(c_gates, b_gates):
+        c.rect(POLY, b0, D_B + 1.68, b1, D_C)
+        x = (b0 + b1) / 2
+        c.licon_poly(x, D_PAD_CB, upright=True, npc=False)
+        c.mcon(x, D_PAD_CB)
+        pads.append(x)
+    c.rect(NPC, pads[0] - 0.2, D_PAD_CB - 0.185, pads[1] + 0.2, D_PAD_CB + 0.185)
+    x_en, x_in = pads
+    via_stack(c, x_en, D_PAD_CB)
+    c.via1(x_in, D_PAD_CB)
+    metal2(c, x_in, D_PAD_CB, D_LANE, D_PAD_CB)
+    metal1(c, c_cols[1], D_C + 0.5, c_cols[1], D_VDD)
+    metal1(c, b_cols[2], D_B + 0.5, b_cols[2], D_VSS)
+    y_c = D_C + 0.63
+    y_b = D_B + 0.84
+    for x, y in ((c_cols[0], y_c), (c_cols[2], y_c), (b_cols[0], y_b)):
+        c.via1(x, y)
+    metal2(c, D_NT, y_c, c_cols[2], y_c)
+    metal2(c, D_NT, y_b, b_cols[0], y_b)
+    metal2(c, D_NT, y_b, D_NT, D_PAD_AD)
+
+    # taps at the outer edge
+    c.rect(TAP, 0, D_A, 0.41, D_A + 1.05)
+    c.rect(TAP, 0, D_B, 0.41, D_B + 1.68)
+    for y, h in ((D_A, 1.05), (D_B, 1.68)):
+        c.rect(PSDM, 0, y - 0.125, 0.535, y + h + 0.125)
+        c.column(0.205, y, h)
+    c.rect(LI, 0.12, D_A + 0.5, 0.29, D_VSS_TOP + 0.165)
+    c.mcon(0.205, D_VSS_TOP)
+    c.rect(LI, 0.12, D_VSS - 0.165, 0.29, D_B + 0.5)
+    c.mcon(0.205, D_VSS)
+    c.rect(TAP, 0, -6.0, 0.41, -2.6)
+    c.rect(NSDM, 0, -6.125, 0.535, -2.475)
+    c.column(0.205, -6.0, 3.4)
+    c.mcon(0.205, D_VDD)
+    c.rect(NWELL, -0.18, D_WELL[0], HALF_W, D_WELL[1])
+
+    # rails
+    for y in (D_VSS_TOP, D_VDD, D_VSS):
+        c.rect(MET1, 0, y - 0.14, HALF_W, y + 0.14)
+    c.rect(MET3, 0, D_PAD_CB - 0.15, HALF_W, D_PAD_CB + 0.15)
+    return c
+
+
+def sl_driver(half, x_out):
+    """Both sides and the key inverter between them; the complement side on the left."""
+    c = Cell("sl_driver")
+    c.place(half, 0, 0)
+    c.place(half, CELL_W, 0, mirror=True)
+    x_key = CELL_W - D_LANE
+
+    # key inverter, the nfet over the pfet
+    (n_out, n_vss), (g_n,), n_end = strip(c, 3.805, D_KEY_N, 0.42, ["key_b", (0.15, 0), "vss"], metal={"key_b", "vss"})
+    (p_out, p_vdd), (g_p,), p_end = strip(c, 3.79, D_KEY_P, 0.84, ["key_b", (0.18, 0), "vdd"], metal={"key_b", "vdd"})
+    c.rect(NSDM, 3.805 - 0.125, D_KEY_N - 0.125, n_end + 0.125, D_KEY_N + 0.42 + 0.125)
+    c.rect(PSDM, 3.79 - 0.125, D_KEY_P - 0.125, p_end + 0.125, D_KEY_P + 0.84 + 0.125)
+    c.rect(POLY, g_n[0], D_KEY_P + 0.84, g_n[1], D_KEY_N)
+    x_g = (g_p[0] + g_p[1]) / 2
+    c.rect(POLY, g_p[0], D_KEY_PAD, g_p[1], D_KEY_P)
+    c.licon_poly(x_g, D_KEY_PAD, upright=True)
+    c.mcon(x_g, D_KEY_PAD)
+    c.via1(x_g, D_KEY_PAD)
+    c.rect(MET1, min(n_out, p_out) - 0.145, D_KEY_P + 0.2, max(n_out, p_out) + 0.145, D_KEY_N + 0.2)
+    metal1(c, n_vss, D_KEY_N + 0.2, n_vss, D_VSS)
+    c.rect(LI, p_vdd, D_KEY_P + 0.335, 5.055, D_KEY_P + 0.505)
+    c.rect(TAP, 4.85, D_KEY_P, 5.26, D_KEY_P + 0.84)
+    c.rect(NSDM, p_end + 0.125, D_KEY_P - 0.125, 5.385, D_KEY_P + 0.965)
+    c.column(5.055, D_KEY_P, 0.84)
+    c.rect(LI, 4.97, D_KEY_VDD - 0.165, 5.14, D_KEY_P + 0.4)
+    c.mcon(5.055, D_KEY_VDD)
+    c.rect(NWELL, 3.4, D_KEY_P - 0.18, 5.44, D_KEY_P + 1.02)
+    c.rect(MET1, 0, D_KEY_VDD - 0.14, CELL_W, D_KEY_VDD + 0.14)
+
+    # key_b down its lane to the inverter, key down its lane to the gate and the edge
+    y_b = D_KEY_P + 0.34
+    metal2(c, D_LANE, D_PAD_CB, D_LANE, y_b)
+    c.via1(D_LANE, y_b)
+    metal2(c, x_key, D_PAD_CB, x_key, D_BOTTOM)
+    c.rect(MET2, x_g - 0.13, D_KEY_PAD - 0.16, x_key, D_KEY_PAD + 0.16)
+    return c
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit(__doc__)
@@ -424,12 +558,16 @@ def main(argv):
     half, tracks = half_cell()
     cell = tcam_cell(half)
     sense = sense_cell()
+    dhalf = driver_half(tracks["search"])
+    driver = sl_driver(dhalf, tracks["search"])
     top = Cell("tcam_array")
+    for j in range(BITS):
+        top.place(driver, j * CELL_W, 0)
     for i in range(WORDS):
         for j in range(BITS):
             top.place(cell, j * CELL_W, i * CELL_H)
         top.place(sense, X_SENSE, i * CELL_H)
-    for c in (half, cell, sense, top):
+    for c in (half, cell, sense, dhalf, driver, top):
         lib.add(c.cell)
     lib.write_gds(argv[1])
 
