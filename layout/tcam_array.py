@@ -101,7 +101,7 @@ class Cell:
         return first - 0.165, last + 0.165
 
 
-def strip(c, x, y, w, parts, metal=()):
+def strip(c, x, y, w, parts, metal=(), ends=(END, END)):
     """Horizontal diffusion strip with vertical gates. parts alternate contacted nodes and
     gates, (node, (l, mid_after)), ...: a gate is (l, width of the contact after it).
     Returns the x of each node and the span of each gate."""
@@ -111,9 +111,9 @@ def strip(c, x, y, w, parts, metal=()):
     for k, part in enumerate(parts):
         if k % 2 == 0:
             if k == 0:
-                centre, pos = pos + 0.145, pos + END
+                centre, pos = pos + 0.145, pos + ends[0]
             elif k == count - 1:
-                centre, pos = pos + END - 0.145, pos + END
+                centre, pos = pos + ends[1] - 0.145, pos + ends[1]
             else:
                 width = parts[k - 1][1]
                 centre, pos = pos + width / 2, pos + width
@@ -288,8 +288,10 @@ X_REPLICA = BITS * CELL_W
 X_SENSE = X_REPLICA + 2.4
 
 
-def sense_cell():
-    c = Cell("ml_sense")
+def sense_cell(replica=False):
+    """The precharge, the skewed sense inverter and the match gate of one word; for the
+    replica the gate is the copy with its enable tied on, and miss is brought out."""
+    c = Cell("ml_replica_sense" if replica else "ml_sense")
 
     # sense inverter nfet and the match gate's two pull-downs
     (n_vss, n_miss), (g_ns,), end = strip(c, 1.9, S_N, 0.42, ["vss", (0.35, 0), "miss"])
@@ -319,7 +321,10 @@ def sense_cell():
     (q_ml1, q_vdd, q_ml2), q_gates, q_end = strip(c, 1.9, S_P, w, ["ml", (0.15, MID), "vdd", (0.15, 0), "ml"], metal={"ml", "vdd"})
     y_r = S_VDD - 0.5 - 1.26
     (r_vdd1, r_miss, r_vdd2), r_gates, r_end = strip(c, 3.6, y_r, 1.26, ["vdd", (0.18, MID), "miss", (0.18, 0), "vdd"], metal={"miss", "vdd"})
-    nets = ["mp", "vdd", "mp", "vdd", "mp", "vdd", "mp", "match", "mp", "match"]
+    if replica:
+        nets, first = ["mp", "vdd", "mp", "match", "mp"], 2
+    else:
+        nets, first = ["mp", "vdd", "mp", "vdd", "mp", "vdd", "mp", "match", "mp", "match"], 6
     parts = [nets[0]]
     for net in nets[1:]:
         parts += [(0.18, MID), net]
@@ -327,15 +332,15 @@ def sense_cell():
     p_cols, p_gates, p_end = strip(c, 5.4, S_P, w, parts, metal=set(nets))
     c.rect(PSDM, 1.9 - 0.125, S_P - 0.125, p_end + 0.125, S_P + w + 0.125)
     c.rect(NWELL, 0.37, S_WELL[0], p_end + 0.6, S_WELL[1])
-    for x in (q_vdd, r_vdd1, r_vdd2, p_cols[1], p_cols[3], p_cols[5]):
+    for x in [q_vdd, r_vdd1, r_vdd2] + [x for x, net in zip(p_cols, nets) if net == "vdd"]:
         metal1(c, x, S_P + w / 2, x, S_VDD)
 
     # gates of the pfets on bars below them
     y_bar = S_P - 0.47
     y_pre = gate_bar(c, q_gates, y_bar, 1.55, S_P)
     y_ps = gate_bar(c, r_gates, y_r - 0.47, 3.45, y_r)
-    gate_bar(c, p_gates[:6], y_bar, 5.05, S_P)
-    y_p2 = gate_bar(c, p_gates[6:], y_bar, p_end + 0.35, S_P)
+    gate_bar(c, p_gates[:first], y_bar, 5.05, S_P)
+    y_p2 = gate_bar(c, p_gates[first:], y_bar, p_end + 0.35, S_P)
 
     # n-tap in the well, p-tap by the pull-downs
     c.rect(TAP, 0.55, S_P + 0.1, 0.96, S_P + w - 0.1)
@@ -401,9 +406,17 @@ def sense_cell():
     c.via1(x_n2, y_n12)
     c.rect(MET2, S_ENB - 0.14, y_n12 - 0.185, x_n2 + 0.13, y_n12 + 0.185)
     c.via2(S_ENB, y_n12)
-    metal3(c, S_ENB, 0, S_ENB, CELL_H)
     via_stack(c, p_end + 0.35, y_p2)
     metal3(c, S_ENB, y_p2, p_end + 0.35, y_p2)
+    if replica:
+        # the copy's enable side is held on: both its gates on vss
+        metal3(c, S_ENB, y_n12, S_ENB, y_p2)
+        metal2(c, p_end + 0.35, S_VSS, p_end + 0.35, y_p2)
+        c.via1(p_end + 0.35, S_VSS)
+        c.via2(4.6, y_jog)
+        metal3(c, 4.6, y_jog, SENSE_W, y_jog)
+    else:
+        metal3(c, S_ENB, 0, S_ENB, CELL_H)
 
     # rails, joined to the array's at the left edge
     for y in (S_VSS, S_VDD):
@@ -414,6 +427,241 @@ def sense_cell():
     metal2(c, 0.15, S_VSS, 0.15, Y_VSS)
     c.rect(MET1, 0, Y_VDD - 0.15, 0.44, S_VDD + 0.14)
     c.rect(MET1, 0, Y_ML - 0.15, 0.9, Y_ML + 0.15)
+    return c
+
+
+# the replica word: its sense chain's own end, the slots of its row and the SL loads
+
+def replica_tail():
+    """ml_done = NOT miss AND NOT rmatch, and the loads of one match wire, right of the
+    replica's sense chain."""
+    c = Cell("ml_replica_tail")
+
+    # pull-downs
+    (t_vss1, t_high), (g_nh,), _ = strip(c, 0.6, S_N, 0.42, ["vss", (0.15, 0), "high"])
+    (t_vss2, t_dl), (g_nd,), _ = strip(c, 1.8, S_N, 0.42, ["vss", (0.15, 0), "dl"])
+    f_cols, f_gates, _ = strip(c, 3.0, S_N, 0.42, ["vss", (0.15, MID), "vss", (0.15, 0), "vss"])
+    b2_cols, b2_gates, b2_end = strip(c, 5.0, S_N, 1.05, ["vss", (0.15, MID), "md", (0.15, MID), "vss", (0.15, MID),
+                                                          "md", (0.15, 0), "vss"], metal={"md"})
+    (b1_md, b1_vss), (g_b1,), b1_end = strip(c, 7.8, S_N, 1.26, ["md", (0.15, 0), "vss"], metal={"md"})
+    c.rect(NSDM, 0.475, S_N - 0.125, b1_end + 0.125, S_N + 1.26 + 0.125)
+    for x in [t_vss1, t_vss2, b1_vss] + f_cols + [b2_cols[0], b2_cols[2], b2_cols[4]]:
+        c.rect(LI, x - 0.085, S_VSS - 0.165, x + 0.085, S_N + 0.2)
+        c.mcon(x, S_VSS)
+
+    # pull-ups, gates below, sources on the vdd rail
+    y_small = S_VDD - 0.5 - 0.84
+    (p_vdd1, p_high), (g_ph,), _ = strip(c, 0.6, y_small, 0.84, ["vdd", (0.15, 0), "high"], metal={"vdd"})
+    (p_vdd2, p_dl), (g_pd,), _ = strip(c, 1.785, y_small, 0.84, ["vdd", (0.18, 0), "dl"], metal={"vdd"})
+    y_big = S_VDD - 0.5 - 1.26
+    nets = ["dp", "vdd"] * 4 + ["dp"] + ["md", "dp"] * 4
+    parts = [nets[0]]
+    for net in nets[1:]:
+        parts += [(0.15, MID), net]
+    parts[-2] = (0.15, 0)
+    b_cols, b_gates, b_end = strip(c, 4.5, y_big, 1.26, parts, metal=set(nets))
+    c.rect(PSDM, 0.475, y_small - 0.125, 2.66, S_VDD - 0.5 + 0.125)
+    c.rect(PSDM, 4.375, y_big - 0.125, b_end + 0.125, S_VDD - 0.5 + 0.125)
+    c.rect(NWELL, 0.3, S_WELL[0], b_end + 1.0, S_WELL[1])
+    for x in [p_vdd1, p_vdd2] + [x for x, net in zip(b_cols, nets) if net == "vdd"]:
+        metal1(c, x, S_VDD - 0.9, x, S_VDD)
+
+    # inverter and load inverter: gates straight through, drains joined on li
+    for (n0, n1), (q0, q1) in ((g_nh, g_ph), (g_nd, g_pd)):
+        c.rect(POLY, n0, S_N + 0.42, n1, y_small - 0.13)
+    for x_n, x_p in ((t_high, p_high), (t_dl, p_dl)):
+        c.rect(LI, min(x_n, x_p) - 0.085, S_N + 0.2, max(x_n, x_p) + 0.085, y_small + 0.6)
+    y_pad = S_N + 0.42 + 0.295
+    pads = {}
+    for name, g in (("f0", f_gates[0]), ("f1", f_gates[1])):
+        x = (g[0] + g[1]) / 2
+        c.rect(POLY, g[0], S_N + 0.42, g[1], y_pad)
+        c.licon_poly(x, y_pad, upright=True, npc=False)
+        c.mcon(x, y_pad)
+        pads[name] = x
+    c.rect(NPC, pads["f0"] - 0.185, y_pad - 0.185, pads["f1"] + 0.185, y_pad + 0.185)
+
+    # the two inverters' gates reach their pads on arms to the left, clear of the drains
+    y_arm = 2.0
+    for name, g in (("miss", g_nh), ("rmatch", g_nd)):
+        x = g[0] - 0.435
+        c.rect(POLY, x, y_arm - 0.135, g[1], y_arm + 0.135)
+        c.licon_poly(x, y_arm)
+        c.mcon(x, y_arm)
+        pads[name] = x
+
+    # miss in on met3, down to the inverter
+    y_miss = 2.3
+    metal3(c, 0, y_miss, pads["miss"], y_miss)
+    c.via2(pads["miss"], y_miss)
+    c.via1(pads["miss"], y_arm)
+
+    # rmatch in on met3 to every gate it loads
+    c.rect(MET3, 0, S_MATCH - 0.15, b_end + 0.8, S_MATCH + 0.48)
+    for name in ("f0", "f1"):
+        via_stack(c, pads[name], y_pad)
+    via_stack(c, pads["rmatch"], y_arm)
+    metal3(c, pads["rmatch"], S_MATCH, pads["rmatch"], y_arm, w=0.34)
+    y_b1 = S_N + 1.26 + 0.2
+    x_b1 = b1_end + 0.35
+    gate_bar(c, [g_b1], y_b1, x_b1, S_N + 1.26)
+    via_stack(c, x_b1, y_b1 + 0.135)
+    metal3(c, x_b1, S_MATCH, x_b1, y_b1 + 0.135, w=0.34)
+    y_gate = y_big - 0.47
+    x_b2 = b_end + 0.35
+    y_pb2 = gate_bar(c, b_gates[8:], y_gate, x_b2, y_big)
+    via_stack(c, x_b2, y_pb2)
+    metal3(c, x_b2, S_MATCH, x_b2, y_pb2, w=0.34)
+
+    # high to both gates of its own pair
+    y_high = 2.7
+    c.mcon(t_high, y_high)
+    c.via1(t_high, y_high)
+    c.rect(LI, t_high - 0.085, S_N + 0.2, t_high + 0.085, y_small + 0.4)
+    y_nb2 = S_N + 1.05 + 0.2
+    x_nb2 = 5.0 - 0.35
+    y_pad_b2 = gate_bar(c, b2_gates, y_nb2, x_nb2, S_N + 1.05)
+    c.via1(x_nb2, y_pad_b2)
+    y_pb1 = gate_bar(c, b_gates[:8], y_gate, 4.15, y_big)
+    c.via1(4.15, y_pb1)
+    metal2(c, t_high, y_high, x_nb2, y_high)
+    metal2(c, x_nb2, y_pad_b2, x_nb2, y_high)
+    metal2(c, 4.15, y_high, 4.15, y_pb1)
+
+    # dp on a met1 bar below the pull-ups
+    y_dp = y_big - 1.05
+    dps = [x for x, net in zip(b_cols, nets) if net == "dp"]
+    for x in dps:
+        metal1(c, x, y_dp, x, y_big + 0.3)
+    metal1(c, dps[0], y_dp, dps[-1], y_dp)
+
+    # ml_done: pull-ups on a met2 bar, pull-downs on another, up to the top edge
+    y_up = y_big - 0.55
+    ups = [x for x, net in zip(b_cols, nets) if net == "md"]
+    for x in ups:
+        metal1(c, x, y_up, x, y_big + 0.3)
+        c.via1(x, y_up)
+    x_edge = x_b2 + 0.45
+    metal2(c, 8.4, y_up, x_edge, y_up)
+    y_md = 2.35
+    downs = [b2_cols[1], b2_cols[3], b1_md]
+    for x in downs:
+        metal1(c, x, S_N + 0.5, x, y_md)
+        c.via1(x, y_md)
+    metal2(c, downs[0], y_md, 8.4, y_md)
+    metal2(c, 8.4, y_md, 8.4, y_up)
+    metal2(c, x_edge, y_up, x_edge, CELL_H)
+
+    # taps
+    c.rect(TAP, 3.1, S_P + 0.1, 3.51, y_big + 1.1)
+    c.rect(NSDM, 2.975, S_P - 0.025, 3.635, y_big + 1.225)
+    c.column(3.305, S_P + 0.1, y_big + 1.0 - S_P)
+    c.rect(LI, 3.22, S_P + 0.5, 3.39, S_VDD + 0.165)
+    c.mcon(3.305, S_VDD)
+    x_ptap = x_b1 + 0.5
+    c.rect(TAP, x_ptap, 0.5, x_ptap + 0.41, 1.5)
+    c.rect(PSDM, x_ptap - 0.125, 0.375, x_ptap + 0.535, 1.625)
+    c.column(x_ptap + 0.205, 0.5, 1.0)
+    c.rect(LI, x_ptap + 0.12, S_VSS - 0.165, x_ptap + 0.29, 0.8)
+    c.mcon(x_ptap + 0.205, S_VSS)
+
+    for y in (S_VSS, S_VDD):
+        c.rect(MET1, 0, y - 0.14, x_edge + 0.3, y + 0.14)
+    return c, x_edge
+
+
+R_STRIP = 1.0
+
+
+def replica_slot(miss_stack):
+    """One bit slot of the replica row: a matching bit's stack and an off stack on rml, or,
+    in the last slot, the miss stack and the off stack."""
+    c = Cell("ml_replica_slot_miss" if miss_stack else "ml_replica_slot")
+    y_pad = Y_COMPARE + W_COMPARE + 0.4
+    if not miss_stack:
+        cols, gates, end = strip(c, R_STRIP, Y_COMPARE, W_COMPARE, ["vss", (0.15, MID), "lm", (0.15, MID), "rml",
+                                                                     (0.15, 0), "vss"], ends=(0.6, 0.6))
+        c.rect(NSDM, R_STRIP - 0.125, Y_COMPARE - 0.125, end + 0.125, Y_COMPARE + W_COMPARE + 0.125)
+        pads = []
+        for g in gates:
+            x = (g[0] + g[1]) / 2
+            c.rect(POLY, g[0], Y_COMPARE + W_COMPARE, g[1], y_pad)
+            c.licon_poly(x, y_pad, upright=True, npc=False)
+            c.mcon(x, y_pad)
+            pads.append(x)
+        c.rect(NPC, pads[0] - 0.2, y_pad - 0.185, pads[-1] + 0.2, y_pad + 0.185)
+        for x in (pads[0], pads[2]):
+            metal1(c, x, y_pad, x, Y_VSS)
+        c.via1(pads[1], y_pad)
+        metal2(c, pads[1], y_pad, pads[1], Y_VDD)
+        c.via1(pads[1], Y_VDD)
+        for x in (cols[0], cols[3]):
+            c.rect(LI, x - 0.085, Y_COMPARE, x + 0.085, Y_VSS + 0.165)
+            c.mcon(x, Y_VSS)
+        c.mcon(cols[2], Y_ML)
+    else:
+        w = 1.6
+        cols, gates, end = strip(c, R_STRIP, Y_COMPARE, w, ["vss", (0.15, MID), "rm", (0.15, 0), "rml"], ends=(0.6, END))
+        c.rect(NSDM, R_STRIP - 0.125, Y_COMPARE - 0.125, end + 0.125, Y_COMPARE + w + 0.125)
+        y_low = 0.2
+        pads = []
+        for g in gates:
+            x = (g[0] + g[1]) / 2
+            c.rect(POLY, g[0], y_low, g[1], Y_COMPARE)
+            c.licon_poly(x, y_low, upright=True, npc=False)
+            c.mcon(x, y_low)
+            pads.append(x)
+        c.rect(NPC, pads[0] - 0.2, y_low - 0.185, pads[-1] + 0.2, y_low + 0.185)
+        via_stack(c, pads[0], y_low)
+        metal3(c, pads[0], y_low, CELL_W, y_low)
+        c.via1(pads[1], y_low)
+        metal2(c, pads[1], y_low, pads[1], Y_VDD)
+        c.via1(pads[1], Y_VDD)
+        c.rect(LI, cols[0] - 0.085, Y_COMPARE, cols[0] + 0.085, Y_VSS + 0.165)
+        c.mcon(cols[0], Y_VSS)
+        c.mcon(cols[2], Y_ML)
+
+        # the eighth off stack in the other half
+        x0 = HALF_W + 0.67
+        cols, (g,), end = strip(c, x0, Y_COMPARE, W_COMPARE, ["rml", (0.15, 0), "vss"], ends=(END, 0.6))
+        c.rect(NSDM, x0 - 0.125, Y_COMPARE - 0.125, end + 0.125, Y_COMPARE + W_COMPARE + 0.125)
+        x = (g[0] + g[1]) / 2
+        c.rect(POLY, g[0], Y_COMPARE + W_COMPARE, g[1], y_pad)
+        c.licon_poly(x, y_pad, upright=True)
+        c.mcon(x, y_pad)
+        metal1(c, x, y_pad, x, Y_VSS)
+        c.rect(LI, cols[1] - 0.085, Y_COMPARE, cols[1] + 0.085, Y_VSS + 0.165)
+        c.mcon(cols[1], Y_VSS)
+        c.mcon(cols[0], Y_ML)
+
+    # p-tap, rails and the bit line tracks that pass through to the top edge
+    c.rect(TAP, X_TAP, 0.4, X_TAP + 0.41, Y_VSS + 0.2)
+    c.rect(PSDM, 0, 0.275, X_TAP + 0.535, Y_VSS + 0.325)
+    c.column(X_TAP + 0.205, 0.4, Y_VSS + 0.2 - 0.4)
+    c.mcon(X_TAP + 0.205, Y_VSS)
+    for y in (Y_ML, Y_VSS, Y_VDD):
+        c.rect(MET1, 0, y - 0.15, CELL_W, y + 0.15)
+    return c
+
+
+X_RSL = X_REPLICA + 1.275
+
+
+def replica_load():
+    """One of the 15 gates that load the replica's search line, in the replica column."""
+    c = Cell("rsl_load")
+    x0 = 0.6
+    cols, (g,), end = strip(c, x0, Y_COMPARE, W_COMPARE, ["vss", (0.15, 0), "vss"], ends=(0.6, 0.6))
+    c.rect(NSDM, x0 - 0.125, Y_COMPARE - 0.125, end + 0.125, Y_COMPARE + W_COMPARE + 0.125)
+    y_pad = Y_COMPARE + W_COMPARE + 0.4
+    x = (g[0] + g[1]) / 2
+    c.rect(POLY, g[0], Y_COMPARE + W_COMPARE, g[1], y_pad)
+    c.licon_poly(x, y_pad, upright=True)
+    c.mcon(x, y_pad)
+    c.via1(x, y_pad)
+    for xc in cols:
+        c.rect(LI, xc - 0.085, Y_COMPARE, xc + 0.085, Y_VSS + 0.165)
+        c.mcon(xc, Y_VSS)
     return c
 
 
@@ -551,6 +799,106 @@ def sl_driver(half, x_out):
     return c
 
 
+def en_inverter():
+    """en_b = NOT match_en for the 16 match gates, right of the replica's driver."""
+    c = Cell("en_inverter")
+    x0 = D_X0
+    a_cols, a_gates, a_end = strip(c, x0, D_A, 0.84, ["vss", (0.15, MID), "out", (0.15, MID), "vss", (0.15, MID),
+                                                      "out", (0.15, MID), "vss"], metal={"vss", "out"})
+    d_cols, d_gates, d_end = strip(c, x0, D_D, 1.68, ["vdd", (0.15, MID), "out", (0.15, MID), "vdd",
+                                                       (0.15, MID), "out", (0.15, MID), "vdd"], metal={"vdd", "out"})
+    c.rect(NSDM, x0 - 0.125, D_A - 0.125, a_end + 0.125, D_A + 0.84 + 0.125)
+    c.rect(PSDM, x0 - 0.125, D_D - 0.125, d_end + 0.125, D_D + 1.68 + 0.125)
+    y_bar = D_PAD_AD - 0.135
+    c.rect(POLY, D_NT - 0.165, y_bar, a_gates[-1][1], y_bar + 0.27)
+    for (a0, a1), (d0, d1) in zip(a_gates, d_gates):
+        c.rect(POLY, a0, y_bar, a1, D_A)
+        c.rect(POLY, d0, D_D + 1.68, d1, y_bar + 0.27)
+    c.licon_poly(D_NT, D_PAD_AD)
+    c.mcon(D_NT, D_PAD_AD)
+    c.via1(D_NT, D_PAD_AD)
+    metal2(c, D_NT, D_PAD_AD, D_NT, D_BOTTOM)
+    for k in (1, 3):
+        metal1(c, a_cols[k], D_A + 0.3, a_cols[k], D_D + 1.68 - 0.3)
+    x_out = a_end + 0.5
+    metal1(c, a_cols[1], D_OUT, x_out, D_OUT)
+    via_stack(c, x_out, D_OUT)
+    metal3(c, x_out, D_OUT, x_out, D_BOTTOM)
+    for k in (0, 2, 4):
+        metal1(c, a_cols[k], D_A + 0.4, a_cols[k], D_VSS_TOP)
+        metal1(c, d_cols[k], D_D + 1.0, d_cols[k], D_VDD)
+    c.rect(TAP, 0, D_A, 0.41, D_A + 0.84)
+    c.rect(PSDM, 0, D_A - 0.125, 0.535, D_A + 0.965)
+    c.column(0.205, D_A, 0.84)
+    c.rect(LI, 0.12, D_A + 0.5, 0.29, D_VSS_TOP + 0.165)
+    c.mcon(0.205, D_VSS_TOP)
+    c.rect(TAP, 0, -6.0, 0.41, -2.6)
+    c.rect(NSDM, 0, -6.125, 0.535, -2.475)
+    c.column(0.205, -6.0, 3.4)
+    c.mcon(0.205, D_VDD)
+    c.rect(NWELL, -0.18, D_WELL[0], d_end + 0.3, D_WELL[1])
+    for y in (D_VSS_TOP, D_VDD):
+        c.rect(MET1, 0, y - 0.14, x_out + 0.4, y + 0.14)
+    return c, x_out
+
+
+def via3(c, x, y):
+    c.square((70, 44), x, y, 0.2)
+    c.rect(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    c.rect((71, 20), x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+Y_PORTS = 47.5
+
+
+def match_wires(c, x_start):
+    """Each word's match wire from the sense column's edge to its port on the right edge,
+    all of one length. Ports sit on met4 at the detector's 1.7 um pitch about the middle of
+    the rows; each word climbs a met2 track of its own, and the words that climb less take
+    the difference in a met3 serpentine in their own row."""
+    ports = [Y_PORTS + (i - (WORDS - 1) / 2) * 1.7 for i in range(WORDS)]
+    rows = [i * CELL_H + S_MATCH for i in range(WORDS)]
+    climb = [abs(p - y) for p, y in zip(ports, rows)]
+    longest = max(climb)
+
+    # A row's met3 runs left of its track and a port's met3 landing sits on its track, so a
+    # track whose landing would meet another row's met3 goes right of that row's track.
+    order = list(range(WORDS))
+    for _ in range(WORDS):
+        for i in range(WORDS):
+            for j in range(WORDS):
+                if i != j and abs(ports[i] - rows[j]) < 0.75 and order.index(j) > order.index(i):
+                    order.remove(j)
+                    order.insert(order.index(i), j)
+    x_zone = x_start + 0.5
+    x_channel = x_zone + 7.0
+    x_track = {word: x_channel + k * 0.8 for k, word in enumerate(order)}
+    x_edge = x_channel + WORDS * 0.8 + 0.5
+    lengths = []
+    for i in range(WORDS):
+        y, x_t, extra = rows[i], x_track[i], longest - climb[i]
+        metal3(c, x_start, y, x_zone, y)
+        x = x_zone
+        periods = int(extra / 8.0) + (1 if extra > 1e-6 else 0)
+        if periods:
+            h = round(extra / (2 * periods) / 0.005) * 0.005
+            for _ in range(periods):
+                metal3(c, x, y, x, y + h)
+                metal3(c, x, y + h, x + 0.6, y + h)
+                metal3(c, x + 0.6, y + h, x + 0.6, y)
+                metal3(c, x + 0.6, y, x + 1.2, y)
+                x += 1.2
+        metal3(c, x, y, x_t, y)
+        c.via2(x_t, y)
+        metal2(c, x_t, y, x_t, ports[i])
+        c.via2(x_t, ports[i])
+        via3(c, x_t, ports[i])
+        c.rect((71, 20), x_t - 0.25, ports[i] - 0.15, x_edge, ports[i] + 0.15)
+        c.label(f"match{i}", (71, 20), x_edge - 0.1, ports[i])
+        lengths.append(x_edge - x_start + climb[i] + 2 * periods * h if periods else x_edge - x_start + climb[i])
+    return x_edge, lengths
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit(__doc__)
@@ -558,19 +906,106 @@ def main(argv):
     half, tracks = half_cell()
     cell = tcam_cell(half)
     sense = sense_cell()
+    replica_sense = sense_cell(replica=True)
+    tail, x_done = replica_tail()
     dhalf = driver_half(tracks["search"])
     driver = sl_driver(dhalf, tracks["search"])
+    inverter, x_en_b = en_inverter()
+    slot = replica_slot(False)
+    slot_miss = replica_slot(True)
+    load = replica_load()
     top = Cell("tcam_array")
-    for j in range(BITS):
+    y_replica = WORDS * CELL_H
+    y_top = y_replica + CELL_H
+
+    # drivers, the replica's beside them, and en_b's inverter
+    for j in range(BITS + 1):
         top.place(driver, j * CELL_W, 0)
+    x_inv = X_REPLICA + CELL_W
+    top.place(inverter, x_inv, 0)
+
+    # words, their sense chains and the loads on the replica's search line
     for i in range(WORDS):
+        y = i * CELL_H
         for j in range(BITS):
-            top.place(cell, j * CELL_W, i * CELL_H)
-        top.place(sense, X_SENSE, i * CELL_H)
-    for c in (half, cell, sense, dhalf, driver, top):
+            top.place(cell, j * CELL_W, y)
+        top.place(sense, X_SENSE, y)
+        if i < WORDS - 1:
+            top.place(load, X_REPLICA, y)
+
+    # replica row
+    for j in range(BITS):
+        top.place(slot_miss if j == BITS - 1 else slot, j * CELL_W, y_replica)
+    top.place(replica_sense, X_SENSE, y_replica)
+    top.place(tail, X_SENSE + SENSE_W, y_replica)
+    for j in range(BITS):
+        for x in (tracks["bit"], tracks["bit_b"], CELL_W - tracks["bit"], CELL_W - tracks["bit_b"]):
+            metal2(top, j * CELL_W + x, y_replica, j * CELL_W + x, y_top)
+
+    # rails across the replica column
+    for i in range(WORDS + 1):
+        for y in (Y_ML, Y_VSS, Y_VDD):
+            top.rect(MET1, X_REPLICA, i * CELL_H + y - 0.15, X_SENSE, i * CELL_H + y + 0.15)
+
+    # the replica's search line: driver output over to its column, up to the miss stack
+    x_sl = X_REPLICA + CELL_W - tracks["search"]
+    y_jog = -0.6
+    top.via2(x_sl, y_jog)
+    top.via2(X_RSL, y_jog)
+    metal3(top, X_RSL, y_jog, x_sl, y_jog)
+    y_miss_gate = y_replica + 0.2
+    metal2(top, X_RSL, y_jog, X_RSL, y_miss_gate)
+    top.via2(X_RSL, y_miss_gate)
+    metal3(top, (BITS - 1) * CELL_W + CELL_W - 0.2, y_miss_gate, X_RSL, y_miss_gate)
+    x_key = X_REPLICA + CELL_W - D_LANE
+    top.via1(x_key, D_KEY_VDD - 0.2)
+
+    # en_b from its inverter up into the sense column
+    x_enb = X_SENSE + S_ENB
+    metal3(top, x_enb, D_OUT, x_enb, 0)
+    metal3(top, x_enb, D_OUT, x_inv + x_en_b, D_OUT)
+
+    # match wires to the right edge
+    x_edge, lengths = match_wires(top, X_SENSE + SENSE_W)
+
+    # supply straps down the left edge
+    x_left = -1.6
+    x_vss, x_vdd = -0.6, -1.2
+    vss_rails = [D_VSS_TOP, D_VSS] + [i * CELL_H + Y_VSS for i in range(WORDS + 1)]
+    vdd_rails = [D_VDD, D_KEY_VDD] + [i * CELL_H + Y_VDD for i in range(WORDS + 1)]
+    for x, rails in ((x_vss, vss_rails), (x_vdd, vdd_rails)):
+        c_h = 0.15
+        top.rect(MET2, x - c_h, D_BOTTOM, x + c_h, y_top)
+        for y in rails:
+            top.rect(MET1, x - 0.2, y - 0.14, 0.1, y + 0.14)
+            top.via1(x, y)
+    top.label("vss", MET2, x_vss, D_BOTTOM + 0.2)
+    top.label("vdd", MET2, x_vdd, D_BOTTOM + 0.2)
+
+    # ports
+    for i in range(WORDS):
+        y = i * CELL_H + Y_WL
+        top.rect(MET1, x_left, y - 0.15, 0.1, y + 0.15)
+        top.label(f"wl{i}", MET1, x_left + 0.1, y)
+    for j in range(BITS):
+        x0 = j * CELL_W
+        for name, x in ((f"blx{j}", tracks["bit"]), (f"blx_b{j}", tracks["bit_b"]),
+                        (f"bly{j}", CELL_W - tracks["bit"]), (f"bly_b{j}", CELL_W - tracks["bit_b"])):
+            top.label(name, MET2, x0 + x, y_top - 0.1)
+        top.label(f"key_q{j}", MET2, x0 + CELL_W - D_LANE, D_BOTTOM + 0.1)
+    top.rect(MET3, x_left, D_PAD_CB - 0.15, 0.1, D_PAD_CB + 0.15)
+    top.label("sl_en", MET3, x_left + 0.1, D_PAD_CB)
+    top.label("pre_n", MET3, X_SENSE + S_PRE, y_top - 0.1)
+    top.label("ml_done", MET2, X_SENSE + SENSE_W + x_done, y_top - 0.1)
+    top.label("match_en", MET2, x_inv + D_NT, D_BOTTOM + 0.1)
+    top.label("en_b", MET3, x_inv + x_en_b, D_BOTTOM + 0.1)
+
+    for c in (half, cell, sense, replica_sense, tail, dhalf, driver, inverter, slot, slot_miss, load, top):
         lib.add(c.cell)
     lib.write_gds(argv[1])
+    if "--lengths" in argv:
+        print(" ".join(f"{v:.2f}" for v in lengths))
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    main(sys.argv[:2] if len(sys.argv) > 2 else sys.argv)
