@@ -392,8 +392,8 @@ def sense_cell(replica=False):
     for x in ups:
         metal1(c, x, y_up, x, S_P + 0.3)
         c.via1(x, y_up)
-    metal2(c, ups[0], y_up, ups[-1], y_up)
     x_down = ups[0] + 0.4
+    metal2(c, ups[0], y_up, max(ups[-1], x_down), y_up)
     metal2(c, x_down, y_up, x_down, S_MATCH)
     c.via2(x_down, S_MATCH)
     c.mcon(n_match, S_MATCH)
@@ -541,7 +541,7 @@ def replica_tail():
     for x in ups:
         metal1(c, x, y_up, x, y_big + 0.3)
         c.via1(x, y_up)
-    x_edge = x_b2 + 0.45
+    x_edge = ups[-1] + 0.4
     metal2(c, 8.4, y_up, x_edge, y_up)
     y_md = 2.35
     downs = [b2_cols[1], b2_cols[3], b1_md]
@@ -566,7 +566,7 @@ def replica_tail():
     c.mcon(x_ptap + 0.205, S_VSS)
 
     for y in (S_VSS, S_VDD):
-        c.rect(MET1, 0, y - 0.14, x_edge + 0.3, y + 0.14)
+        c.rect(MET1, 0, y - 0.14, x_b2 + 0.8, y + 0.14)
     return c, x_edge
 
 

@@ -8,11 +8,6 @@ import pathlib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORDS, BITS = 16, 8
 
-# estimated wires at 0.2 fF/um on a 5.0 um by 4.0 um cell
-WIRE_FF_PER_UM = 0.2
-CELL_W_UM, CELL_H_UM = 5.0, 4.0
-SL_UM = 70.0
-
 # one character a bit, bit 0 first: 1, 0, X (don't care) or E (x=y=1, never matches)
 KEY_A = "10110010"
 
@@ -118,9 +113,6 @@ def wrap(head, words, width=96):
 
 
 def array_netlist():
-    column_ff = WIRE_FF_PER_UM * WORDS * CELL_H_UM
-    wordline_ff = WIRE_FF_PER_UM * BITS * CELL_W_UM
-    sl_ff = WIRE_FF_PER_UM * SL_UM
     lines = ["* TCAM array, 16 words of 8 ternary bits, with SL drivers, ML sense and replica word",
              "* Written by sizing/array_decks.py", "",
              *wrap(".subckt tcam_array", PORTS), ""]
@@ -153,20 +145,6 @@ def array_netlist():
     lines.append("XREP rsl rml pre_n ml_done vdd vss ml_replica")
     lines.append("")
 
-    lines.append(f"* estimated wires: SLs {fmt(SL_UM)} um, bit lines and column lines "
-                 f"{fmt(WORDS * CELL_H_UM)} um, word lines {fmt(BITS * CELL_W_UM)} um")
-    for j in range(BITS):
-        lines.append(f"CSL{j} sl{j} vss {fmt(sl_ff)}f")
-        lines.append(f"CSLB{j} sl_b{j} vss {fmt(sl_ff)}f")
-    lines.append(f"CRSL rsl vss {fmt(sl_ff)}f")
-    for j in range(BITS):
-        for name in ("blx", "blx_b", "bly", "bly_b"):
-            lines.append(f"C{name.upper()}{j} {name}{j} vss {fmt(column_ff)}f")
-    for i in range(WORDS):
-        lines.append(f"CWL{i} wl{i} vss {fmt(wordline_ff)}f")
-    lines.append(f"CPRE pre_n vss {fmt(column_ff)}f")
-    lines.append(f"CENB en_b vss {fmt(column_ff)}f")
-    lines.append(f"CSLEN sl_en vss {fmt(WIRE_FF_PER_UM * (BITS + 1) * CELL_W_UM)}f")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

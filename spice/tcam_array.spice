@@ -176,73 +176,4 @@ XNEN en_b match_en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.9
 XRSLD vdd sl_en rsl rsl_b vdd vss sl_driver
 XREP rsl rml pre_n ml_done vdd vss ml_replica
 
-* estimated wires: SLs 70 um, bit lines and column lines 64 um, word lines 40 um
-CSL0 sl0 vss 14f
-CSLB0 sl_b0 vss 14f
-CSL1 sl1 vss 14f
-CSLB1 sl_b1 vss 14f
-CSL2 sl2 vss 14f
-CSLB2 sl_b2 vss 14f
-CSL3 sl3 vss 14f
-CSLB3 sl_b3 vss 14f
-CSL4 sl4 vss 14f
-CSLB4 sl_b4 vss 14f
-CSL5 sl5 vss 14f
-CSLB5 sl_b5 vss 14f
-CSL6 sl6 vss 14f
-CSLB6 sl_b6 vss 14f
-CSL7 sl7 vss 14f
-CSLB7 sl_b7 vss 14f
-CRSL rsl vss 14f
-CBLX0 blx0 vss 12.8f
-CBLX_B0 blx_b0 vss 12.8f
-CBLY0 bly0 vss 12.8f
-CBLY_B0 bly_b0 vss 12.8f
-CBLX1 blx1 vss 12.8f
-CBLX_B1 blx_b1 vss 12.8f
-CBLY1 bly1 vss 12.8f
-CBLY_B1 bly_b1 vss 12.8f
-CBLX2 blx2 vss 12.8f
-CBLX_B2 blx_b2 vss 12.8f
-CBLY2 bly2 vss 12.8f
-CBLY_B2 bly_b2 vss 12.8f
-CBLX3 blx3 vss 12.8f
-CBLX_B3 blx_b3 vss 12.8f
-CBLY3 bly3 vss 12.8f
-CBLY_B3 bly_b3 vss 12.8f
-CBLX4 blx4 vss 12.8f
-CBLX_B4 blx_b4 vss 12.8f
-CBLY4 bly4 vss 12.8f
-CBLY_B4 bly_b4 vss 12.8f
-CBLX5 blx5 vss 12.8f
-CBLX_B5 blx_b5 vss 12.8f
-CBLY5 bly5 vss 12.8f
-CBLY_B5 bly_b5 vss 12.8f
-CBLX6 blx6 vss 12.8f
-CBLX_B6 blx_b6 vss 12.8f
-CBLY6 bly6 vss 12.8f
-CBLY_B6 bly_b6 vss 12.8f
-CBLX7 blx7 vss 12.8f
-CBLX_B7 blx_b7 vss 12.8f
-CBLY7 bly7 vss 12.8f
-CBLY_B7 bly_b7 vss 12.8f
-CWL0 wl0 vss 8f
-CWL1 wl1 vss 8f
-CWL2 wl2 vss 8f
-CWL3 wl3 vss 8f
-CWL4 wl4 vss 8f
-CWL5 wl5 vss 8f
-CWL6 wl6 vss 8f
-CWL7 wl7 vss 8f
-CWL8 wl8 vss 8f
-CWL9 wl9 vss 8f
-CWL10 wl10 vss 8f
-CWL11 wl11 vss 8f
-CWL12 wl12 vss 8f
-CWL13 wl13 vss 8f
-CWL14 wl14 vss 8f
-CWL15 wl15 vss 8f
-CPRE pre_n vss 12.8f
-CENB en_b vss 12.8f
-CSLEN sl_en vss 9f
 .ends
