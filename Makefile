@@ -48,11 +48,16 @@ build/layout/mmd_core.gds: layout/mmd_core.py
 	mkdir -p build/layout
 	$(PYTHON) layout/mmd_core.py $@
 
-layout: build/layout/mmd_core.gds
+build/layout/tcam_array.gds: layout/tcam_array.py
+	mkdir -p build/layout
+	$(PYTHON) layout/tcam_array.py $@
+
+layout: build/layout/mmd_core.gds build/layout/tcam_array.gds
 
 # the picture in doc/ is committed; remake it after the drawing changes
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/mmd_core.gds doc/mmd_core.png
+	$(PYTHON) layout/plot.py build/layout/tcam_array.gds doc/tcam_array.png
 
 search: logic cases layout
 	signoff sim $(CONFIG) search --corner tt --at period_ns=5

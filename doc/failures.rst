@@ -266,3 +266,19 @@ fewer, about 1% of the macro) made the flow drive ``bias_en`` with a larger buff
 resize the wake-up counter. Power at tt rose by 6% and the sleep current at fast by 27%,
 for about 1% of simulation time, so the cell list was put back
 (``runs/cost_before_after.txt``).
+
+A match pull-up left unconnected in the drawn sense chain
+---------------------------------------------------------
+
+The first drawing of the array joined the match gate's pull-up drains with a met2 bar that
+stopped at the first drain, so in every word one of the two 1.68 um drain columns of the
+en_b-side pfet floated, and in the replica's gate copy the only drain did. LVS found 16
+extra pfets and an unmatched series node in each word. The bar now runs over every drain
+to the wire that takes the output down to the pull-downs.
+
+ml_done shorted to the replica's match wire
+-------------------------------------------
+
+In the replica's last gate the met2 bar that gathers the ml_done pull-up drains ran under
+the via stack of the rmatch gate pad, so LVS saw ml_done and rmatch as one net. The bar now
+ends at the last ml_done drain and climbs to the top edge there, clear of the pad.

@@ -855,7 +855,8 @@ def match_wires(c, x_start):
     """Each word's match wire from the sense column's edge to its port on the right edge,
     all of one length. Ports sit on met4 at the detector's 1.7 um pitch about the middle of
     the rows; each word climbs a met2 track of its own, and the words that climb less take
-    the difference in a met3 serpentine in their own row."""
+    the difference in a met2 serpentine in their own row, so that the extra length sits on the
+    same metal as the climb it stands for."""
     ports = [Y_PORTS + (i - (WORDS - 1) / 2) * 1.7 for i in range(WORDS)]
     rows = [i * CELL_H + S_MATCH for i in range(WORDS)]
     climb = [abs(p - y) for p, y in zip(ports, rows)]
@@ -877,25 +878,30 @@ def match_wires(c, x_start):
     lengths = []
     for i in range(WORDS):
         y, x_t, extra = rows[i], x_track[i], longest - climb[i]
-        metal3(c, x_start, y, x_zone, y)
+        metal3(c, x_start, y, x_zone, y, w=0.34)
+        c.via2(x_zone, y)
         x = x_zone
         periods = int(extra / 8.0) + (1 if extra > 1e-6 else 0)
         if periods:
             h = round(extra / (2 * periods) / 0.005) * 0.005
             for _ in range(periods):
-                metal3(c, x, y, x, y + h)
-                metal3(c, x, y + h, x + 0.6, y + h)
-                metal3(c, x + 0.6, y + h, x + 0.6, y)
-                metal3(c, x + 0.6, y, x + 1.2, y)
+                metal2(c, x, y, x, y + h, w=0.3)
+                metal2(c, x, y + h, x + 0.6, y + h, w=0.3)
+                metal2(c, x + 0.6, y + h, x + 0.6, y, w=0.3)
+                metal2(c, x + 0.6, y, x + 1.2, y, w=0.3)
                 x += 1.2
-        metal3(c, x, y, x_t, y)
+        x_back = x_zone + 6.5
+        metal2(c, x, y, x_back, y, w=0.3)
+        c.via2(x_back, y)
+        x = x_back
+        metal3(c, x, y, x_t, y, w=0.34)
         c.via2(x_t, y)
         metal2(c, x_t, y, x_t, ports[i])
         c.via2(x_t, ports[i])
         via3(c, x_t, ports[i])
         c.rect((71, 20), x_t - 0.25, ports[i] - 0.15, x_edge, ports[i] + 0.15)
         c.label(f"match{i}", (71, 20), x_edge - 0.1, ports[i])
-        lengths.append(x_edge - x_start + climb[i] + 2 * periods * h if periods else x_edge - x_start + climb[i])
+        lengths.append(x_edge - x_start + climb[i] + (2 * periods * h if periods else 0))
     return x_edge, lengths
 
 
@@ -966,7 +972,7 @@ def main(argv):
     metal3(top, x_enb, D_OUT, x_inv + x_en_b, D_OUT)
 
     # match wires to the right edge
-    x_edge, lengths = match_wires(top, X_SENSE + SENSE_W)
+    match_wires(top, X_SENSE + SENSE_W)
 
     # supply straps down the left edge
     x_left = -1.6
@@ -975,12 +981,12 @@ def main(argv):
     vdd_rails = [D_VDD, D_KEY_VDD] + [i * CELL_H + Y_VDD for i in range(WORDS + 1)]
     for x, rails in ((x_vss, vss_rails), (x_vdd, vdd_rails)):
         c_h = 0.15
-        top.rect(MET2, x - c_h, D_BOTTOM, x + c_h, y_top)
+        top.rect(MET2, x - c_h, D_BOTTOM - 0.15, x + c_h, y_top)
         for y in rails:
             top.rect(MET1, x - 0.2, y - 0.14, 0.1, y + 0.14)
             top.via1(x, y)
-    top.label("vss", MET2, x_vss, D_BOTTOM + 0.2)
-    top.label("vdd", MET2, x_vdd, D_BOTTOM + 0.2)
+    top.label("vss", MET2, x_vss, D_BOTTOM - 0.05)
+    top.label("vdd", MET2, x_vdd, D_BOTTOM - 0.05)
 
     # ports
     for i in range(WORDS):
@@ -1003,9 +1009,7 @@ def main(argv):
     for c in (half, cell, sense, replica_sense, tail, dhalf, driver, inverter, slot, slot_miss, load, top):
         lib.add(c.cell)
     lib.write_gds(argv[1])
-    if "--lengths" in argv:
-        print(" ".join(f"{v:.2f}" for v in lengths))
 
 
 if __name__ == "__main__":
-    main(sys.argv[:2] if len(sys.argv) > 2 else sys.argv)
+    main(sys.argv)
