@@ -945,13 +945,23 @@ def main(argv):
     top.place(replica_sense, X_SENSE, y_replica)
     top.place(tail, X_SENSE + SENSE_W, y_replica)
     for j in range(BITS):
-        for x in (tracks["bit"], tracks["bit_b"], CELL_W - tracks["bit"], CELL_W - tracks["bit_b"]):
-            metal2(top, j * CELL_W + x, y_replica, j * CELL_W + x, y_top)
+        for x in (tracks["bit"], tracks["bit_b"], tracks["search"]):
+            for xm in (x, CELL_W - x):
+                metal2(top, j * CELL_W + xm, y_replica, j * CELL_W + xm, y_top)
 
-    # rails across the replica column
+    # Rails cross the replica column, the word lines too, and the replica's search line has
+    # grounded tracks at a real search line's spacing on both sides, so that it carries a
+    # real line's wiring load.
     for i in range(WORDS + 1):
         for y in (Y_ML, Y_VSS, Y_VDD):
             top.rect(MET1, X_REPLICA, i * CELL_H + y - 0.15, X_SENSE, i * CELL_H + y + 0.15)
+        if i < WORDS:
+            y = i * CELL_H + Y_WL
+            top.rect(MET1, X_REPLICA, y - 0.15, X_SENSE - 0.2, y + 0.15)
+    for x in (X_RSL - 0.5, X_RSL + 0.63):
+        metal2(top, x, 0, x, y_replica - 0.3)
+        for i in range(WORDS):
+            top.via1(x, i * CELL_H + Y_VSS)
 
     # the replica's search line: driver output over to its column, up to the miss stack
     x_sl = X_REPLICA + CELL_W - tracks["search"]
