@@ -282,3 +282,27 @@ ml_done shorted to the replica's match wire
 In the replica's last gate the met2 bar that gathers the ml_done pull-up drains ran under
 the via stack of the rmatch gate pad, so LVS saw ml_done and rmatch as one net. The bar now
 ends at the last ml_done drain and climbs to the top edge there, clear of the pad.
+
+The drawn replica word senses ahead of the slowest real miss
+------------------------------------------------------------
+
+Drawn and extracted, the replica's own sense inverter trips 0.10 ns (fast) to 0.21 ns
+(slow) before the slowest real one-bit miss, because its miss stack is 1.6 times a real
+stack. ml_done then follows that miss by only 0.08 to 0.15 ns, against the array row's
+0.2 ns, and match_en by 0.18 ns at fast, against the 0.2 ns that the timing budget keeps.
+The schematic already gave 0.09 ns to ml_done at fast, so the estimated wires did not hide
+it. Giving the replica's search line a real line's neighbours and crossings and running the
+real search lines through the replica row brought its wiring within 10% of a real word's,
+which moved the margin by a few ps. A stack of 0.65 um meets the row at fast but costs
+0.32 ns of sl_en to ml_done at slow (``runs/array_replica_stack.txt``), so the sizes are
+kept and the row stays unmet until the replica is resized or its limit is reviewed.
+
+Equal match wire lengths are not equal loads
+--------------------------------------------
+
+With every match wire routed to one length, the extraction gave 5.4 fF for the word whose
+port sits beside its row and 8.4 fF for words that climb 30 um, because a climbing met2
+track couples to its neighbours on both sides while a folded serpentine mostly faces
+itself. Spreading the tracks to 1.6 um and the serpentine legs to 1.2 um narrowed it to
+7.4 to 9.6 fF. At the detector's 4 to 6 ps a fF (design review R29) that is still up to
+13 ps between words.

@@ -850,6 +850,10 @@ def via3(c, x, y):
 
 Y_PORTS = 47.5
 
+# Tracks 1.6 um apart and serpentine legs 1.2 um apart: at 0.8 and 0.6 the wires that climb
+# far took up to 1.6 times the capacitance of those that fold, for the same length.
+LEG_PITCH, TRACK_PITCH = 1.2, 1.6
+
 
 def match_wires(c, x_start):
     """Each word's match wire from the sense column's edge to its port on the right edge,
@@ -872,9 +876,9 @@ def match_wires(c, x_start):
                     order.remove(j)
                     order.insert(order.index(i), j)
     x_zone = x_start + 0.5
-    x_channel = x_zone + 7.0
-    x_track = {word: x_channel + k * 0.8 for k, word in enumerate(order)}
-    x_edge = x_channel + WORDS * 0.8 + 0.5
+    x_channel = x_zone + 10 * LEG_PITCH + 1.0
+    x_track = {word: x_channel + k * TRACK_PITCH for k, word in enumerate(order)}
+    x_edge = x_channel + WORDS * TRACK_PITCH + 0.5
     lengths = []
     for i in range(WORDS):
         y, x_t, extra = rows[i], x_track[i], longest - climb[i]
@@ -886,11 +890,11 @@ def match_wires(c, x_start):
             h = round(extra / (2 * periods) / 0.005) * 0.005
             for _ in range(periods):
                 metal2(c, x, y, x, y + h, w=0.3)
-                metal2(c, x, y + h, x + 0.6, y + h, w=0.3)
-                metal2(c, x + 0.6, y + h, x + 0.6, y, w=0.3)
-                metal2(c, x + 0.6, y, x + 1.2, y, w=0.3)
-                x += 1.2
-        x_back = x_zone + 6.5
+                metal2(c, x, y + h, x + LEG_PITCH, y + h, w=0.3)
+                metal2(c, x + LEG_PITCH, y + h, x + LEG_PITCH, y, w=0.3)
+                metal2(c, x + LEG_PITCH, y, x + 2 * LEG_PITCH, y, w=0.3)
+                x += 2 * LEG_PITCH
+        x_back = x_zone + 10 * LEG_PITCH + 0.5
         metal2(c, x, y, x_back, y, w=0.3)
         c.via2(x_back, y)
         x = x_back

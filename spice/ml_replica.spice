@@ -2,8 +2,8 @@
 .subckt ml_replica rsl rml pre_n ml_done vdd vss
 
 * miss stack, 1.6 of a real stack's width
-* A real one-bit miss is sensed about 0.1 ns before this one at ss, and ml_done and match_en
-* add two gates each, which leaves 0.2 ns or more from the slowest miss to match_en.
+* Drawn and extracted, this ML is sensed 0.10 to 0.21 ns before the slowest real one-bit
+* miss, so ml_done follows that miss only by its last two gates (0.08 ns at fast).
 XMT rml vdd rm vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMB rm rsl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
