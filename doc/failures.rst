@@ -290,8 +290,8 @@ Drawn and extracted, the replica's own sense inverter trips 0.10 ns (fast) to 0.
 (slow) before the slowest real one-bit miss, because its miss stack is 1.6 times a real
 stack. ml_done then follows that miss by only 0.08 to 0.15 ns, against the array row's
 0.2 ns, and match_en by 0.18 ns at fast, against the 0.2 ns that the timing budget keeps.
-The schematic already gave 0.09 ns to ml_done at fast, so the estimated wires did not hide
-it. Giving the replica's search line a real line's neighbours and crossings and running the
+The schematic with its estimated wires already missed it at every corner (0.090 ns at fast
+to 0.139 ns at slow), so the drawing did not cause it. Giving the replica's search line a real line's neighbours and crossings and running the
 real search lines through the replica row brought its wiring within 10% of a real word's,
 which moved the margin by a few ps. A stack of 0.65 um meets the row at fast but costs
 0.32 ns of sl_en to ml_done at slow (``runs/array_replica_stack.txt``), so the sizes are
