@@ -48,11 +48,16 @@ build/layout/mmd_core.gds: layout/mmd_core.py
 	mkdir -p build/layout
 	$(PYTHON) layout/mmd_core.py $@
 
-layout: build/layout/mmd_core.gds
+build/layout/vres_block.gds: layout/vres_block.py
+	mkdir -p build/layout
+	$(PYTHON) layout/vres_block.py $@
+
+layout: build/layout/mmd_core.gds build/layout/vres_block.gds
 
 # the picture in doc/ is committed; remake it after the drawing changes
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/mmd_core.gds doc/mmd_core.png
+	$(PYTHON) layout/plot.py build/layout/vres_block.gds doc/vres_block.png
 
 search: logic cases layout
 	signoff sim $(CONFIG) search --corner tt --at period_ns=5

@@ -3,6 +3,7 @@
 
 * twelve equal units, one above the tap and eleven below
 * 16.7 kohm each, 6 uA from vref (size_vres.py)
+* drawn side by side in this order, so the tap's ratio rests on matched neighbours
 XR1 vref tap vss sky130_fd_pr__res_high_po w=0.35 l=15.76
 XR2 tap n2 vss sky130_fd_pr__res_high_po w=0.35 l=15.76
 XR3 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=15.76
@@ -15,6 +16,10 @@ XR9 n8 n9 vss sky130_fd_pr__res_high_po w=0.35 l=15.76
 XR10 n9 n10 vss sky130_fd_pr__res_high_po w=0.35 l=15.76
 XR11 n10 n11 vss sky130_fd_pr__res_high_po w=0.35 l=15.76
 XR12 n11 n12 vss sky130_fd_pr__res_high_po w=0.35 l=15.76
+
+* dummy units at both ends of the row, on vss
+XRD1 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=15.76
+XRD2 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=15.76
 
 * power-down switch at the foot
 * a pfet at the top would see only 1.2 V of drive, too little at ss and 0 C
