@@ -24,7 +24,10 @@ let ideal = v(vref) * 11 / 12
 let vres_v = v(vres)
 let vres_offset_mv = (v(vres) - ideal) * 1e3
 let vres_error_mv = abs(vres_offset_mv)
-let outside = vres_error_mv > 10
+let outside = 0
+if vres_error_mv > 10
+  let outside = 1
+end
 echo "vres_v = $&vres_v"
 echo "vres_ideal_v = $&ideal"
 echo "vres_offset_mv = $&vres_offset_mv"
