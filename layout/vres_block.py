@@ -261,7 +261,7 @@ def main(argv):
     joins = {net: [] for net in CHANNEL}
 
     # resistor row: buses below the heads, tap rail under them
-    bus_low = {"tap": 0.9, "rb": 1.4, "tail": 1.9, "vres": 2.4}
+    bus_low = {"tap": 0.9, "rb": 1.4, "tail": 1.9}
     y_body = 2.9 + HEAD
     low_reach = {net: [] for net in bus_low}
 
@@ -315,19 +315,8 @@ def main(argv):
     link(c, source[1][0], source[2][0])
     to_low("tail", source[1][0])
 
-    # nulling resistor, then the Miller capacitor beside it
-    x_null = source[-1][0][0] + 2.8
-    (null_low, null_top), = resistor_group(c, x_null, y_body, 8.66, 1)
-    to_low("vres", null_low)
-    x_cap, y_cap, side = x_null + 2.0, 3.0, 15.66
-    capacitor(c, x_cap, y_cap, side)
-    xz, yz = null_top
-    c.via1(xz, yz)
-    c.via2(xz, yz)
-    c.rect(MET3, xz - 0.2, yz - 0.2, x_cap, yz + 0.2)
-
     # substrate taps under the resistor row
-    x_res_end = x_null + 0.7
+    x_res_end = source[-1][0][0] + 0.7
     c.rect(TAP, -0.6, 0.0, x_res_end, TAP_H)
     c.rect(PSDM, -0.725, -0.125, x_res_end + 0.125, TAP_H + 0.125)
     c.rect(LI, -0.6, 0.12, x_res_end, 0.29)
@@ -370,14 +359,14 @@ def main(argv):
     side_b = (["s2", "out1"], "tap")
     y_rail = r1.top + 0.45
     for pattern in ((side_a, side_b), (side_b, side_a)):
-        row = Row(c, y_rail, 1.63, "vss", quad_buses)
+        row = Row(c, y_rail, 1.7, "vss", quad_buses)
         x = 6.0
-        row.strip(x, 1.63, 1.0, ["vss", "vss"], ["vss"], exit_side=-1)
+        row.strip(x, 1.7, 1.0, ["vss", "vss"], ["vss"], exit_side=-1)
         x += 2.2
         for nodes_of, gate in pattern:
-            row.strip(x, 1.63, 1.0, nodes_of, [gate])
+            row.strip(x, 1.7, 1.0, nodes_of, [gate])
             x += 2.2
-        row.strip(x, 1.63, 1.0, ["vss", "vss"], ["vss"])
+        row.strip(x, 1.7, 1.0, ["vss", "vss"], ["vss"])
         rows.append(row)
         y_rail = row.top + 0.45
 
@@ -393,16 +382,40 @@ def main(argv):
     y_rail = r4.top + 0.7
 
     # pfets in one well: the load in one strip between dummies, the output stage, clamps
-    r5 = Row(c, y_rail, 3.38, "vdd", ["d1", "out1", "vres", "bias_en", "bias_en_b"], well=True)
+    r5 = Row(c, y_rail, 3.52, "vdd", ["d1", "out1", "vres", "bias_en", "bias_en_b"], well=True)
     x = 1.0
-    _, _, x = r5.strip(x, 3.38, 0.5, ["vdd", "vdd"], ["vdd"], exit_side=-1)
-    _, _, x = r5.strip(x + 0.7, 3.38, 0.5, ["d1", "vdd", "out1", "vdd", "d1"], ["d1"] * 4)
-    _, _, x = r5.strip(x + 0.7, 3.38, 0.5, ["vdd", "vdd"], ["vdd"])
-    _, _, x = r5.strip(x + 1.5, 3.38, 0.5, ["vdd", "vres", "vdd", "vres", "vdd", "vres", "vdd", "vres"], ["out1"] * 7)
+    _, _, x = r5.strip(x, 3.52, 0.5, ["vdd", "vdd"], ["vdd"], exit_side=-1)
+    _, _, x = r5.strip(x + 0.7, 3.52, 0.5, ["d1", "vdd", "out1", "vdd", "d1"], ["d1"] * 4)
+    _, _, x = r5.strip(x + 0.7, 3.52, 0.5, ["vdd", "vdd"], ["vdd"])
     _, _, x = r5.strip(x + 1.5, 0.42, 0.15, ["d1", "vdd"], ["bias_en"])
     _, _, x = r5.strip(x + 1.5, 0.42, 0.15, ["out1", "vdd"], ["bias_en"])
     _, _, x = r5.strip(x + 1.5, 0.84, 0.15, ["bias_en_b", "vdd"], ["bias_en"])
+    _, _, x = r5.strip(x + 1.5, 3.52, 0.5, ["vdd", "vres", "vdd", "vres", "vdd", "vres", "vdd", "vres"], ["out1"] * 7)
     rows.append(r5)
+
+    # second stage's compensation beside it: the out1 bus up to met4, the nulling resistor
+    # from the vres bus down to the Miller capacitor's bottom plate
+    x_m4 = x + 1.0
+    y_out1 = r5.bus["out1"]
+    r5.reach["out1"].append(x_m4)
+    c.via2(x_m4, y_out1)
+    c.square(VIA3, x_m4, y_out1, 0.2)
+    c.rect(MET3, x_m4 - 0.3, y_out1 - 0.3, x_m4 + 0.3, y_out1 + 0.3)
+    x_null = x_m4 + 1.2
+    y_null = r5.y0 + 3.52 - 8.66 - 1.0
+    (null_low, null_top), = resistor_group(c, x_null, y_null, 8.66, 1)
+    xz, yz = null_top
+    c.rect(MET1, xz - 0.115, yz, xz + 0.115, r5.bus["vres"])
+    c.via1(xz, r5.bus["vres"])
+    r5.reach["vres"].append(xz)
+    x_cap, side = x_null + 1.6, 15.66
+    y_cap = y_out1 + 0.25 - side
+    capacitor(c, x_cap, y_cap, side)
+    xz, yz = null_low
+    c.via1(xz, yz)
+    c.via2(xz, yz)
+    c.rect(MET3, xz - 0.2, yz - 0.2, x_cap, yz + 0.2)
+    c.rect(MET4, x_m4 - 0.25, y_out1 - 0.25, x_cap + 1.0, y_out1 + 0.25)
 
     for row in rows:
         row.finish(X_CHANNEL[row.rail] - 0.2)
@@ -421,13 +434,6 @@ def main(argv):
         c.via2(x_ch, row.y_rail + 0.205)
     c.via1(X_CHANNEL["vss"], 0.205)
     c.via2(X_CHANNEL["vss"], 0.205)
-
-    # Miller capacitor's top plate on met4 to the out1 track
-    y_m4 = y_cap + side - 1.0
-    c.rect(MET4, X_CHANNEL["out1"] - 0.25, y_m4 - 0.25, x_cap + 1.0, y_m4 + 0.25)
-    c.square(VIA3, X_CHANNEL["out1"], y_m4, 0.2)
-    c.rect(MET3, X_CHANNEL["out1"] - 0.2, y_m4 - 0.2, X_CHANNEL["out1"] + 0.2, y_m4 + 0.2)
-    joins["out1"].append(y_m4)
 
     # the channel, ports down to the bottom edge
     for net, ys in joins.items():
