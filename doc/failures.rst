@@ -266,3 +266,19 @@ fewer, about 1% of the macro) made the flow drive ``bias_en`` with a larger buff
 resize the wake-up counter. Power at tt rose by 6% and the sleep current at fast by 27%,
 for about 1% of simulation time, so the cell list was put back
 (``runs/cost_before_after.txt``).
+
+V_RES offset set by the buffer's mirror load
+--------------------------------------------
+
+Once the V_RES block was drawn and given its own matching row, V_RES missed the 10 mV
+window in 9 of 30 untrimmed samples at slow and 9 at fast (extracted, standard deviation
+10.1 and 9.6 mV), although the divider's own tap moves by under 1 mV. The buffer's input
+pair is degenerated to half its gm so that the Miller capacitor slews fast enough for the
+wake-up count, and that doubles the share of the pfet mirror load's threshold mismatch at
+the input (about 7.7 of the 9.2 mV at slow in the schematic). A lower-gm/ID or longer
+load would cut it, but at sf the load already leaves the pair only 0.15 V across it. Larger
+pair and source resistors, a longer load, and a bled load were tried
+(``runs/vres_offset_attempts.txt``). The bled load keeps inside the window, but halves the
+slew on the wake-up edge, and a longer load passes only with V_RES at 1.0 V. Not mended:
+the block is drawn at its schematic's sizes and the row stays open until the level of
+V_RES or the first stage is chosen again (``runs/vres_block.txt``).
