@@ -9,9 +9,9 @@ XNI bias_en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 XR1 vref rb1 vss sky130_fd_pr__res_high_po w=0.35 l=13.95
 XR2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=13.95
 XR3 rb2 rb vss sky130_fd_pr__res_high_po w=0.35 l=13.95
-* power-down switch; it sees only vdd - Vgs of drive, so it is wide and at
+* power-down switch in four fingers; it sees only vdd - Vgs of drive, so it is wide and at
 * L = 0.5 um, where Vt is lower, to stay near 1 kohm at ss and 0 C
-XNS rb bias_en nbias vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1.16 as=1.16 pd=1.12 ps=1.12
+XNS rb bias_en nbias vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1.7 as=1.12 pd=5.7 ps=1.12
 
 * diode at L = 1 um like every device it sets
 * gm/ID 16 keeps its Vgs low, so ss and 0 C take less of the resistor's drop
