@@ -273,12 +273,20 @@ V_RES offset set by the buffer's mirror load
 Once the V_RES block was drawn and given its own matching row, V_RES missed the 10 mV
 window in 9 of 30 untrimmed samples at slow and 9 at fast (extracted, standard deviation
 10.1 and 9.6 mV), although the divider's own tap moves by under 1 mV. The buffer's input
-pair is degenerated to half its gm so that the Miller capacitor slews fast enough for the
-wake-up count, and that doubles the share of the pfet mirror load's threshold mismatch at
-the input (about 7.7 of the 9.2 mV at slow in the schematic). A lower-gm/ID or longer
-load would cut it, but at sf the load already leaves the pair only 0.15 V across it. Larger
-pair and source resistors, a longer load, and a bled load were tried
-(``runs/vres_offset_attempts.txt``). The bled load keeps inside the window, but halves the
-slew on the wake-up edge, and a longer load passes only with V_RES at 1.0 V. Not mended:
-the block is drawn at its schematic's sizes and the row stays open until the level of
-V_RES or the first stage is chosen again (``runs/vres_block.txt``).
+pair was degenerated to half its gm so that the Miller capacitor slewed fast enough for
+the wake-up count, and that doubled the share of the pfet mirror load's threshold mismatch
+at the input. The narrow 7 kohm source resistors added about 3 mV of their own. A
+lower-gm/ID or longer load would cut the load's share, but at sf the load's source-gate
+voltage already leaves the pair's drains at the edge of triode, and a longer load's larger
+gate slowed the settling through the mirror pole.
+
+Mended by degenerating the load instead. The load is now L = 0.5 with 4 kohm source
+resistors, which halve its gm within the same headroom, and the pair is 2 x 4/2 a side
+with 1.5 kohm resistors 2.85 um wide, whose mismatch no longer shows. The Miller capacitor
+went to 0.65 pF and the nulling resistor's zero to 0.8 of the output pole to keep the
+margin above 67 degrees. The extracted spread is 2.8 to 3.2 mV, the worst of 30 samples
+8.4 mV, and V_RES settles a little sooner than before (``runs/vres_offset_attempts.txt``,
+``runs/vres_block.txt``). Note that the extracted netlist spreads about 30% wider than the
+schematic, and that every redrawing renumbers the devices and so draws new samples. A
+nulling-resistor change alone moved the worst sample of the earlier design from inside the
+window to 10.6 mV.

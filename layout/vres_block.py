@@ -96,6 +96,10 @@ class Row:
         y = self.bus[net]
         self.c.rect(MET1, x - 0.115, y_from, x + 0.115, y)
         self.c.via1(x, y)
+        # fill the notch where a diode's drain and gate land side by side
+        for other in self.reach[net]:
+            if abs(other - x) < 0.6:
+                self.c.rect(MET1, min(other, x) - 0.13, y - 0.17, max(other, x) + 0.13, y + 0.17)
         self.reach[net].append(x)
 
     def down(self, x, y_from):
@@ -204,9 +208,12 @@ def resistor(c, x, y, length, w=0.35):
     c.rect(POLY, x - w / 2, y - HEAD, x + w / 2, top + HEAD)
     c.rect(POLYRES, x - w / 2, y, x + w / 2, top)
     c.rect(NPC, x - w / 2 - 0.095, y - HEAD - 0.095, x + w / 2 + 0.095, top + HEAD + 0.095)
+    slots = max(1, int((w - 0.16) / 0.6))
     ends = []
     for a, b in ((y - 2.0, y), (top, top + 2.0)):
-        c.rect(LICON, x - 0.095, a, x + 0.095, b)
+        for k in range(slots):
+            xs = x + 0.6 * (k - (slots - 1) / 2)
+            c.rect(LICON, xs - 0.095, a, xs + 0.095, b)
         c.rect(LI, x - w / 2, a - 0.08, x + w / 2, b + 0.08)
         for k in range(6):
             c.square(MCON, x, a + 0.095 + 0.36 * k, 0.17)
@@ -215,12 +222,13 @@ def resistor(c, x, y, length, w=0.35):
     return ends
 
 
-def resistor_group(c, x0, y, length, count):
+def resistor_group(c, x0, y, length, count, w=0.35):
     """count resistors side by side, their implant and marker around them."""
-    xs = [x0 + RES_PITCH * k for k in range(count)]
-    ends = [resistor(c, x, y, length) for x in xs]
-    c.rect(RPM, xs[0] - 0.635, y - HEAD - 0.2, xs[-1] + 0.635, y + length + HEAD + 0.2)
-    c.rect(PSDM, xs[0] - 0.285, y - HEAD - 0.11, xs[-1] + 0.285, y + length + HEAD + 0.11)
+    pitch = RES_PITCH + w - 0.35
+    xs = [x0 + pitch * k for k in range(count)]
+    ends = [resistor(c, x, y, length, w) for x in xs]
+    c.rect(RPM, xs[0] - w / 2 - 0.46, y - HEAD - 0.2, xs[-1] + w / 2 + 0.46, y + length + HEAD + 0.2)
+    c.rect(PSDM, xs[0] - w / 2 - 0.11, y - HEAD - 0.11, xs[-1] + w / 2 + 0.11, y + length + HEAD + 0.11)
     return ends
 
 
@@ -246,7 +254,7 @@ def capacitor(c, x0, y0, side):
 
 # channel of vertical met3 joins at the left, one track a net
 CHANNEL = ["vss", "vdd", "vref", "bias_en", "vres", "nbias", "tap", "n12", "rb", "tail",
-           "s1", "s2", "d1", "out1", "bias_en_b"]
+           "s1", "s2", "d1", "out1", "bias_en_b", "a1", "a2"]
 PORTS = ["vss", "vdd", "vref", "bias_en", "vres", "nbias"]
 X_CHANNEL = {net: -1.2 - 0.8 * k for k, net in enumerate(CHANNEL)}
 X_LEFT = min(X_CHANNEL.values()) - 0.4
@@ -261,7 +269,7 @@ def main(argv):
     joins = {net: [] for net in CHANNEL}
 
     # resistor row: buses below the heads, tap rail under them
-    bus_low = {"tap": 0.9, "rb": 1.4, "tail": 1.9}
+    bus_low = {"tap": 0.9, "rb": 1.4, "tail": 1.9, "vdd": 2.4}
     y_body = 2.9 + HEAD
     low_reach = {net: [] for net in bus_low}
 
@@ -276,8 +284,8 @@ def main(argv):
         link(c, units[k][0], units[k + 1][0])
     for k in range(1, 11, 2):
         link(c, units[k][1], units[k + 1][1])
-    top_reach = {"vref": [], "n12": [], "s1": [], "s2": []}
-    y_top_bus = {"vref": 23.3, "n12": 23.8, "s1": 24.3, "s2": 24.8}
+    top_reach = {"vref": [], "n12": [], "s1": [], "s2": [], "a1": [], "a2": []}
+    y_top_bus = {"vref": 23.3, "n12": 23.8, "s1": 24.3, "s2": 24.8, "a1": 22.8, "a2": 22.3}
 
     def to_top(net, end):
         x, y = end
@@ -304,8 +312,8 @@ def main(argv):
     to_low("rb", bias[2][0])
 
     # source resistors between two dummies
-    x_source = bias[-1][0][0] + 2.8
-    source = resistor_group(c, x_source, y_body, 6.06, 4)
+    x_source = bias[-1][0][0] + 2.8 + 1.25
+    source = resistor_group(c, x_source, y_body, 11.89, 4, w=2.85)
     for dummy in (source[0], source[-1]):
         (xb, yb), (_, yt) = dummy
         c.rect(MET1, xb - 0.145, yb, xb + 0.145, yt)
@@ -315,8 +323,20 @@ def main(argv):
     link(c, source[1][0], source[2][0])
     to_low("tail", source[1][0])
 
+    # the load's source resistors, the same way
+    x_load = source[-1][0][0] + 4.6
+    load = resistor_group(c, x_load, y_body, 16.14, 4, w=1.41)
+    for dummy in (load[0], load[-1]):
+        (xb, yb), (_, yt) = dummy
+        c.rect(MET1, xb - 0.145, yb, xb + 0.145, yt)
+        c.rect(MET1, xb - 0.115, 0.2, xb + 0.115, yb)
+    to_top("a1", load[1][1])
+    to_top("a2", load[2][1])
+    to_low("vdd", load[1][0])
+    to_low("vdd", load[2][0])
+
     # substrate taps under the resistor row
-    x_res_end = source[-1][0][0] + 0.7
+    x_res_end = load[-1][0][0] + 1.25
     c.rect(TAP, -0.6, 0.0, x_res_end, TAP_H)
     c.rect(PSDM, -0.725, -0.125, x_res_end + 0.125, TAP_H + 0.125)
     c.rect(LI, -0.6, 0.12, x_res_end, 0.29)
@@ -359,14 +379,14 @@ def main(argv):
     side_b = (["s2", "out1"], "tap")
     y_rail = r1.top + 0.45
     for pattern in ((side_a, side_b), (side_b, side_a)):
-        row = Row(c, y_rail, 1.7, "vss", quad_buses)
+        row = Row(c, y_rail, 4.0, "vss", quad_buses)
         x = 6.0
-        row.strip(x, 1.7, 1.0, ["vss", "vss"], ["vss"], exit_side=-1)
-        x += 2.2
+        row.strip(x, 4.0, 2.0, ["vss", "vss"], ["vss"], exit_side=-1)
+        x += 3.2
         for nodes_of, gate in pattern:
-            row.strip(x, 1.7, 1.0, nodes_of, [gate])
-            x += 2.2
-        row.strip(x, 1.7, 1.0, ["vss", "vss"], ["vss"])
+            row.strip(x, 4.0, 2.0, nodes_of, [gate])
+            x += 3.2
+        row.strip(x, 4.0, 2.0, ["vss", "vss"], ["vss"])
         rows.append(row)
         y_rail = row.top + 0.45
 
@@ -381,16 +401,18 @@ def main(argv):
     rows.append(r4)
     y_rail = r4.top + 0.7
 
-    # pfets in one well: the load in one strip between dummies, the output stage, clamps
-    r5 = Row(c, y_rail, 3.52, "vdd", ["d1", "out1", "vres", "bias_en", "bias_en_b"], well=True)
+    # pfets in one well: the load's fingers ABBA between dummies, the clamps, the output stage
+    r5 = Row(c, y_rail, 12.0, "vdd", ["d1", "out1", "vres", "bias_en", "bias_en_b", "a1", "a2"], well=True)
     x = 1.0
-    _, _, x = r5.strip(x, 3.52, 0.5, ["vdd", "vdd"], ["vdd"], exit_side=-1)
-    _, _, x = r5.strip(x + 0.7, 3.52, 0.5, ["d1", "vdd", "out1", "vdd", "d1"], ["d1"] * 4)
-    _, _, x = r5.strip(x + 0.7, 3.52, 0.5, ["vdd", "vdd"], ["vdd"])
+    _, _, x = r5.strip(x, 12.0, 0.5, ["vdd", "vdd"], ["vdd"], exit_side=-1)
+    _, _, x = r5.strip(x + 0.7, 12.0, 0.5, ["a1", "d1"], ["d1"])
+    _, _, x = r5.strip(x + 0.7, 12.0, 0.5, ["out1", "a2", "out1"], ["d1"] * 2)
+    _, _, x = r5.strip(x + 0.7, 12.0, 0.5, ["d1", "a1"], ["d1"])
+    _, _, x = r5.strip(x + 0.7, 12.0, 0.5, ["vdd", "vdd"], ["vdd"])
     _, _, x = r5.strip(x + 1.5, 0.42, 0.15, ["d1", "vdd"], ["bias_en"])
     _, _, x = r5.strip(x + 1.5, 0.42, 0.15, ["out1", "vdd"], ["bias_en"])
     _, _, x = r5.strip(x + 1.5, 0.84, 0.15, ["bias_en_b", "vdd"], ["bias_en"])
-    _, _, x = r5.strip(x + 1.5, 3.52, 0.5, ["vdd", "vres", "vdd", "vres", "vdd", "vres", "vdd", "vres"], ["out1"] * 7)
+    _, _, x = r5.strip(x + 1.5, 4.3, 0.5, ["vdd", "vres", "vdd", "vres", "vdd", "vres", "vdd", "vres"], ["out1"] * 7)
     rows.append(r5)
 
     # second stage's compensation beside it: the out1 bus up to met4, the nulling resistor
@@ -402,15 +424,14 @@ def main(argv):
     c.square(VIA3, x_m4, y_out1, 0.2)
     c.rect(MET3, x_m4 - 0.3, y_out1 - 0.3, x_m4 + 0.3, y_out1 + 0.3)
     x_null = x_m4 + 1.2
-    y_null = r5.y0 + 3.52 - 8.66 - 1.0
-    (null_low, null_top), = resistor_group(c, x_null, y_null, 8.66, 1)
+    x_cap, side = x_null + 1.6, 17.88
+    y_cap = y_out1 + 0.25 - side
+    capacitor(c, x_cap, y_cap, side)
+    (null_low, null_top), = resistor_group(c, x_null, y_cap + 1.5, 8.83, 1)
     xz, yz = null_top
     c.rect(MET1, xz - 0.115, yz, xz + 0.115, r5.bus["vres"])
     c.via1(xz, r5.bus["vres"])
     r5.reach["vres"].append(xz)
-    x_cap, side = x_null + 1.6, 15.66
-    y_cap = y_out1 + 0.25 - side
-    capacitor(c, x_cap, y_cap, side)
     xz, yz = null_low
     c.via1(xz, yz)
     c.via2(xz, yz)

@@ -14,9 +14,13 @@ VRES = 1.10
 DIVIDER_UA = 6.0
 BIAS_UA = 12.0
 LOAD_PF = 2.09          # decoupling capacitor, pass gates and wire
-MILLER_PF = 0.5
-SLEW_V_PER_US = 57.6
-R_SOURCE = 7.0e3        # about 1/gm of one side, so the pair keeps half its gm
+MILLER_PF = 0.65
+SLEW_V_PER_US = 46.0    # on the Miller capacitor, from power-down
+PAIR_W, PAIR_L = 8.0, 2.0   # a side, for matching
+R_SOURCE, R_SOURCE_W = 1.5e3, 2.85
+LOAD_W, LOAD_L = 24.0, 0.5  # a side
+R_LOAD, R_LOAD_W = 4.0e3, 1.41
+P3_FINGER_W = 4.3
 DIVIDER_UNITS = 12
 P2_OVER_UGF = 3.5       # second pole over unity-gain frequency, for 60 degrees with margin
 DIODE_FINGERS = 4       # unit fingers of the bias row in the diode; the tail and sink are whole multiples
@@ -35,6 +39,16 @@ def high_po_length(ohms, w=0.35):
 
 def mim_side(farads):
     return math.sqrt(farads / MIM_F_PER_UM2) - MIM_GROW_UM
+
+
+def at_density(tables, dev, length, amps_per_um):
+    """gm/ID and Vgs of a device carrying a given current per um of width."""
+    import numpy as np
+    c = tables._curve(dev, length)
+    ok = c["id_a_per_um"] > 1e-12
+    j = c["id_a_per_um"][ok]
+    gmid = c["gm_s_per_um"][ok] / j
+    return {"gmid": float(np.interp(amps_per_um, j, gmid)), "vgs_v": float(np.interp(amps_per_um, j, c["vgs_v"][ok]))}
 
 
 def main():
@@ -56,39 +70,54 @@ def main():
     unit = w_diode / DIODE_FINGERS
     print(f"bias row: unit finger w={unit:.3f} l=1, diode {DIODE_FINGERS} fingers")
 
-    # first stage: tail from the slew target, pair at gm/ID 10 with source resistors,
-    # so the slew rate rises without moving the unity-gain frequency
+    # first stage: tail from the slew target
     tail_ua = SLEW_V_PER_US * MILLER_PF
     tail_ratio = math.ceil(tail_ua / BIAS_UA * DIODE_FINGERS) / DIODE_FINGERS
     tail_ua = tail_ratio * BIAS_UA
-    pair = t.at_gmid("nfet", 1.0, 10)
-    w_pair = tail_ua / 2 * 1e-6 / pair["id_a_per_um"]
-    gm_pair = 10 * tail_ua / 2 * 1e-6
-    r_source = R_SOURCE
-    gm1 = gm_pair / (1 + gm_pair * r_source)
-    ugf = gm1 / (2 * math.pi * MILLER_PF * 1e-12)
-    load = t.at_gmid("pfet", 0.5, 10)
-    w_load = tail_ua / 2 * 1e-6 / load["id_a_per_um"]
+    side_a = tail_ua / 2 * 1e-6
     print(f"tail: {tail_ua:.1f} uA, w={w_diode * tail_ratio:.2f} l=1 ({tail_ratio * DIODE_FINGERS:.0f} fingers); "
           f"slew {tail_ua / MILLER_PF:.0f} V/us")
-    print(f"pair: w={w_pair:.2f} l=1 ({PAIR_FINGERS} x {w_pair / PAIR_FINGERS:.2f}), source resistors {r_source / 1e3:.1f} kohm "
-          f"(res_high_po w=0.35 l={high_po_length(r_source):.2f}), gm1 {gm1 * 1e6:.0f} uS, "
-          f"UGF {ugf / 1e6:.1f} MHz (tail node {VRES - pair['vgs_v'] - r_source * tail_ua / 2 * 1e-6:.2f} V)")
-    print(f"mirror load: w={w_load:.2f} l=0.5 ({PAIR_FINGERS} x {w_load / PAIR_FINGERS:.2f}), Vsg {load['vgs_v']:.3f} V")
 
-    # second stage: 4.5 times the bias current at gm/ID 10; the nulling resistor
-    # puts the zero on the output pole of the full load
+    # The offset of the mirror load reaches the input scaled by gm_load/gm1, so the pair
+    # is long and wide and only lightly degenerated, and the Miller capacitor grows to
+    # hold the unity-gain frequency.
+    pair = at_density(t, "nfet", PAIR_L, side_a / PAIR_W)
+    gm_pair = pair["gmid"] * side_a
+    gm1 = gm_pair / (1 + gm_pair * R_SOURCE)
+    ugf = gm1 / (2 * math.pi * MILLER_PF * 1e-12)
+    print(f"pair: w={PAIR_W:.2f} l={PAIR_L:g} ({PAIR_FINGERS} x {PAIR_W / PAIR_FINGERS:.2f}) at gm/ID {pair['gmid']:.1f}, "
+          f"source resistors {R_SOURCE / 1e3:.1f} kohm (res_high_po w={R_SOURCE_W} "
+          f"l={high_po_length(R_SOURCE, R_SOURCE_W):.2f}), gm1 {gm1 * 1e6:.0f} uS, UGF {ugf / 1e6:.1f} MHz "
+          f"(tail node {VRES - pair['vgs_v'] - R_SOURCE * side_a:.2f} V)")
+
+    # The load's source resistors halve its gm, and so its share of the offset. Its
+    # source-gate voltage and their drop together stay within that of an L = 0.5 load at
+    # gm/ID 10, because at sf that already leaves the pair's drains at the edge of triode.
+    limit = t.at_gmid("pfet", 0.5, 10)["vgs_v"]
+    load = at_density(t, "pfet", LOAD_L, side_a / LOAD_W)
+    drop = side_a * R_LOAD
+    gm_load = load["gmid"] * side_a / (1 + load["gmid"] * side_a * R_LOAD)
+    print(f"mirror load: w={LOAD_W:.2f} l={LOAD_L:g} ({PAIR_FINGERS} x {LOAD_W / PAIR_FINGERS:.2f}) at gm/ID "
+          f"{load['gmid']:.1f}, Vsg {load['vgs_v']:.3f} V, source resistors {R_LOAD / 1e3:.1f} kohm "
+          f"(res_high_po w={R_LOAD_W} l={high_po_length(R_LOAD, R_LOAD_W):.2f}), "
+          f"{load['vgs_v'] + drop:.3f} V in all (limit {limit:.3f} V), gm_load/gm1 {gm_load / gm1:.2f}")
+
+    # second stage: 4.5 times the bias current at gm/ID 10
     sink_ratio = 4.5
     stage2_ua = sink_ratio * BIAS_UA
     gm2 = 10 * stage2_ua * 1e-6
     print(f"output pole at {gm2 / (2 * math.pi * LOAD_PF * 1e-12) / ugf:.1f} times the UGF")
-    w_out = w_load * stage2_ua / (tail_ua / 2)
-    print(f"output: {stage2_ua:.1f} uA, gm2 {gm2 * 1e3:.2f} mS; pfet w={w_out:.2f} l=0.5 "
-          f"at the load's density ({w_out / (w_load / PAIR_FINGERS):.1f} load fingers), "
-          f"sink w={w_diode * sink_ratio:.2f} l=1 ({sink_ratio * DIODE_FINGERS:.0f} fingers)")
+    # The output pfet should take the load's source-gate voltage and resistor drop, so that
+    # out1 rests at d1. The tables' 2 um fingers put it near 40 um, but on the level bench
+    # out1 sits at d1 at tt, slow and fast with 7 x 4.3, which is what is drawn.
+    w_table = stage2_ua * 1e-6 / t.at_vgs("pfet", 0.5, load["vgs_v"] + drop)["id_a_per_um"]
+    print(f"output: {stage2_ua:.1f} uA, gm2 {gm2 * 1e3:.2f} mS; pfet w={7 * P3_FINGER_W:.2f} l=0.5 "
+          f"(7 x {P3_FINGER_W}, tables {w_table:.1f}), sink w={w_diode * sink_ratio:.2f} l=1 "
+          f"({sink_ratio * DIODE_FINGERS:.0f} fingers)")
 
-    # Miller capacitor and nulling resistor, zero on the output pole
-    rz = (1 + LOAD_PF / MILLER_PF) / gm2
+    # Miller capacitor and nulling resistor. The zero sits at 0.8 of the output pole, so
+    # its lead makes up for the phase that the long load and pair take near the UGF.
+    rz = 1.25 * (1 + LOAD_PF / MILLER_PF) / gm2
     print(f"Miller: cap_mim_m3_1 w=l={mim_side(MILLER_PF * 1e-12):.2f}, "
           f"Rz {rz / 1e3:.2f} kohm, res_high_po w=0.35 l={high_po_length(rz):.2f}")
     print(f"decoupling: cap_mim_m3_1 w=l={mim_side(2e-12):.2f} for 2 pF (size_mmd.py)")
