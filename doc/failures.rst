@@ -286,7 +286,7 @@ with 1.5 kohm resistors 2.85 um wide, whose mismatch no longer shows. The Miller
 went to 0.65 pF and the nulling resistor's zero to 0.8 of the output pole to keep the
 margin above 67 degrees. The extracted spread is 2.8 to 3.2 mV, the worst of 30 samples
 8.4 mV, and V_RES settles a little sooner than before (``runs/vres_offset_attempts.txt``,
-``runs/vres_block.txt``). Note that the extracted netlist spreads about 30% wider than the
-schematic, and that every redrawing renumbers the devices and so draws new samples. A
+``runs/vres_block.txt``). Note that every redrawing renumbers the extracted devices and so
+draws new samples, which moves the spread over 100 samples by about 15% either way. A
 nulling-resistor change alone moved the worst sample of the earlier design from inside the
 window to 10.6 mV.
