@@ -52,12 +52,26 @@ build/layout/tcam_array.gds: layout/tcam_array.py
 	mkdir -p build/layout
 	$(PYTHON) layout/tcam_array.py $@
 
-layout: build/layout/mmd_core.gds build/layout/tcam_array.gds
+build/layout/vres_block.gds: layout/vres_block.py
+	mkdir -p build/layout
+	$(PYTHON) layout/vres_block.py $@
+
+# LVS sources of the drawn blocks: each schematic without its estimated wire capacitors,
+# which the extraction replaces
+LVS_CELLS := tcam_array tcam_cell sl_driver ml_sense ml_replica match_gate \
+	vres_block vres_divider vres_bias vres_amp
+build/lvs/%.spice: spice/%.spice layout/lvs_netlist.py
+	mkdir -p build/lvs
+	$(PYTHON) layout/lvs_netlist.py $< $@
+
+layout: build/layout/mmd_core.gds build/layout/tcam_array.gds build/layout/vres_block.gds \
+	$(LVS_CELLS:%=build/lvs/%.spice)
 
 # the picture in doc/ is committed; remake it after the drawing changes
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/mmd_core.gds doc/mmd_core.png
 	$(PYTHON) layout/plot.py build/layout/tcam_array.gds doc/tcam_array.png
+	$(PYTHON) layout/plot.py build/layout/vres_block.gds doc/vres_block.png
 
 search: logic cases layout
 	signoff sim $(CONFIG) search --corner tt --at period_ns=5

@@ -308,3 +308,27 @@ track couples to its neighbours on both sides while a folded serpentine mostly f
 itself. Spreading the tracks to 1.6 um and the serpentine legs to 1.2 um narrowed it to
 7.4 to 9.6 fF. At the detector's 4 to 6 ps a fF (design review R29) that is still up to
 13 ps between words.
+
+V_RES offset set by the buffer's mirror load
+--------------------------------------------
+
+Once the V_RES block was drawn and given its own matching row, V_RES missed the 10 mV
+window in 9 of 30 untrimmed samples at slow and 9 at fast (extracted, standard deviation
+10.1 and 9.6 mV), although the divider's own tap moves by under 1 mV. The buffer's input
+pair was degenerated to half its gm so that the Miller capacitor slewed fast enough for
+the wake-up count, and that doubled the share of the pfet mirror load's threshold mismatch
+at the input. The narrow 7 kohm source resistors added about 3 mV of their own. A
+lower-gm/ID or longer load would cut the load's share, but at sf the load's source-gate
+voltage already leaves the pair's drains at the edge of triode, and a longer load's larger
+gate slowed the settling through the mirror pole.
+
+Mended by degenerating the load instead. The load is now L = 0.5 with 4 kohm source
+resistors, which halve its gm within the same headroom, and the pair is 2 x 4/2 a side
+with 1.5 kohm resistors 2.85 um wide, whose mismatch no longer shows. The Miller capacitor
+went to 0.65 pF and the nulling resistor's zero to 0.8 of the output pole to keep the
+margin above 67 degrees. The extracted spread is 2.8 to 3.2 mV, the worst of 30 samples
+8.4 mV, and V_RES settles a little sooner than before (``runs/vres_offset_attempts.txt``,
+``runs/vres_block.txt``). Note that every redrawing renumbers the extracted devices and so
+draws new samples, which moves the spread over 100 samples by about 15% either way. A
+nulling-resistor change alone moved the worst sample of the earlier design from inside the
+window to 10.6 mV.

@@ -66,6 +66,10 @@ XFD1 vss rmatch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XPD dl rmatch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XND dl rmatch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* estimated wires, 40 um of ML and 60 um of match at 0.2 fF/um
+CML rml vss 8f
+CMATCH rmatch vss 12f
+
 * ml_done = miss AND NOT rmatch
 * It rises with rmatch as the search path needs, and falls once the sense inverter sees the
 * ML precharged, without waiting for the match gate's series pfets to lift rmatch.
