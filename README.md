@@ -80,6 +80,35 @@ an LVS match and a race of its own at every corner.
 
 ![Detector core](doc/mmd_core.png)
 
+## Drawn cell array and V_RES block
+
+The cell array (`layout/tcam_array.py`, 122.2 by 114.9 um, 14,041 um2) and the V_RES
+block (`layout/vres_block.py`, 4,410 um2) are drawn too, each with a configuration of its
+own that judges its extracted netlist. The array places the 16T cell 16 by 8 with the
+replica word as a seventeenth row, the search-line drivers along the bottom and the
+precharge, sense inverters and match gates along the right, where every match wire leaves
+at the same length. The V_RES block has its input pair as a common-centroid quad, its
+mirror load and bias mirrors as interleaved unit fingers with source resistors, and its
+divider as unit segments with a dummy at each end.
+
+| Configuration | DRC, LVS | Row | Status |
+|---|---|---|---|
+| `signoff/tcam_array.toml` | 0 errors, match | `array_errors`: no wrong result in a short search of the array alone | met at every corner |
+| | | `array_miss_margin`: slowest real one-bit miss sensed 0.2 ns before `ml_done` | missed, 0.085 to 0.154 ns (the schematic misses it too) |
+| `signoff/vres_block.toml` | 0 errors, match | `vres_level`, `vres_level_mismatch`: V_RES within 10 mV of the divider's level, 30 untrimmed samples at slow and fast | met, worst sample 8.4 mV |
+
+The macro's benches still simulate these two blocks from their schematics, with the
+floorplan's estimated wire loads. Each block's LVS source is its schematic without those
+capacitors (`layout/lvs_netlist.py` writes it under `build/lvs/`). On the array's own
+bench the drawn wiring adds 0.146 ns to `sl_en` to `ml_done` at slow
+(`runs/array_drawn_corners.txt`), more than the 0.059 ns that the latency keeps under its
+limit there, so the macro's switch to the extracted blocks is on the pending list, with
+the encoder, which is not drawn in this tree.
+
+![Cell array](doc/tcam_array.png)
+
+![V_RES block](doc/vres_block.png)
+
 ## Real-number model
 
 `model/tcam16x8.sv` models the whole macro in SystemVerilog with the same ports, for
@@ -217,11 +246,11 @@ SIGNOFF PASS is signed off. Items not met yet, and parts not built yet, are list
 | `rtl/` | The sequencer, the synthesis script of its netlist before layout and the writer of its SPICE netlists |
 | `model/` | The real-number SystemVerilog model of the macro, one module for each block, whose delays and V_RES figures are plusargs |
 | `flow/` | The stock OpenROAD flow's `config.mk` for the sequencer, its SDC, the flow's hooks and `run.sh` |
-| `layout/` | The gdstk script that draws the detector core, and the script of its picture |
+| `layout/` | The gdstk scripts that draw the detector core, the cell array and the V_RES block, the LVS sources' writer and the picture script |
 | `sizing/` | Device tables, the sizing scripts and the writer of the array's netlist and bench |
 | `benches/` | ngspice decks, one a bench, with the key pattern and stimulus writers and the measurement scripts that read them, the model's testbench and its runner, and the sequencer's logic bench (`benches/logic/`) |
 | `tools/` | Analysis of simulation cost |
 | `tests/` | pytest for the scripts and the model, with the key pattern and the model's made-up test parameters in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | The configurations of the macro and of the drawn core, the locked limits and the pending list |
-| `doc/` | Datasheet and its plot script, design review, design failures and the picture of the drawn core |
+| `signoff/` | The configurations of the macro and of each drawn block, the locked limits and the pending list |
+| `doc/` | Datasheet and its plot script, design review, design failures and the pictures of the drawn blocks |
 | `runs/` | Records of runs quoted here |

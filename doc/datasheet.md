@@ -123,9 +123,18 @@ to `sclk` 0.380 and `sclk` to the outputs 0.316, and the cycle closes 1.200 ns a
 slow; at every corner and crossing both stay above 0.2 ns (the least, 0.208 ns from the
 slowest miss at ff_cold, `runs/crossings_search.txt`).
 
-The drawn detector core measures 57.9 by 63.4 um (the bounding box of the GDS that
-`make layout` writes). The routed sequencer sits in a 50 by 50 um block. The rest of the
-macro is not drawn, so no macro area is given.
+The drawn blocks measure, as the bounding boxes of the GDS that `make layout` writes:
+
+| Block | Size (um) | Area (um2) |
+|---|---|---|
+| Detector core | 57.9 by 63.4 | 3,667 |
+| Cell array with search-line drivers, sense and match gates | 122.2 by 114.9 | 14,041 |
+| V_RES block | 59.9 by 73.7 | 4,410 |
+| Routed sequencer | 50 by 50 | 2,500 |
+
+The encoder and the output latches are not drawn, so no macro area is given. The figures
+of this datasheet simulate the array and the V_RES block from their schematics with the
+floorplan's wire estimates; only the detector core is extracted.
 
 Latency at slow against the load on every output, from `make load-sweep`
 (`runs/load_sweep_slow.txt`, schematic with the extracted detector core, on the design
@@ -250,6 +259,36 @@ DRC errors, an LVS match and a race of its own at every corner, and the CI run p
 
 ![Detector core](mmd_core.png)
 
+## Drawn cell array and V_RES block
+
+The array places the 16T cell 16 by 8 (8.4 by 6.0 um a cell) with the replica word as a
+seventeenth row at the same pitch. The search-line drivers sit along the bottom and the
+precharge, sense inverters and match gates along the right, and every match wire is
+routed to 54.4 um from its gate to its port on the right edge. Its own configuration
+(`signoff/tcam_array.toml`) finds zero DRC errors and an LVS match, and a short search of
+the extracted array alone gives no wrong result at any corner. Its other row, the slowest
+real miss sensed 0.2 ns before `ml_done`, is missed (0.085 ns at fast to 0.154 ns at
+slow, `runs/array_drawn_corners.txt`), as it is on the schematic.
+
+| Net of the drawn array | Extracted wiring (fF) | Floorplan estimate (fF) |
+|---|---|---|
+| Matchline | 16.0 to 16.3 | 8 |
+| Match wire, gate to the array's edge | 7.4 to 9.6 | 24.8, gate to the detector |
+| Search line | 30.2 | 14 |
+| Bit line | 14.7 to 19.8 | 12.8 |
+| Word line | 24.0 | 8 |
+
+![Cell array](tcam_array.png)
+
+The V_RES block's input pair is a common-centroid quad with dummies, its mirror load and
+bias mirrors are interleaved unit fingers, and its divider is twelve unit `res_high_po`
+segments with a dummy at each end. Its configuration (`signoff/vres_block.toml`) passes:
+zero DRC errors, an LVS match, and V_RES within 10 mV of the divider's level in 30
+untrimmed samples at slow and at fast on the extracted block (worst 7.8 mV at slow and
+8.4 mV at fast, `runs/vres_block.txt`).
+
+![V_RES block](vres_block.png)
+
 ## Not met
 
 The items below are open in `signoff/pending`.
@@ -262,3 +301,6 @@ The items below are open in `signoff/pending`.
 | Timing budget | The race (1.315 ns) and the encoder (1.231 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
 | Stretch rows | Searches at 250 MHz fail at slow (27) and fs (16), and the decision takes more than 1.0 ns at slow and fs. |
 | Simulation cost | With device bypass and the other options within the rule, a whole-macro search run costs 65.8% of the run without options at slow and 68.7% at tt, against the 60% asked (`runs/cost_before_after.txt`). CI took 52 minutes of wall time and 262 CPU minutes on 8 cores. |
+| Array miss margin (the drawn array's own row) | The slowest real one-bit miss is sensed 0.085 ns (fast) to 0.154 ns (slow) before `ml_done` on the extracted array, against 0.2 ns; the schematic misses it too. |
+| Macro on the extracted blocks | The benches simulate the array and the V_RES block from their schematics. The drawn array's wiring adds 0.146 ns to `sl_en` to `ml_done` at slow on its own bench, more than the latency keeps under its limit. |
+| Encoder drawing | The priority encoder and the output latches are not drawn in this tree. |
