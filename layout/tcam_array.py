@@ -6,11 +6,9 @@ import sys
 
 import gdstk
 
-# layers (GDS layer, datatype)
-NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
-LICON, NPC, LI, MCON = (66, 44), (95, 20), (67, 20), (67, 44)
-MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
-NSDM, PSDM = (93, 44), (94, 20)
+import gds_cell
+from gds_cell import (NWELL, DIFF, TAP, POLY, LICON, NPC, LI, MCON, MET1, VIA1, MET2, VIA2,
+                      MET3, NSDM, PSDM)
 
 WORDS, BITS = 16, 8
 
@@ -34,21 +32,7 @@ MID = 0.36
 MID_WIDE = 0.5
 
 
-class Cell:
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                                      layer=layer[0], datatype=layer[1]))
-
-    def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, text, layer, x, y):
-        for purpose in (5, 16):
-            self.cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=purpose))
-
+class Cell(gds_cell.Cell):
     def place(self, other, x, y, mirror=False):
         if mirror:
             self.cell.add(gdstk.Reference(other.cell, (x, y), rotation=3.141592653589793, x_reflection=True))
@@ -87,17 +71,7 @@ class Cell:
     def column(self, x, y, w, metal=False):
         """Licons down a diffusion edge at x over height w, on li; with metal, mcons and a
         met1 strip too. Returns the li's extent."""
-        n = max(1, int((w - 0.12 - 0.17) / 0.34) + 1)
-        first = y + (w - 0.17 - 0.34 * (n - 1)) / 2 + 0.085
-        last = first + 0.34 * (n - 1)
-        for k in range(n):
-            self.square(LICON, x, first + 0.34 * k, 0.17)
-        self.rect(LI, x - 0.085, first - 0.165, x + 0.085, last + 0.165)
-        if metal:
-            m = max(1, int((last - first) / 0.36) + 1)
-            for k in range(m):
-                self.square(MCON, x, first + 0.36 * k, 0.17)
-            self.rect(MET1, x - 0.145, first - 0.145, x + 0.145, first + 0.36 * (m - 1) + 0.145)
+        first, last = self.contact_column(x, y, w, metal=metal)
         return first - 0.165, last + 0.165
 
 

@@ -6,11 +6,12 @@ import sys
 
 import gdstk
 
-# layers (GDS layer, datatype)
-NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
-LICON, NPC, LI, MCON = (66, 44), (95, 20), (67, 20), (67, 44)
-MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
-CAPM, NSDM, PSDM, RPM, POLYRES = (89, 44), (93, 44), (94, 20), (86, 20), (66, 13)
+import gds_cell
+from gds_cell import (NWELL, DIFF, TAP, POLY, LICON, NPC, LI, MCON, MET1, VIA1, MET2, VIA2,
+                      MET3, VIA3, MET4, CAPM, NSDM, PSDM, RPM, POLYRES)
+
+GRID = 0.005
+
 
 # strips
 END = 0.285             # contact end of a strip: 0.06 + licon + 0.055
@@ -27,25 +28,12 @@ HEAD = 2.08             # contact slot of 2.0 and its end
 
 
 def snap(v):
-    return round(v / 0.005) * 0.005
+    return round(v / GRID) * GRID
 
 
-class Cell:
+class Cell(gds_cell.Cell):
     def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-
-    def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def square(self, layer, x, y, size):
-        x, y = snap(x), snap(y)
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, text, layer, x, y):
-        for purpose in (5, 16):
-            self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=purpose))
+        super().__init__(name, grid=GRID)
 
     def via1(self, x, y):
         self.square(VIA1, x, y, 0.15)
@@ -59,17 +47,7 @@ class Cell:
 
 
 def contact_column(c, x, y, w):
-    """Licons, li, mcons and a met1 strip down a diffusion edge at x, over height w."""
-    n = max(1, int((w - 0.12 - 0.17) / 0.34) + 1)
-    first = snap(y + (w - 0.17 - 0.34 * (n - 1)) / 2 + 0.085)
-    last = first + 0.34 * (n - 1)
-    for k in range(n):
-        c.square(LICON, x, first + 0.34 * k, 0.17)
-    c.rect(LI, x - 0.085, first - 0.165, x + 0.085, last + 0.165)
-    m = max(1, int((last - first) / 0.36) + 1)
-    for k in range(m):
-        c.square(MCON, x, first + 0.36 * k, 0.17)
-    c.rect(MET1, x - 0.115, first - 0.145, x + 0.115, first + 0.36 * (m - 1) + 0.145)
+    c.contact_column(x, y, w, met1_half=0.115)
 
 
 class Row:
