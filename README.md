@@ -145,7 +145,7 @@ Its first lines say that it is a deliberate test bug.
 ## Results
 
 Every figure below was made by the latest CI run recorded in `runs/ci.txt` (`signoff run
--j 6 signoff/tcam16x8.toml` on a clean clone of commit 4a928d2, 52 minutes on 8 cores),
+-j 6 signoff/tcam16x8.toml` on a clean clone of commit 19dc829, 45 minutes on 8 cores),
 with 20 fF on every output. The detector core is its drawn layout's extracted netlist in
 every bench, and the sequencer its routed netlist with each wire's extracted capacitance;
 the array, the encoder and the V_RES block are schematics with estimated wire loads. The
@@ -157,29 +157,29 @@ model rows compare the real-number model with those transistors.
 | latency (ns) | at most 3.5 | 2.39 | 3.44 | 1.90 | 2.80 | 3.24 | met |
 | latency_budget (ns, the project's own row) | at most 3.05 | 2.39 | 3.44 | 1.90 | 2.80 | 3.24 | missed at slow and fs |
 | discrimination (wrong decisions, 30 mismatch samples, 38 races each) | 0 | | 0 | 0 | | | met |
-| discrim_margin (spread over mean of the worst race's margin) | at most 0.22 | | 0.500 | 0.255 | | | missed at slow and fast |
+| discrim_margin (spread over mean of the worst race's margin) | at most 0.22 | | 0.491 | 0.197 | | | missed at slow |
 | wakeup (ns) | at most 300 | 157.2 | 158.3 | 156.7 | 157.8 | 157.8 | met |
-| wakeup_vres (mV) | at most 10 | 2.83 | 2.60 | 3.55 | 2.95 | 3.01 | met |
-| sleep_current (uA) | at most 10 | | | 3.68 | | | met |
-| sleep_op_current (uA, DC operating point) | at most 10 | | | 3.34 | | | met |
+| wakeup_vres (mV) | at most 10 | 3.32 | 3.08 | 3.80 | 3.26 | 3.20 | met |
+| sleep_current (uA) | at most 10 | | | 3.80 | | | met |
+| sleep_op_current (uA, DC operating point) | at most 10 | | | 3.35 | | | met |
 | sleep_retention (words or bits wrong) | 0 | | | 0 | | | met |
-| stability (phase margin, degrees) | at least 60 | 83.1 | 85.6 | 79.6 | 86.7 | 80.9 | met |
+| stability (phase margin, degrees) | at least 60 | 76.0 | 78.0 | 72.8 | 85.1 | 74.8 | met |
 | power (mW) | at most 4 | 2.85 | | | | | met |
 | model_results (keys where the model differs) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model_latency (model's worst latency against the transistors', %) | at most 20 | 1.2 | 0.6 | 2.7 | 1.2 | 1.0 | met |
+| model_latency (model's worst latency against the transistors', %) | at most 20 | 1.3 | 0.6 | 2.8 | 1.3 | 1.0 | met |
 | model_errors (errors in 10,000 random keys, the model alone) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | | | met |
 | flow_setup, flow_hold (worst slack, ns) | at least 0 | 0.787, 0.224 | | | | | met |
 | flow_routing (violations) | 0 | 0 | | | | | met |
-| search_250 (stretch, errors at 250 MHz) | 0 | 0 | 27 | 0 | 0 | 16 | missed at slow and fs |
-| decision_1ns (stretch, ns) | at most 1.0 | 0.85 | 1.11 | 0.71 | 0.80 | 1.27 | missed at slow and fs |
+| search_250 (stretch, errors at 250 MHz) | 0 | 0 | 27 | 0 | 0 | 13 | missed at slow and fs |
+| decision_1ns (stretch, ns) | at most 1.0 | 0.84 | 1.11 | 0.71 | 0.80 | 1.27 | missed at slow and fs |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 85 C), sf
 (1.62 V, 0 C) and fs (1.62 V, 85 C). `discrim_margin` and `sleep_op_current` are rows of
 the project's own configuration. The detector bench races none and all 16, each word
 alone, every adjacent pair and the end pairs of both columns in every sample, and the
-rows judge each sample's worst race. No race was wrong, but the worst race's margin sits
-2.0 standard deviations above zero at slow and 3.9 at fast against the 4.5 that the row
+rows judge each sample's worst race. No race was wrong. The worst race's margin sits 5.1
+standard deviations above zero at fast, but 2.0 at slow against the 4.5 that the row
 asks, and 2.2 in 200 samples at slow (`make discrim-200`, `runs/discrim_200_slow.txt`). `signoff/mmd_core.toml`, the drawn core alone, passes: zero
 DRC errors, an LVS match and no wrong decision for 0, 1, 2 and 16 matches at every
 corner.

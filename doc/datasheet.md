@@ -85,7 +85,7 @@ fast nfet and a slow pfet.
 Typical is tt, and the minimum and maximum are over the five corners, with the corner in
 parentheses. The margin is the distance from the worst figure to the limit. Every figure
 in this table comes from the latest CI run recorded in `runs/ci.txt` (`signoff run` on a
-clean clone of commit 4a928d2, values in `runs/ci_values.csv`), with 20 fF on every output:
+clean clone of commit 19dc829, values in `runs/ci_values.csv`), with 20 fF on every output:
 the detector core is its extracted layout, the sequencer its routed netlist with wire
 capacitance, and the other blocks schematics. The model rows compare the real-number model
 with those transistors.
@@ -93,33 +93,33 @@ with those transistors.
 | Parameter | Min | Typ | Max | Limit | Margin | Status |
 |---|---|---|---|---|---|---|
 | Search errors, 64-key pattern at 200 MHz | 0 | 0 | 0 | 0 | 0 | met |
-| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.904 (fast) | 2.386 | 3.441 (slow) | at most 3.5 | 0.059 | met |
-| Latency against the project's budget (ns) | 1.904 (fast) | 2.386 | 3.441 (slow) | at most 3.05 | -0.391 | missed at slow and fs |
+| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.904 (fast) | 2.388 | 3.438 (slow) | at most 3.5 | 0.062 | met |
+| Latency against the project's budget (ns) | 1.904 (fast) | 2.388 | 3.438 (slow) | at most 3.05 | -0.388 | missed at slow and fs |
 | Detector wrong decisions, 30 mismatch samples at slow and fast, each racing none and all 16, every word alone, every adjacent pair and the end pairs of both columns | | | 0 | 0 | 0 | met |
-| Spread over mean of the worst race's margin, 30 samples (project's own row) | 0.255 (fast) | | 0.500 (slow) | at most 0.22 | -0.280 | missed at slow and fast |
+| Spread over mean of the worst race's margin, 30 samples (project's own row) | 0.197 (fast) | | 0.491 (slow) | at most 0.22 | -0.271 | missed at slow |
 | Wake-up, `pd` release to the first correct search (ns) | 156.67 (fast) | 157.17 | 158.30 (slow) | at most 300 | 141.7 | met |
-| V_RES error at the first correct search (mV) | 2.60 (slow) | 2.83 | 3.55 (fast) | at most 10 | 6.45 | met |
-| Supply current in power-down, `clk` low, at fast (uA) | | | 3.679 | at most 10 | 6.32 | met |
-| The same at a DC operating point (uA, project's own row) | | | 3.339 | at most 10 | 6.66 | met |
+| V_RES error at the first correct search (mV) | 3.08 (slow) | 3.32 | 3.80 (fast) | at most 10 | 6.20 | met |
+| Supply current in power-down, `clk` low, at fast (uA) | | | 3.799 | at most 10 | 6.20 | met |
+| The same at a DC operating point (uA, project's own row) | | | 3.345 | at most 10 | 6.66 | met |
 | Words or bits read back wrong after power-down, at fast | | | 0 | 0 | 0 | met |
-| V_RES buffer phase margin (degrees) | 79.6 (fast) | 83.1 | 86.7 (sf) | at least 60 | 19.6 | met |
-| Average power, 64 random keys at 200 MHz, tt (mW) | | 2.847 | | at most 4 | 1.15 | met |
+| V_RES buffer phase margin (degrees) | 72.8 (fast) | 76.0 | 85.1 (sf) | at least 60 | 12.8 | met |
+| Average power, 64 random keys at 200 MHz, tt (mW) | | 2.848 | | at most 4 | 1.15 | met |
 | Keys on which the model's address, `hit` or `multi` differ from the transistors' | 0 | 0 | 0 | 0 | 0 | met |
-| Model's worst latency against the transistors' (%) | 0.62 (slow) | 1.23 | 2.72 (fast) | at most 20 | 17.3 | met |
+| Model's worst latency against the transistors' (%) | 0.56 (slow) | 1.34 | 2.79 (fast) | at most 20 | 17.2 | met |
 | Model errors in 10,000 seeded random keys (project's own row) | 0 | 0 | 0 | 0 | 0 | met |
 | Sequencer bench failures and unknown outputs after reset (Icarus) | | 0, 0 | | 0, 0 | 0 | met |
 | Routed sequencer worst setup and hold slack, slow and fast Liberty, 5% derate (ns) | | 0.787, 0.224 | | at least 0 | 0.224 | met |
 | Routed sequencer routing violations | | 0 | | 0 | 0 | met |
-| Search errors at 250 MHz (stretch) | 0 | 0 | 27 (slow) | 0 | | missed at slow (27) and fs (16) |
-| Detector decision time (ns, stretch) | 0.709 (fast) | 0.845 | 1.267 (fs) | at most 1.0 | -0.267 | missed at slow (1.110) and fs |
+| Search errors at 250 MHz (stretch) | 0 | 0 | 27 (slow) | 0 | | missed at slow (27) and fs (13) |
+| Detector decision time (ns, stretch) | 0.708 (fast) | 0.844 | 1.266 (fs) | at most 1.0 | -0.266 | missed at slow (1.105) and fs |
 
 ## Search timing
 
-At slow the search takes `clk` to `sl_en` 0.427 ns, `sl_en` to `ml_done` 0.819, `ml_done`
-to `match_en` 0.214, the race 1.315, the encoder 1.231 (beside the race), the done signals
-to `sclk` 0.380 and `sclk` to the outputs 0.316, and the cycle closes 1.200 ns after
+At slow the search takes `clk` to `sl_en` 0.428 ns, `sl_en` to `ml_done` 0.819, `ml_done`
+to `match_en` 0.214, the race 1.310, the encoder 1.230 (beside the race), the done signals
+to `sclk` 0.379 and `sclk` to the outputs 0.316, and the cycle closes 1.205 ns after
 `sclk` (latest CI run, `runs/ci.txt`). The slowest real miss reaches its sense output
-0.412 ns before `match_en` and the last address line settles 0.573 ns before `sclk` at
+0.412 ns before `match_en` and the last address line settles 0.571 ns before `sclk` at
 slow; at every corner and crossing both stay above 0.2 ns (the least, 0.208 ns from the
 slowest miss at ff_cold, `runs/crossings_search.txt`).
 
@@ -165,10 +165,10 @@ there. Every search at every crossing was right.
 
 ![Latency and power against supply and temperature](latency_power_supply_temperature.png)
 
-V_RES starts from ground when `pd` falls and is within 10 mV of its final value 68 ns
-after `bias_en` at fast, 88 ns at tt and 116 ns at slow, with `vref` through 1 kohm
-(`make plots`, schematic V_RES block loaded by the extracted core). The final value is
-1.081 to 1.084 V at these corners.
+V_RES starts from ground when `pd` falls and is within 10 mV of its final value 65 ns
+after `bias_en` at fast, 85 ns at tt and 110 ns at slow, with `vref` through 1 kohm
+(`make plots` on commit 91c3058, schematic V_RES block loaded by the extracted core). The
+final value is 1.082 to 1.085 V at these corners.
 
 ![V_RES wake-up at tt, slow and fast](vres_wakeup.png)
 
@@ -295,12 +295,12 @@ The items below are open in `signoff/pending`.
 
 | Item | State |
 |---|---|
-| Race margin spread (`discrim_margin`, the project's own row) | The worst race of each sample sits 2.0 standard deviations above zero at slow (spread over mean 0.500) and 3.9 at fast (0.255), against the 4.5 that the row asks (0.22), with no wrong race in 60 samples (CI run) and 2.2 in 200 samples at slow (`runs/discrim_200_slow.txt`). Three attempts are recorded. |
-| Latency budget (the project's own row, 3.05 ns) | 3.441 ns at slow and 3.237 ns at fs in the CI run. |
+| Race margin spread (`discrim_margin`, the project's own row) | The worst race of each sample sits 2.0 standard deviations above zero at slow (spread over mean 0.491) against the 4.5 that the row asks (0.22), and 5.1 at fast (0.197), with no wrong race in 60 samples (CI run) and 2.2 standard deviations in 200 samples at slow (`runs/discrim_200_slow.txt`, before the V_RES buffer's new first stage). Three attempts are recorded. |
+| Latency budget (the project's own row, 3.05 ns) | 3.438 ns at slow and 3.235 ns at fs in the CI run. |
 | Latency at ss_hot | 3.529 ns at slow transistors, 85 C, 1.62 V and high R and C with 20 fF outputs, against 3.5 ns (schematic with the extracted core, `runs/crossings_search.txt`). It is not a corner of the specification, and every search there was right. |
-| Timing budget | The race (1.315 ns) and the encoder (1.231 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
-| Stretch rows | Searches at 250 MHz fail at slow (27) and fs (16), and the decision takes more than 1.0 ns at slow and fs. |
-| Simulation cost | With device bypass and the other options within the rule, a whole-macro search run costs 65.8% of the run without options at slow and 68.7% at tt, against the 60% asked (`runs/cost_before_after.txt`). CI took 52 minutes of wall time and 262 CPU minutes on 8 cores. |
+| Timing budget | The race (1.310 ns) and the encoder (1.230 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
+| Stretch rows | Searches at 250 MHz fail at slow (27) and fs (13), and the decision takes more than 1.0 ns at slow and fs. |
+| Simulation cost | With device bypass and the other options within the rule, a whole-macro search run costs 65.8% of the run without options at slow and 68.7% at tt, against the 60% asked (`runs/cost_before_after.txt`). CI took 45 minutes of wall time and 252 CPU minutes on 8 cores. |
 | Array miss margin (the drawn array's own row) | The slowest real one-bit miss is sensed 0.085 ns (fast) to 0.154 ns (slow) before `ml_done` on the extracted array, against 0.2 ns; the schematic misses it too. |
 | Macro on the extracted blocks | The benches simulate the array and the V_RES block from their schematics. The drawn array's wiring adds 0.146 ns to `sl_en` to `ml_done` at slow on its own bench, more than the latency keeps under its limit. |
 | Encoder drawing | The priority encoder and the output latches are not drawn in this tree. |
