@@ -7,7 +7,6 @@ python3 doc/plots.py --out doc [--run VALUES] [--supply VALUES...] [--temperatur
 import argparse
 import collections
 import csv
-import math
 import pathlib
 import re
 import sys
@@ -15,6 +14,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
 import waves  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "tcam16x8.limits.toml"
@@ -23,10 +23,8 @@ CORNERS = ["tt", "slow", "fast", "sf", "fs"]
 WAKE_CORNERS = ["tt", "slow", "fast"]
 NOMINAL = {"vdd": 1.8, "temp": 27.0}
 
-# the discrim bench's races of none, word 15, words 0 and 15, and all 16 words matching
-MATCHES = [0, 1, 2, 16]
-MATCH_WORDS = {0: "none", 1: "15", 2: "0+15", 16: "all"}
-RACE = re.compile(r"^race (\d+) words (\S+): multi \S+, race_done after (\S+) s,", re.M)
+# the discrim bench's match counts that the model reads
+MATCHES = list(blocks.RACE_COUNTS)
 
 # bias_en rises 20 ns into the vres bench
 BIAS_ON = 20e-9
@@ -123,25 +121,11 @@ def pick(values, row, corner, **conditions):
 
 def race_delays(log):
     """race_done after mmrst, in ns, for 0, 1, 2 and 16 matches, from a discrim run log."""
-    text = pathlib.Path(log).read_text()
-    found = {}
-    for _, words, delay in RACE.findall(text):
-        if words in found:
-            raise ValueError(f"{log}: words {words} raced twice")
-        found[words] = delay
-    delays = []
-    for m in MATCHES:
-        words = MATCH_WORDS[m]
-        if words not in found:
-            raise ValueError(f"{log}: no race of words {words}")
-        try:
-            seconds = float(found[words])
-        except ValueError:
-            seconds = math.nan
-        if not 0 < seconds < math.inf:
-            raise ValueError(f"{log}: the race of words {words} has delay {found[words]!r}")
-        delays.append(seconds * 1e9)
-    return delays
+    try:
+        params = blocks.races(pathlib.Path(log).read_text())
+    except ValueError as error:
+        raise ValueError(f"{log}: {error}") from error
+    return [params[f"t_race_{m}"] for m in MATCHES]
 
 
 def run_folder(folder, corner):
