@@ -249,6 +249,18 @@ def metal3(c, x0, y0, x1, y1, w=0.3):
     c.rect(MET3, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
 
 
+def drops(c, cols, nets, net, y_strip, depth, via=False):
+    """Met1 from every contact of net on a strip down to depth below it; with via, a via1 at
+    each foot. Returns the contacts' x."""
+    xs = [x for x, name in zip(cols, nets) if name == net]
+    for x in xs:
+        metal1(c, x, y_strip - depth, x, y_strip + 0.3)
+        if via:
+            c.via1(x, y_strip - depth)
+    return xs
+
+
+
 # the matchline sense, one a row right of the replica column
 
 S_VSS, S_VDD = 0.2, 5.68
@@ -355,17 +367,12 @@ def sense_cell(replica=False):
 
     # mp: the series node on a bar below the strip
     y_mp = S_P - 1.05
-    mp = [x for x, net in zip(p_cols, nets) if net == "mp"]
-    for x in mp:
-        metal1(c, x, y_mp, x, S_P + 0.3)
+    mp = drops(c, p_cols, nets, "mp", S_P, 1.05)
     metal1(c, mp[0], y_mp, mp[-1], y_mp)
 
     # match: the pull-up drains on met2, down to the pull-downs' drain on met3
     y_up = S_P - 0.55
-    ups = [x for x, net in zip(p_cols, nets) if net == "match"]
-    for x in ups:
-        metal1(c, x, y_up, x, S_P + 0.3)
-        c.via1(x, y_up)
+    ups = drops(c, p_cols, nets, "match", S_P, 0.55, via=True)
     x_down = ups[0] + 0.4
     metal2(c, ups[0], y_up, max(ups[-1], x_down), y_up)
     metal2(c, x_down, y_up, x_down, S_MATCH)
@@ -504,17 +511,12 @@ def replica_tail():
 
     # dp on a met1 bar below the pull-ups
     y_dp = y_big - 1.05
-    dps = [x for x, net in zip(b_cols, nets) if net == "dp"]
-    for x in dps:
-        metal1(c, x, y_dp, x, y_big + 0.3)
+    dps = drops(c, b_cols, nets, "dp", y_big, 1.05)
     metal1(c, dps[0], y_dp, dps[-1], y_dp)
 
     # ml_done: pull-ups on a met2 bar, pull-downs on another, up to the top edge
     y_up = y_big - 0.55
-    ups = [x for x, net in zip(b_cols, nets) if net == "md"]
-    for x in ups:
-        metal1(c, x, y_up, x, y_big + 0.3)
-        c.via1(x, y_up)
+    ups = drops(c, b_cols, nets, "md", y_big, 0.55, via=True)
     x_edge = ups[-1] + 0.4
     metal2(c, 8.4, y_up, x_edge, y_up)
     y_md = 2.35
