@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn up, by working concrete cases through
 it at the worst corner. A second review of the plan added S1 to S3, and a review of the
 first cut, held once the whole macro had run at every corner, added R16 to R26, and a
-review of the built macro added R27 to R33. Each
+review of the built macro added R27 to R33, and runs of the built macro added S4. Each
 finding that held is below with its fix and the run that covers it. Runs named here are benches of
 ``signoff/tcam16x8.toml``; a row that is not yet met or not yet built is on
 ``signoff/pending``.
@@ -300,3 +300,10 @@ finding that held is below with its fix and the run that covers it. Runs named h
        closed design, against 1.2 uA in the bench's first record. The thirteen
        L = 0.15 pull-ups, off at 1.98 V and 85 C, carry about 0.1 uA each in the
        operating point, read from a print of every transistor's current.
+   * - S4
+     - The Discrimination row is specified on the schematic, but every detector bench
+       simulated the drawn core. On its schematic, 30 samples at slow made one wrong
+       decision.
+     - serious
+     - Not mended yet, three attempts recorded.
+     - ``signoff/discrim_schematic.toml``

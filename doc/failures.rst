@@ -332,3 +332,22 @@ margin above 67 degrees. The extracted spread is 2.8 to 3.2 mV, the worst of 30 
 draws new samples, which moves the spread over 100 samples by about 15% either way. A
 nulling-resistor change alone moved the worst sample of the earlier design from inside the
 window to 10.6 mV.
+
+Detector misjudges a word alone on its schematic at slow
+--------------------------------------------------------
+
+The specification judges the detector's mismatch run on the schematic, but the macro's
+configuration gives the core its layout, so the detector bench had only been run on the
+extraction. On the schematic core, 30 samples at slow made one wrong decision (word 12
+alone read as two matches) and put the one-match margin 0.041 ns above zero on average
+with a spread of 0.053 ns. The race is released by ``mmrst`` about 0.25 ns before the
+match inputs and ``ref_en`` finish rising on their 124 um wires. The schematic core,
+without the drawing's 19 fF on each line and 4 fF on each sensing point, reaches its
+cut-off with the fingers about 70% on and decides before they are fully on. The drawn
+core decides about 0.3 ns later and passes.
+
+Not mended yet. ``signoff/discrim_schematic.toml`` now runs the bench on the schematic
+and stays on the pending list. Releasing the race from ``ref_en`` or turning the fingers
+on sooner mends both netlists but adds 0.42 or 0.17 ns to the race at slow, where the
+latency keeps 0.062 ns. A head start for the match line at the arbiter helps the drawn
+core but not the schematic (``runs/discrim_schematic_attempts.txt``).
