@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn up, by working concrete cases through
 it at the worst corner. A second review of the plan added S1 to S3, and a review of the
 first cut, held once the whole macro had run at every corner, added R16 to R26, and a
-review of the built macro added R27 to R33, and runs of the built macro added S4. Each
+review of the built macro added R27 to R33, and runs of the built macro added S4 and S5. Each
 finding that held is below with its fix and the run that covers it. Runs named here are benches of
 ``signoff/tcam16x8.toml``; a row that is not yet met or not yet built is on
 ``signoff/pending``.
@@ -307,3 +307,9 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - serious
      - Not mended yet, three attempts recorded.
      - ``signoff/discrim_schematic.toml``
+   * - S5
+     - The documents called the latency met, but slow with the drawn array extracted took
+       3.590 ns, and no clk edge stood behind the figures.
+     - minor
+     - Latency rows say where it holds; the clk drive is an operating condition.
+     - ``runs/macro_extracted_array_slow.txt``

@@ -99,11 +99,12 @@ divider as unit segments with a dummy at each end.
 
 The macro's benches still simulate these two blocks from their schematics, with the
 floorplan's estimated wire loads. Each block's LVS source is its schematic without those
-capacitors (`layout/lvs_netlist.py` writes it under `build/lvs/`). On the array's own
-bench the drawn wiring adds 0.146 ns to `sl_en` to `ml_done` at slow
-(`runs/array_drawn_corners.txt`), more than the 0.059 ns that the latency keeps under its
-limit there, so the macro's switch to the extracted blocks is on the pending list, with
-the encoder, which is not drawn in this tree.
+capacitors (`layout/lvs_netlist.py` writes it under `build/lvs/`). A whole-macro search at
+slow with the drawn array extracted made no error but took 3.590 ns against the limit of
+3.5 (`runs/macro_extracted_array_slow.txt`): `clk` to `sl_en` and `sl_en` to `ml_done`
+grew by 0.27 ns together, and the race fell by 0.17 ns. So the latency is missed on the
+drawn array, and the switch to the extracted blocks is on the pending list, with the
+encoder, which is not drawn in this tree.
 
 ![Cell array](doc/tcam_array.png)
 
@@ -154,9 +155,10 @@ model rows compare the real-number model with those transistors.
 | Row | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
 | search, search_tt (errors in 64 keys, 200 MHz) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| latency (ns) | at most 3.5 | 2.39 | 3.44 | 1.90 | 2.80 | 3.24 | met |
+| latency (ns) | at most 3.5 | 2.39 | 3.44 | 1.90 | 2.80 | 3.24 | met with the array and V_RES block as schematics; 3.59 at slow with the drawn array extracted (`runs/macro_extracted_array_slow.txt`), missed |
 | latency_budget (ns, the project's own row) | at most 3.05 | 2.39 | 3.44 | 1.90 | 2.80 | 3.24 | missed at slow and fs |
 | discrimination (wrong decisions, 30 mismatch samples, 38 races each) | 0 | | 0 | 0 | | | met |
+| discrimination_schematic (the same on the detector core's schematic) | 0 | | 1 | 0 | | | missed at slow |
 | discrim_margin (spread over mean of the worst race's margin) | at most 0.22 | | 0.491 | 0.197 | | | missed at slow |
 | wakeup (ns) | at most 300 | 157.2 | 158.3 | 156.7 | 157.8 | 157.8 | met |
 | wakeup_vres (mV) | at most 10 | 3.32 | 3.08 | 3.80 | 3.26 | 3.20 | met |
@@ -178,7 +180,11 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 85 C
 (1.62 V, 0 C) and fs (1.62 V, 85 C). `discrim_margin` and `sleep_op_current` are rows of
 the project's own configuration. The detector bench races none and all 16, each word
 alone, every adjacent pair and the end pairs of both columns in every sample, and the
-rows judge each sample's worst race. No race was wrong. The worst race's margin sits 5.1
+rows judge each sample's worst race. No race was wrong on the drawn core. The
+specification judges this row on the schematic, and `signoff/discrim_schematic.toml`
+runs the same bench with the core as its schematic: there one race of 1,140 at slow was
+wrong (word 12 alone read as two matches), because the unwired schematic decides while
+the fingers are still turning on (`runs/discrim_schematic_attempts.txt`, not mended). The worst race's margin sits 5.1
 standard deviations above zero at fast, but 2.0 at slow against the 4.5 that the row
 asks, and 2.2 in 200 samples at slow (`make discrim-200`, `runs/discrim_200_slow.txt`). `signoff/mmd_core.toml`, the drawn core alone, passes: zero
 DRC errors, an LVS match and no wrong decision for 0, 1, 2 and 16 matches at every
@@ -234,8 +240,10 @@ matplotlib (`python3 -m pip install matplotlib`).
 
 The project needs `signoff`, the sign-off command installed on the design machines
 (`signoff help`). `signoff run signoff/tcam16x8.toml` runs every bench at the corners of
-the specification and holds each figure to its limit. Only a run whose last line reads
-SIGNOFF PASS is signed off. Items not met yet, and parts not built yet, are listed in
+the specification and holds each figure to its limit. Each drawn block has a
+configuration of its own, and `signoff/discrim_schematic.toml` runs the detector bench
+with the core as its schematic, where the Discrimination row of the specification is
+judged. Only a run whose last line reads SIGNOFF PASS is signed off. Items not met yet, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
 
 ## Repository

@@ -66,6 +66,7 @@ cell array, the encoder and the V_RES block are schematics with estimated wire l
 | `key`, `search` change | from 0.5 ns after the rising edge that started the previous search |
 | `vref` | 1.2 V through at most 1 kohm |
 | Output load | 20 fF on each output (one flop input and about 100 um of route) |
+| `clk` drive | 50 ps edges from a source behind 100 ohm, as in every bench; a slower edge at the pin lengthens the latency |
 
 The setup and hold times come from the `latch` bench (`make setup-hold`,
 `runs/setup_hold.txt`, schematic SL drivers and the routed sequencer), measured at the
@@ -93,9 +94,10 @@ with those transistors.
 | Parameter | Min | Typ | Max | Limit | Margin | Status |
 |---|---|---|---|---|---|---|
 | Search errors, 64-key pattern at 200 MHz | 0 | 0 | 0 | 0 | 0 | met |
-| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.904 (fast) | 2.388 | 3.438 (slow) | at most 3.5 | 0.062 | met |
+| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.904 (fast) | 2.388 | 3.438 (slow) | at most 3.5 | 0.062 | met with the array and V_RES block as schematics; missed at slow with the drawn array extracted (3.590, `runs/macro_extracted_array_slow.txt`) |
 | Latency against the project's budget (ns) | 1.904 (fast) | 2.388 | 3.438 (slow) | at most 3.05 | -0.388 | missed at slow and fs |
 | Detector wrong decisions, 30 mismatch samples at slow and fast, each racing none and all 16, every word alone, every adjacent pair and the end pairs of both columns | | | 0 | 0 | 0 | met |
+| The same with the detector core as its schematic | 0 (fast) | | 1 (slow) | 0 | -1 | missed at slow |
 | Spread over mean of the worst race's margin, 30 samples (project's own row) | 0.197 (fast) | | 0.491 (slow) | at most 0.22 | -0.271 | missed at slow |
 | Wake-up, `pd` release to the first correct search (ns) | 156.67 (fast) | 157.17 | 158.30 (slow) | at most 300 | 141.7 | met |
 | V_RES error at the first correct search (mV) | 3.08 (slow) | 3.32 | 3.80 (fast) | at most 10 | 6.20 | met |
@@ -302,5 +304,6 @@ The items below are open in `signoff/pending`.
 | Stretch rows | Searches at 250 MHz fail at slow (27) and fs (13), and the decision takes more than 1.0 ns at slow and fs. |
 | Simulation cost | With device bypass and the other options within the rule, a whole-macro search run costs 65.8% of the run without options at slow and 68.7% at tt, against the 60% asked (`runs/cost_before_after.txt`). CI took 45 minutes of wall time and 252 CPU minutes on 8 cores. |
 | Array miss margin (the drawn array's own row) | The slowest real one-bit miss is sensed 0.085 ns (fast) to 0.154 ns (slow) before `ml_done` on the extracted array, against 0.2 ns; the schematic misses it too. |
-| Macro on the extracted blocks | The benches simulate the array and the V_RES block from their schematics. The drawn array's wiring adds 0.146 ns to `sl_en` to `ml_done` at slow on its own bench, more than the latency keeps under its limit. |
+| Macro on the extracted blocks | The benches simulate the array and the V_RES block from their schematics. A whole-macro search at slow with the drawn array extracted took 3.590 ns against the limit of 3.5, with every search right (`runs/macro_extracted_array_slow.txt`), so the latency is missed on the drawn array. |
+| Detector on its schematic | With the core as its schematic, the detector bench misjudged one race of 1,140 at slow in 30 samples (word 12 alone as two matches) and none at fast (`signoff/discrim_schematic.toml`). The unwired schematic decides while the fingers are still turning on. Three attempts are recorded in `runs/discrim_schematic_attempts.txt`; those that mend it add 0.17 to 0.42 ns to the race at slow. |
 | Encoder drawing | The priority encoder and the output latches are not drawn in this tree. |
