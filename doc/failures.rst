@@ -344,7 +344,7 @@ with a spread of 0.053 ns. The race is released by ``mmrst`` about 0.25 ns befor
 match inputs and ``ref_en`` finish rising on their 124 um wires. The schematic core,
 without the drawing's 19 fF on each line and 4 fF on each sensing point, reaches its
 cut-off with the fingers about 70% on and decides before they are fully on. The drawn
-core decides about 0.3 ns later and passes.
+core decides about 0.37 ns later (1.105 against 0.731 ns without mismatch) and passes.
 
 Not mended yet. ``signoff/discrim_schematic.toml`` now runs the bench on the schematic
 and stays on the pending list. Releasing the race from ``ref_en`` or turning the fingers

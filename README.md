@@ -145,11 +145,14 @@ Its first lines say that it is a deliberate test bug.
 
 ## Results
 
-Every figure below was made by the latest CI run recorded in `runs/ci.txt` (`signoff run
--j 6 signoff/tcam16x8.toml` on a clean clone of commit 19dc829, 45 minutes on 8 cores),
-with 20 fF on every output. The detector core is its drawn layout's extracted netlist in
-every bench, and the sequencer its routed netlist with each wire's extracted capacitance;
-the array, the encoder and the V_RES block are schematics with estimated wire loads. The
+Every figure below was made by the CI runs recorded in `runs/ci.txt` (`signoff run -j 6`
+on clean clones of commits 19dc829 and 0670aee, which gave the macro's configuration the
+same values; `discrimination_schematic` comes from the second), with 20 fF on every
+output, except the latency on the drawn array, which names its own record. The detector
+core is its drawn layout's extracted netlist in every bench but that of
+`discrimination_schematic`, and the sequencer its routed netlist with each wire's
+extracted capacitance; the array, the encoder and the V_RES block are schematics with
+estimated wire loads. The
 model rows compare the real-number model with those transistors.
 
 | Row | Limit | tt | slow | fast | sf | fs | Status |
@@ -184,8 +187,8 @@ rows judge each sample's worst race. No race was wrong on the drawn core. The
 specification judges this row on the schematic, and `signoff/discrim_schematic.toml`
 runs the same bench with the core as its schematic: there one race of 1,140 at slow was
 wrong (word 12 alone read as two matches), because the unwired schematic decides while
-the fingers are still turning on (`runs/discrim_schematic_attempts.txt`, not mended). The worst race's margin sits 5.1
-standard deviations above zero at fast, but 2.0 at slow against the 4.5 that the row
+the fingers are still turning on (`runs/discrim_schematic_attempts.txt`, not mended).
+The worst race's margin sits 5.1 standard deviations above zero at fast, but 2.0 at slow against the 4.5 that the row
 asks, and 2.2 in 200 samples at slow (`make discrim-200`, `runs/discrim_200_slow.txt`). `signoff/mmd_core.toml`, the drawn core alone, passes: zero
 DRC errors, an LVS match and no wrong decision for 0, 1, 2 and 16 matches at every
 corner.
@@ -243,8 +246,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 the specification and holds each figure to its limit. Each drawn block has a
 configuration of its own, and `signoff/discrim_schematic.toml` runs the detector bench
 with the core as its schematic, where the Discrimination row of the specification is
-judged. Only a run whose last line reads SIGNOFF PASS is signed off. Items not met yet, and parts not built yet, are listed in
-`signoff/pending`, which CI prints.
+judged. Only a run whose last line reads SIGNOFF PASS is signed off. Items not met yet,
+and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Repository
 

@@ -85,9 +85,12 @@ fast nfet and a slow pfet.
 
 Typical is tt, and the minimum and maximum are over the five corners, with the corner in
 parentheses. The margin is the distance from the worst figure to the limit. Every figure
-in this table comes from the latest CI run recorded in `runs/ci.txt` (`signoff run` on a
-clean clone of commit 19dc829, values in `runs/ci_values.csv`), with 20 fF on every output:
-the detector core is its extracted layout, the sequencer its routed netlist with wire
+in this table comes from the CI runs recorded in `runs/ci.txt` (`signoff run` on clean
+clones of commits 19dc829 and 0670aee, which gave the macro's configuration the same
+values, in `runs/ci_values.csv`; the row with the core as its schematic comes from the
+second), except the latency on the drawn array, which names its own record,
+with 20 fF on every output: the detector core is its extracted layout except in the row
+with the core as its schematic, the sequencer its routed netlist with wire
 capacitance, and the other blocks schematics. The model rows compare the real-number model
 with those transistors.
 
