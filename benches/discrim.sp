@@ -70,7 +70,7 @@ Rmiss15 miss15_src miss15 1k
 
 * array-side match_en inverter, sized for the match gates, and its column wire
 XPEB en_b match_en vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
-XNEB en_b match_en 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XNEB en_b match_en 0 0 sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=20.74 ps=20.74
 Cenb en_b 0 12.8f
 
 * match gates

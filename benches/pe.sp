@@ -59,7 +59,7 @@ Rmiss15 miss_src15 miss15 2k
 Ven en_src 0 pulse(0 {vdd} {tp+1e-9} 100p 100p 1.9n {tp})
 Ren en_src match_en 200
 XPen en_b match_en vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14 ps=14
-XNen en_b match_en 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XNen en_b match_en 0 0 sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=20.74 ps=20.74
 * estimated wire load, en_b across the match gates
 Cen en_b 0 13f
 

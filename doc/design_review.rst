@@ -224,13 +224,15 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - serious
      - Every match wire is routed to the length of the longest run (124 um), and ref_en
        comes from a seventeenth match gate on the array's en_b, so every word's match input
-       and the reference's rise alike. A release by a replica match input on the longest
-       wire made every race right but slowed the race by 0.4 ns and dropped searches at
-       slow, so it did not land (``runs/discrim_replica_release.txt``).
+       and the reference's rise alike. ``ref_en`` also releases the race, so no finger is
+       still turning on when the lines leave ground. Fingers and sources of twice the width
+       and a stronger ``en_b`` pull-down pay for the later release
+       (``runs/discrim_schematic_attempts.txt``, attempt 4).
      - ``discrim`` gives each word its routed wire (27.8 fF with the encoder's gates) and
-       releases the race through the sequencer's own inverters; no race was wrong in 30
-       samples at slow and 30 at fast (``runs/discrim_die_equal_wires.txt``) nor in 200 at
-       slow (``runs/discrim_200_slow.txt``); the same deck with ``equal_wires = 0`` gives
+       starts the race through the sequencer's own inverters; no race was wrong in 30
+       samples at slow and 30 at fast, on the drawn core and on its schematic
+       (``runs/discrim_schematic_attempts.txt``) nor in 200 at slow
+       (``runs/discrim_200_slow.txt``); the same deck with ``equal_wires = 0`` gives
        each wire its own run, the wiring of the record before
        (``runs/discrim_die_before.txt``).
    * - R30
@@ -238,10 +240,11 @@ finding that held is below with its fix and the run that covers it. Runs named h
        was missed at ss, 1.62 V, 85 C.
      - serious
      - The output latch, the encoder's lookahead and chain heads and the SL drivers were
-       widened. The race is not yet within budget and stays on ``signoff/pending``.
+       widened, and the race's fingers and sources doubled in width. The race is not yet
+       within budget and stays on ``signoff/pending``.
      - ``search`` at every corner, the project's row ``latency_budget`` (3.05 ns), and
-       ``make crossings-search``: 3.529 ns at ss_hot with 20 fF outputs, still over the
-       limit (``runs/crossings_search.txt``).
+       ``make crossings-search``: the limit is met at every crossing, the worst 3.464 ns
+       at ss_lowrc with 20 fF outputs (``runs/crossings_search.txt``).
    * - R31
      - A race still open at the next rising ``clk`` drops that edge's search and gives its
        result a cycle late, with no pin to say so.
@@ -305,7 +308,8 @@ finding that held is below with its fix and the run that covers it. Runs named h
        simulated the drawn core. On its schematic, 30 samples at slow made one wrong
        decision.
      - serious
-     - Not mended yet, three attempts recorded.
+     - Race released by ``ref_en`` once every finger is on; fingers and sources twice as
+       wide and a stronger ``en_b`` pull-down keep the race time.
      - ``signoff/discrim_schematic.toml``
    * - S5
      - The documents called the latency met, but slow with the drawn array extracted took

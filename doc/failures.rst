@@ -197,9 +197,9 @@ Latency over the limit at ss_hot
    runs 0.14 ns slower hot than at the slow corner (1.44 against 1.30 ns), and the drawn
    core's wiring had already made it as long as the encoder. With the routed sequencer
    the same crossing took 3.547 ns, again with no error, and 3.529 ns with 20 fF outputs
-   and the equal-length match wires (``runs/crossings_search.txt``). Not mended yet: the
-   race's excess current and the V_RES level are the levers, and the case is on the
-   pending list.
+   and the equal-length match wires. The race released by ``ref_en`` with fingers and
+   sources of twice the width takes 1.30 ns there, and the crossing's latency fell to
+   3.417 ns (``runs/crossings_search.txt``).
 
 Routed sequencer fails ngspice's model check at slow
    The first routed netlist carried a delay gate, ``dlygate4sd3_1``, that the flow's hold
@@ -346,8 +346,14 @@ without the drawing's 19 fF on each line and 4 fF on each sensing point, reaches
 cut-off with the fingers about 70% on and decides before they are fully on. The drawn
 core decides about 0.37 ns later (1.105 against 0.731 ns without mismatch) and passes.
 
-Not mended yet. ``signoff/discrim_schematic.toml`` now runs the bench on the schematic
-and stays on the pending list. Releasing the race from ``ref_en`` or turning the fingers
-on sooner mends both netlists but adds 0.42 or 0.17 ns to the race at slow, where the
-latency keeps 0.062 ns. A head start for the match line at the arbiter helps the drawn
-core but not the schematic (``runs/discrim_schematic_attempts.txt``).
+``signoff/discrim_schematic.toml`` now runs the bench on the schematic. The race is now
+released by ``ref_en`` through a NAND3 with ``mmrst`` and ``bias_en``, so every finger is
+on before the lines leave ground. That release alone added 0.42 ns to the race at slow,
+where the latency kept 0.062 ns. The time was won back inside the race: every finger is
+0.84 wide instead of 0.42, the sources and the replica diode are twice as wide so the ratio
+stays 1.2, the cascodes are 4.0 wide, and the array's ``en_b`` pull-down is 10.08 um, so the
+match inputs rise sooner. The pass transistors stay 4.0/0.5, because one and a half times
+that width put a 7.5 mV dip on V_RES at fast. The drawn race at slow now takes 1.313 ns in the macro against
+1.315 before, and 30 samples at slow and fast make no wrong decision on the schematic
+(least margin 0.075 ns) or on the drawn core (least 0.077 ns)
+(``runs/discrim_schematic_attempts.txt``, attempt 4).

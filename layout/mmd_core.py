@@ -11,13 +11,13 @@ from gds_cell import (NWELL, DIFF, TAP, POLY, LICON, NPC, LI, MCON, MET1, VIA1, 
                       MET3, VIA3, MET4, CAPM, NSDM, PSDM)
 
 # finger
-W_FINGER = 0.42
+W_FINGER = 0.84
 L_SWITCH = 0.15
 L_RES = 0.4
 GAP_INT = 0.30          # internal node, room for a contact on the dummies and a gate pad beside it
 END = 0.285             # contact end of a strip: 0.06 + licon + 0.055
 MID = 0.28              # shared contact between two gates
-ROW_PITCH = 1.7        # gate pads above and below a strip
+ROW_PITCH = W_FINGER + 1.28   # gate pads above and below a strip
 COL_PITCH = 3.5         # a p-tap strip between columns
 
 
@@ -347,23 +347,25 @@ def bus(c, y, x0, x1):
 
 # analog rows above the array
 X_AXIS = COL_PITCH + PAIR["mid"]
-Y_BUS_A = {"repl": 30.6, "mml": 31.25, "rmml": 31.9}
-Y_QUAD = (33.0, 36.2)
+Y_TOP = 17 * ROW_PITCH + W_FINGER      # top of the finger array's 18 rows
+Y_BUS_A = {"repl": Y_TOP + 1.28, "mml": Y_TOP + 1.93, "rmml": Y_TOP + 2.58}
+Y_QUAD = (Y_TOP + 3.68, Y_TOP + 6.88)
 W_PASS, L_PASS = 2.0, 0.5
-Y_EXIT = {"mmsp": 35.6, "rmmsp": 35.175}
-Y_RESET, W_RESET = 33.75, 0.84
-Y_INV, W_INV_N, W_INV_P = 36.4, 1.68, 0.42
-Y_PFET, W_CASCODE = 39.0, 2.0
-Y_PBIAS = 37.2
-Y_OUT = 38.54
-Y_VDD_C = 42.2
-Y_BUS_C = {"csm": 42.75, "csr": 43.4, "rc": 44.05}
-Y_SRC = 44.9
-W_SRC, L_SRC = 6.4, 0.5
+Y_EXIT = {"mmsp": Y_TOP + 6.28, "rmmsp": Y_TOP + 5.855}
+Y_JOG = Y_TOP + 6.68
+Y_RESET, W_RESET = Y_TOP + 4.43, 0.84
+Y_INV, W_INV_N, W_INV_P = Y_TOP + 7.08, 1.68, 0.42
+Y_PFET, W_CASCODE = Y_TOP + 9.68, 4.0
+Y_PBIAS = Y_TOP + 7.88
+Y_OUT = Y_TOP + 9.22
+Y_VDD_C = Y_PFET + W_CASCODE + 1.2
+Y_BUS_C = {"csm": Y_VDD_C + 0.55, "csr": Y_VDD_C + 1.2, "rc": Y_VDD_C + 1.85}
+Y_SRC = Y_VDD_C + 2.7
+W_SRC, L_SRC = 12.8, 0.5
 SRC_PITCH = 1.84
 SRC_ROWS = (["dummy", "csm", "csr", "rc", "csr", "rc", "csm", "rc", "csm", "csr", "dummy"],
             ["dummy", "rc", "csm", "rc", "csr", "csr", "csm", "csr", "csm", "dummy"])
-Y_BUS_D = {"csm": 59.9, "csr": 60.55, "rc": 61.2}
+Y_BUS_D = {"csm": Y_SRC + 2 * W_SRC + 2.2, "csr": Y_SRC + 2 * W_SRC + 2.85, "rc": Y_SRC + 2 * W_SRC + 3.5}
 X_LEFT, Y_BOTTOM = -7.0, -2.0
 X_PBIAS, X_VDD = -6.5, -5.8
 
@@ -372,7 +374,7 @@ def jog_up(c, x, dx, y_bus):
     """From the top of a cascode's source contact, sideways clear of its gate pad, then up
     to a bus."""
     y = Y_PFET + W_CASCODE + 0.05
-    c.rect(MET1, x - 0.145, Y_PFET + W_CASCODE - 0.3, x + 0.145, y + 0.15)
+    c.rect(MET1, x - 0.145, Y_PFET + W_CASCODE - 0.6, x + 0.145, y + 0.15)
     c.rect(MET1, min(x, x + dx) - 0.145, y - 0.15, max(x, x + dx) + 0.145, y + 0.15)
     drop(c, x + dx, y, y_bus)
 
@@ -422,9 +424,9 @@ def quad(c):
     c.rect(MET1, xc + 0.15, Y_EXIT["mmsp"] - 0.15, xc + 0.44, yb + 1.0)
     c.via1(xc + 0.295, ya + W_PASS - 0.3)
     c.via1(xc - 0.295, yb + 0.3)
-    c.rect(MET2, xc + 0.165, ya + W_PASS - 0.46, xc + 0.425, 36.0)
-    c.rect(MET2, xc - 0.425, 35.87, xc + 0.425, 36.13)
-    c.rect(MET2, xc - 0.425, 35.87, xc - 0.165, yb + 0.46)
+    c.rect(MET2, xc + 0.165, ya + W_PASS - 0.46, xc + 0.425, Y_JOG)
+    c.rect(MET2, xc - 0.425, Y_JOG - 0.13, xc + 0.425, Y_JOG + 0.13)
+    c.rect(MET2, xc - 0.425, Y_JOG - 0.13, xc - 0.165, yb + 0.46)
     c.rect(MET1, xc + 0.15, ya + 1.0, xc + 0.44, Y_EXIT["rmmsp"] + 0.125)
 
     # sources down to the line buses: row a on met1, row b on met2
@@ -436,7 +438,7 @@ def quad(c):
                 drops.append((net, x))
     for net, x, xd in (("rmml", xc - 1.075, xc - 1.075), ("mml", xc + 1.075, xc + 1.55), ("repl", xc + 2.445, xc + 2.1)):
         c.via1(x, yb + 0.3)
-        y_jog = 36.0 if net != "repl" else 32.3
+        y_jog = Y_JOG if net != "repl" else Y_TOP + 2.98
         c.rect(MET2, x - 0.13, y_jog - 0.13, x + 0.13, yb + 0.46)
         c.rect(MET2, min(x, xd) - 0.13, y_jog - 0.13, max(x, xd) + 0.13, y_jog + 0.13)
         c.rect(MET2, xd - 0.13, Y_BUS_A[net] - 0.16, xd + 0.13, y_jog + 0.13)
@@ -476,9 +478,9 @@ def cluster(c, side):
     # local p-tap, tied down to the array's outer rail
     xt = mirror(xc - 5.96, side) - (0.41 if flip else 0)
     tap_strip(c, xt, Y_RESET - 0.3, Y_INV + W_INV_N)
-    c.rect(MET1, xt + 0.025, 29.3, xt + 0.385, Y_RESET)
+    c.rect(MET1, xt + 0.025, Y_TOP - 0.02, xt + 0.385, Y_RESET)
     rail = -0.6 if not flip else 2 * COL_PITCH + PAIR["length"] + 0.3
-    c.rect(MET1, min(xt + 0.025, rail), 29.3, max(xt + 0.385, rail), 29.6)
+    c.rect(MET1, min(xt + 0.025, rail), Y_TOP - 0.02, max(xt + 0.385, rail), Y_TOP + 0.28)
     x_tap = xt + 0.205
 
     # line and sensing point resets on one strip with a shared vss contact
@@ -525,8 +527,8 @@ def cluster(c, side):
     c.rect(PSDM, min(x0, px0) - 0.125, Y_PFET - 0.125, max(x1, px1) + 0.125, Y_PFET + W_CASCODE + 0.125)
     jog_up(c, named[source][0], 0.5 if flip else -0.5, Y_BUS_C[source])
     xp = named[point][0]
-    c.via1(xp, Y_PFET + 0.3, lean=-1 if flip else 1)
-    c.rect(MET2, xp - 0.13, y_exit - 0.16, xp + 0.13, Y_PFET + 0.46)
+    c.via1(xp, Y_PFET + 0.5, lean=-1 if flip else 1)
+    c.rect(MET2, xp - 0.13, y_exit - 0.16, xp + 0.13, Y_PFET + 0.66)
     c.via1(xp, y_exit)
     found["source"] = named[source][0] + (0.5 if flip else -0.5)
     xg = (gate[0] + gate[1]) / 2
@@ -541,7 +543,7 @@ def cluster(c, side):
     found["vss_m2"] = (x_tap, top + 0.55)
 
     # n-tap beside the pfets
-    n_tap(c, xt, Y_PFET, xt + 0.41, Y_PFET + 2.0)
+    n_tap(c, xt, Y_PFET, xt + 0.41, Y_PFET + W_CASCODE)
     c.rect(MET1, xt + 0.06, Y_PFET, xt + 0.35, Y_VDD_C + 0.13)
     c.via1(x_tap, Y_VDD_C)
     return found
@@ -601,7 +603,7 @@ def sources(c, rise):
                     drop(c, xd, y + 0.3, Y_BUS_C[net])
                     reach["C"][net].append(xd)
                 else:
-                    drop(c, xd, y + W_SRC - 0.3, Y_BUS_D[net])
+                    drop(c, xd, y + W_SRC - 0.8, Y_BUS_D[net])
                     reach["D"][net].append(xd)
             # source to the vdd rail between the rows
             c.rect(MET1, xs - 0.145, min(rail, y + W_SRC / 2), xs + 0.145, max(rail, y + W_SRC / 2))
@@ -698,7 +700,7 @@ def main(argv):
               "repl": [COL_PITCH + X_TRACK_L]}
     for net, xs in tracks.items():
         for x in xs:
-            c.rect(MET2, x - 0.13, 30.0, x + 0.13, Y_BUS_A[net] + 0.16)
+            c.rect(MET2, x - 0.13, Y_TOP + 0.68, x + 0.13, Y_BUS_A[net] + 0.16)
             c.via2(x, Y_BUS_A[net])
             reach[net].append(x)
     for net, x in drops:

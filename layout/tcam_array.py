@@ -779,16 +779,20 @@ def en_inverter():
     """en_b = NOT match_en for the 16 match gates, right of the replica's driver."""
     c = Cell("en_inverter")
     x0 = D_X0
-    a_cols, a_gates, a_end = strip(c, x0, D_A, 0.84, ["vss", (0.15, MID), "out", (0.15, MID), "vss", (0.15, MID),
-                                                      "out", (0.15, MID), "vss"], metal={"vss", "out"})
+    # twelve 0.84 pull-down fingers: en_b falls, and the race's fingers turn on, sooner
+    parts = ["vss"]
+    for k in range(12):
+        parts += [(0.15, MID), "out" if k % 2 == 0 else "vss"]
+    a_cols, a_gates, a_end = strip(c, x0, D_A, 0.84, parts, metal={"vss", "out"})
     d_cols, d_gates, d_end = strip(c, x0, D_D, 1.68, ["vdd", (0.15, MID), "out", (0.15, MID), "vdd",
                                                        (0.15, MID), "out", (0.15, MID), "vdd"], metal={"vdd", "out"})
     c.rect(NSDM, x0 - 0.125, D_A - 0.125, a_end + 0.125, D_A + 0.84 + 0.125)
     c.rect(PSDM, x0 - 0.125, D_D - 0.125, d_end + 0.125, D_D + 1.68 + 0.125)
     y_bar = D_PAD_AD - 0.135
     c.rect(POLY, D_NT - 0.165, y_bar, a_gates[-1][1], y_bar + 0.27)
-    for (a0, a1), (d0, d1) in zip(a_gates, d_gates):
+    for a0, a1 in a_gates:
         c.rect(POLY, a0, y_bar, a1, D_A)
+    for d0, d1 in d_gates:
         c.rect(POLY, d0, D_D + 1.68, d1, y_bar + 0.27)
     c.licon_poly(D_NT, D_PAD_AD)
     c.mcon(D_NT, D_PAD_AD)
@@ -796,12 +800,15 @@ def en_inverter():
     metal2(c, D_NT, D_PAD_AD, D_NT, D_BOTTOM)
     for k in (1, 3):
         metal1(c, a_cols[k], D_A + 0.3, a_cols[k], D_D + 1.68 - 0.3)
+    for k in range(5, len(a_cols), 2):
+        metal1(c, a_cols[k], D_A + 0.3, a_cols[k], D_OUT)
     x_out = a_end + 0.5
     metal1(c, a_cols[1], D_OUT, x_out, D_OUT)
     via_stack(c, x_out, D_OUT)
     metal3(c, x_out, D_OUT, x_out, D_BOTTOM)
-    for k in (0, 2, 4):
+    for k in range(0, len(a_cols), 2):
         metal1(c, a_cols[k], D_A + 0.4, a_cols[k], D_VSS_TOP)
+    for k in (0, 2, 4):
         metal1(c, d_cols[k], D_D + 1.0, d_cols[k], D_VDD)
     c.rect(TAP, 0, D_A, 0.41, D_A + 0.84)
     c.rect(PSDM, 0, D_A - 0.125, 0.535, D_A + 0.965)

@@ -140,7 +140,9 @@ def size(slow, fast):
     c_en = WORDS * sum(gate_ff(slow, dev, 0.15, w) for dev, w in zip(("pfet", "nfet"), MATCH_GATE_EN_UM))
     c_en += COLUMN_WIRE_FF
     wn = next((w for w in (0.42, 0.84, 1.68, 3.36) if slow.delay(w, c_en) <= EN_PS * 1e-12), 3.36)
-    sizes["en_b nfet"] = (wn, 0.15, f"en_b {c_en:.0f} fF in {slow.delay(wn, c_en) * 1e12:.0f} ps")
+    # The fall is three times the table's size, because it starts the match inputs and the
+    # race is released only once they are up.
+    sizes["en_b nfet"] = (3 * wn, 0.15, f"en_b {c_en:.0f} fF, {slow.delay(wn, c_en) * 1e12:.0f} ps at a third of it")
     sizes["en_b pfet"] = (2 * wn, 0.15, "on through power-down, so l=0.15")
 
     # ml_done gate, NOR of rmatch and the inverted sense output

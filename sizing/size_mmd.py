@@ -13,9 +13,10 @@ import kit  # noqa: E402
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
 VRES = 1.10
 PASS_UNIT, PASS_UNITS, PASS_L = 2.0, 2, 0.5      # 4.0/0.5, W x L of 2 um2
-SOURCE_UNIT, SOURCE_L = 3.2, 0.5                 # one unit of the diode and sources
+SOURCE_UNIT, SOURCE_L = 6.4, 0.5                 # one unit of the diode and sources
 DIODE_UNITS, SOURCE_UNITS = 10, 12               # ratio 1.2
-CASCODE_W = 2.0
+CASCODE_W = 4.0
+FINGER_W = 0.84                                  # twice the 0.42 minimum, for matching and race current
 FINGER_LENGTHS = [0.3, 0.4, 0.5, 0.8]
 FINGER_LENGTH = 0.4
 RATIOS = [0.9, 0.95, 1.0, 1.05, 1.1, 1.15, 1.2, 1.25, 1.3, 1.35, 1.4, 1.5]
@@ -35,11 +36,11 @@ def fingers(tag, line, count, length, series=False):
     out = []
     for k in range(count):
         bottom = f"m{tag}{k}" if series else "0"
-        out.append(fet(f"XS{tag}{k}", line, "vdd", f"f{tag}{k}", "0", NFET, 0.42, 0.15))
-        out.append(fet(f"XR{tag}{k}", f"f{tag}{k}", "vdd", bottom, "0", NFET, 0.42, length))
+        out.append(fet(f"XS{tag}{k}", line, "vdd", f"f{tag}{k}", "0", NFET, FINGER_W, 0.15))
+        out.append(fet(f"XR{tag}{k}", f"f{tag}{k}", "vdd", bottom, "0", NFET, FINGER_W, length))
         if series:
-            out.append(fet(f"XT{tag}{k}", bottom, "vdd", f"g{tag}{k}", "0", NFET, 0.42, 0.15))
-            out.append(fet(f"XU{tag}{k}", f"g{tag}{k}", "vdd", "0", "0", NFET, 0.42, length))
+            out.append(fet(f"XT{tag}{k}", bottom, "vdd", f"g{tag}{k}", "0", NFET, FINGER_W, 0.15))
+            out.append(fet(f"XU{tag}{k}", f"g{tag}{k}", "vdd", "0", "0", NFET, FINGER_W, length))
     return out
 
 
@@ -99,10 +100,10 @@ def main():
     # replica current against finger length
     for length in FINGER_LENGTHS:
         i, v = replica_current("tt", length)
-        print(f"finger 0.42/{length}: replica {i * 1e6:.1f} uA at tt, line at {v * 1e3:.0f} mV")
+        print(f"finger {FINGER_W}/{length}: replica {i * 1e6:.1f} uA at tt, line at {v * 1e3:.0f} mV")
 
     # where the sources sit between 3 and 4 fingers at each corner
-    print(f"finger 0.42/{FINGER_LENGTH}, source ratio {ratio:.2f}:")
+    print(f"finger {FINGER_W}/{FINGER_LENGTH}, source ratio {ratio:.2f}:")
     for c in CORNERS:
         first = crossing_ratios(c, FINGER_LENGTH)
         i, _ = replica_current(c, FINGER_LENGTH)

@@ -2,8 +2,8 @@
 .subckt match_gate miss en_b match vdd vss
 
 * series pfets, the miss side at 10.08 and the en_b side at 5.04
-* The race starts at mmrst while the fingers are still turning on, so this rise into
-* 124 um of match wire sets the one-match margin at slow. The en_b side is narrower
+* The race is released by the seventeenth copy of this gate, so this rise into 124 um of
+* match wire comes straight into the race time at slow. The en_b side is narrower
 * because its gate load, 17 gates on en_b, delays every match input alike.
 * L = 0.18 because these pfets stay off through power-down, and at 0.15 the kit's pfet
 * leaks about 140 nA a gate at ff, 85 C

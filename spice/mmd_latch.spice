@@ -1,14 +1,16 @@
 * MMD control, first-arrival latch and race_done
-.subckt mmd_latch mm_b rm_b mmrst bias_en race_rst race_done multi_d vdd vss
+.subckt mmd_latch mm_b rm_b mmrst bias_en ref_en race_rst race_done multi_d vdd vss
 
-* race reset, high while mmrst is high or bias_en is low
+* race reset, high while mmrst is high, bias_en is low or ref_en is not yet up
 XPR1 mmrst_b mmrst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XNR1 mmrst_b mmrst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* NAND2 into the four reset gates of the core and their wire, falling edge starts the race
+* NAND3 into the four reset gates of the core and their wire, falling edge starts the race
 XPR2 race_rst mmrst_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XPR3 race_rst bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XNR2 race_rst mmrst_b nr vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.504 pd=7.3 ps=3.65
-XNR3 nr bias_en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.504 as=0.974 pd=3.65 ps=7.3
+XNR3 nr bias_en nr2 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.504 as=0.504 pd=3.65 ps=3.65
+XNR4 nr2 ref_en vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.504 as=0.974 pd=3.65 ps=7.3
+XPR4 race_rst ref_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * first-arrival latch, cross-coupled NOR2 pair
 * the side whose sensing point crosses first holds the other side low

@@ -67,6 +67,15 @@ three and four fingers is about 7%. V_RES is 1.10 V, held by 2 pF in the core, a
 sources run at L = 0.5 so that the replica's pass transistor stays out of triode at the
 slow corners.
 
+The race is released by `ref_en`, the output of a seventeenth match gate that rises with
+every word's match input, so every finger is on before the lines leave ground. A race
+released while the fingers were still turning on (by `mmrst` alone, as in the first
+designs) decided a word alone within about 0.05 ns of the reference on the schematic at
+slow. The later release costs time, which the fingers win back: they are 0.84 um wide
+rather than the minimum, so each carries twice the current against the same line
+wiring, and the array's `en_b` pull-down is three times its pull-up, so the match inputs
+rise sooner.
+
 ## Drawn detector core
 
 The detector core is drawn by `layout/mmd_core.py` (`make layout` writes the GDS, which
@@ -145,10 +154,11 @@ Its first lines say that it is a deliberate test bug.
 
 ## Results
 
-Every figure below was made by the CI runs recorded in `runs/ci.txt` (`signoff run -j 6`
-on clean clones of commits 19dc829 and 0670aee, which gave the macro's configuration the
-same values; `discrimination_schematic` comes from the second), with 20 fF on every
-output, except the latency on the drawn array, which names its own record. The detector
+Every figure below was made by `signoff sim` of the macro's benches on this design, as
+recorded in `runs/discrim_schematic_attempts.txt` (attempt 4), with 20 fF on every
+output, except the latency on the drawn array, which names its own record, and the
+model_errors, logic and flow rows, which come from the CI runs recorded in `runs/ci.txt`
+(the sequencer and the model did not change). The detector
 core is its drawn layout's extracted netlist in every bench but that of
 `discrimination_schematic`, and the sequencer its routed netlist with each wire's
 extracted capacitance; the array, the encoder and the V_RES block are schematics with
@@ -158,26 +168,26 @@ model rows compare the real-number model with those transistors.
 | Row | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
 | search, search_tt (errors in 64 keys, 200 MHz) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| latency (ns) | at most 3.5 | 2.39 | 3.44 | 1.90 | 2.80 | 3.24 | met with the array and V_RES block as schematics; 3.59 at slow with the drawn array extracted (`runs/macro_extracted_array_slow.txt`), missed |
-| latency_budget (ns, the project's own row) | at most 3.05 | 2.39 | 3.44 | 1.90 | 2.80 | 3.24 | missed at slow and fs |
+| latency (ns) | at most 3.5 | 2.39 | 3.45 | 1.91 | 2.93 | 3.15 | met with the array and V_RES block as schematics; 3.59 at slow with the drawn array extracted on the design before the race was released by `ref_en` (`runs/macro_extracted_array_slow.txt`), missed |
+| latency_budget (ns, the project's own row) | at most 3.05 | 2.39 | 3.45 | 1.91 | 2.93 | 3.15 | missed at slow and fs |
 | discrimination (wrong decisions, 30 mismatch samples, 38 races each) | 0 | | 0 | 0 | | | met |
-| discrimination_schematic (the same on the detector core's schematic) | 0 | | 1 | 0 | | | missed at slow |
-| discrim_margin (spread over mean of the worst race's margin) | at most 0.22 | | 0.491 | 0.197 | | | missed at slow |
+| discrimination_schematic (the same on the detector core's schematic) | 0 | | 0 | 0 | | | met |
+| discrim_margin (spread over mean of the worst race's margin) | at most 0.22 | | 0.246 | 0.159 | | | missed at slow |
 | wakeup (ns) | at most 300 | 157.2 | 158.3 | 156.7 | 157.8 | 157.8 | met |
-| wakeup_vres (mV) | at most 10 | 3.32 | 3.08 | 3.80 | 3.26 | 3.20 | met |
-| sleep_current (uA) | at most 10 | | | 3.80 | | | met |
+| wakeup_vres (mV) | at most 10 | 2.49 | 2.57 | 2.66 | 2.62 | 2.72 | met |
+| sleep_current (uA) | at most 10 | | | 3.85 | | | met |
 | sleep_op_current (uA, DC operating point) | at most 10 | | | 3.35 | | | met |
 | sleep_retention (words or bits wrong) | 0 | | | 0 | | | met |
 | stability (phase margin, degrees) | at least 60 | 76.0 | 78.0 | 72.8 | 85.1 | 74.8 | met |
-| power (mW) | at most 4 | 2.85 | | | | | met |
+| power (mW) | at most 4 | 3.06 | | | | | met |
 | model_results (keys where the model differs) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model_latency (model's worst latency against the transistors', %) | at most 20 | 1.3 | 0.6 | 2.8 | 1.3 | 1.0 | met |
+| model_latency (model's worst latency against the transistors', %) | at most 20 | 0.2 | 2.1 | 1.6 | 1.5 | 0.2 | met |
 | model_errors (errors in 10,000 random keys, the model alone) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | | | met |
 | flow_setup, flow_hold (worst slack, ns) | at least 0 | 0.787, 0.224 | | | | | met |
 | flow_routing (violations) | 0 | 0 | | | | | met |
-| search_250 (stretch, errors at 250 MHz) | 0 | 0 | 27 | 0 | 0 | 13 | missed at slow and fs |
-| decision_1ns (stretch, ns) | at most 1.0 | 0.84 | 1.11 | 0.71 | 0.80 | 1.27 | missed at slow and fs |
+| search_250 (stretch, errors at 250 MHz) | 0 | 0 | 27 | 0 | 5 | 9 | missed at slow, sf and fs |
+| decision_1ns (stretch, ns) | at most 1.0 | 0.86 | 1.15 | 0.73 | 0.99 | 1.21 | missed at slow and fs |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 85 C), sf
 (1.62 V, 0 C) and fs (1.62 V, 85 C). `discrim_margin` and `sleep_op_current` are rows of
@@ -185,22 +195,22 @@ the project's own configuration. The detector bench races none and all 16, each 
 alone, every adjacent pair and the end pairs of both columns in every sample, and the
 rows judge each sample's worst race. No race was wrong on the drawn core. The
 specification judges this row on the schematic, and `signoff/discrim_schematic.toml`
-runs the same bench with the core as its schematic: there one race of 1,140 at slow was
-wrong (word 12 alone read as two matches), because the unwired schematic decides while
-the fingers are still turning on (`runs/discrim_schematic_attempts.txt`, not mended).
-The worst race's margin sits 5.1 standard deviations above zero at fast, but 2.0 at slow against the 4.5 that the row
-asks, and 2.2 in 200 samples at slow (`make discrim-200`, `runs/discrim_200_slow.txt`). `signoff/mmd_core.toml`, the drawn core alone, passes: zero
+runs the same bench with the core as its schematic, where no race was wrong either (least
+margin 0.075 ns at slow). The worst race's margin on the drawn core sits 6.3 standard
+deviations above zero at fast, but 4.1 at slow against the 4.5 that the row asks,
+and 3.4 in 200 samples at slow with no wrong race (`make discrim-200`,
+`runs/discrim_200_slow.txt`). `signoff/mmd_core.toml`, the drawn core alone, passes: zero
 DRC errors, an LVS match and no wrong decision for 0, 1, 2 and 16 matches at every
 corner.
 
 The same run prints the timing of a search. At slow: `clk` to `sl_en` 0.43 ns, `sl_en`
-to `ml_done` 0.82, `ml_done` to `match_en` 0.21, the race 1.31 and the encoder 1.23,
-done to `sclk` 0.38 and `sclk` to the outputs 0.32; the cycle closes 1.20 ns after
+to `ml_done` 0.82, `ml_done` to `match_en` 0.22, the race 1.31 and the encoder 1.22,
+done to `sclk` 0.37 and `sclk` to the outputs 0.32; the cycle closes 1.21 ns after
 `sclk`. The race and the encoder are over the budget of 0.80 ns each in "Architecture of
 the 16 x 8 TCAM search macro" (Timing budget at the slow corner), so the latency misses
 the project's own row of 3.05 ns at slow and fs. Run at the crossings of the
-specification's ranges with 20 fF outputs, the whole macro made no error, but its
-latency was 3.529 ns at slow transistors hot with high R and C, just over the limit
+specification's ranges with 20 fF outputs, the whole macro made no error and met the
+latency limit, the worst being 3.464 ns at slow transistors with low R and C
 (`runs/crossings_search.txt`). These items are on the pending list.
 
 The block benches at the crossings of the specification's ranges are recorded in

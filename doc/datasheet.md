@@ -85,10 +85,10 @@ fast nfet and a slow pfet.
 
 Typical is tt, and the minimum and maximum are over the five corners, with the corner in
 parentheses. The margin is the distance from the worst figure to the limit. Every figure
-in this table comes from the CI runs recorded in `runs/ci.txt` (`signoff run` on clean
-clones of commits 19dc829 and 0670aee, which gave the macro's configuration the same
-values, in `runs/ci_values.csv`; the row with the core as its schematic comes from the
-second), except the latency on the drawn array, which names its own record,
+in this table comes from `signoff sim` of the macro's benches on this design, as recorded
+in `runs/discrim_schematic_attempts.txt` (attempt 4), except the latency on the drawn
+array, which names its own record, and the model-error, sequencer and flow rows, which
+come from the CI runs recorded in `runs/ci.txt` (the sequencer and the model did not change),
 with 20 fF on every output: the detector core is its extracted layout except in the row
 with the core as its schematic, the sequencer its routed netlist with wire
 capacitance, and the other blocks schematics. The model rows compare the real-number model
@@ -97,42 +97,42 @@ with those transistors.
 | Parameter | Min | Typ | Max | Limit | Margin | Status |
 |---|---|---|---|---|---|---|
 | Search errors, 64-key pattern at 200 MHz | 0 | 0 | 0 | 0 | 0 | met |
-| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.904 (fast) | 2.388 | 3.438 (slow) | at most 3.5 | 0.062 | met with the array and V_RES block as schematics; missed at slow with the drawn array extracted (3.590, `runs/macro_extracted_array_slow.txt`) |
-| Latency against the project's budget (ns) | 1.904 (fast) | 2.388 | 3.438 (slow) | at most 3.05 | -0.388 | missed at slow and fs |
+| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.914 (fast) | 2.387 | 3.453 (slow) | at most 3.5 | 0.047 | met with the array and V_RES block as schematics; missed at slow with the drawn array extracted on the design before the race was released by `ref_en` (3.590, `runs/macro_extracted_array_slow.txt`) |
+| Latency against the project's budget (ns) | 1.914 (fast) | 2.387 | 3.453 (slow) | at most 3.05 | -0.403 | missed at slow and fs |
 | Detector wrong decisions, 30 mismatch samples at slow and fast, each racing none and all 16, every word alone, every adjacent pair and the end pairs of both columns | | | 0 | 0 | 0 | met |
-| The same with the detector core as its schematic | 0 (fast) | | 1 (slow) | 0 | -1 | missed at slow |
-| Spread over mean of the worst race's margin, 30 samples (project's own row) | 0.197 (fast) | | 0.491 (slow) | at most 0.22 | -0.271 | missed at slow |
-| Wake-up, `pd` release to the first correct search (ns) | 156.67 (fast) | 157.17 | 158.30 (slow) | at most 300 | 141.7 | met |
-| V_RES error at the first correct search (mV) | 3.08 (slow) | 3.32 | 3.80 (fast) | at most 10 | 6.20 | met |
-| Supply current in power-down, `clk` low, at fast (uA) | | | 3.799 | at most 10 | 6.20 | met |
+| The same with the detector core as its schematic | | | 0 | 0 | 0 | met |
+| Spread over mean of the worst race's margin, 30 samples (project's own row) | 0.159 (fast) | | 0.246 (slow) | at most 0.22 | -0.026 | missed at slow |
+| Wake-up, `pd` release to the first correct search (ns) | 156.70 (fast) | 157.18 | 158.30 (slow) | at most 300 | 141.7 | met |
+| V_RES error at the first correct search (mV) | 2.49 (tt) | 2.49 | 2.72 (fs) | at most 10 | 7.28 | met |
+| Supply current in power-down, `clk` low, at fast (uA) | | | 3.848 | at most 10 | 6.15 | met |
 | The same at a DC operating point (uA, project's own row) | | | 3.345 | at most 10 | 6.66 | met |
 | Words or bits read back wrong after power-down, at fast | | | 0 | 0 | 0 | met |
 | V_RES buffer phase margin (degrees) | 72.8 (fast) | 76.0 | 85.1 (sf) | at least 60 | 12.8 | met |
-| Average power, 64 random keys at 200 MHz, tt (mW) | | 2.848 | | at most 4 | 1.15 | met |
+| Average power, 64 random keys at 200 MHz, tt (mW) | | 3.063 | | at most 4 | 0.94 | met |
 | Keys on which the model's address, `hit` or `multi` differ from the transistors' | 0 | 0 | 0 | 0 | 0 | met |
-| Model's worst latency against the transistors' (%) | 0.56 (slow) | 1.34 | 2.79 (fast) | at most 20 | 17.2 | met |
+| Model's worst latency against the transistors' (%) | 0.16 (fs) | 0.16 | 2.09 (slow) | at most 20 | 17.9 | met |
 | Model errors in 10,000 seeded random keys (project's own row) | 0 | 0 | 0 | 0 | 0 | met |
 | Sequencer bench failures and unknown outputs after reset (Icarus) | | 0, 0 | | 0, 0 | 0 | met |
 | Routed sequencer worst setup and hold slack, slow and fast Liberty, 5% derate (ns) | | 0.787, 0.224 | | at least 0 | 0.224 | met |
 | Routed sequencer routing violations | | 0 | | 0 | 0 | met |
-| Search errors at 250 MHz (stretch) | 0 | 0 | 27 (slow) | 0 | | missed at slow (27) and fs (13) |
-| Detector decision time (ns, stretch) | 0.708 (fast) | 0.844 | 1.266 (fs) | at most 1.0 | -0.266 | missed at slow (1.105) and fs |
+| Search errors at 250 MHz (stretch) | 0 | 0 | 27 (slow) | 0 | | missed at slow (27), sf (5) and fs (9) |
+| Detector decision time (ns, stretch) | 0.729 (fast) | 0.859 | 1.206 (fs) | at most 1.0 | -0.206 | missed at slow (1.146) and fs |
 
 ## Search timing
 
-At slow the search takes `clk` to `sl_en` 0.428 ns, `sl_en` to `ml_done` 0.819, `ml_done`
-to `match_en` 0.214, the race 1.310, the encoder 1.230 (beside the race), the done signals
-to `sclk` 0.379 and `sclk` to the outputs 0.316, and the cycle closes 1.205 ns after
-`sclk` (latest CI run, `runs/ci.txt`). The slowest real miss reaches its sense output
-0.412 ns before `match_en` and the last address line settles 0.571 ns before `sclk` at
-slow; at every corner and crossing both stay above 0.2 ns (the least, 0.208 ns from the
-slowest miss at ff_cold, `runs/crossings_search.txt`).
+At slow the search takes `clk` to `sl_en` 0.428 ns, `sl_en` to `ml_done` 0.818, `ml_done`
+to `match_en` 0.224, the race 1.313, the encoder 1.219 (beside the race), the done signals
+to `sclk` 0.370 and `sclk` to the outputs 0.316, and the cycle closes 1.205 ns after
+`sclk`. The slowest real miss reaches its sense output 0.423 ns before `match_en` and the
+last address line settles 0.631 ns before `sclk` at slow; at every corner and crossing
+both stay above 0.2 ns (the least, 0.214 ns from the slowest miss at ff_cold,
+`runs/crossings_search.txt`).
 
 The drawn blocks measure, as the bounding boxes of the GDS that `make layout` writes:
 
 | Block | Size (um) | Area (um2) |
 |---|---|---|
-| Detector core | 57.9 by 63.4 | 3,667 |
+| Detector core | 57.9 by 85.7 | 4,960 |
 | Cell array with search-line drivers, sense and match gates | 122.2 by 114.9 | 14,041 |
 | V_RES block | 59.9 by 73.7 | 4,410 |
 | Routed sequencer | 50 by 50 | 2,500 |
@@ -162,11 +162,12 @@ point of each curve is the CI run). Every search is right at every point. Latenc
 from 2.119 ns at 1.98 V to 2.897 ns at 1.62 V and from 2.379 ns at 0 C to 2.504 ns at
 85 C; power from 2.020 mW at 1.62 V to 3.040 mW at 1.98 V, and by about 1% over
 temperature. The five corners do not bound the latency over the whole operating range.
-The worst latency over the operating range is 3.529 ns, at slow devices, 1.62 V and 85 C
-with high R and C (ss_hot, a crossing of the ranges), against 3.441 ns at the slow corner,
-both with 20 fF on each output (`runs/crossings_search.txt` and the CI run, schematic with
-the extracted core and the routed sequencer). It misses the latency limit by 0.029 ns
-there. Every search at every crossing was right.
+The worst latency over the operating range is 3.464 ns, at slow devices, 1.62 V and 0 C
+with low R and C (ss_lowrc, a crossing of the ranges), against 3.453 ns at the slow
+corner and 3.417 ns at slow devices hot with high R and C, all with 20 fF on each output
+(`runs/crossings_search.txt`, schematic with the extracted core and the routed
+sequencer). It meets the latency limit by 0.036 ns there. Every search at every crossing
+was right.
 
 ![Latency and power against supply and temperature](latency_power_supply_temperature.png)
 
@@ -259,7 +260,8 @@ has no usable model at the slow corner.
 The match and reference fingers are interleaved row by row in two columns with the
 replica's column between them and a dummy at each end of every column. The three pass
 transistors form a cross-coupled quad and the sources and the replica diode are unit
-pfets in two common-centroid rows. `signoff/mmd_core.toml` holds the drawn core to zero
+pfets in two common-centroid rows. Each finger is 0.84 um wide, so the array's rows sit
+2.12 um apart. `signoff/mmd_core.toml` holds the drawn core to zero
 DRC errors, an LVS match and a race of its own at every corner, and the CI run passed it.
 
 ![Detector core](mmd_core.png)
@@ -300,13 +302,11 @@ The items below are open in `signoff/pending`.
 
 | Item | State |
 |---|---|
-| Race margin spread (`discrim_margin`, the project's own row) | The worst race of each sample sits 2.0 standard deviations above zero at slow (spread over mean 0.491) against the 4.5 that the row asks (0.22), and 5.1 at fast (0.197), with no wrong race in 60 samples (CI run) and 2.2 standard deviations in 200 samples at slow (`runs/discrim_200_slow.txt`, before the V_RES buffer's new first stage). Three attempts are recorded. |
-| Latency budget (the project's own row, 3.05 ns) | 3.438 ns at slow and 3.235 ns at fs in the CI run. |
-| Latency at ss_hot | 3.529 ns at slow transistors, 85 C, 1.62 V and high R and C with 20 fF outputs, against 3.5 ns (schematic with the extracted core, `runs/crossings_search.txt`). It is not a corner of the specification, and every search there was right. |
-| Timing budget | The race (1.310 ns) and the encoder (1.230 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
-| Stretch rows | Searches at 250 MHz fail at slow (27) and fs (13), and the decision takes more than 1.0 ns at slow and fs. |
+| Race margin spread (`discrim_margin`, the project's own row) | The worst race of each sample sits 4.1 standard deviations above zero at slow (spread over mean 0.246) against the 4.5 that the row asks (0.22), and 6.3 at fast (0.159), with no wrong race in 60 samples, and 3.4 standard deviations in 200 samples at slow (`runs/discrim_200_slow.txt`). |
+| Latency budget (the project's own row, 3.05 ns) | 3.453 ns at slow and 3.154 ns at fs, and 3.464 ns at the ss_lowrc crossing. |
+| Timing budget | The race (1.313 ns) and the encoder (1.219 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
+| Stretch rows | Searches at 250 MHz fail at slow (27), sf (5) and fs (9), and the decision takes more than 1.0 ns at slow and fs. |
 | Simulation cost | With device bypass and the other options within the rule, a whole-macro search run costs 65.8% of the run without options at slow and 68.7% at tt, against the 60% asked (`runs/cost_before_after.txt`). CI took 45 minutes of wall time and 252 CPU minutes on 8 cores. |
 | Array miss margin (the drawn array's own row) | The slowest real one-bit miss is sensed 0.085 ns (fast) to 0.154 ns (slow) before `ml_done` on the extracted array, against 0.2 ns; the schematic misses it too. |
-| Macro on the extracted blocks | The benches simulate the array and the V_RES block from their schematics. A whole-macro search at slow with the drawn array extracted took 3.590 ns against the limit of 3.5, with every search right (`runs/macro_extracted_array_slow.txt`), so the latency is missed on the drawn array. |
-| Detector on its schematic | With the core as its schematic, the detector bench misjudged one race of 1,140 at slow in 30 samples (word 12 alone as two matches) and none at fast (`signoff/discrim_schematic.toml`). The unwired schematic decides while the fingers are still turning on. Three attempts are recorded in `runs/discrim_schematic_attempts.txt`; those that mend it add 0.17 to 0.42 ns to the race at slow. |
+| Macro on the extracted blocks | The benches simulate the array and the V_RES block from their schematics. A whole-macro search at slow with the drawn array extracted took 3.590 ns against the limit of 3.5, with every search right, on the design before the race was released by `ref_en` (not rerun since) (`runs/macro_extracted_array_slow.txt`), so the latency is missed on the drawn array. |
 | Encoder drawing | The priority encoder and the output latches are not drawn in this tree. |
