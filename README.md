@@ -154,11 +154,9 @@ Its first lines say that it is a deliberate test bug.
 
 ## Results
 
-Every figure below was made by `signoff sim` of the macro's benches on this design, as
-recorded in `runs/discrim_schematic_attempts.txt` (attempt 4), with 20 fF on every
-output, except the latency on the drawn array, which names its own record, and the
-model_errors, logic and flow rows, which come from the CI runs recorded in `runs/ci.txt`
-(the sequencer and the model did not change). The detector
+Every figure below was made by the CI run recorded in `runs/ci.txt` (`signoff run -j 6`
+on a clean clone of commit 3fa24af, values in `runs/ci_values.csv`), with 20 fF on every
+output, except the latency on the drawn array, which names its own record. The detector
 core is its drawn layout's extracted netlist in every bench but that of
 `discrimination_schematic`, and the sequencer its routed netlist with each wire's
 extracted capacitance; the array, the encoder and the V_RES block are schematics with
