@@ -50,7 +50,7 @@ XPBU pbias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 XPSM csm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=76.8 l=0.5 ad=22.3 as=22.3 pd=154.2 ps=154.2
 XPSR csr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=76.8 l=0.5 ad=22.3 as=22.3 pd=154.2 ps=154.2
 * cascodes with grounded gates keep the sources' drain capacitance off the sensing points
-* 4.0 wide, because at 2.0 the doubled race current costs 0.2 ns of race at sf
+* 4.0 wide, because at 2.0 the doubled race current costs about 0.18 ns of race at sf
 XPCM mmsp vss csm vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPCR rmmsp vss csr vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -73,7 +73,7 @@ XNIR rm_b rmmsp vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 
 
 * match line, two fingers a word
 * each finger is a 0.84/0.15 switch over a 0.84/0.4 nfet (size_mmd.py)
-* Twice the minimum width halves the fingers' current mismatch and doubles the race current
+* Twice the minimum width cuts the fingers' current mismatch by about 30% and doubles the race current
 * against the line's wiring, which pays for a race released only once the fingers are on.
 XSM0a mml match0 fM0a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.13
 XRM0a fM0a vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.4 ad=0.126 as=0.244 pd=1.13 ps=2.26

@@ -168,7 +168,7 @@ XSENSE15 ml15 pre_n en_b match15 vdd vss ml_sense
 
 * shared match_en inverter, 16 gate inputs, the column wire and the detector's
 * reference gate on en_b
-* The pull-down is three times the pull-up, because en_b falling starts every match input
+* The pull-down is three times the sizing table's 3.36, because en_b falling starts every match input
 * and with them the race.
 XPEN en_b match_en vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
 XNEN en_b match_en vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=20.74 ps=20.74

@@ -73,8 +73,8 @@ released while the fingers were still turning on (by `mmrst` alone, as in the fi
 designs) decided a word alone within about 0.05 ns of the reference on the schematic at
 slow. The later release costs time, which the fingers win back: they are 0.84 um wide
 rather than the minimum, so each carries twice the current against the same line
-wiring, and the array's `en_b` pull-down is three times its pull-up, so the match inputs
-rise sooner.
+wiring, and the array's `en_b` pull-down is 10.08 um, three times the sizing table's
+3.36, so the match inputs rise sooner.
 
 ## Drawn detector core
 
