@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn up, by working concrete cases through
 it at the worst corner. A second review of the plan added S1 to S3, and a review of the
 first cut, held once the whole macro had run at every corner, added R16 to R26, and a
-review of the built macro added R27 to R33, and runs of the built macro added S4 and S5. Each
+review of the built macro added R27 to R33, and runs of the built macro added S4 to S6. Each
 finding that held is below with its fix and the run that covers it. Runs named here are benches of
 ``signoff/tcam16x8.toml``; a row that is not yet met or not yet built is on
 ``signoff/pending``.
@@ -317,3 +317,10 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - minor
      - Latency rows say where it holds; the clk drive is an operating condition.
      - ``runs/macro_extracted_array_slow.txt``
+   * - S6
+     - The datasheet gave setup times measured with a gate-driven ``clk`` edge beside a
+       50 ps ``clk`` drive said to be used in every bench; with that drive they fail at
+       slow.
+     - minor
+     - The setup and hold rows name the edge they were measured with.
+     - ``runs/setup_hold.txt``

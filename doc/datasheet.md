@@ -61,17 +61,24 @@ cell array, the encoder and the V_RES block are schematics with estimated wire l
 | `clk` frequency | 200 MHz (period 5 ns) |
 | `clk` high time | at least 40% of the period |
 | `clk` during power-down | held low for as long as `pd` is high |
-| `key` setup, hold | 0.29 ns, -0.01 ns at slow; 0.11 ns, -0.02 ns at fast |
-| `search` setup, hold | 0.84 ns, -0.10 ns at slow; 0.36 ns, -0.05 ns at fast |
+| `key` setup, hold | 0.29 ns, -0.01 ns at slow; 0.11 ns, -0.02 ns at fast, with `clk` through an `and2_4` of the clock tree (the `latch` bench's edge) |
+| `search` setup, hold | 0.84 ns, -0.10 ns at slow; 0.36 ns, -0.05 ns at fast, with the same `clk` edge |
 | `key`, `search` change | from 0.5 ns after the rising edge that started the previous search |
 | `vref` | 1.2 V through at most 1 kohm |
 | Output load | 20 fF on each output (one flop input and about 100 um of route) |
-| `clk` drive | 50 ps edges from a source behind 100 ohm, as in every bench; a slower edge at the pin lengthens the latency |
+| `clk` drive | 50 ps edges from a source behind 100 ohm, as in every bench but the `latch` bench; a slower edge at the pin lengthens the latency |
 
 The setup and hold times come from the `latch` bench (`make setup-hold`,
 `runs/setup_hold.txt`, schematic SL drivers and the routed sequencer), measured at the
-pins against the `clk` pin. A search taken late delays `sl_en`, and with it the whole
-search, by about as much, which is why `search` needs about three times the key's setup.
+pins against the `clk` pin. That bench drives `clk` through an `and2_4` gate of the
+bank's clock tree, a far slower edge at the pin than the 50 ps drive above, and the
+figures were measured with that edge only. With the 50 ps drive, a key setup of 0.29 ns
+fails at slow: in a whole-macro run of 10 searches at slow, with the array and V_RES
+block as schematics and again drawn, a key 0.29 ns and a search 0.84 ns ahead of the
+`clk` pin took a wrong key in every search. That run is not a committed bench, and the
+setup and hold for the 50 ps drive have not been measured. A search taken late delays
+`sl_en`, and with it the whole search, by about as much, which is why `search` needs
+about three times the key's setup.
 The whole-macro benches change the key 0.5 ns after the rising edge, a setup of 4.5 ns
 at 200 MHz. Searches are only valid
 once `ready` is high, and the first one after wake-up also needs V_RES to have settled,
