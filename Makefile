@@ -5,7 +5,8 @@ CONFIG := signoff/tcam16x8.toml
 CORNER_LIST := tt,slow,fast,sf,fs
 
 .PHONY: all sizing synth logic cases layout layout-png search test signoff power-long crossings crossings-search \
-	sleep-clk sweep sweep-supply sweep-temperature vres-reference load-sweep plots setup-hold discrim-200 clean
+	sleep-clk sweep sweep-supply sweep-temperature vres-reference load-sweep plots setup-hold discrim-200 \
+	search-drawn crossings-search-drawn clean
 
 all: logic cases layout
 
@@ -105,6 +106,21 @@ crossings-search: logic cases layout
 	signoff sim benches/crossings.toml search --corner $(CROSSINGS) --at period_ns=5 -j $(CROSSINGS_JOBS) \
 		--out build/crossings/search | tee build/crossings/search.txt
 
+# The whole macro with the cell array and the V_RES block drawn and extracted, at the five
+# corners and at the crossings, five whole-macro runs side by side in each target, once,
+# outside CI (CI runs the slow corner); the records under runs/ are written from the
+# output in build/
+DRAWN_CONFIG := signoff/tcam16x8_drawn.toml
+search-drawn: logic cases layout
+	mkdir -p build/drawn
+	{ $(TIMED) signoff sim $(DRAWN_CONFIG) search --corner $(CORNER_LIST) -j $(CROSSINGS_JOBS) \
+		--out build/drawn/corners; } 2>&1 | tee build/drawn/corners.txt
+
+crossings-search-drawn: logic cases layout
+	mkdir -p build/drawn
+	{ $(TIMED) signoff sim benches/crossings_drawn.toml search --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) \
+		--out build/drawn/crossings; } 2>&1 | tee build/drawn/crossings.txt
+
 # The detector's races of every word, pair and count, 200 mismatch samples at slow,
 # outside CI (CI runs 30 at slow and 30 at fast); the record under runs/ is written from
 # the output in build/
@@ -135,8 +151,8 @@ power-long: logic layout
 # whole-macro runs at once hold about 15 GB.
 SWEEP := signoff sim $(CONFIG) search power --corner tt --at period_ns=5 -j 4
 TIMED := /usr/bin/time -f "cpu %U s user %S s system, wall %e s"
-sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long setup-hold load-sweep discrim-200: SHELL := /bin/bash
-sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long setup-hold load-sweep discrim-200: .SHELLFLAGS := -o pipefail -c
+sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long setup-hold load-sweep discrim-200 search-drawn crossings-search-drawn: SHELL := /bin/bash
+sleep-clk sweep-supply sweep-temperature vres-reference crossings crossings-search power-long setup-hold load-sweep discrim-200 search-drawn crossings-search-drawn: .SHELLFLAGS := -o pipefail -c
 
 sweep: sweep-supply sweep-temperature
 

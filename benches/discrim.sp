@@ -117,6 +117,8 @@ Cm15 match15 0 {equal_wires ? 27.8e-15 : 27.0e-15}
 
 * V_RES block as transistors, awake from the start
 Xvres vref bias_en vres nbias vdd 0 vres_block
+* V_RES's route to the detector core, 100 um, as in the macro's top level
+Cvres vres 0 20f
 
 Xmmd match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15 en_b mmrst sclk rst_n vres nbias bias_en race_done multi vdd 0 mmd
 

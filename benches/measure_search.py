@@ -24,7 +24,8 @@ COLUMNS = (["clk", "pd", "rst_n", "ready", "vres", "sl_en", "pre_n", "match_en",
            + [f"ml{i}" for i in range(16)] + [f"miss{i}" for i in range(16)]
            + [f"code{i}" for i in range(4)])
 REQUIRED = ["precharge_ns", "ml_min_at_pre_v", "miss_margin_ns", "addr_margin_ns",
-            "seg_close_pre_n_ns", "seg_close_ml_done_ns", "seg_close_fin_ns", "closure_ns"]
+            "seg_close_pre_n_ns", "seg_close_ml_done_ns", "seg_close_fin_ns", "closure_ns",
+            "reopen_margin_ns"]
 CAPTURE = 0.1e-9
 ROOT_PATTERN = pathlib.Path(__file__).resolve().parent.parent / "tests" / "cases" / "pattern.txt"
 
@@ -159,11 +160,14 @@ def key_results(table, vdd, first_key, count):
 def closure_figures(table, keys, vdd, edges, first_key):
     """Worst closure over the pattern searches (design review R17): sclk rising to pre_n
     low, pre_n low to ml_done low (the replica precharged), ml_done low to fin low (the
-    key latches open again), and the whole closure of the worst search."""
+    key latches open again), and the whole closure of the worst search. The reopen margin
+    is the least time from ml_done low to the next rising clk edge: fin can let the next
+    search open only once ml_done is low while clk is low, so a margin near zero drops
+    that search, and a negative one means the replica precharged after the edge."""
     half = vdd / 2
     t = table["time"]
     parts = {"close_pre_n": [], "close_ml_done": [], "close_fin": []}
-    whole = []
+    whole, reopen = [], []
     for n in range(len(keys)):
         start, stop = edges[first_key + n - 1], edges[first_key + n]
         opened = waves.first(t, table["pre_n"], half, True, start, stop)
@@ -179,10 +183,12 @@ def closure_figures(table, keys, vdd, edges, first_key):
         parts["close_ml_done"].append(ml_low - pre_low)
         parts["close_fin"].append(fin_low - ml_low)
         whole.append(fin_low - sclk)
+        reopen.append(stop - ml_low)
     if not whole:
         return {}
     fig = {f"seg_{name}_ns": max(values) * 1e9 for name, values in parts.items()}
     fig["closure_ns"] = max(whole) * 1e9
+    fig["reopen_margin_ns"] = min(reopen) * 1e9
     return fig
 
 

@@ -14,6 +14,8 @@ Ren en_src bias_en 1k
 Xdiv vref bias_en tap 0 vres_divider
 Xbias vref bias_en bias_en_b nbias vdd 0 vres_bias
 Xamp tap vres drive nbias bias_en bias_en_b vdd 0 vres_amp
+* the buffer output's route to the detector core, 100 um, as in the macro's top level
+Cvres drive 0 20f
 
 * loop broken at the buffer output, ahead of the feedback tap and the core
 * Vinj carries the voltage injection, Iinj the current injection

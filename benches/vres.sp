@@ -19,6 +19,8 @@ Ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 Ren en_src bias_en 1k
 
 Xvres vref bias_en vres nbias vddv 0 vres_block
+* V_RES's route to the detector core, 100 um, as in the macro's top level
+Cvres vres 0 20f
 
 * detector core idle, lines in reset
 Vrst rst_src 0 {vdd}

@@ -13,6 +13,8 @@ Ven en_src 0 {vdd}
 Ren en_src bias_en 1k
 
 Xvres vref bias_en vres nbias vdd 0 vres_block
+* V_RES's route to the detector core, 100 um, as in the macro's top level
+Cvres vres 0 20f
 
 * the detector's decoupling capacitor as the load
 XCL vres 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

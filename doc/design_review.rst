@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn up, by working concrete cases through
 it at the worst corner. A second review of the plan added S1 to S3, and a review of the
 first cut, held once the whole macro had run at every corner, added R16 to R26, and a
-review of the built macro added R27 to R33, and runs of the built macro added S4 to S6. Each
+review of the built macro added R27 to R33, and runs of the built macro added S4 to S7. Each
 finding that held is below with its fix and the run that covers it. Runs named here are benches of
 ``signoff/tcam16x8.toml``; a row that is not yet met or not yet built is on
 ``signoff/pending``.
@@ -324,3 +324,10 @@ finding that held is below with its fix and the run that covers it. Runs named h
      - minor
      - The setup and hold rows name the edge they were measured with.
      - ``runs/setup_hold.txt``
+   * - S7
+     - On the drawn array at slow the replica precharged within 0.2 ns of the next edge,
+       so edges started no search; CI ran only the schematic array.
+     - serious
+     - Faster replica precharge detection and sequencer reopening; the drawn search and
+       its reopen margin run in CI.
+     - ``signoff/tcam16x8_drawn.toml``

@@ -357,3 +357,30 @@ that width put a 7.5 mV dip on V_RES at fast. The drawn race at slow now takes 1
 1.315 before, and 30 samples at slow and fast make no wrong decision on the schematic
 (least margin 0.075 ns) or on the drawn core (least 0.077 ns)
 (``runs/discrim_schematic_attempts.txt``, attempt 4).
+
+Searches dropped at slow on the drawn array since the race is released by ``ref_en``
+------------------------------------------------------------------------------------
+
+A whole-macro search at slow with the cell array and the V_RES block drawn and extracted
+lost searches: at some clk edges ``sl_en`` never rose and the outputs kept the previous
+result. A search can open only once ``fin`` is released, while ``clk`` is low and after the
+replica word has precharged (``ml_done`` low). On the drawn array a multi-match search
+sets ``sclk`` at about 3.55 ns and ``ml_done`` fell about 1.2 ns later, within 0.2 ns of
+the next edge; a search that opened late closed later still, until an edge was lost. The
+drawn array's wiring is about twice the schematic's estimates on the search lines and
+matchlines. CI ran the schematic array, where ``ml_done`` fell at least 0.84 ns before the edge, and the
+run on the drawn array had not been repeated. The routes between the blocks, which the
+drawn blocks' netlists had lost, were moved from the array's and the buffer's schematics
+into the macro's top level.
+
+``signoff/tcam16x8_drawn.toml`` now runs the search on the drawn blocks at slow in CI, and
+the search bench prints the least time from ``ml_done`` low to the next edge. The replica's
+precharge detection was the slow part: its sense inverter, a copy of a word's skewed one,
+let ``miss`` fall through a 0.42/0.35 nfet, and a 0.84/0.42 inverter drove 14 um of gate
+from ``miss``. Its nfet is now 0.84/0.15 and that inverter 2.1/0.55, which ends the
+replica's precharge 0.30 ns sooner at slow with ``rml`` still at 85 to 93% of the supply.
+The sequencer's close_n and reopen gates are now the 4x cells, so the next search can
+open sooner after ``ml_done`` falls. The drawn array at slow went from 22 wrong searches to
+none, with ``ml_done`` low at least 0.45 ns before the next edge, and every other corner is
+right. Searches after a multi-match search still open up to 0.16 ns late there, and the
+latency on the drawn blocks is still missed (``runs/drawn_array_attempts.txt``).

@@ -279,14 +279,18 @@ def sense_cell(replica=False):
     replica the gate is the copy with its enable tied on, and miss is brought out."""
     c = Cell("ml_replica_sense" if replica else "ml_sense")
 
-    # sense inverter nfet and the match gate's two pull-downs
-    (n_vss, n_miss), (g_ns,), end = strip(c, 1.9, S_N, 0.42, ["vss", (0.35, 0), "miss"])
+    # sense inverter nfet and the match gate's two pull-downs; the replica's nfet is the
+    # stronger 0.84/0.15 of its schematic
+    w_ns, l_ns = (0.84, 0.15) if replica else (0.42, 0.35)
+    (n_vss, n_miss), (g_ns,), end = strip(c, 1.9, S_N, w_ns, ["vss", (l_ns, 0), "miss"])
     (n_vss1, n_match, n_vss2), (g_n2, g_n1), end = strip(c, 3.3, S_N, 0.84, ["vss", (0.15, MID), "match", (0.15, 0), "vss"])
     c.rect(NSDM, 1.9 - 0.125, S_N - 0.125, end + 0.125, S_N + 0.84 + 0.125)
     for x in (n_vss, n_vss1, n_vss2):
         c.rect(LI, x - 0.085, S_VSS - 0.165, x + 0.085, S_N + 0.2)
         c.mcon(x, S_VSS)
-    y_ns = S_N + 0.42 + 0.295
+    # a short gate brings the contact columns beside it within li spacing of its pad, so
+    # that pad sits higher
+    y_ns = S_N + w_ns + (0.295 if l_ns > 0.3 else 0.36)
     x_ns = (g_ns[0] + g_ns[1]) / 2
     c.rect(POLY, g_ns[0], S_N, g_ns[1], y_ns)
     c.licon_poly(x_ns, y_ns, upright=True)
@@ -413,13 +417,17 @@ def sense_cell(replica=False):
 
 # the replica word: its sense chain's own end, the slots of its row and the SL loads
 
+# the inverter from miss to high, as in the replica's schematic
+W_PH, W_NH = 2.1, 0.55
+
+
 def replica_tail():
     """ml_done = NOT miss AND NOT rmatch, and the loads of one match wire, right of the
     replica's sense chain."""
     c = Cell("ml_replica_tail")
 
     # pull-downs
-    (t_vss1, t_high), (g_nh,), _ = strip(c, 0.6, S_N, 0.42, ["vss", (0.15, 0), "high"])
+    (t_vss1, t_high), (g_nh,), _ = strip(c, 0.6, S_N, W_NH, ["vss", (0.15, 0), "high"])
     (t_vss2, t_dl), (g_nd,), _ = strip(c, 1.8, S_N, 0.42, ["vss", (0.15, 0), "dl"])
     f_cols, f_gates, _ = strip(c, 3.0, S_N, 0.42, ["vss", (0.15, MID), "vss", (0.15, 0), "vss"])
     b2_cols, b2_gates, b2_end = strip(c, 5.0, S_N, 1.05, ["vss", (0.15, MID), "md", (0.15, MID), "vss", (0.15, MID),
@@ -432,7 +440,8 @@ def replica_tail():
 
     # pull-ups, gates below, sources on the vdd rail
     y_small = S_VDD - 0.5 - 0.84
-    (p_vdd1, p_high), (g_ph,), _ = strip(c, 0.6, y_small, 0.84, ["vdd", (0.15, 0), "high"], metal={"vdd"})
+    y_ph = S_VDD - 0.5 - W_PH
+    (p_vdd1, p_high), (g_ph,), _ = strip(c, 0.6, y_ph, W_PH, ["vdd", (0.15, 0), "high"], metal={"vdd"})
     (p_vdd2, p_dl), (g_pd,), _ = strip(c, 1.785, y_small, 0.84, ["vdd", (0.18, 0), "dl"], metal={"vdd"})
     y_big = S_VDD - 0.5 - 1.26
     nets = ["dp", "vdd"] * 4 + ["dp"] + ["md", "dp"] * 4
@@ -441,17 +450,17 @@ def replica_tail():
         parts += [(0.15, MID), net]
     parts[-2] = (0.15, 0)
     b_cols, b_gates, b_end = strip(c, 4.5, y_big, 1.26, parts, metal=set(nets))
-    c.rect(PSDM, 0.475, y_small - 0.125, 2.66, S_VDD - 0.5 + 0.125)
+    c.rect(PSDM, 0.475, y_ph - 0.125, 2.66, S_VDD - 0.5 + 0.125)
     c.rect(PSDM, 4.375, y_big - 0.125, b_end + 0.125, S_VDD - 0.5 + 0.125)
     c.rect(NWELL, 0.3, S_WELL[0], b_end + 1.0, S_WELL[1])
     for x in [p_vdd1, p_vdd2] + [x for x, net in zip(b_cols, nets) if net == "vdd"]:
         metal1(c, x, S_VDD - 0.9, x, S_VDD)
 
     # inverter and load inverter: gates straight through, drains joined on li
-    for (n0, n1), (q0, q1) in ((g_nh, g_ph), (g_nd, g_pd)):
-        c.rect(POLY, n0, S_N + 0.42, n1, y_small - 0.13)
-    for x_n, x_p in ((t_high, p_high), (t_dl, p_dl)):
-        c.rect(LI, min(x_n, x_p) - 0.085, S_N + 0.2, max(x_n, x_p) + 0.085, y_small + 0.6)
+    for (n0, n1), w_n, y_p in ((g_nh, W_NH, y_ph), (g_nd, 0.42, y_small)):
+        c.rect(POLY, n0, S_N + w_n, n1, y_p - 0.13)
+    for x_n, x_p, y_p in ((t_high, p_high, y_ph), (t_dl, p_dl, y_small)):
+        c.rect(LI, min(x_n, x_p) - 0.085, S_N + 0.2, max(x_n, x_p) + 0.085, y_p + 0.6)
     y_pad = S_N + 0.42 + 0.295
     pads = {}
     for name, g in (("f0", f_gates[0]), ("f1", f_gates[1])):
@@ -498,7 +507,7 @@ def replica_tail():
     y_high = 2.7
     c.mcon(t_high, y_high)
     c.via1(t_high, y_high)
-    c.rect(LI, t_high - 0.085, S_N + 0.2, t_high + 0.085, y_small + 0.4)
+    c.rect(LI, t_high - 0.085, S_N + 0.2, t_high + 0.085, y_ph + 0.4)
     y_nb2 = S_N + 1.05 + 0.2
     x_nb2 = 5.0 - 0.35
     y_pad_b2 = gate_bar(c, b2_gates, y_nb2, x_nb2, S_N + 1.05)

@@ -121,8 +121,11 @@ module tcam_seq (
   // closed until clk is low and the replica has precharged, so the edge that started a
   // search can never start a second one, and its fall lets close_n re-arm step 1. sclk
   // needs no term in reopen, because close_n stays low for as long as sclk is high.
-  sky130_fd_sc_hd__a211oi_2 u_close (.A1(race_done), .A2(pe_done), .B1(stall), .C1(fin), .Y(close_n));
-  sky130_fd_sc_hd__nor2_2 u_reopen (.A(clk), .B(ml_done), .Y(reopen));
+  // close_n and reopen are the 4x cells: close_n's rise through three series pfets and
+  // reopen's through two are the last steps before the next search can open, and at the
+  // 2x cells they took about 0.55 ns from ml_done low at slow.
+  sky130_fd_sc_hd__a211oi_4 u_close (.A1(race_done), .A2(pe_done), .B1(stall), .C1(fin), .Y(close_n));
+  sky130_fd_sc_hd__nor2_4 u_reopen (.A(clk), .B(ml_done), .Y(reopen));
   sky130_fd_sc_hd__nor3_2 u_fin (.A(clear), .B(reopen), .C(close_n), .Y(fin));
 
 endmodule

@@ -214,6 +214,10 @@ def bench():
     for name in ("tcam_cell", "sl_driver", "match_gate", "ml_sense", "ml_replica", "tcam_array"):
         lines.append(f'.include "$ROOT/spice/{name}.spice"')
     lines += wrap("XARR", ports + ["tcam_array"])
+    lines.append("* each match wire's route from the array's edge to the detector core and the encoder,")
+    lines.append("* 70 um, as in the macro's top level")
+    for i in range(WORDS):
+        lines.append(f"Cm{i} match{i} 0 14f")
     lines.append("")
 
     lines.append(f"* write path, {R_WORDLINE} ohm word line and {R_BITLINE} ohm bit line drivers")

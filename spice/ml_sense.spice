@@ -14,9 +14,11 @@ XNS miss ml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1
 * gating
 XG miss en_b match vdd vss match_gate
 
-* estimated wires at 0.2 fF/um, 40 um of ML and 124 um of match
+* estimated wires at 0.2 fF/um, 40 um of ML and the 54 um of match wire inside the array
 * Every match wire is routed to the length of the longest run (word 15's row and the
-* detector's reference gate in the replica row), so all 16 words and ref_en turn on together.
+* detector's reference gate in the replica row), 124 um in all, so all 16 words and ref_en
+* turn on together; the 70 um from the array's edge to the detector core and the encoder
+* are in the macro's top level.
 CML ml vss 8f
-CMATCH match vss 24.8f
+CMATCH match vss 10.8f
 .ends

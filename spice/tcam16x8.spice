@@ -41,4 +41,25 @@ Cw6 sclk vss 20f
 Cw7 ml_done vss 20f
 Cw8 race_done vss 20f
 Cw9 bias_en vss 20f
+
+* estimated routes between the blocks at 0.2 fF/um, which no block's own netlist holds:
+* each match wire's 70 um from the array's edge to the detector core and the encoder, and
+* V_RES's 100 um from the buffer to the detector core
+Cm0 match0 vss 14f
+Cm1 match1 vss 14f
+Cm2 match2 vss 14f
+Cm3 match3 vss 14f
+Cm4 match4 vss 14f
+Cm5 match5 vss 14f
+Cm6 match6 vss 14f
+Cm7 match7 vss 14f
+Cm8 match8 vss 14f
+Cm9 match9 vss 14f
+Cm10 match10 vss 14f
+Cm11 match11 vss 14f
+Cm12 match12 vss 14f
+Cm13 match13 vss 14f
+Cm14 match14 vss 14f
+Cm15 match15 vss 14f
+Cvres vres vss 20f
 .ends

@@ -68,9 +68,6 @@ XPC1 d1 bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XPC2 out1 bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNC out bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* estimated wire load, 100 um to the detector core at 0.2 fF/um
-CW out vss 20f
-
 * dummies at the ends of the quad's rows, the load's strips, the bias row and both
 * pairs of resistors, every terminal on its rail
 XDN vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=4

@@ -38,3 +38,24 @@ def test_command_benches_list_every_cell_their_decks_use():
     for bench in config["bench"]:
         if bench["name"] in ("search", "model"):
             assert kit | leaves <= set(bench["cell"]), bench["name"]
+
+
+def load(name):
+    with open(ROOT / "signoff" / name, "rb") as f:
+        return tomllib.load(f)
+
+
+def test_drawn_configuration_lists_the_same_sequencer_cells():
+    main, drawn = load("tcam16x8.toml"), load("tcam16x8_drawn.toml")
+    kit = {c["name"] for c in main["cell"] if c["name"].startswith("sky130_fd_sc_hd__")}
+    assert kit == {c["name"] for c in drawn["cell"] if c["name"].startswith("sky130_fd_sc_hd__")}
+
+
+def test_drawn_search_has_the_drawn_blocks_in_place_of_their_leaves():
+    main, drawn = load("tcam16x8.toml"), load("tcam16x8_drawn.toml")
+    bench = {b["name"]: b for b in main["bench"]}["search"]
+    drawn_bench = {b["name"]: b for b in drawn["bench"]}["search"]
+    leaves = {"tcam_cell", "sl_driver", "ml_replica", "vres_divider", "vres_bias", "vres_amp"}
+    assert set(drawn_bench["cell"]) == (set(bench["cell"]) - leaves) | {"tcam_array", "vres_block"}
+    laid = {c["name"]: c.get("layout", "") for c in drawn["cell"]}
+    assert all(laid[name] for name in ("tcam_array", "vres_block", "mmd_core"))

@@ -22,6 +22,10 @@ BENCH_TARGETS = {
     "setup-hold": ("flow/run.sh", "layout/mmd_core.py"),
     "discrim-200": ("flow/run.sh", "layout/mmd_core.py"),
     "load-sweep": ("flow/run.sh", "benches/stimulus.py", "layout/mmd_core.py"),
+    "search-drawn": ("flow/run.sh", "benches/stimulus.py", "layout/mmd_core.py",
+                     "layout/tcam_array.py", "layout/vres_block.py"),
+    "crossings-search-drawn": ("flow/run.sh", "benches/stimulus.py", "layout/mmd_core.py",
+                               "layout/tcam_array.py", "layout/vres_block.py"),
 }
 
 

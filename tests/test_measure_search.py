@@ -178,6 +178,26 @@ def test_closure_takes_the_worst_search(slow_first):
     assert fig["closure_ns"] == pytest.approx(1.45, abs=0.03)
 
 
+def test_reopen_margin_known_answer():
+    # sclk 1.8 ns after the edge, ml_done low 0.7 ns later, the next edge at 5 ns
+    assert figures()["reopen_margin_ns"] == pytest.approx(2.5, abs=0.03)
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_reopen_margin_takes_the_latest_precharge(late_first):
+    one, other = (0.4e-9, 1.9e-9, 0.25e-9), (0.4e-9, 1.2e-9, 0.25e-9)
+    if not late_first:
+        one, other = other, one
+    fig = figures(closing=lambda n: one if n == 10 else other if n == 20 else CLOSE)
+    assert fig["reopen_margin_ns"] == pytest.approx(5.0 - 1.8 - 0.4 - 1.9, abs=0.03)
+
+
+def test_reopen_margin_goes_negative_past_the_edge():
+    # sclk 2.8 ns after the edge, ml_done low 2.5 ns later, 0.3 ns after the next edge
+    fig = figures(latency=3.0e-9, closing=lambda n: (0.4e-9, 2.1e-9, 0.25e-9) if n == 5 else CLOSE)
+    assert fig["reopen_margin_ns"] == pytest.approx(-0.3, abs=0.03)
+
+
 def test_closure_reads_falling_edges():
     # moving fin's rising edge changes nothing; moving its fall moves the figure
     base = figures()

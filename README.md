@@ -103,17 +103,25 @@ divider as unit segments with a dummy at each end.
 | Configuration | DRC, LVS | Row | Status |
 |---|---|---|---|
 | `signoff/tcam_array.toml` | 0 errors, match | `array_errors`: no wrong result in a short search of the array alone | met at every corner |
-| | | `array_miss_margin`: slowest real one-bit miss sensed 0.2 ns before `ml_done` | missed, 0.085 to 0.154 ns (the schematic misses it too) |
+| | | `array_miss_margin`: slowest real one-bit miss sensed 0.2 ns before `ml_done` | missed, 0.084 to 0.127 ns (the schematic misses it too) |
 | `signoff/vres_block.toml` | 0 errors, match | `vres_level`, `vres_level_mismatch`: V_RES within 10 mV of the divider's level, 30 untrimmed samples at slow and fast | met, worst sample 8.4 mV |
 
-The macro's benches still simulate these two blocks from their schematics, with the
-floorplan's estimated wire loads. Each block's LVS source is its schematic without those
-capacitors (`layout/lvs_netlist.py` writes it under `build/lvs/`). A whole-macro search at
-slow with the drawn array extracted made no error but took 3.590 ns against the limit of
-3.5 (`runs/macro_extracted_array_slow.txt`): `clk` to `sl_en` and `sl_en` to `ml_done`
-grew by 0.27 ns together, and the race fell by 0.17 ns. So the latency is missed on the
-drawn array, and the switch to the extracted blocks is on the pending list, with the
-encoder, which is not drawn in this tree.
+The macro's configuration, `signoff/tcam16x8.toml`, still simulates these two blocks from
+their schematics, with the floorplan's estimated wire loads. Each block's LVS source is its
+schematic without those capacitors (`layout/lvs_netlist.py` writes it under `build/lvs/`),
+and the routes between the blocks are in the macro's top level, `spice/tcam16x8.spice`,
+for the drawn and the schematic blocks alike. `signoff/tcam16x8_drawn.toml` runs the
+whole-macro search with both blocks drawn and extracted; CI runs it at slow, its row
+`search_drawn` allowing no wrong result and `reopen_margin_drawn` asking the replica to
+have precharged 0.4 ns before the next edge, and `make search-drawn` runs it at the five
+corners. Every search is right at every corner (the crossings are not run on the drawn
+blocks); at slow the replica precharges at least
+0.45 ns before the next edge, but 31 of the 64 searches, each after a multi-match search,
+open up to 0.16 ns late, and a search takes up to 3.967 ns against the latency limit of
+3.5 (3.886 ns for one that opens on time). The drawn array's extracted wiring is about
+twice the schematic's estimates on the search lines and matchlines, and the latency on the
+drawn blocks is on the pending list (`runs/drawn_array_attempts.txt`), with the encoder,
+which is not drawn in this tree.
 
 ![Cell array](doc/tcam_array.png)
 
@@ -166,7 +174,7 @@ model rows compare the real-number model with those transistors.
 | Row | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
 | search, search_tt (errors in 64 keys, 200 MHz) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| latency (ns) | at most 3.5 | 2.39 | 3.45 | 1.91 | 2.93 | 3.15 | met with the array and V_RES block as schematics; 3.59 at slow with the drawn array extracted on the design before the race was released by `ref_en` (`runs/macro_extracted_array_slow.txt`), missed |
+| latency (ns) | at most 3.5 | 2.39 | 3.45 | 1.91 | 2.93 | 3.15 | met with the array and V_RES block as schematics; 3.97 at slow with both drawn and extracted (`runs/drawn_array_attempts.txt`), missed |
 | latency_budget (ns, the project's own row) | at most 3.05 | 2.39 | 3.45 | 1.91 | 2.93 | 3.15 | missed at slow and fs |
 | discrimination (wrong decisions, 30 mismatch samples, 38 races each) | 0 | | 0 | 0 | | | met |
 | discrimination_schematic (the same on the detector core's schematic) | 0 | | 0 | 0 | | | met |
@@ -239,8 +247,10 @@ synthesised netlist before layout, `build/logic/tcam_seq.spice`, which no bench 
 `make sizing` rebuilds the gm/ID and delay tables at every corner and prints the sizes
 that the sizing scripts choose. `make layout` draws the detector core, `make crossings`
 runs the block benches at the crossings of the specification's ranges and `make
-crossings-search` the whole macro there (both outside CI, kept under `runs/`), and `make
-signoff` runs the whole sign-off. Outside CI as well, `make sweep` runs power and search
+crossings-search` the whole macro there (both outside CI, kept under `runs/`), `make
+search-drawn` and `make crossings-search-drawn` the whole macro on the drawn array and
+V_RES block at the five corners and at the crossings, and `make signoff` runs the whole
+sign-off. Outside CI as well, `make sweep` runs power and search
 at the typical process against supply and temperature, `make sleep-clk` the sleep bench
 with `clk` running, and `make vres-reference` the V_RES block against the source
 impedance of `vref`. Each leaves its output in `build/`, from which its record under
@@ -252,9 +262,11 @@ matplotlib (`python3 -m pip install matplotlib`).
 The project needs `signoff`, the sign-off command installed on the design machines
 (`signoff help`). `signoff run signoff/tcam16x8.toml` runs every bench at the corners of
 the specification and holds each figure to its limit. Each drawn block has a
-configuration of its own, and `signoff/discrim_schematic.toml` runs the detector bench
-with the core as its schematic, where the Discrimination row of the specification is
-judged. Only a run whose last line reads SIGNOFF PASS is signed off. Items not met yet,
+configuration of its own, `signoff/tcam16x8_drawn.toml` runs the whole-macro search on
+the drawn array and V_RES block, and `signoff/discrim_schematic.toml` runs the detector
+bench with the core as its schematic, where the Discrimination row of the specification
+is judged. CI runs the drawn blocks' configuration alongside the others, and the others
+five runs at a time. Only a run whose last line reads SIGNOFF PASS is signed off. Items not met yet,
 and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Repository

@@ -103,7 +103,7 @@ with those transistors.
 | Parameter | Min | Typ | Max | Limit | Margin | Status |
 |---|---|---|---|---|---|---|
 | Search errors, 64-key pattern at 200 MHz | 0 | 0 | 0 | 0 | 0 | met |
-| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.914 (fast) | 2.387 | 3.453 (slow) | at most 3.5 | 0.047 | met with the array and V_RES block as schematics; missed at slow with the drawn array extracted on the design before the race was released by `ref_en` (3.590, `runs/macro_extracted_array_slow.txt`) |
+| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.914 (fast) | 2.387 | 3.453 (slow) | at most 3.5 | 0.047 | met with the array and V_RES block as schematics; missed at slow with both drawn and extracted (3.967, `runs/drawn_array_attempts.txt`) |
 | Latency against the project's budget (ns) | 1.914 (fast) | 2.387 | 3.453 (slow) | at most 3.05 | -0.403 | missed at slow and fs |
 | Detector wrong decisions, 30 mismatch samples at slow and fast, each racing none and all 16, every word alone, every adjacent pair and the end pairs of both columns | | | 0 | 0 | 0 | met |
 | The same with the detector core as its schematic | | | 0 | 0 | 0 | met |
@@ -145,7 +145,16 @@ The drawn blocks measure, as the bounding boxes of the GDS that `make layout` wr
 
 The encoder and the output latches are not drawn, so no macro area is given. The figures
 of this datasheet simulate the array and the V_RES block from their schematics with the
-floorplan's wire estimates; only the detector core is extracted.
+floorplan's wire estimates, and only the detector core is extracted, except those of the
+search on the drawn blocks below.
+
+With the array and the V_RES block drawn and extracted (`signoff/tcam16x8_drawn.toml`,
+`runs/drawn_array_attempts.txt`, attempt 3), every search of the 64-key pattern is right
+at the five corners; the crossings were not run on the drawn blocks. At slow the replica
+precharges at least 0.45 ns before the next rising `clk`, but 31 of the 64 searches, each
+after a multi-match search, open 0.05 to 0.16 ns late, and the latency is 3.886 ns for a
+search that opens on time and 3.967 ns at worst, over the limit of 3.5. At fs it is
+3.456 ns, with 1.01 ns of reopen margin.
 
 Latency at slow against the load on every output, from `make load-sweep`
 (`runs/load_sweep_slow.txt`, schematic with the extracted detector core, on the design
@@ -279,13 +288,13 @@ precharge, sense inverters and match gates along the right, and every match wire
 routed to 54.4 um from its gate to its port on the right edge. Its own configuration
 (`signoff/tcam_array.toml`) finds zero DRC errors and an LVS match, and a short search of
 the extracted array alone gives no wrong result at any corner. Its other row, the slowest
-real miss sensed 0.2 ns before `ml_done`, is missed (0.085 ns at fast to 0.154 ns at
-slow, `runs/array_drawn_corners.txt`), as it is on the schematic.
+real miss sensed 0.2 ns before `ml_done`, is missed (0.084 ns at fast to 0.127 ns at slow,
+`runs/drawn_array_attempts.txt`), as it is on the schematic.
 
 | Net of the drawn array | Extracted wiring (fF) | Floorplan estimate (fF) |
 |---|---|---|
 | Matchline | 16.0 to 16.3 | 8 |
-| Match wire, gate to the array's edge | 7.4 to 9.6 | 24.8, gate to the detector |
+| Match wire, gate to the array's edge | 7.4 to 9.6 | 10.8 (the 14 fF beyond the edge are in the top level) |
 | Search line | 30.2 | 14 |
 | Bit line | 14.7 to 19.8 | 12.8 |
 | Word line | 24.0 | 8 |
@@ -312,6 +321,6 @@ The items below are open in `signoff/pending`.
 | Timing budget | The race (1.313 ns) and the encoder (1.219 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
 | Stretch rows | Searches at 250 MHz fail at slow (27), sf (5) and fs (9), and the decision takes more than 1.0 ns at slow and fs. |
 | Simulation cost | With device bypass and the other options within the rule, a whole-macro search run costs 65.8% of the run without options at slow and 68.7% at tt, against the 60% asked (`runs/cost_before_after.txt`). The CI run of commit 3fa24af took 58.8 minutes of wall time and 329 CPU minutes on 8 cores (`runs/ci.txt`). |
-| Array miss margin (the drawn array's own row) | The slowest real one-bit miss is sensed 0.085 ns (fast) to 0.154 ns (slow) before `ml_done` on the extracted array, against 0.2 ns; the schematic misses it too. |
-| Macro on the extracted blocks | The benches simulate the array and the V_RES block from their schematics. A whole-macro search at slow with the drawn array extracted took 3.590 ns against the limit of 3.5, with every search right, on the design before the race was released by `ref_en` (not rerun since) (`runs/macro_extracted_array_slow.txt`), so the latency is missed on the drawn array. |
+| Array miss margin (the drawn array's own row) | The slowest real one-bit miss is sensed 0.084 ns (fast) to 0.127 ns (slow) before `ml_done` on the extracted array, against 0.2 ns; the schematic misses it too. |
+| Macro on the extracted blocks | The macro's configuration simulates the array and the V_RES block from their schematics; `signoff/tcam16x8_drawn.toml` runs the search alone on the drawn blocks. There every search is right, but the latency at slow is 3.967 ns against the limit of 3.5 (`runs/drawn_array_attempts.txt`). |
 | Encoder drawing | The priority encoder and the output latches are not drawn in this tree. |
