@@ -58,7 +58,9 @@ reference line with three fingers, and the encoder passes a token down its two l
 the first match. Their replicas raise `race_done` and `pe_done`, whose AND is `sclk`,
 and the output latches capture on its rising edge. `sclk` also closes the cycle: the
 search lines fall, the precharge follows, and the key latches reopen once `clk` is low.
-A race that never resolves is closed at the next rising `clk` with `multi` latched as 1.
+The next search can open only once the replica word has precharged (`ml_done` low) while
+`clk` is low, so its sense inverter has a stronger pull-down than a word's and ends the
+cycle sooner. A race that never resolves is closed at the next rising `clk` with `multi` latched as 1.
 
 The detector's race current is set by a replica of a line at its cut-off (the pass
 transistor at V_RES over 3.5 fingers) rather than mirrored from the bias block, because
