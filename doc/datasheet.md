@@ -172,8 +172,9 @@ Latency and power at the five corners, from the search and power runs of `runs/d
 
 Latency and power at tt against supply (at 27 C) and temperature (at 1.8 V), from the
 search and power benches with one condition changed at a time
-(`runs/sweep_supply_temperature.txt`, extracted core and routed sequencer; the middle
-point of each curve is the tt run of the corners above). Every search is right at every
+(`runs/sweep_supply_temperature.txt`, extracted core and routed sequencer, on commit
+3fa24af, before the replica's precharge detection and the sequencer's reopening were sped
+up, and not rerun since). Every search is right at every
 point. Latency runs from 2.079 ns at 1.98 V to 2.892 ns at 1.62 V and from 2.357 ns at
 0 C to 2.441 ns at 85 C; power from 2.468 mW at 1.62 V to 3.714 mW at 1.98 V, and by
 about 1% over temperature. The five corners do not bound the latency over the whole operating range.
@@ -181,8 +182,8 @@ The worst latency over the operating range is 3.464 ns, at slow devices, 1.62 V 
 with low R and C (ss_lowrc, a crossing of the ranges), against 3.453 ns at the slow
 corner and 3.417 ns at slow devices hot with high R and C, all with 20 fF on each output
 (`runs/crossings_search.txt`, schematic with the extracted core and the routed
-sequencer). It meets the latency limit by 0.036 ns there. Every search at every crossing
-was right.
+sequencer, on the same earlier design, not rerun since). It met the latency limit by
+0.036 ns there. Every search at every crossing was right on that design.
 
 ![Latency and power against supply and temperature](latency_power_supply_temperature.png)
 
