@@ -384,3 +384,16 @@ open sooner after ``ml_done`` falls. The drawn array at slow went from 22 wrong 
 none, with ``ml_done`` low at least 0.45 ns before the next edge, and every other corner is
 right. Searches after a multi-match search still open up to 0.16 ns late there, and the
 latency on the drawn blocks is still missed (``runs/drawn_array_attempts.txt``).
+
+Sequencer block deck misreads the close at sf after the 4x close gate
+---------------------------------------------------------------------
+
+With ``close_n`` an a211oi_4, the first search of the ``seq`` deck at sf drops ``sl_en``
+before ``sclk`` reaches half the supply (the done signals at 172.32 ns, ``sclk`` at
+172.66 ns). The deck measures ``sl_en``'s fall from ``sclk``'s rise, so it took the next
+cycle's fall and printed 5.02 ns for ``sclk`` to ``sl_en`` low and two key errors. The
+model reads that figure, closes every cycle 5 ns late and disagrees with the transistors
+on 27 keys at sf (``model_results`` and ``model_latency`` missed there in the CI of
+5caa6fc), while the whole-macro search at sf on the same tree is right on every key. Not
+mended yet: the deck must measure the close from the done signals and allow ``sl_en`` to
+fall before ``sclk``, and the model must take that order.
