@@ -161,7 +161,10 @@ while n lt n_pd
     meas tran a6 when v(race_done)=$&half rise=1 td=$&te
     meas tran a7 when v(pe_done)=$&half rise=1 td=$&te
     meas tran a8 when v(sclk)=$&half rise=1 td=$&te
-    meas tran b1 when v(sl_en)=$&half fall=1 td=$&a8
+    * close_n falls with the done signals, beside sclk, so sl_en may fall before sclk
+    * is half up: its fall is looked for from the later done signal
+    let t_done = max(a6, a7)
+    meas tran b1 when v(sl_en)=$&half fall=1 td=$&t_done
     meas tran b2 when v(pre_n)=$&half fall=1 td=$&a8
     meas tran b3 when v(ml_done)=$&half fall=1 td=$&b2
     meas tran b4 when v(xseq.fin)=$&half fall=1 td=$&a8

@@ -394,6 +394,7 @@ before ``sclk`` reaches half the supply (the done signals at 172.32 ns, ``sclk``
 cycle's fall and printed 5.02 ns for ``sclk`` to ``sl_en`` low and two key errors. The
 model reads that figure, closes every cycle 5 ns late and disagrees with the transistors
 on 27 keys at sf (``model_results`` and ``model_latency`` missed there in the CI of
-5caa6fc), while the whole-macro search at sf on the same tree is right on every key. Not
-mended yet: the deck must measure the close from the done signals and allow ``sl_en`` to
-fall before ``sclk``, and the model must take that order.
+5caa6fc), while the whole-macro search at sf on the same tree is right on every key. The
+deck now looks for ``sl_en``'s fall from the later done signal. At sf it prints 0.037 ns
+and no key error, and the model on the CI's own sf transistor table agrees on every key
+with 1.3% latency error. No CI has run on that change yet.
