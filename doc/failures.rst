@@ -397,4 +397,19 @@ on 27 keys at sf (``model_results`` and ``model_latency`` missed there in the CI
 5caa6fc), while the whole-macro search at sf on the same tree is right on every key. The
 deck now looks for ``sl_en``'s fall from the later done signal. At sf it prints 0.037 ns
 and no key error, and the model on the CI's own sf transistor table agrees on every key
-with 1.3% latency error. No CI has run on that change yet.
+with 1.3% latency error. The CI of ffd89d6 holds the model rows at every corner.
+
+Search lost at the ss_lowrc crossing on the drawn array
+-------------------------------------------------------
+
+With the cell array and the V_RES block drawn and extracted, the whole-macro search at
+ss_lowrc (ss, 1.62 V, 0 C, low R and C) loses the edge of one search of the 64-key pattern,
+while the slow corner, ss_hot and the ff crossings are right. A run of 20 multi-match
+searches opens later and later: each closes later, the next ``sl_en`` waits about 0.9 ns
+from ``fin`` low through ``close_n``, ``go_n`` and ``sl_en``'s inverter, and the loop of a
+multi-match search (``sl_en`` to ``ml_done`` low, then back to the next ``sl_en``) is as long
+as the 5 ns cycle there. Once ``ml_done`` fell 0.22 ns before the edge, ``fin`` was not
+released while ``clk`` was low. The drawn blocks had been run at the five corners alone;
+``make crossings-search-drawn`` on commit ffd89d6 showed it
+(``runs/crossings_search_drawn.txt``). Not mended: the loop must lose a few tenths of a
+nanosecond, in the close path or the race, before this crossing has margin.

@@ -143,8 +143,8 @@ def test_samples_and_statistics_are_kept_apart(tmp_path):
 
 def test_the_ci_values_table_reads(tmp_path):
     values = plots.read_values(ROOT / "runs" / "ci_values.csv")
-    assert plots.pick(values, "latency", "slow") == 3.45286
-    assert plots.pick(values, "search_250", "fs", period_ns=4) == 9
+    assert plots.pick(values, "latency", "slow") == 3.46997
+    assert plots.pick(values, "search_250", "slow", period_ns=4) == 22
 
 
 def test_missing_values_file_fails(tmp_path):

@@ -116,8 +116,9 @@ for the drawn and the schematic blocks alike. `signoff/tcam16x8_drawn.toml` runs
 whole-macro search with both blocks drawn and extracted; CI runs it at slow, its row
 `search_drawn` allowing no wrong result and `reopen_margin_drawn` asking the replica to
 have precharged 0.4 ns before the next edge, and `make search-drawn` runs it at the five
-corners. Every search is right at every corner (the crossings are not run on the drawn
-blocks); at slow the replica precharges at least
+corners. Every search is right at every corner, and at four of the five crossings
+(`runs/crossings_search_drawn.txt`); at ss_lowrc one search is lost, which is on the
+pending list. At slow the replica precharges at least
 0.45 ns before the next edge, but 31 of the 64 searches, each after a multi-match search,
 open up to 0.16 ns late, and a search takes up to 3.967 ns against the latency limit of
 3.5 (3.886 ns for one that opens on time). The drawn array's extracted wiring is about
@@ -164,8 +165,8 @@ Its first lines say that it is a deliberate test bug.
 
 ## Results
 
-Every figure below was made by the CI run recorded in `runs/ci.txt` (`signoff run -j 6`
-on a clean clone of commit 3fa24af, values in `runs/ci_values.csv`), with 20 fF on every
+Every figure below was made by the CI run recorded in `runs/ci.txt` (`signoff run -j 5`, the drawn
+configuration at `-j 1` beside it, on a clean clone of commit ffd89d6, values in `runs/ci_values.csv`), with 20 fF on every
 output, except the latency on the drawn array, which names its own record. The detector
 core is its drawn layout's extracted netlist in every bench but that of
 `discrimination_schematic`, and the sequencer its routed netlist with each wire's
@@ -176,25 +177,26 @@ model rows compare the real-number model with those transistors.
 | Row | Limit | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
 | search, search_tt (errors in 64 keys, 200 MHz) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| latency (ns) | at most 3.5 | 2.39 | 3.45 | 1.91 | 2.93 | 3.15 | met with the array and V_RES block as schematics; 3.97 at slow with both drawn and extracted (`runs/drawn_array_attempts.txt`), missed |
-| latency_budget (ns, the project's own row) | at most 3.05 | 2.39 | 3.45 | 1.91 | 2.93 | 3.15 | missed at slow and fs |
+| latency (ns) | at most 3.5 | 2.40 | 3.47 | 1.93 | 2.95 | 3.16 | met with the array and V_RES block as schematics; 3.97 at slow with both drawn and extracted (`runs/drawn_array_attempts.txt`), missed |
+| latency_budget (ns, the project's own row) | at most 3.05 | 2.40 | 3.47 | 1.93 | 2.95 | 3.16 | missed at slow and fs |
+| reopen_margin (ns from ml_done low to the next rising clk, the project's own row) | at least 0.4 | 2.29 | 1.12 | 2.81 | 1.71 | 1.44 | met; 0.45 at slow with the array and V_RES block drawn and extracted (`signoff/tcam16x8_drawn.toml`) |
 | discrimination (wrong decisions, 30 mismatch samples, 38 races each) | 0 | | 0 | 0 | | | met |
 | discrimination_schematic (the same on the detector core's schematic) | 0 | | 0 | 0 | | | met |
 | discrim_margin (spread over mean of the worst race's margin) | at most 0.22 | | 0.246 | 0.159 | | | missed at slow |
 | wakeup (ns) | at most 300 | 157.2 | 158.3 | 156.7 | 157.8 | 157.8 | met |
-| wakeup_vres (mV) | at most 10 | 2.49 | 2.57 | 2.66 | 2.62 | 2.72 | met |
+| wakeup_vres (mV) | at most 10 | 2.59 | 2.38 | 2.94 | 2.77 | 2.46 | met |
 | sleep_current (uA) | at most 10 | | | 3.85 | | | met |
-| sleep_op_current (uA, DC operating point) | at most 10 | | | 3.35 | | | met |
+| sleep_op_current (uA, DC operating point) | at most 10 | | | 3.48 | | | met |
 | sleep_retention (words or bits wrong) | 0 | | | 0 | | | met |
 | stability (phase margin, degrees) | at least 60 | 76.0 | 78.0 | 72.8 | 85.1 | 74.8 | met |
-| power (mW) | at most 4 | 3.06 | | | | | met |
+| power (mW) | at most 4 | 3.08 | | | | | met |
 | model_results (keys where the model differs) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model_latency (model's worst latency against the transistors', %) | at most 20 | 0.2 | 2.1 | 1.6 | 1.5 | 0.2 | met |
+| model_latency (model's worst latency against the transistors', %) | at most 20 | 0.2 | 1.8 | 1.9 | 1.3 | 0.1 | met |
 | model_errors (errors in 10,000 random keys, the model alone) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | | | met |
-| flow_setup, flow_hold (worst slack, ns) | at least 0 | 0.787, 0.224 | | | | | met |
+| flow_setup, flow_hold (worst slack, ns) | at least 0 | 0.801, 0.222 | | | | | met |
 | flow_routing (violations) | 0 | 0 | | | | | met |
-| search_250 (stretch, errors at 250 MHz) | 0 | 0 | 27 | 0 | 5 | 9 | missed at slow, sf and fs |
+| search_250 (stretch, errors at 250 MHz) | 0 | 0 | 22 | 0 | 0 | 0 | missed at slow |
 | decision_1ns (stretch, ns) | at most 1.0 | 0.86 | 1.15 | 0.73 | 0.99 | 1.21 | missed at slow and fs |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C), fast (ff, 1.98 V, 85 C), sf
@@ -212,14 +214,14 @@ DRC errors, an LVS match and no wrong decision for 0, 1, 2 and 16 matches at eve
 corner.
 
 The same run prints the timing of a search. At slow: `clk` to `sl_en` 0.43 ns, `sl_en`
-to `ml_done` 0.82, `ml_done` to `match_en` 0.22, the race 1.31 and the encoder 1.22,
-done to `sclk` 0.37 and `sclk` to the outputs 0.32; the cycle closes 1.21 ns after
-`sclk`. The race and the encoder are over the budget of 0.80 ns each in "Architecture of
+to `ml_done` 0.82, `ml_done` to `match_en` 0.23, the race 1.32 and the encoder 1.23,
+done to `sclk` 0.38 and `sclk` to the outputs 0.32; the cycle closes 0.89 ns after
+`sclk`, and `ml_done` falls 1.12 ns before the next rising `clk`. The race and the encoder are over the budget of 0.80 ns each in "Architecture of
 the 16 x 8 TCAM search macro" (Timing budget at the slow corner), so the latency misses
 the project's own row of 3.05 ns at slow and fs. Run at the crossings of the
 specification's ranges with 20 fF outputs, the whole macro made no error and met the
-latency limit, the worst being 3.464 ns at slow transistors with low R and C
-(`runs/crossings_search.txt`). These items are on the pending list.
+latency limit, the worst being 3.487 ns at slow transistors with low R and C
+(`runs/crossings_search.txt`, on commit ffd89d6). These items are on the pending list.
 
 The block benches at the crossings of the specification's ranges are recorded in
 `runs/crossings.txt`, the detector's mismatch runs outside CI in

@@ -93,7 +93,7 @@ fast nfet and a slow pfet.
 Typical is tt, and the minimum and maximum are over the five corners, with the corner in
 parentheses. The margin is the distance from the worst figure to the limit. Every figure
 in this table comes from the CI run recorded in `runs/ci.txt` (`signoff run` on a clean
-clone of commit 3fa24af, values in `runs/ci_values.csv`), except the latency on the drawn
+clone of commit ffd89d6, values in `runs/ci_values.csv`), except the latency on the drawn
 array, which names its own record,
 with 20 fF on every output: the detector core is its extracted layout except in the row
 with the core as its schematic, the sequencer its routed netlist with wire
@@ -103,36 +103,38 @@ with those transistors.
 | Parameter | Min | Typ | Max | Limit | Margin | Status |
 |---|---|---|---|---|---|---|
 | Search errors, 64-key pattern at 200 MHz | 0 | 0 | 0 | 0 | 0 | met |
-| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.914 (fast) | 2.387 | 3.453 (slow) | at most 3.5 | 0.047 | met with the array and V_RES block as schematics; missed at slow with both drawn and extracted (3.967, `runs/drawn_array_attempts.txt`) |
-| Latency against the project's budget (ns) | 1.914 (fast) | 2.387 | 3.453 (slow) | at most 3.05 | -0.403 | missed at slow and fs |
+| Latency, `clk` to latched `addr`, `hit`, `multi` (ns) | 1.925 (fast) | 2.397 | 3.470 (slow) | at most 3.5 | 0.030 | met with the array and V_RES block as schematics; missed at slow with both drawn and extracted (3.967, `runs/drawn_array_attempts.txt`) |
+| Latency against the project's budget (ns) | 1.925 (fast) | 2.397 | 3.470 (slow) | at most 3.05 | -0.420 | missed at slow and fs |
+| Time from the replica word precharged (`ml_done` low) to the next rising `clk` (ns, project's own row) | 1.117 (slow) | 2.291 | 2.811 (fast) | at least 0.4 | 0.717 | met; 0.450 at slow with the array and V_RES block drawn and extracted (`signoff/tcam16x8_drawn.toml`, the same CI run) |
 | Detector wrong decisions, 30 mismatch samples at slow and fast, each racing none and all 16, every word alone, every adjacent pair and the end pairs of both columns | | | 0 | 0 | 0 | met |
 | The same with the detector core as its schematic | | | 0 | 0 | 0 | met |
 | Spread over mean of the worst race's margin, 30 samples (project's own row) | 0.159 (fast) | | 0.246 (slow) | at most 0.22 | -0.026 | missed at slow |
-| Wake-up, `pd` release to the first correct search (ns) | 156.70 (fast) | 157.18 | 158.30 (slow) | at most 300 | 141.7 | met |
-| V_RES error at the first correct search (mV) | 2.49 (tt) | 2.49 | 2.72 (fs) | at most 10 | 7.28 | met |
-| Supply current in power-down, `clk` low, at fast (uA) | | | 3.848 | at most 10 | 6.15 | met |
-| The same at a DC operating point (uA, project's own row) | | | 3.345 | at most 10 | 6.66 | met |
+| Wake-up, `pd` release to the first correct search (ns) | 156.71 (fast) | 157.19 | 158.30 (slow) | at most 300 | 141.7 | met |
+| V_RES error at the first correct search (mV) | 2.38 (slow) | 2.59 | 2.94 (fast) | at most 10 | 7.06 | met |
+| Supply current in power-down, `clk` low, at fast (uA) | | | 3.845 | at most 10 | 6.16 | met |
+| The same at a DC operating point (uA, project's own row) | | | 3.476 | at most 10 | 6.52 | met |
 | Words or bits read back wrong after power-down, at fast | | | 0 | 0 | 0 | met |
 | V_RES buffer phase margin (degrees) | 72.8 (fast) | 76.0 | 85.1 (sf) | at least 60 | 12.8 | met |
-| Average power, 64 random keys at 200 MHz, tt (mW) | | 3.063 | | at most 4 | 0.94 | met |
+| Average power, 64 random keys at 200 MHz, tt (mW) | | 3.082 | | at most 4 | 0.92 | met |
 | Keys on which the model's address, `hit` or `multi` differ from the transistors' | 0 | 0 | 0 | 0 | 0 | met |
-| Model's worst latency against the transistors' (%) | 0.16 (fs) | 0.16 | 2.09 (slow) | at most 20 | 17.9 | met |
+| Model's worst latency against the transistors' (%) | 0.13 (fs) | 0.20 | 1.95 (fast) | at most 20 | 18.1 | met |
 | Model errors in 10,000 seeded random keys (project's own row) | 0 | 0 | 0 | 0 | 0 | met |
 | Sequencer bench failures and unknown outputs after reset (Icarus) | | 0, 0 | | 0, 0 | 0 | met |
-| Routed sequencer worst setup and hold slack, slow and fast Liberty, 5% derate (ns) | | 0.787, 0.224 | | at least 0 | 0.224 | met |
+| Routed sequencer worst setup and hold slack, slow and fast Liberty, 5% derate (ns) | | 0.801, 0.222 | | at least 0 | 0.222 | met |
 | Routed sequencer routing violations | | 0 | | 0 | 0 | met |
-| Search errors at 250 MHz (stretch) | 0 | 0 | 27 (slow) | 0 | | missed at slow (27), sf (5) and fs (9) |
+| Search errors at 250 MHz (stretch) | 0 | 0 | 22 (slow) | 0 | | missed at slow (22) |
 | Detector decision time (ns, stretch) | 0.729 (fast) | 0.859 | 1.206 (fs) | at most 1.0 | -0.206 | missed at slow (1.146) and fs |
 
 ## Search timing
 
-At slow the search takes `clk` to `sl_en` 0.428 ns, `sl_en` to `ml_done` 0.818, `ml_done`
-to `match_en` 0.224, the race 1.313, the encoder 1.219 (beside the race), the done signals
-to `sclk` 0.370 and `sclk` to the outputs 0.316, and the cycle closes 1.205 ns after
-`sclk`. The slowest real miss reaches its sense output 0.423 ns before `match_en` and the
-last address line settles 0.631 ns before `sclk` at slow; at every corner and crossing
-both stay above 0.2 ns (the least, 0.214 ns from the slowest miss at ff_cold,
-`runs/crossings_search.txt`).
+In the CI run of commit ffd89d6, at slow, the search takes `clk` to `sl_en` 0.425 ns,
+`sl_en` to `ml_done` 0.821, `ml_done` to `match_en` 0.229, the race 1.322, the encoder
+1.227 (beside the race), the done signals to `sclk` 0.376 and `sclk` to the outputs 0.316,
+and the cycle closes 0.893 ns after `sclk`, with `ml_done` low 1.117 ns before the next
+rising `clk`. The slowest real miss reaches its sense output 0.437 ns before `match_en`
+and the last address line settles 0.642 ns before `sclk` at slow; at every corner and
+crossing both stay above 0.2 ns (the least, 0.224 ns from the slowest miss at ff_cold,
+`runs/crossings_search.txt`, on the same tree).
 
 The drawn blocks measure, as the bounding boxes of the GDS that `make layout` writes:
 
@@ -150,7 +152,9 @@ search on the drawn blocks below.
 
 With the array and the V_RES block drawn and extracted (`signoff/tcam16x8_drawn.toml`,
 `runs/drawn_array_attempts.txt`, attempt 3), every search of the 64-key pattern is right
-at the five corners; the crossings were not run on the drawn blocks. At slow the replica
+at the five corners, and at four of the five crossings: at ss_lowrc one search is lost,
+after a run of multi-match searches that open later and later
+(`runs/crossings_search_drawn.txt`, on commit ffd89d6, pending). At slow the replica
 precharges at least 0.45 ns before the next rising `clk`, but 31 of the 64 searches, each
 after a multi-match search, open 0.05 to 0.16 ns late, and the latency is 3.886 ns for a
 search that opens on time and 3.967 ns at worst, over the limit of 3.5. At fs it is
@@ -166,7 +170,8 @@ before the equal-length match wires and the simulator options): 3.415 ns at 5 fF
 Every plot in this datasheet except the drawn core's is generated by `doc/plots.py`
 (`make plots`) from the records named beside it.
 
-Latency and power at the five corners, from the search and power runs of `runs/discrim_schematic_attempts.txt` (attempt 4), whose values the CI run repeated:
+Latency and power at the five corners, from the search and power runs of the CI run
+recorded in `runs/ci.txt` (commit ffd89d6, `runs/ci_values.csv`):
 
 ![Latency and power at the corners](latency_power_corners.png)
 
@@ -178,18 +183,19 @@ up, and not rerun since). Every search is right at every
 point. Latency runs from 2.079 ns at 1.98 V to 2.892 ns at 1.62 V and from 2.357 ns at
 0 C to 2.441 ns at 85 C; power from 2.468 mW at 1.62 V to 3.714 mW at 1.98 V, and by
 about 1% over temperature. The five corners do not bound the latency over the whole operating range.
-The worst latency over the operating range is 3.464 ns, at slow devices, 1.62 V and 0 C
-with low R and C (ss_lowrc, a crossing of the ranges), against 3.453 ns at the slow
-corner and 3.417 ns at slow devices hot with high R and C, all with 20 fF on each output
-(`runs/crossings_search.txt`, schematic with the extracted core and the routed
-sequencer, on the same earlier design, not rerun since). It met the latency limit by
-0.036 ns there. Every search at every crossing was right on that design.
+The worst latency over the operating range is 3.487 ns, at slow devices, 1.62 V and 0 C
+with low R and C (ss_lowrc, a crossing of the ranges), against 3.470 ns at the slow
+corner and 3.436 ns at slow devices hot with high R and C, all with 20 fF on each output
+(`runs/crossings_search.txt` on commit ffd89d6 and the CI run of that commit, schematic
+with the extracted core and the routed sequencer). It meets the latency limit by 0.013 ns
+there. Every search at every crossing is right on the schematic blocks.
 
 ![Latency and power against supply and temperature](latency_power_supply_temperature.png)
 
 V_RES starts from ground when `pd` falls and is within 10 mV of its final value 65 ns
 after `bias_en` at fast, 85 ns at tt and 110 ns at slow, with `vref` through 1 kohm
-(`make plots` on commit 91c3058, schematic V_RES block loaded by the extracted core). The
+(the V_RES step of `make plots` on commit ffd89d6, schematic V_RES block with its 20 fF of
+route, loaded by the extracted core). The
 final value is 1.082 to 1.085 V at these corners.
 
 ![V_RES wake-up at tt, slow and fast](vres_wakeup.png)
@@ -227,9 +233,10 @@ characterised and must not be assumed to work.
 
 Standby is defined with `clk` held low. With `clk` kept running at 200 MHz through
 power-down, the flops and latches of the sequencer and the clock gate switch every cycle,
-and the supply current at fast is 54.0 uA against 2.87 uA with `clk` low (the CI run),
-with no word read back wrong afterwards (`make sleep-clk`, `runs/sleep_clk_running_fast.txt`,
-extracted core and routed sequencer).
+and the supply current at fast is 54.0 uA, with no word read back wrong afterwards
+(`make sleep-clk`, `runs/sleep_clk_running_fast.txt`, extracted core and routed sequencer,
+on an earlier design whose clk-low current was 2.87 uA, not rerun since). The CI run of
+commit ffd89d6 gives 3.85 uA with `clk` low.
 
 ![Standby current with clk low and running](standby_clk.png)
 
@@ -318,10 +325,10 @@ The items below are open in `signoff/pending`.
 | Item | State |
 |---|---|
 | Race margin spread (`discrim_margin`, the project's own row) | The worst race of each sample sits 4.1 standard deviations above zero at slow (spread over mean 0.246) against the 4.5 that the row asks (0.22), and 6.3 at fast (0.159), with no wrong race in 60 samples, and 3.4 standard deviations in 200 samples at slow (`runs/discrim_200_slow.txt`). |
-| Latency budget (the project's own row, 3.05 ns) | 3.453 ns at slow and 3.154 ns at fs, and 3.464 ns at the ss_lowrc crossing. |
-| Timing budget | The race (1.313 ns) and the encoder (1.219 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
-| Stretch rows | Searches at 250 MHz fail at slow (27), sf (5) and fs (9), and the decision takes more than 1.0 ns at slow and fs. |
-| Simulation cost | With device bypass and the other options within the rule, a whole-macro search run costs 65.8% of the run without options at slow and 68.7% at tt, against the 60% asked (`runs/cost_before_after.txt`). The CI run of commit 3fa24af took 58.8 minutes of wall time and 329 CPU minutes on 8 cores (`runs/ci.txt`). |
+| Latency budget (the project's own row, 3.05 ns) | 3.470 ns at slow and 3.160 ns at fs (the CI run of commit ffd89d6), and 3.487 ns at the ss_lowrc crossing. |
+| Timing budget | The race (1.322 ns) and the encoder (1.227 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
+| Stretch rows | Searches at 250 MHz fail at slow (22), and the decision takes more than 1.0 ns at slow and fs. |
+| Simulation cost | With device bypass and the other options within the rule, a whole-macro search run costs 65.8% of the run without options at slow and 68.7% at tt, against the 60% asked (`runs/cost_before_after.txt`). The CI run of commit ffd89d6 took 73.7 minutes of wall time and 373 CPU minutes on 8 cores, with whole-macro runs outside CI beside it (`runs/ci.txt`). |
 | Array miss margin (the drawn array's own row) | The slowest real one-bit miss is sensed 0.084 ns (fast) to 0.127 ns (slow) before `ml_done` on the extracted array, against 0.2 ns; the schematic misses it too. |
-| Macro on the extracted blocks | The macro's configuration simulates the array and the V_RES block from their schematics; `signoff/tcam16x8_drawn.toml` runs the search alone on the drawn blocks. There every search is right, but the latency at slow is 3.967 ns against the limit of 3.5 (`runs/drawn_array_attempts.txt`). |
+| Macro on the extracted blocks | The macro's configuration simulates the array and the V_RES block from their schematics; `signoff/tcam16x8_drawn.toml` runs the search alone on the drawn blocks. There every search is right at the five corners, but the latency at slow is 3.967 ns against the limit of 3.5 (`runs/drawn_array_attempts.txt`), and at the ss_lowrc crossing one search is lost (`runs/crossings_search_drawn.txt`). |
 | Encoder drawing | The priority encoder and the output latches are not drawn in this tree. |
