@@ -165,9 +165,9 @@ Its first lines say that it is a deliberate test bug.
 
 ## Results
 
-Every figure below was made by the CI run recorded in `runs/ci.txt` (`signoff run -j 5`, the drawn
-configuration at `-j 1` beside it, on a clean clone of commit ffd89d6, values in `runs/ci_values.csv`), with 20 fF on every
-output, except the latency on the drawn array, which names its own record. The detector
+Every figure below was made by the CI run recorded in `runs/ci.txt` (`signoff run -j 5`,
+the drawn configuration at `-j 1` beside it, on a clean clone of commit ffd89d6, values in
+`runs/ci_values.csv`), with 20 fF on every output, except the latency on the drawn array, which names its own record. The detector
 core is its drawn layout's extracted netlist in every bench but that of
 `discrimination_schematic`, and the sequencer its routed netlist with each wire's
 extracted capacitance; the array, the encoder and the V_RES block are schematics with
@@ -216,7 +216,8 @@ corner.
 The same run prints the timing of a search. At slow: `clk` to `sl_en` 0.43 ns, `sl_en`
 to `ml_done` 0.82, `ml_done` to `match_en` 0.23, the race 1.32 and the encoder 1.23,
 done to `sclk` 0.38 and `sclk` to the outputs 0.32; the cycle closes 0.89 ns after
-`sclk`, and `ml_done` falls 1.12 ns before the next rising `clk`. The race and the encoder are over the budget of 0.80 ns each in "Architecture of
+`sclk`, and `ml_done` falls 1.12 ns before the next rising `clk`. The race and the encoder
+are over the budget of 0.80 ns each in "Architecture of
 the 16 x 8 TCAM search macro" (Timing budget at the slow corner), so the latency misses
 the project's own row of 3.05 ns at slow and fs. Run at the crossings of the
 specification's ranges with 20 fF outputs, the whole macro made no error and met the

@@ -328,7 +328,7 @@ The items below are open in `signoff/pending`.
 | Latency budget (the project's own row, 3.05 ns) | 3.470 ns at slow and 3.160 ns at fs (the CI run of commit ffd89d6), and 3.487 ns at the ss_lowrc crossing. |
 | Timing budget | The race (1.322 ns) and the encoder (1.227 ns) are over their 0.80 ns each at slow, in "Architecture of the 16 x 8 TCAM search macro" (Timing budget at the slow corner). |
 | Stretch rows | Searches at 250 MHz fail at slow (22), and the decision takes more than 1.0 ns at slow and fs. |
-| Simulation cost | With device bypass and the other options within the rule, a whole-macro search run costs 65.8% of the run without options at slow and 68.7% at tt, against the 60% asked (`runs/cost_before_after.txt`). The CI run of commit ffd89d6 took 73.7 minutes of wall time and 373 CPU minutes on 8 cores, with whole-macro runs outside CI beside it (`runs/ci.txt`). |
+| Simulation cost | With device bypass and the other options within the rule, a whole-macro search run costs 65.8% of the run without options at slow and 68.7% at tt, against the 60% asked (`runs/cost_before_after.txt`). The CI run of commit 3f839d7 took 57.4 minutes of wall time and 290 CPU minutes on 8 cores, with nothing else running (`runs/ci.txt`). |
 | Array miss margin (the drawn array's own row) | The slowest real one-bit miss is sensed 0.084 ns (fast) to 0.127 ns (slow) before `ml_done` on the extracted array, against 0.2 ns; the schematic misses it too. |
 | Macro on the extracted blocks | The macro's configuration simulates the array and the V_RES block from their schematics; `signoff/tcam16x8_drawn.toml` runs the search alone on the drawn blocks. There every search is right at the five corners, but the latency at slow is 3.967 ns against the limit of 3.5 (`runs/drawn_array_attempts.txt`), and at the ss_lowrc crossing one search is lost (`runs/crossings_search_drawn.txt`). |
 | Encoder drawing | The priority encoder and the output latches are not drawn in this tree. |
