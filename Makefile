@@ -6,7 +6,7 @@ CORNER_LIST := tt,slow,fast,sf,fs
 
 .PHONY: all sizing synth logic cases layout layout-png search test signoff power-long crossings crossings-search \
 	sleep-clk sweep sweep-supply sweep-temperature vres-reference load-sweep plots setup-hold discrim-200 \
-	search-drawn crossings-search-drawn clean
+	search-drawn crossings-search-drawn implant-check clean
 
 all: logic cases layout
 
@@ -67,6 +67,12 @@ build/lvs/%.spice: spice/%.spice layout/lvs_netlist.py
 
 layout: build/layout/mmd_core.gds build/layout/tcam_array.gds build/layout/vres_block.gds \
 	$(LVS_CELLS:%=build/lvs/%.spice)
+
+# Implant enclosure of every diffusion and tap in the drawn blocks (nsd.5a and psd.5a),
+# which the sign-off's KLayout deck does not hold
+implant-check: layout
+	$(PYTHON) layout/implant_check.py build/layout/mmd_core.gds build/layout/tcam_array.gds \
+		build/layout/vres_block.gds
 
 # the picture in doc/ is committed; remake it after the drawing changes
 layout-png: layout

@@ -413,3 +413,14 @@ released while ``clk`` was low. The drawn blocks had been run at the five corner
 ``make crossings-search-drawn`` on commit ffd89d6 showed it
 (``runs/crossings_search_drawn.txt``). Not mended: the loop must lose a few tenths of a
 nanosecond, in the close path or the race, before this crossing has margin.
+
+Driver taps without their implant at the array's two ends
+---------------------------------------------------------
+
+Each search-line driver has its p- and n-taps on its outer edges, where they join the
+neighbouring driver's, and their psdm and nsdm ended flush with that edge. At the array's
+left end and at the replica driver's right end, beside the en_b inverter, the taps were
+then not enclosed by their implant (nsd.5a once, psd.5a four times), and neither the
+sign-off's KLayout deck, which holds no such rule, nor its Magic rules reported it. The
+driver's tap implants now reach 0.125 um past its edge, which changes no device or wire of
+the extracted array, and ``make implant-check`` holds every drawn block to the rule.

@@ -723,18 +723,19 @@ def driver_half(x_out):
     metal2(c, D_NT, y_b, b_cols[0], y_b)
     metal2(c, D_NT, y_b, D_NT, D_PAD_AD)
 
-    # taps at the outer edge
+    # taps at the outer edge, where they join the neighbour's; their implants reach 0.125
+    # past it, so that the first and last drivers' taps are enclosed at the array's ends too
     c.rect(TAP, 0, D_A, 0.41, D_A + 1.05)
     c.rect(TAP, 0, D_B, 0.41, D_B + 1.68)
     for y, h in ((D_A, 1.05), (D_B, 1.68)):
-        c.rect(PSDM, 0, y - 0.125, 0.535, y + h + 0.125)
+        c.rect(PSDM, -0.125, y - 0.125, 0.535, y + h + 0.125)
         c.column(0.205, y, h)
     c.rect(LI, 0.12, D_A + 0.5, 0.29, D_VSS_TOP + 0.165)
     c.mcon(0.205, D_VSS_TOP)
     c.rect(LI, 0.12, D_VSS - 0.165, 0.29, D_B + 0.5)
     c.mcon(0.205, D_VSS)
     c.rect(TAP, 0, -6.0, 0.41, -2.6)
-    c.rect(NSDM, 0, -6.125, 0.535, -2.475)
+    c.rect(NSDM, -0.125, -6.125, 0.535, -2.475)
     c.column(0.205, -6.0, 3.4)
     c.mcon(0.205, D_VDD)
     c.rect(NWELL, -0.18, D_WELL[0], HALF_W, D_WELL[1])

@@ -102,6 +102,11 @@ at the same length. The V_RES block has its input pair as a common-centroid quad
 mirror load and bias mirrors as interleaved unit fingers with source resistors, and its
 divider as unit segments with a dummy at each end.
 
+The kit's KLayout deck that the sign-off runs holds no implant enclosure rule (nsd.5a and
+psd.5a: nsdm and psdm round the diffusion and tap of their type by 0.125 um, except at a
+butting edge). `make implant-check`, which CI runs, holds the three drawn blocks to it with
+`layout/implant_check.py` and finds no miss.
+
 | Configuration | DRC, LVS | Row | Status |
 |---|---|---|---|
 | `signoff/tcam_array.toml` | 0 errors, match | `array_errors`: no wrong result in a short search of the array alone | met at every corner |
@@ -153,8 +158,8 @@ blocks (`benches/logic/`).
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project.
-Its first lines say that it is a deliberate test bug.
+Each fault is a patch in `tests/faults/` that signoff, or for the last row the test named,
+applies to a copy of the project. Its first lines say that it is a deliberate test bug.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -162,6 +167,7 @@ Its first lines say that it is a deliberate test bug.
 | `reference_source_weak` | Three units of the reference source wired as units of the replica diode, in the drawing and the schematic (design review R10) | `core_decisions` of the drawn core: races with two or more matches stall |
 | `core_contact_gap` | The contact between two gates drawn 0.25 um wide in the core's script | the core's DRC |
 | `seq_strobe_held` | `pe_strobe` gated by `bias_en` instead of the running cycle (design review R4) | `logic_bench` |
+| `driver_tap_implant_flush` | The search-line drivers' tap implants end flush with the driver's outer edge, so the taps at the array's two ends lack their 0.125 um | `layout/implant_check.py`, in `tests/test_implant_check.py` (the sign-off's DRC passes it) |
 
 ## Results
 
@@ -250,7 +256,8 @@ wiring, `build/flow/tcam_seq.spice`, which the benches include. `make synth` wri
 synthesised netlist before layout, `build/logic/tcam_seq.spice`, which no bench reads.
 
 `make sizing` rebuilds the gm/ID and delay tables at every corner and prints the sizes
-that the sizing scripts choose. `make layout` draws the detector core, `make crossings`
+that the sizing scripts choose. `make layout` draws the detector core, the array and the
+V_RES block, `make implant-check` checks their implant enclosure, `make crossings`
 runs the block benches at the crossings of the specification's ranges and `make
 crossings-search` the whole macro there (both outside CI, kept under `runs/`), `make
 search-drawn` and `make crossings-search-drawn` the whole macro on the drawn array and
@@ -282,7 +289,7 @@ and parts not built yet, are listed in `signoff/pending`, which CI prints.
 | `rtl/` | The sequencer, the synthesis script of its netlist before layout and the writer of its SPICE netlists |
 | `model/` | The real-number SystemVerilog model of the macro, one module for each block, whose delays and V_RES figures are plusargs |
 | `flow/` | The stock OpenROAD flow's `config.mk` for the sequencer, its SDC, the flow's hooks and `run.sh` |
-| `layout/` | The gdstk scripts that draw the detector core, the cell array and the V_RES block, the LVS sources' writer and the picture script |
+| `layout/` | The gdstk scripts that draw the detector core, the cell array and the V_RES block, the LVS sources' writer, the implant enclosure check and the picture script |
 | `sizing/` | Device tables, the sizing scripts and the writer of the array's netlist and bench |
 | `benches/` | ngspice decks, one a bench, with the key pattern and stimulus writers and the measurement scripts that read them, the model's testbench and its runner, and the sequencer's logic bench (`benches/logic/`) |
 | `tools/` | Analysis of simulation cost |

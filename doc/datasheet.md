@@ -297,7 +297,10 @@ routed to 54.4 um from its gate to its port on the right edge. Its own configura
 (`signoff/tcam_array.toml`) finds zero DRC errors and an LVS match, and a short search of
 the extracted array alone gives no wrong result at any corner. Its other row, the slowest
 real miss sensed 0.2 ns before `ml_done`, is missed (0.084 ns at fast to 0.127 ns at slow,
-`runs/drawn_array_attempts.txt`), as it is on the schematic.
+`runs/drawn_array_attempts.txt`), as it is on the schematic. The sign-off's KLayout deck
+holds no implant enclosure rule, so `make implant-check` holds the array, the detector core
+and the V_RES block to nsd.5a and psd.5a (each diffusion and tap enclosed by its own
+implant by 0.125 um, except at a butting edge) and finds no miss in any of them.
 
 | Net of the drawn array | Extracted wiring (fF) | Floorplan estimate (fF) |
 |---|---|---|
