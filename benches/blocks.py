@@ -5,11 +5,15 @@ detector core as its extracted layout) in $SIGNOFF_NETLIST. Each deck below is o
 design benches, put together with those two files as signoff puts a deck bench together.
 """
 import concurrent.futures
+import fcntl
+import hashlib
 import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
+import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
@@ -18,6 +22,12 @@ INCLUDE = re.compile(r'^\.include\s+"?\$ROOT/spice/([A-Za-z0-9_]+)\.spice"?\s*$'
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.M | re.I)
 PARAM = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=.*$", re.M | re.I)
 KIT_MODE = re.compile(r"^Note: Compatibility modes selected: hs a\s*$", re.M)
+# a whole-line comment, which changes no run (a bench's cells file opens with its name)
+COMMENT = re.compile(r"^[ \t]*\*.*$", re.M)
+# an .include or .lib line and the file that it names
+INCLUDED = re.compile(r'^[ \t]*\.(?:include|inc|lib)[ \t]+"?([^"\s]+)"?', re.M | re.I)
+# the block decks' runs, each filed under the key of everything that it reads
+CACHE = ROOT / "build" / "deck_cache"
 DECKS = ("seq", "array", "pe", "discrim", "vres")
 RACE_COUNTS = (0, 1, 2, 16)
 # the discrim deck's words of each count that the model reads, its first four races
@@ -167,11 +177,85 @@ def parameters(logs, vdd, wake_cycles):
     return params
 
 
+def _file_digest(path, known):
+    """The digest of one file that a deck reads, with the files that it includes in turn.
+    The project's own folder is written as $ROOT, so that a copy of the project files the
+    same digest, and whole-line comments are left out; a file that can't be read fails."""
+    path = pathlib.Path(path).resolve()
+    stat = path.stat()
+    mark = (path, stat.st_size, stat.st_mtime_ns)
+    if mark not in known:
+        known[mark] = None  # a file that includes itself is read once
+        known[mark] = _text_digest(path.read_text(errors="replace"), path.parent, known)
+    if known[mark] is None:
+        raise ValueError(f"{path} includes itself")
+    return known[mark]
+
+
+def _text_digest(text, base, known):
+    text = COMMENT.sub("", text.replace(str(ROOT), "$ROOT"))
+    parts = []
+    last = 0
+    for match in INCLUDED.finditer(text):
+        name = match.group(1).replace("$ROOT", str(ROOT))
+        target = pathlib.Path(name) if os.path.isabs(name) else pathlib.Path(base) / name
+        parts += [text[last:match.start()], f"<{_file_digest(target, known)}>"]
+        last = match.end()
+    parts.append(text[last:])
+    return hashlib.sha256("".join(parts).encode()).hexdigest()
+
+
+def deck_key(text, base=".", environ=None):
+    """A key of all that a deck's run depends on: its text, every file that it includes,
+    however deep, by content, the start-up file that signoff names, and the ngspice that
+    runs it."""
+    environ = os.environ if environ is None else environ
+    known = {}
+    parts = [_text_digest(text, base, known)]
+    init = pathlib.Path(environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    parts.append(init.read_text() if environ.get("SPICE_USERINIT_DIR") and init.is_file() else "no start-up file")
+    tool = shutil.which("ngspice", path=environ.get("PATH"))
+    if tool is None:
+        raise FileNotFoundError("no ngspice on PATH")
+    stat = pathlib.Path(tool).resolve().stat()
+    parts.append(f"{pathlib.Path(tool).resolve()} {stat.st_size} {stat.st_mtime_ns}")
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
+
+
+def simulate_once(text, folder, name, cache=None):
+    """simulate(), or the files of an earlier run of the same deck, which the search
+    bench and the model bench both need at each corner.
+
+    The run is filed in the cache under deck_key(); a second run with the same key waits
+    for the first and copies its files, and says so in cached.txt. A failed run files
+    nothing, so the next one runs the deck again and fails the same way."""
+    cache = pathlib.Path(CACHE if cache is None else cache)
+    cache.mkdir(parents=True, exist_ok=True)
+    target = pathlib.Path(folder) / name
+    key = deck_key(text, target)
+    entry = cache / key
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (entry / "run.log").is_file():
+            log = simulate(text, folder, name)
+            staged = pathlib.Path(tempfile.mkdtemp(prefix=f"{key}.", dir=cache))
+            shutil.copytree(target, staged, dirs_exist_ok=True)
+            staged.replace(entry)
+            return log
+    target.mkdir(parents=True, exist_ok=True)
+    shutil.copytree(entry, target, dirs_exist_ok=True)
+    (target / "run.sp").write_text(text)
+    (target / "cached.txt").write_text(f"not simulated here: the files of the run of the same deck, "
+                                       f"key {key}, copied from the deck cache\n")
+    return (target / "run.log").read_text()
+
+
 def run_decks(env, folder, decks=DECKS, workers=2):
     """Runs the block decks, two at a time (the longest first), and returns their outputs.
 
     Each deck is one ngspice process with one thread; the array deck holds about 2.4 GB,
-    so no more than two run at once beside the whole-macro runs of a sign-off.
+    so no more than two run at once beside the whole-macro runs of a sign-off. A deck that
+    was run before with the same key (deck_key) is not run again: its files are copied.
     """
     texts = {}
     for name in decks:
@@ -179,6 +263,6 @@ def run_decks(env, folder, decks=DECKS, workers=2):
         texts[name] = assemble(ROOT / "benches" / f"{name}.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                                {**os.environ, **own})
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = {name: pool.submit(simulate, texts[name], folder, name) for name in decks}
+        runs = {name: pool.submit(simulate_once, texts[name], folder, name) for name in decks}
         return {name: run.result() for name, run in runs.items()}
 

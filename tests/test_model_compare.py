@@ -223,3 +223,81 @@ def test_simulate_fails_on_an_error_or_a_failed_exit(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "Note: Compatibility modes selected: hs a", 1)
     with pytest.raises(RuntimeError, match="exit 1"):
         blocks.simulate("* deck\n.end\n", tmp_path / "b", "deck")
+
+
+# the deck cache shared by the search bench and the model bench at one corner
+def counting_ngspice(tmp_path, monkeypatch, printed, status=0):
+    """An ngspice that adds a line to calls.txt, writes out.txt beside the deck, prints the
+    given log and exits with the given status."""
+    tools = tmp_path / "bin"
+    tools.mkdir(exist_ok=True)
+    tool = tools / "ngspice"
+    calls = tmp_path / "calls.txt"
+    tool.write_text(f"#!/bin/sh\necho run >> {calls}\necho 1 2 > out.txt\n"
+                    f"cat <<'LOG'\n{printed}\nLOG\nexit {status}\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    return calls
+
+
+GOOD_LOG = "Note: Compatibility modes selected: hs a\nt_ns = 1.5"
+
+
+def deck_with(tmp_path, included, title="* deck"):
+    """A deck that includes one file, written with the given text."""
+    (tmp_path / "part.spice").write_text(included)
+    return f"{title}\n.include {tmp_path / 'part.spice'}\n.end\n"
+
+
+def test_a_second_run_of_one_deck_copies_the_first(tmp_path, monkeypatch):
+    calls = counting_ngspice(tmp_path, monkeypatch, GOOD_LOG)
+    cache = tmp_path / "cache"
+    deck = deck_with(tmp_path, "R1 a 0 1k\n")
+    first = blocks.simulate_once(deck, tmp_path / "search", "array", cache)
+    second = blocks.simulate_once(deck, tmp_path / "model", "array", cache)
+    assert first == second and blocks.figures(second) == {"t_ns": 1.5}
+    assert calls.read_text().count("run") == 1
+    assert (tmp_path / "model" / "array" / "out.txt").read_text() == "1 2\n"
+    assert (tmp_path / "model" / "array" / "run.sp").read_text() == deck
+    assert "not simulated here" in (tmp_path / "model" / "array" / "cached.txt").read_text()
+    assert not (tmp_path / "search" / "array" / "cached.txt").exists()
+
+
+def test_a_changed_included_file_runs_again(tmp_path, monkeypatch):
+    calls = counting_ngspice(tmp_path, monkeypatch, GOOD_LOG)
+    cache = tmp_path / "cache"
+    blocks.simulate_once(deck_with(tmp_path, "R1 a 0 1k\n"), tmp_path / "a", "array", cache)
+    blocks.simulate_once(deck_with(tmp_path, "R1 a 0 2k\n"), tmp_path / "b", "array", cache)
+    assert calls.read_text().count("run") == 2
+
+
+def test_comments_change_no_key_and_a_value_does():
+    included = "* cells of bench search\nR1 a 0 1k\n"
+    key = blocks._text_digest(included, ".", {})
+    assert blocks._text_digest("* cells of bench model\nR1 a 0 1k\n", ".", {}) == key
+    assert blocks._text_digest("* cells of bench search\nR1 a 0 1.1k\n", ".", {}) != key
+    assert blocks._text_digest(included.replace("1k", "1k\nC1 a 0 1f"), ".", {}) != key
+
+
+def test_the_projects_folder_changes_no_key(tmp_path):
+    text = f".param f=1\n* {blocks.ROOT}/x\nR1 a 0 1k $ {blocks.ROOT}\n"
+    assert blocks._text_digest(text, ".", {}) == blocks._text_digest(
+        text.replace(str(blocks.ROOT), "$ROOT"), ".", {})
+
+
+def test_a_failed_run_files_nothing(tmp_path, monkeypatch):
+    calls = counting_ngspice(tmp_path, monkeypatch, "Note: Compatibility modes selected: hs a", 1)
+    cache = tmp_path / "cache"
+    deck = deck_with(tmp_path, "R1 a 0 1k\n")
+    for folder in ("a", "b"):
+        with pytest.raises(RuntimeError, match="exit 1"):
+            blocks.simulate_once(deck, tmp_path / folder, "array", cache)
+    assert calls.read_text().count("run") == 2
+
+
+def test_a_missing_included_file_fails(tmp_path, monkeypatch):
+    counting_ngspice(tmp_path, monkeypatch, GOOD_LOG)
+    with pytest.raises(FileNotFoundError):
+        blocks.simulate_once(f"* deck\n.include {tmp_path / 'none.spice'}\n.end\n", tmp_path / "a",
+                             "array", tmp_path / "cache")

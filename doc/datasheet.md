@@ -246,7 +246,9 @@ commit ffd89d6 gives 3.85 uA with `clk` low.
 block is a set of delays from its causes, and V_RES a real that starts after `pd` falls,
 ramps at a slew limit and settles exponentially. It carries no figure of its own: at each
 corner the `search` and `model` benches run five block decks through the corner's models
-and the extracted core, and their printed figures become the model's 32 parameters.
+and the extracted core, and their printed figures become the model's 32 parameters. A
+deck that both benches need at a corner runs once, and the second bench copies its files
+(`build/deck_cache`, keyed by the deck and everything that it includes).
 
 In the CI run the model agrees with the transistors on the address, `hit` and `multi` of
 every key of the 64-key pattern at every corner, and its worst latency is within 2.1% of
