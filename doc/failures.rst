@@ -424,3 +424,16 @@ then not enclosed by their implant (nsd.5a once, psd.5a four times), and neither
 sign-off's KLayout deck, which holds no such rule, nor its Magic rules reported it. The
 driver's tap implants now reach 0.125 um past its edge, which changes no device or wire of
 the extracted array, and ``make implant-check`` holds every drawn block to the rule.
+
+CI over its limit on a slower machine
+-------------------------------------
+
+On an 8-core Xeon at 2.0 GHz the CI took 132 to 143 minutes against 57 to 74 on the AMD
+EPYC machine where it was built, over the limit of 120, and a landing run stopped at its
+limit during the planted faults of the whole-macro configuration. The configurations ran
+one after another, so the detector bench on the core's schematic, the core, the V_RES block
+and the cell array waited for one another and for nothing, while the whole-macro
+configuration kept five runs going and two cores were idle; and the search and model
+benches ran the same five block decks at each corner. CI now runs three chains side by side
+within six whole-macro runs at once, and a block deck runs once a corner, its files copied
+by the second bench (``build/deck_cache``).
