@@ -26,6 +26,9 @@ KIT_MODE = re.compile(r"^Note: Compatibility modes selected: hs a\s*$", re.M)
 COMMENT = re.compile(r"^[ \t]*\*.*$", re.M)
 # an .include or .lib line and the file that it names
 INCLUDED = re.compile(r'^[ \t]*\.(?:include|inc|lib)[ \t]+"?([^"\s]+)"?', re.M | re.I)
+# a subcircuit's definition, and a word that may name one
+DEFINITION = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+).*?^[ \t]*\.ends\b[^\n]*", re.M | re.I | re.S)
+WORD = re.compile(r"[a-z0-9_]+")
 # the block decks' runs, each filed under the key of everything that it reads
 CACHE = ROOT / "build" / "deck_cache"
 DECKS = ("seq", "array", "pe", "discrim", "vres")
@@ -177,32 +180,47 @@ def parameters(logs, vdd, wake_cycles):
     return params
 
 
-def _file_digest(path, known):
-    """The digest of one file that a deck reads, with the files that it includes in turn.
-    The project's own folder is written as $ROOT, so that a copy of the project files the
-    same digest, and whole-line comments are left out; a file that can't be read fails."""
-    path = pathlib.Path(path).resolve()
-    stat = path.stat()
-    mark = (path, stat.st_size, stat.st_mtime_ns)
-    if mark not in known:
-        known[mark] = None  # a file that includes itself is read once
-        known[mark] = _text_digest(path.read_text(errors="replace"), path.parent, known)
-    if known[mark] is None:
-        raise ValueError(f"{path} includes itself")
-    return known[mark]
+def _netlist_digest(text, base="."):
+    """The digest of a netlist as a run reads it: its text and every file that it includes,
+    however deep, by content, with only the subcircuits that the run can reach.
 
+    A subcircuit counts as reached where its name stands as a word in the text outside every
+    definition, or in a definition reached, so a library's other cells (the cells file holds
+    every cell of the bench) change no key. The project's own folder is written as $ROOT,
+    so that a copy of the project gives the same digest, and whole-line comments are left
+    out. A file that can't be read, or that includes itself, fails."""
+    tops, defined, seen = [], {}, set()
 
-def _text_digest(text, base, known):
-    text = COMMENT.sub("", text.replace(str(ROOT), "$ROOT"))
-    parts = []
-    last = 0
-    for match in INCLUDED.finditer(text):
-        name = match.group(1).replace("$ROOT", str(ROOT))
-        target = pathlib.Path(name) if os.path.isabs(name) else pathlib.Path(base) / name
-        parts += [text[last:match.start()], f"<{_file_digest(target, known)}>"]
-        last = match.end()
-    parts.append(text[last:])
-    return hashlib.sha256("".join(parts).encode()).hexdigest()
+    def visit(text, base, stack):
+        text = COMMENT.sub("", text.replace(str(ROOT), "$ROOT"))
+
+        def include(match):
+            name = match.group(1).replace("$ROOT", str(ROOT))
+            target = (pathlib.Path(name) if os.path.isabs(name) else pathlib.Path(base) / name).resolve()
+            if target in stack:
+                raise ValueError(f"{target} includes itself")
+            if target not in seen:
+                seen.add(target)
+                visit(target.read_text(errors="replace"), target.parent, stack | {target})
+            return ".include"
+
+        text = INCLUDED.sub(include, text)
+
+        def define(match):
+            defined.setdefault(match.group(1).lower(), []).append(match.group(0))
+            return ""
+
+        tops.append(DEFINITION.sub(define, text))
+
+    visit(text, base, frozenset())
+    reached, waiting = set(), [word for top in tops for word in WORD.findall(top.lower())]
+    while waiting:
+        word = waiting.pop()
+        if word in defined and word not in reached:
+            reached.add(word)
+            waiting += [w for body in defined[word] for w in WORD.findall(body.lower())]
+    parts = tops + [body for name in sorted(reached) for body in defined[name]]
+    return hashlib.sha256("\n.part\n".join(parts).encode()).hexdigest()
 
 
 def deck_key(text, base=".", environ=None):
@@ -210,8 +228,7 @@ def deck_key(text, base=".", environ=None):
     however deep, by content, the start-up file that signoff names, and the ngspice that
     runs it."""
     environ = os.environ if environ is None else environ
-    known = {}
-    parts = [_text_digest(text, base, known)]
+    parts = [_netlist_digest(text, base)]
     init = pathlib.Path(environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
     parts.append(init.read_text() if environ.get("SPICE_USERINIT_DIR") and init.is_file() else "no start-up file")
     tool = shutil.which("ngspice", path=environ.get("PATH"))

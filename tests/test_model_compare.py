@@ -274,16 +274,52 @@ def test_a_changed_included_file_runs_again(tmp_path, monkeypatch):
 
 def test_comments_change_no_key_and_a_value_does():
     included = "* cells of bench search\nR1 a 0 1k\n"
-    key = blocks._text_digest(included, ".", {})
-    assert blocks._text_digest("* cells of bench model\nR1 a 0 1k\n", ".", {}) == key
-    assert blocks._text_digest("* cells of bench search\nR1 a 0 1.1k\n", ".", {}) != key
-    assert blocks._text_digest(included.replace("1k", "1k\nC1 a 0 1f"), ".", {}) != key
+    key = blocks._netlist_digest(included)
+    assert blocks._netlist_digest("* cells of bench model\nR1 a 0 1k\n") == key
+    assert blocks._netlist_digest("* cells of bench search\nR1 a 0 1.1k\n") != key
+    assert blocks._netlist_digest(included.replace("1k", "1k\nC1 a 0 1f")) != key
 
 
-def test_the_projects_folder_changes_no_key(tmp_path):
+def test_the_projects_folder_changes_no_key():
     text = f".param f=1\n* {blocks.ROOT}/x\nR1 a 0 1k $ {blocks.ROOT}\n"
-    assert blocks._text_digest(text, ".", {}) == blocks._text_digest(
-        text.replace(str(blocks.ROOT), "$ROOT"), ".", {})
+    assert blocks._netlist_digest(text) == blocks._netlist_digest(text.replace(str(blocks.ROOT), "$ROOT"))
+
+
+LIBRARY = """* the cells of a bench
+.subckt cell a b
+R1 a b 1k
+.ends
+.subckt row a b
+X1 a m cell
+X2 m b cell
+.ends
+.subckt other a b
+C1 a b 1f
+.ends
+"""
+
+
+def library_deck(tmp_path, library, top="X1 in 0 row\n"):
+    (tmp_path / "cells.spice").write_text(library)
+    return f"* deck\n.include {tmp_path / 'cells.spice'}\n{top}.end\n"
+
+
+def test_only_the_subcircuits_that_a_deck_reaches_make_its_key(tmp_path):
+    key = blocks._netlist_digest(library_deck(tmp_path, LIBRARY))
+    # a cell that the deck does not place
+    assert blocks._netlist_digest(library_deck(tmp_path, LIBRARY.replace("1f", "2f"))) == key
+    # the placed cell, and a cell that it places in turn
+    assert blocks._netlist_digest(library_deck(tmp_path, LIBRARY.replace("X2 m b cell", "X2 b m cell"))) != key
+    assert blocks._netlist_digest(library_deck(tmp_path, LIBRARY.replace("1k", "2k"))) != key
+    # another top cell, and a line outside every definition
+    assert blocks._netlist_digest(library_deck(tmp_path, LIBRARY, "X1 in 0 other\n")) != key
+    assert blocks._netlist_digest(library_deck(tmp_path, LIBRARY + ".param p=1\n")) != key
+
+
+def test_a_file_that_includes_itself_fails(tmp_path):
+    (tmp_path / "loop.spice").write_text(f".include {tmp_path / 'loop.spice'}\n")
+    with pytest.raises(ValueError, match="includes itself"):
+        blocks._netlist_digest(f"* deck\n.include {tmp_path / 'loop.spice'}\n")
 
 
 def test_a_failed_run_files_nothing(tmp_path, monkeypatch):

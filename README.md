@@ -148,9 +148,10 @@ within it. The model carries no figure of its own. At every corner the `search` 
 core (`seq`, `array`, `pe`, `discrim` and `vres`, the design benches of each block), and
 `benches/blocks.py` turns what they print into the model's 32 parameters. The two benches
 run the same five decks at a corner, so each deck runs once: its run is filed in
-`build/deck_cache` under a key of its text and of every file that it includes, by content,
-and the other bench copies its files, with a `cached.txt` that says so. A planted fault's
-copy of the project runs again every deck whose cells the fault changed.
+`build/deck_cache` under a key of its text, of every file that it includes, by content, and
+of the subcircuits that it reaches, and the other bench copies its files, with a
+`cached.txt` that says so. A planted fault's copy of the project runs again only the decks
+that reach a subcircuit that the fault changed.
 
 The `search` bench then runs the model on the stimulus of the transistor run and compares
 the two key by key, printing `model_mismatches` and `model_latency_error_pct` (the
