@@ -12,11 +12,13 @@ holds every diffusion and tap to the 0.125 um, and reports area that no implant 
 Prints one line for each miss with its place, in the cell's own um, and a total a file.
 Exit 0 with no miss, 1 with a miss, 2 for a file that can't be read or has no single top cell.
 """
+import pathlib
 import sys
 
 import klayout.db as db
 
-DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from gds_cell import DIFF, NSDM, PSDM, TAP  # noqa: E402  the kit's layer pairs, as drawn
 ENCLOSURE = 0.125
 RULES = (("nsd.5a", "nsdm", "min. enclosure of diffusion or tap by nsdm: 0.125 um"),
          ("psd.5a", "psdm", "min. enclosure of diffusion or tap by psdm: 0.125 um"))

@@ -9,7 +9,8 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHECK = ROOT / "layout" / "implant_check.py"
-DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
+sys.path.insert(0, str(ROOT / "layout"))
+from gds_cell import DIFF, NSDM, PSDM, TAP  # noqa: E402
 
 
 def run(*paths):

@@ -282,8 +282,10 @@ the specification and holds each figure to its limit. Each drawn block has a
 configuration of its own, `signoff/tcam16x8_drawn.toml` runs the whole-macro search on
 the drawn array and V_RES block, and `signoff/discrim_schematic.toml` runs the detector
 bench with the core as its schematic, where the Discrimination row of the specification
-is judged. CI runs the drawn blocks' configuration alongside the others, and the others
-five runs at a time. Only a run whose last line reads SIGNOFF PASS is signed off. Items not met yet,
+is judged. CI runs them in three chains side by side: the whole-macro configuration
+seven runs at a time with a 16 GB swap file for the model copies that a run never reads
+(five where the machine refuses one), the drawn blocks' whole macro alone, and the other
+configurations two runs at a time. Only a run whose last line reads SIGNOFF PASS is signed off. Items not met yet,
 and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Repository
