@@ -225,12 +225,14 @@ def _netlist_digest(text, base="."):
 
 def deck_key(text, base=".", environ=None):
     """A key of all that a deck's run depends on: its text, every file that it includes,
-    however deep, by content, the start-up file that signoff names, and the ngspice that
-    runs it."""
+    however deep, by content, the start-up file that signoff names, with the project's
+    folder written as $ROOT, and the ngspice that runs it."""
     environ = os.environ if environ is None else environ
     parts = [_netlist_digest(text, base)]
     init = pathlib.Path(environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
-    parts.append(init.read_text() if environ.get("SPICE_USERINIT_DIR") and init.is_file() else "no start-up file")
+    # signoff's start-up file names the project's folder in ngspice's sourcepath
+    parts.append(init.read_text().replace(str(ROOT), "$ROOT")
+                 if environ.get("SPICE_USERINIT_DIR") and init.is_file() else "no start-up file")
     tool = shutil.which("ngspice", path=environ.get("PATH"))
     if tool is None:
         raise FileNotFoundError("no ngspice on PATH")

@@ -337,3 +337,13 @@ def test_a_missing_included_file_fails(tmp_path, monkeypatch):
     with pytest.raises(FileNotFoundError):
         blocks.simulate_once(f"* deck\n.include {tmp_path / 'none.spice'}\n.end\n", tmp_path / "a",
                              "array", tmp_path / "cache")
+
+
+def test_the_start_up_file_makes_the_key_but_not_the_projects_folder_in_it(tmp_path, monkeypatch):
+    counting_ngspice(tmp_path, monkeypatch, GOOD_LOG)
+    keys = []
+    for folder, line in (("a", blocks.ROOT), ("b", "$ROOT"), ("c", "elsewhere")):
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( '{line}' )\n")
+        keys.append(blocks.deck_key("* deck\n.end\n", tmp_path, {**os.environ, "SPICE_USERINIT_DIR": str(tmp_path / folder)}))
+    assert keys[0] == keys[1] != keys[2]
